@@ -1,0 +1,101 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import cellgen, devices, source, tap, views
+from . import template as t
+
+KIT_AREA = {
+    "sg13g2_inv_1": 1.44 * 3.78,
+    "sg13g2_nand2_1": 1.92 * 3.78,
+    "sg13g2_a21oi_1": 2.40 * 3.78,
+}
+
+
+@dataclass
+class Result:
+    name: str
+    sites: int
+    width: float
+    area: float
+    kit_cell: str
+    kit_note: str
+    free_tracks: list
+
+    @property
+    def kit_ratio(self):
+        if self.kit_cell in KIT_AREA:
+            return self.area / KIT_AREA[self.kit_cell]
+        return None
+
+    def report(self):
+        lines = [f"cell        {self.name}",
+                 f"width       {self.sites} sites, {self.width:.2f} um",
+                 f"area        {self.area:.2f} um2"]
+        if self.kit_ratio is not None:
+            lines.append(f"kit ratio   {self.kit_ratio:.2f} of {self.kit_cell} "
+                         f"({KIT_AREA[self.kit_cell]:.2f} um2)")
+        else:
+            lines.append(f"kit ratio   none: {self.kit_note or 'the kit has no such cell'}")
+        tracks = " ".join(str(k) for k in self.free_tracks) or "none"
+        lines.append(f"free Metal1 tracks  {len(self.free_tracks)} (k = {tracks})")
+        return "\n".join(lines)
+
+
+def free_tracks(layout, cell):
+    """Tracks k on which a minimum Metal1 wire fits across the whole cell, M1.b from every shape."""
+    dbu = layout.dbu
+    metal1 = db.Region(cell.begin_shapes_rec(layout.layer(*t.METAL1))).merged()
+    width = cell.bbox_per_layer(layout.layer(*t.BOUNDARY)).width()
+    half = int(round(t.METAL1_WIDTH / 2 / dbu))
+    space = int(round(t.METAL1_SPACE / dbu))
+    free = []
+    for k in t.TRACKS:
+        y = int(round(t.track_y(k) / dbu))
+        wire = db.Region(db.Box(0, y - half, width, y + half))
+        near = metal1.interacting(wire.sized(space - 1))
+        if near.is_empty():
+            free.append(k)
+    return free
+
+
+def _write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def build_cell(name, root=".", magic="magic"):
+    """Build one cell; every check that can refuse it runs before a file is written."""
+    root = Path(root)
+    src = source.load(name, root)
+    folder = root / "build" / "cells" / name
+    gds = root / "build" / "gds" / f"{name}.gds"
+    if src.kind == "tap":
+        shapes = tap.draw(src)
+        width = tap.width(src)
+        outputs, inputs = [], []
+    else:
+        wanted = [("lv_nmos", src.legs["n"]), ("lv_pmos", src.legs["p"])]
+        if not devices.available(magic):
+            raise devices.ToolError(f"Magic ('{magic}') is not on PATH")
+        made = devices.generate(wanted, folder, magic=magic)
+        plan = cellgen.plan(src, made)
+        shapes = cellgen.draw(plan)
+        width = plan.width / 1000
+        inputs, outputs = src.net.inputs, [src.net.output]
+
+    layout = cellgen.write_gds(shapes, name, gds)
+    cell = layout.cell(name)
+    yaml_path = f"cells/{name}.yaml"
+    _write(root / "lef" / f"{name}.lef", views.lef(layout, cell, name, inputs, outputs, yaml_path))
+    _write(root / "lef" / f"{t.SITE}.lef", views.site_lef())
+    if src.kind == "tap":
+        _write(root / "cells" / f"{name}.cdl", tap.cdl(src))
+        _write(root / "cells" / f"{name}.v", tap.verilog(src))
+    else:
+        _write(root / "cells" / f"{name}.cdl", views.cdl(src))
+        _write(root / "cells" / f"{name}.v", views.verilog(src))
+    sites = int(round(width / t.SITE_WIDTH))
+    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note,
+                  free_tracks(layout, cell))

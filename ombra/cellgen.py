@@ -1,0 +1,393 @@
+import itertools
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import template as t
+from .rows import Dimensions, arrange, contacted_nets, nm
+
+
+class ChannelError(ValueError):
+    pass
+
+
+@dataclass
+class Plan:
+    name: str
+    sites: int
+    rows: dict
+    columns: dict
+    stripes: dict
+    tracks: dict
+    legs: dict
+    devices: dict
+    inputs: list
+    output: str
+
+    @property
+    def width(self):
+        return self.sites * nm(t.SITE_WIDTH)
+
+
+def _grid(j):
+    return nm(t.pin_x(j))
+
+
+def _jog_cost(fixed, channel, poly_gap):
+    """Jog length of one poly level, or None where adjacent jogs come closer than poly_gap."""
+    spans = [(min(a, b), max(a, b)) for a, b in zip(fixed, channel)]
+    for (_, high), (low, _) in zip(spans, spans[1:]):
+        if low - high < poly_gap:
+            return None
+    return sum(high - low for low, high in spans)
+
+
+def _best_shift(relative, lowest, highest, channel, poly_gap):
+    best = None
+    for shift in range(lowest, highest + 1, 5):
+        cost = _jog_cost([x + shift for x in relative], channel, poly_gap)
+        if cost is not None and (best is None or cost < best[0]):
+            best = (cost, shift)
+    return best
+
+
+def _single_row_nets(row, skip):
+    nets = {}
+    for node in row.nodes:
+        if node.contacted and node.net not in skip:
+            nets.setdefault(node.net, []).append(node.x)
+    return {net: xs for net, xs in nets.items() if len(xs) > 1}
+
+
+def _assign_tracks(nets, tracks, half_width, name, side):
+    """Tracks for single-row nets, nearest track first; stubs may not cross a nearer net."""
+    items = sorted(nets.items(), key=lambda item: (min(item[1]), item[0]))
+    if len(items) > len(tracks):
+        raise ChannelError(
+            f"{name}: {len(items)} {side} nets need channel tracks and only "
+            f"{len(tracks)} are left beside the gate contact row")
+    space = nm(t.METAL1_SPACE)
+    for order in itertools.permutations(items):
+        good = True
+        for near, (_, near_xs) in enumerate(order):
+            low, high = min(near_xs) - half_width, max(near_xs) + half_width
+            for _, far_xs in order[near + 1:]:
+                if any(x + half_width + space > low and x - half_width - space < high
+                       for x in far_xs):
+                    good = False
+        if good:
+            return {net: track for (net, _), track in zip(order, tracks)}
+    raise ChannelError(f"{name}: the {side} nets cannot be routed on the channel tracks")
+
+
+def plan(source, devices):
+    """Place one gate in the template, or raise ChannelError before anything is drawn."""
+    net = source.net
+    nmos = devices[("lv_nmos", source.legs["n"])]
+    pmos = devices[("lv_pmos", source.legs["p"])]
+    dims = {"n": Dimensions.of(nmos), "p": Dimensions.of(pmos)}
+    both = {net.output}
+    rows = {}
+    for kind, devs in (("n", net.nmos), ("p", net.pmos)):
+        contacted = contacted_nets(devs, both, net.output)
+        rows[kind] = arrange(kind, devs, source.orders[kind], contacted, dims[kind])
+    if source.orders["n"] != source.orders["p"]:
+        raise ChannelError(f"{source.name}: the P and N orders must name the gates in one order")
+    order = source.orders["n"]
+
+    poly_gap = dims["n"].gate_length + nm(t.POLY_SPACE)
+    margin = nm(t.ACTIV_MARGIN)
+    span = max(r.right - r.left for r in rows.values())
+    least = max(math.ceil((span + 2 * margin) / nm(t.SITE_WIDTH)), len(order) + len(both))
+    for sites in range(least, least + 3):
+        width = sites * nm(t.SITE_WIDTH)
+        best = None
+        for chosen in itertools.combinations(range(sites), len(order)):
+            channel = [_grid(j) for j in chosen]
+            shifts = {}
+            cost = 0
+            for kind, row in rows.items():
+                relative = [row.gate_x(g) for g in order]
+                found = _best_shift(relative, margin - row.left, width - margin - row.right,
+                                    channel, poly_gap)
+                if found is None:
+                    break
+                cost += found[0]
+                shifts[kind] = found[1]
+            else:
+                if best is None or cost < best[0]:
+                    best = (cost, chosen, shifts)
+        if best is not None:
+            break
+    else:
+        raise ChannelError(f"{source.name}: no column assignment keeps the poly jogs apart")
+
+    _, chosen, shifts = best
+    placed = {kind: rows[kind].shifted(shifts[kind]) for kind in rows}
+    columns = {g: _grid(j) for g, j in zip(order, chosen)}
+    free = [j for j in range(sites) if j not in chosen]
+    stripes = {}
+    for name in sorted(both):
+        xs = [n.x for r in placed.values() for n in r.nodes if n.net == name]
+        centre = sum(xs) / len(xs)
+        j = min(free, key=lambda j: (abs(_grid(j) - centre), j))
+        free.remove(j)
+        stripes[name] = _grid(j)
+
+    skip = {"VDD", "VSS"} | both
+    half_width = nm(nmos.metal1[0][0].width()) // 2
+    tracks = {}
+    tracks.update(_assign_tracks(_single_row_nets(placed["n"], skip), t.NMOS_TRACKS,
+                                 half_width, source.name, "NMOS-side"))
+    tracks.update(_assign_tracks(_single_row_nets(placed["p"], skip), t.PMOS_TRACKS,
+                                 half_width, source.name, "PMOS-side"))
+    return Plan(source.name, sites, placed, columns, stripes, tracks, dict(source.legs),
+                {"n": nmos, "p": pmos}, list(order), net.output)
+
+
+class Shapes:
+    """Shapes of one cell by layer, in um."""
+
+    def __init__(self):
+        self.boxes = {}
+        self.texts = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.setdefault(layer, []).append(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def text(self, layer, name, x, y):
+        self.texts.append((layer, name, x, y))
+
+    def mirrored(self):
+        other = Shapes()
+        for layer, boxes in self.boxes.items():
+            for b in boxes:
+                other.box(layer, b.left, t.mirror_y(b.bottom), b.right, t.mirror_y(b.top))
+        return other
+
+    def add(self, other):
+        for layer, boxes in other.boxes.items():
+            self.boxes.setdefault(layer, []).extend(boxes)
+        self.texts.extend(other.texts)
+
+    def write(self, layout, cell):
+        for layer, boxes in sorted(self.boxes.items()):
+            index = layout.layer(*layer)
+            region = db.Region()
+            for b in boxes:
+                region.insert(b.to_itype(layout.dbu))
+            if layer in (t.CONT, t.VIA1, t.VIA2):
+                cell.shapes(index).insert(region)
+            else:
+                cell.shapes(index).insert(region.merged())
+        for layer, name, x, y in self.texts:
+            index = layout.layer(*layer)
+            cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def um(value):
+    return value / 1000.0
+
+
+def _row_centre(kind, legs):
+    if kind == "n":
+        return t.NMOS_BOTTOM + legs["n"] / 2
+    return t.PMOS_TOP - legs["p"] / 2
+
+
+def _device_shapes(shapes, device, row, legs):
+    """The devices of one row at their gates, shared contacts removed at uncontacted nodes."""
+    y = _row_centre(row.kind, legs)
+    activ = device.activ
+    for left, right in row.segments:
+        shapes.box(t.ACTIV, um(left), y + activ.bottom, um(right), y + activ.top)
+    for _, gx in row.gates:
+        x = um(gx)
+        p = device.poly
+        shapes.box(t.GATPOLY, x + p.left, y + p.bottom, x + p.right, y + p.top)
+        left = max((n for n in row.nodes if n.x < gx), key=lambda n: n.x)
+        right = min((n for n in row.nodes if n.x > gx), key=lambda n: n.x)
+        for side, node in ((0, left), (1, right)):
+            if not node.contacted:
+                continue
+            for b in device.contacts[side]:
+                shapes.box(t.CONT, x + b.left, y + b.bottom, x + b.right, y + b.top)
+            for b in device.metal1[side]:
+                shapes.box(t.METAL1, x + b.left, y + b.bottom, x + b.right, y + b.top)
+
+
+def _strip(device, y):
+    """Contact Metal1 of one node, relative to the node centre."""
+    boxes = device.metal1[0]
+    cx = device.contacts[0][0].center().x
+    left = min(b.left for b in boxes) - cx
+    right = max(b.right for b in boxes) - cx
+    return left, y + min(b.bottom for b in boxes), right, y + max(b.top for b in boxes)
+
+
+def draw_half(plan):
+    """Lower half without the gate contacts; the upper half is its mirror image."""
+    shapes = Shapes()
+    legs = plan.legs
+    for kind in ("n", "p"):
+        _device_shapes(shapes, plan.devices[kind], plan.rows[kind], legs)
+
+    # poly columns
+    n_top = t.NMOS_BOTTOM + legs["n"]
+    p_bottom = t.PMOS_TOP - legs["p"]
+    length = plan.devices["n"].length
+    half = length / 2
+    n_jog = round(n_top + t.POLY_ENDCAP + half, 3)
+    p_jog = round(p_bottom - t.POLY_ENDCAP - half, 3)
+    n_bottom = t.NMOS_BOTTOM - t.POLY_ENDCAP
+    for gate in plan.inputs:
+        xn = um(plan.rows["n"].gate_x(gate))
+        xp = um(plan.rows["p"].gate_x(gate))
+        xc = um(plan.columns[gate])
+        shapes.box(t.GATPOLY, xn - half, n_bottom, xn + half, n_jog + half)
+        shapes.box(t.GATPOLY, min(xn, xc) - half, n_jog - half, max(xn, xc) + half, n_jog + half)
+        shapes.box(t.GATPOLY, xc - half, n_jog - half, xc + half, p_jog + half)
+        shapes.box(t.GATPOLY, min(xc, xp) - half, p_jog - half, max(xc, xp) + half, p_jog + half)
+        shapes.box(t.GATPOLY, xp - half, p_jog - half, xp + half, t.HALF)
+
+    # supplies, vias of both-row nets, channel stubs
+    width = um(plan.width)
+    rail = t.RAIL_WIDTH / 2
+    for kind, supply in (("n", "VSS"), ("p", "VDD")):
+        device = plan.devices[kind]
+        y = _row_centre(kind, legs)
+        left, bottom, right, top = _strip(device, y)
+        for node in plan.rows[kind].nodes:
+            if not node.contacted:
+                continue
+            x = um(node.x)
+            if node.net == supply:
+                if kind == "n":
+                    shapes.box(t.METAL1, x + left, 0, x + right, top)
+                else:
+                    shapes.box(t.METAL1, x + left, bottom, x + right, t.HALF)
+            elif node.net in plan.stripes:
+                _via_stack(shapes, kind, x, y, left, bottom, right, top)
+            elif node.net in plan.tracks:
+                track = t.track_y(plan.tracks[node.net])
+                if kind == "n":
+                    shapes.box(t.METAL1, x + left, bottom, x + right, track + t.METAL1_WIDTH / 2)
+                else:
+                    shapes.box(t.METAL1, x + left, track - t.METAL1_WIDTH / 2, x + right, top)
+
+    # channel tracks
+    for kind in ("n", "p"):
+        left, _, right, _ = _strip(plan.devices[kind], 0)
+        nets = {}
+        for node in plan.rows[kind].nodes:
+            if node.contacted and node.net in plan.tracks:
+                nets.setdefault(node.net, []).append(um(node.x))
+        for name, xs in nets.items():
+            y = t.track_y(plan.tracks[name])
+            shapes.box(t.METAL1, min(xs) + left, y - t.METAL1_WIDTH / 2,
+                       max(xs) + right, y + t.METAL1_WIDTH / 2)
+
+    # Metal2 bars of both-row nets in each diffusion row
+    for name, stripe in plan.stripes.items():
+        for kind in ("n", "p"):
+            xs = [um(n.x) for n in plan.rows[kind].nodes if n.net == name and n.contacted]
+            if not xs:
+                continue
+            y = _row_centre(kind, legs)
+            reach = t.VIA_SIZE / 2 + t.METAL2_ENDCAP
+            ends = [(x - reach, x + reach) for x in xs]
+            ends.append((um(stripe) - t.METAL2_WIDTH / 2, um(stripe) + t.METAL2_WIDTH / 2))
+            shapes.box(t.METAL2, min(a for a, _ in ends), y - t.METAL2_WIDTH / 2,
+                       max(b for _, b in ends), y + t.METAL2_WIDTH / 2)
+    return shapes
+
+
+def _via_stack(shapes, kind, x, y, left, bottom, right, top):
+    """Via1 on a diffusion contact, with a Metal1 pad that holds V1.c1 and M1.d."""
+    reach = t.VIA_SIZE / 2 + t.VIA1_ENDCAP
+    if kind == "n":
+        low = min(bottom, t.RAIL_WIDTH / 2 + t.METAL1_SPACE)
+        half_width = max(reach, t.METAL1_AREA / (top - low) / 2)
+        half_width = math.ceil(half_width * 200) / 200
+        shapes.box(t.METAL1, x - half_width, low, x + half_width, top)
+    else:
+        shapes.box(t.METAL1, x - reach, bottom, x + reach, top)
+    shapes.centred(t.VIA1, x, y, t.VIA_SIZE, t.VIA_SIZE)
+
+
+def draw_gate_contacts(plan):
+    shapes = Shapes()
+    y = t.track_y(t.CONTACT_TRACK)
+    pad = t.CONT_SIZE + 2 * t.CONT_POLY_ENCLOSURE
+    for gate in plan.inputs:
+        x = um(plan.columns[gate])
+        shapes.centred(t.GATPOLY, x, y, pad, pad)
+        shapes.centred(t.CONT, x, y, t.CONT_SIZE, t.CONT_SIZE)
+        shapes.centred(t.METAL1, x, y, 0.29, 0.32)
+        shapes.centred(t.VIA1, x, y, t.VIA_SIZE, t.VIA_SIZE)
+    return shapes
+
+
+def input_pin_span(plan):
+    """Vertical extent of the input pin stripes: the channel, clear of the row bars."""
+    low = _row_centre("n", plan.legs) + t.METAL2_WIDTH / 2 + t.METAL2_SPACE + 0.025
+    high = _row_centre("p", plan.legs) - t.METAL2_WIDTH / 2 - t.METAL2_SPACE - 0.025
+    return round(low, 3), round(high, 3)
+
+
+def draw_frame(shapes, width):
+    """Rails, wells, implant, buried layer and outline of every row cell."""
+    rail = t.RAIL_WIDTH / 2
+    for y, name in ((0, "VSS"), (t.HALF, "VDD"), (t.HEIGHT, "VSS")):
+        shapes.box(t.METAL1, 0, y - rail, width, y + rail)
+        shapes.box(t.METAL1_PIN, 0, y - rail, width, y + rail)
+        shapes.text(t.METAL1_TEXT, name, width / 2, y)
+    shapes.box(t.NWELL, -t.NWELL_OVERHANG, t.NWELL_BOTTOM, width + t.NWELL_OVERHANG,
+               t.mirror_y(t.NWELL_BOTTOM))
+    shapes.text(t.NWELL_PIN, "VNW", width / 2, t.HALF)
+    growth = t.NBULAY_GROWTH
+    shapes.box(t.NBULAY, -growth, -growth, width + growth, t.HEIGHT + growth)
+    for y in (t.NWELL_BOTTOM / 2, t.mirror_y(t.NWELL_BOTTOM / 2)):
+        shapes.text(t.SUBSTRATE_TEXT, "VPW", width / 2, y)
+    shapes.box(t.BOUNDARY, 0, 0, width, t.HEIGHT)
+
+
+def draw(plan):
+    shapes = Shapes()
+    lower = draw_half(plan)
+    shapes.add(lower)
+    shapes.add(lower.mirrored())
+    shapes.add(draw_gate_contacts(plan))
+    width = um(plan.width)
+    draw_frame(shapes, width)
+    shapes.box(t.PSD, -t.PSD_OVERHANG, t.PSD_BOTTOM, width + t.PSD_OVERHANG,
+               t.mirror_y(t.PSD_BOTTOM))
+
+    low, high = input_pin_span(plan)
+    for gate in plan.inputs:
+        x = um(plan.columns[gate])
+        for layer in (t.METAL2, t.METAL2_PIN):
+            shapes.centred(layer, x, (low + high) / 2, t.METAL2_WIDTH, high - low)
+        shapes.text(t.METAL2_TEXT, gate, x, t.track_y(t.CONTACT_TRACK))
+    for name, stripe in plan.stripes.items():
+        x = um(stripe)
+        low = _row_centre("n", plan.legs) - t.METAL2_WIDTH / 2
+        for layer in (t.METAL2, t.METAL2_PIN):
+            shapes.box(layer, x - t.METAL2_WIDTH / 2, low, x + t.METAL2_WIDTH / 2, t.mirror_y(low))
+        shapes.text(t.METAL2_TEXT, name, x, t.track_y(t.CONTACT_TRACK))
+    return shapes
+
+
+def write_gds(shapes, name, path):
+    layout = db.Layout()
+    layout.dbu = t.DBU
+    cell = layout.create_cell(name)
+    shapes.write(layout, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return layout

@@ -1,0 +1,85 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import network
+
+
+class SourceError(ValueError):
+    pass
+
+
+@dataclass
+class CellSource:
+    name: str
+    kind: str
+    function: str
+    ports: list
+    legs: dict
+    orders: dict
+    kit_cell: str
+    kit_note: str
+    net: object = None
+
+    @property
+    def inputs(self):
+        return self.net.inputs if self.net else []
+
+
+def cell_path(name, root="."):
+    return Path(root) / "cells" / f"{name}.yaml"
+
+
+def load(name, root="."):
+    path = cell_path(name, root)
+    if not path.exists():
+        raise SourceError(f"unknown cell '{name}': {path} does not exist")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SourceError(f"{path}: not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise SourceError(f"{path}: expected a mapping of keys")
+    return parse(name, data, path)
+
+
+def _require(data, key, kind, path):
+    if key not in data:
+        raise SourceError(f"{path}: missing key '{key}'")
+    if not isinstance(data[key], kind):
+        raise SourceError(f"{path}: '{key}' has the wrong type")
+    return data[key]
+
+
+def parse(name, data, path="<source>"):
+    kind = data.get("kind", "gate")
+    known = {"kind", "function", "ports", "legs", "order", "kit", "kit_note"}
+    unknown = set(data) - known
+    if unknown:
+        raise SourceError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    ports = _require(data, "ports", list, path)
+    kit_cell = data.get("kit", "")
+    kit_note = data.get("kit_note", "")
+    if kind == "tap":
+        return CellSource(name, kind, "", ports, {}, {}, kit_cell, kit_note)
+    if kind != "gate":
+        raise SourceError(f"{path}: unknown kind '{kind}'")
+    function = _require(data, "function", str, path)
+    legs = _require(data, "legs", dict, path)
+    orders = _require(data, "order", dict, path)
+    try:
+        net = network.build(function)
+    except network.ExpressionError as error:
+        raise SourceError(f"{path}: function: {error}") from None
+    for row in ("n", "p"):
+        width = legs.get(row)
+        if not isinstance(width, (int, float)) or not 0.15 <= width <= 0.56:
+            raise SourceError(f"{path}: legs.{row} must be a width from 0.15 to 0.56 um")
+        order = orders.get(row)
+        if not isinstance(order, list) or sorted(order) != sorted(net.inputs):
+            raise SourceError(f"{path}: order.{row} must name each input once: {net.inputs}")
+    expected = set(net.inputs) | {net.output, "VDD", "VSS", "VNW", "VPW"}
+    if set(ports) != expected or len(ports) != len(expected):
+        raise SourceError(f"{path}: ports must be {sorted(expected)}")
+    return CellSource(name, kind, function, ports, legs, orders, kit_cell, kit_note, net)
