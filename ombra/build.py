@@ -1,3 +1,4 @@
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,8 +67,19 @@ def _write(path, text):
 
 
 def build_cell(name, root=".", magic="magic"):
-    """Build one cell; every check that can refuse it runs before a file is written."""
+    """Build one cell; a refused cell leaves no file and no run folder behind."""
     root = Path(root)
+    folders = [root / "build", root / "build" / "cells", root / "build" / "cells" / name]
+    new = [f for f in folders if not f.exists()]
+    try:
+        return _build_cell(name, root, magic)
+    except Exception:
+        for folder in reversed(new):
+            shutil.rmtree(folder, ignore_errors=True)
+        raise
+
+
+def _build_cell(name, root, magic):
     src = source.load(name, root)
     folder = root / "build" / "cells" / name
     gds = root / "build" / "gds" / f"{name}.gds"
@@ -85,17 +97,21 @@ def build_cell(name, root=".", magic="magic"):
         width = plan.width / 1000
         inputs, outputs = src.net.inputs, [src.net.output]
 
-    layout = cellgen.write_gds(shapes, name, gds)
+    layout = cellgen.layout_of(shapes, name)
     cell = layout.cell(name)
     yaml_path = f"cells/{name}.yaml"
-    _write(root / "lef" / f"{name}.lef", views.lef(layout, cell, name, inputs, outputs, yaml_path))
-    _write(root / "lef" / f"{t.SITE}.lef", views.site_lef())
-    if src.kind == "tap":
-        _write(root / "cells" / f"{name}.cdl", tap.cdl(src))
-        _write(root / "cells" / f"{name}.v", tap.verilog(src))
-    else:
-        _write(root / "cells" / f"{name}.cdl", views.cdl(src))
-        _write(root / "cells" / f"{name}.v", views.verilog(src))
+    views_of = tap if src.kind == "tap" else views
+    texts = {
+        root / "lef" / f"{name}.lef": views.lef(layout, cell, name, inputs, outputs, yaml_path),
+        root / "lef" / f"{t.SITE}.lef": views.site_lef(),
+        root / "cells" / f"{name}.cdl": views_of.cdl(src),
+        root / "cells" / f"{name}.v": views_of.verilog(src),
+    }
+    tracks = free_tracks(layout, cell)
+
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    for path, text in texts.items():
+        _write(path, text)
     sites = int(round(width / t.SITE_WIDTH))
-    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note,
-                  free_tracks(layout, cell))
+    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note, tracks)

@@ -383,11 +383,16 @@ def draw(plan):
     return shapes
 
 
-def write_gds(shapes, name, path):
+def layout_of(shapes, name):
     layout = db.Layout()
     layout.dbu = t.DBU
     cell = layout.create_cell(name)
     shapes.write(layout, cell)
+    return layout
+
+
+def write_gds(shapes, name, path):
+    layout = layout_of(shapes, name)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return layout

@@ -1,22 +1,26 @@
 import argparse
-import shutil
 import sys
-from pathlib import Path
 
-from . import build, cellgen, devices, source
+from . import build, cellgen, devices, measure, source
 
 
 def _cell(args):
-    folder = Path(args.root) / "build" / "cells" / args.name
-    existed = folder.exists()
     try:
         result = build.build_cell(args.name, args.root, magic=args.magic)
     except (source.SourceError, cellgen.ChannelError, devices.ToolError) as error:
-        if not existed:
-            shutil.rmtree(folder, ignore_errors=True)
         print(f"ombra cell: {error}", file=sys.stderr)
         return 2 if isinstance(error, source.SourceError) else 1
     print(result.report())
+    return 0
+
+
+def _measure(args):
+    try:
+        _, text = measure.report(args.root, magic=args.magic)
+    except devices.ToolError as error:
+        print(f"ombra measure: {error}", file=sys.stderr)
+        return 1
+    print(text)
     return 0
 
 
@@ -28,6 +32,10 @@ def main(argv=None):
     cell.add_argument("--root", default=".")
     cell.add_argument("--magic", default="magic")
     cell.set_defaults(run=_cell)
+    chains = commands.add_parser("measure", help="measure L_T(1), L_T(2), L_T(3) and L_DS")
+    chains.add_argument("--root", default=".")
+    chains.add_argument("--magic", default="magic")
+    chains.set_defaults(run=_measure)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -84,7 +84,7 @@ class _Parser:
     def take(self, kind):
         token = self.peek()
         if token[0] != kind:
-            wanted = "an input name" if kind == "name" else f"'{kind}'"
+            wanted = {"name": "an input name", "end": "the end"}.get(kind, f"'{kind}'")
             found = "the end" if token[0] == "end" else f"'{token[1]}'"
             raise ExpressionError(f"expected {wanted}, found {found}", token[2])
         self.index += 1

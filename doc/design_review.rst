@@ -1,0 +1,266 @@
+Design review
+=============
+
+This is the project's record of the findings from the design review of the
+plan. Each row gives the failing case, its severity, the fix or the reason
+there is none, and the test or run that covers it. Where the covering test
+belongs to a later part, the row names the entry in signoff/pending that
+holds it. Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
+
+Review findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - Every transistor is drawn as two legs of W/2, one per half, so
+       NAND2_X1 holds two NMOS series stacks with separate inner nets. A
+       schematic with one transistor per literal has a single stack, and
+       netgen merges parallel devices only, so lvs fails on NAND2_X1,
+       AOI21_X1 and OAI211_X1, and the AOI21 pin-swap fault can never turn a
+       pass into a fail.
+     - blocks release
+     - cells/NAME.cdl is still written from the network, but once per half
+       at the leg width, and each half's inner nets are named apart (for
+       example n1_1 and n1_2).
+     - signoff lvs of the four gates in CI
+       (``signoff run signoff/ombra.toml``);
+       tests/test_cell.py::test_nand2_cdl_has_two_stacks; the [[fault]]
+       aoi21_a1_b_swapped (tests/faults/aoi21_a1_b_swapped.patch), which
+       signoff's faults check reports as caught by lvs:AOI21_X1.
+   * - DR-2
+     - BIASTAP contains no transistor and signoff takes its ties as plain
+       wires, so a tap whose P+ ties are moved from VPW to VSS still matches
+       its schematic.
+     - blocks release
+     - Both p-well bands of BIASTAP carry VPW text on 40/25, and its P+ ties
+       reach the Metal3 VPW bars. Since signoff's lvs does not judge a tap's
+       ties inside the tap cell, the p-well-to-VSS fault can only be judged
+       in the routed block.
+     - tests/test_tap.py, which follows each tie of BIASTAP through Cont,
+       Metal1, Via1, Metal2 and Via2 to its Metal3 bar without joining any
+       net by label; a copy of the layout with Via2 removed must fail it. The
+       fault itself waits for the routed block: pending row
+       release1:fault:tap_pwell_to_vss.
+   * - DR-3
+     - The placer's cost model took the VDD net of NAND2's PMOS row, which
+       has two diffusion terminals, for an uncontacted abutment although it
+       is drawn contacted, so a break there was charged the wrong penalty.
+       Row width was summed per strip without the inner contacts, and the
+       plan's remark relating L_T(2) to L_T(1) was wrong.
+     - wrong result
+     - Placer and reference enumeration share one contact rule: supplies,
+       outputs, nets in both rows, nets with a gate or pin, and nets of more
+       than two diffusion terminals are contacted; only an inner
+       two-terminal net may abut uncontacted. Width is summed over each
+       stretch between contacts. The placer is not built yet.
+     - Pending row release1:placer: hand-calculated NAND2 and AOI221 row
+       widths in the placer tests, and the enumeration proof.
+   * - DR-4
+     - For '!(a&b | c)' in the order c, a, b, the output's segment ends at
+       the x where the next net's segment begins, and the sweep counted one
+       track where two are needed.
+     - wrong result
+     - Segments are closed intervals, and two ends closer than Metal1 width
+       plus space (0.34 um) count as crossing one column. The placer is not
+       built yet.
+     - Pending row release1:placer: a test case whose m is counted by hand.
+   * - DR-5
+     - With the cell height fixed, mode A's product of width and m is not the
+       cell area, and the closed sweep chose an AOI21 one site wider than the
+       WH result.
+     - wrong result
+     - ``ombra cell`` is to place in WH by default and to take
+       ``--mode A`` for a cell that may give up a site for free tracks.
+       Until the placer lands, ``ombra cell`` takes its transistor orders
+       from the cell source, and the WH default arrives with the placer.
+     - Pending row release1:placer.
+   * - DR-6
+     - At its default settings the device generator puts the gate contacts
+       (topc, botc) on the rails, over VSS for the NMOS and against VDD for
+       the PMOS, so every input is shorted. The channel budget also left no
+       room for gate contacts.
+     - blocks release
+     - The device generator is run with topc, botc, viasrc, viadrn and
+       viagate off. klayout.db draws the gate contacts as one row on Metal1
+       track k = 4 of the lower channel, each on its input's Metal2 pin
+       column. A cell whose single-row nets need more channel tracks than
+       remain beside the contact row is refused before anything is drawn.
+     - signoff drc and lvs of the four gates;
+       tests/test_cell.py::test_channel_overflow_is_refused.
+   * - DR-7
+     - The kit's generator always contacts source and drain, so abutted
+       devices share a contact and no generated device shows L_T(2).
+       OAI211_X1 came out a site wider than planned.
+     - costs area
+     - klayout.db draws each uncontacted abutment: the shared contact and
+       its Metal1 are removed and the gates are closed to the GatPoly space.
+       ``ombra measure``, run on GDS written by the generator's own row
+       code, gives L_T(1) = 0.510, L_T(2) = 0.820, L_T(3) = 1.130 and
+       L_DS = 0.510 um, equal to the rule arithmetic. OAI211_X1 nevertheless
+       still takes 6 sites rather than 5: each input's poly column is
+       contacted on its own Metal2 pin column, 0.48 um apart, and in the
+       narrower cell no assignment of columns keeps the poly jogs 0.31 um
+       apart. The placer work may revisit this.
+     - tests/test_measure.py.
+   * - DR-8
+     - INV_X4 at the kit's widths needs more leg width per half than the
+       cell holds, and '!(a|a|a|a)' yields a series PMOS stack. BUF_X2 has
+       no inversion and the tie cells have no input, so the expression
+       grammar rejects them.
+     - blocks the second wave
+     - Planned and not built: finger counts per literal within the X1 leg
+       widths, placed as one unit; multi-stage cells given as lists of
+       expressions; ties, fill and tap taken from fixed sources.
+     - signoff drc and lvs of the second-wave cells, held by pending rows
+       release1:cell:INV_X4, release1:cell:BUF_X2, release1:cell:TIEHI,
+       release1:cell:TIELO and the other release1:cell rows of the second
+       wave.
+   * - DR-9
+     - The output joined its NMOS and PMOS contacts across every channel
+       track, so no logic cell had a free track. Tracks k = 1, 7 and 8 lie
+       over contact Metal1, and the lowest channel track sat closer to it
+       than M1.b allows.
+     - wrong result
+     - NMOS Activ starts at 0.28 um. The channel tracks are k = 2 to 6 in
+       the lower half and 12 to 16 in the upper. In the lower channel,
+       NMOS-side nets take the bottom two tracks and PMOS-side nets the top
+       two, starting from the top; the output is joined on Metal2. A track
+       counts as free on the drawn layout when a minimum-width Metal1 wire
+       along it across the whole cell would keep the M1.b space to every
+       shape. INV_X1 has nine free tracks, every channel track except the
+       contact row of DR-6.
+     - tests/test_cell.py::test_inv_free_tracks_hand_count.
+   * - DR-10
+     - OpenROAD-flow-scripts inserts kit cells as port buffers, in design
+       repair and for tie fan-out. A kit cell beside an ombra cell breaks
+       NBL.e and shorts VNW to VDD. The platform's Metal2 tracks also miss
+       most of the cells' pins.
+     - blocks release
+     - Planned and not built: port buffering, kit masters and tie fan-out
+       repair are turned off, the project supplies its own tracks, fill,
+       power grid and taps, and the block step fails on any master outside
+       the library.
+     - Pending rows ombra:routed (the block's master check and signoff
+       routed) and release1:study:pin_access.
+   * - DR-11
+     - Reported: Magic draws p-well only around diffusion, so a fill cell
+       would split the band and leave a cell's NMOS bodies without a tie.
+       The Magic extraction recorded in the plan did not bear this out: one
+       nBuLay region gave a single body node.
+     - none as reported
+     - No 40/25 polygons are drawn, only VPW text. Fill carrying nBuLay, and
+       ``ombra wells`` to check that every NMOS body reaches a tap, come with
+       the block.
+     - Pending rows release1:cell:FILL_X1, release1:check:wells and
+       release1:fault:cell_without_nbulay.
+   * - DR-12
+     - OpenROAD's tapcell starts odd rows a full tap pitch in, which leaves a
+       PMOS at the start of such a row too far from its NWell tie and breaks
+       LU.a in the block.
+     - blocks release
+     - Planned and not built: the project places the tap columns, the first
+       at each row start, the last within 19 um of the row end, and none
+       more than 72 sites apart.
+     - Pending row ombra:routed (signoff routed drc).
+   * - DR-13
+     - Reordering as first written gave about 92 million netlists for
+       SP_4_4 and about 104 million layouts in the five-input proof,
+       28 minutes on two cores.
+     - costs time
+     - Planned and not built: netlists that differ only by renaming among
+       sibling subtrees of equal shape are placed once; the proof reorders
+       up to four inputs and at five compares R with the least result over
+       the classes; the enumeration's optima are a committed fixture,
+       regenerated once per CI run.
+     - Pending rows release1:placer, release1:fault:track_extension and
+       release1:fault:lt1_for_lt2.
+   * - DR-14
+     - With the second wave, full 7 × 7 tables for every side-input state at
+       both corners would take about 49 minutes on two cores, and the budget
+       had no line for the kit-cell routing or the survey.
+     - blocks release
+     - Planned and not built: every side state runs at the grid's corner
+       points first, and full tables only for the slowest; the time per
+       transient is capped and measured on INV_X1; every stage has a budget
+       line.
+     - Pending rows ombra:liberty and ombra:arcs.
+
+Probe findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - P-1
+     - nBuLay drawn on the cell outline fails nmosi.b on a lone cell,
+       because the deck checks the nBuLay enclosure of isolated Activ
+       whether or not a ring is closed.
+     - blocks release
+     - nBuLay is the cell outline grown by 1.24 um on every side.
+     - signoff drc and lvs of every cell in CI.
+   * - P-2
+     - With NWell on the cell outline, Magic extracts the PMOS as a PNP
+       (P+ in a narrow NWell-over-nBuLay region is read as an emitter), and
+       lvs fails.
+     - blocks release
+     - The NWell band runs 0.72 um past the left and right cell edges.
+     - signoff drc and lvs of every cell in CI.
+   * - P-3
+     - signoff's lvs does not judge a tap's ties in its own cell, so the tap
+       fault cannot fail lvs of BIASTAP.
+     - confirms DR-2
+     - As DR-2.
+     - As DR-2.
+
+Second review
+-------------
+
+A second review raised two more cases, both about the bias path and the
+macro boundary.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S-1
+     - An open VPW bias path, such as a tap without its via to the VPW bar or
+       row straps left unjoined, passes lvs because VPW is a joined port. It
+       also passes ``ombra wells`` as planned, which checks only that the
+       bodies reach a tap.
+     - blocks release
+     - For the tap cell itself, fixed by the tie-path test of DR-2. For
+       straps and macros, which are not built, ``ombra wells`` and the cmp8
+       macro take on the rule that every NMOS body needs a drawn path
+       through tie, vias and straps to one top-level VPW pin, with no net
+       joined by label. Open-tap and split-strap faults are added with them.
+     - tests/test_tap.py for the tap cell; pending rows
+       release1:check:wells, release1:macro:cmp8 and release1:command:tile
+       for the rest.
+   * - S-2
+     - A macro LEF that leaves out the well ring, the nBuLay and the space to
+       foreign wells lets a block placer set a kit cell against the macro,
+       which breaks NBL.e and shorts VNW to VDD.
+     - blocks release
+     - Not built yet. The macro's LEF SIZE must enclose the ring, all of its
+       nBuLay and the space to unrelated wells, and one macro is to be
+       checked with kit cells abutting each side.
+     - Pending rows release1:macro:cmp8 and release1:command:tile.

@@ -1,0 +1,115 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ombra import build, template as t
+from conftest import ROOT, project_copy
+
+# INV_X1 as drawn, lower half (y in um), read off the GDS: Metal1 of the NMOS contacts
+# up to 0.58, the gate contact pad from 1.52 to 1.84, the PMOS contacts from 2.85.
+# A wire on track k spans 0.42k +- 0.08 and needs 0.18 to every shape:
+# k = 2 (0.76) and 3 clear the NMOS contacts, 4 holds the pad, 5 (2.02) clears the pad top,
+# 6 (2.60) clears the PMOS contacts, 1, 7 and 8 do not. The upper half has no gate contact,
+# so 12 to 16 are free and 10, 11 and 17 are not.
+INV_FREE_BY_HAND = [2, 3, 5, 6, 12, 13, 14, 15, 16]
+
+
+def test_inv_free_tracks_hand_count(central):
+    _, results = central
+    assert results["INV_X1"].free_tracks == INV_FREE_BY_HAND
+
+
+def _layout_with_metal1(y0, y1, width=1.44):
+    layout = db.Layout()
+    layout.dbu = t.DBU
+    cell = layout.create_cell("TRACKS")
+    cell.shapes(layout.layer(*t.BOUNDARY)).insert(db.DBox(0, 0, width, t.HEIGHT))
+    cell.shapes(layout.layer(*t.METAL1)).insert(db.DBox(0.2, y0, 0.5, y1))
+    return layout, cell
+
+
+@pytest.mark.parametrize("top, free", [(0.58, True), (0.585, False)])
+def test_free_track_just_past_the_space(top, free):
+    layout, cell = _layout_with_metal1(0.40, top)
+    assert (2 in build.free_tracks(layout, cell)) is free
+
+
+def _devices(cdl):
+    return [line.split() for line in cdl.splitlines() if line.startswith("M")]
+
+
+def test_nand2_cdl_has_two_stacks(central):
+    root, _ = central
+    devices = _devices((root / "cells" / "NAND2_X1.cdl").read_text())
+    nmos = [d for d in devices if d[5] == "sg13_lv_nmos"]
+    assert len(nmos) == 4
+    inner = {}
+    for d in nmos:
+        for net in (d[1], d[3]):
+            if net not in ("Y", "VSS"):
+                inner.setdefault(net, []).append(d[0])
+    assert sorted(inner) == ["n1_1", "n1_2"]
+    for net, names in inner.items():
+        half = net[-1]
+        assert len(names) == 2 and all(name.endswith("_" + half) for name in names)
+    assert all(d[4] == "VPW" and "w=0.370u" in d for d in nmos)
+
+
+def test_legs_are_half_the_kit_widths(central):
+    root, _ = central
+    devices = _devices((root / "cells" / "INV_X1.cdl").read_text())
+    widths = sorted((d[5], d[6]) for d in devices)
+    assert widths == [("sg13_lv_nmos", "w=0.370u")] * 2 + [("sg13_lv_pmos", "w=0.560u")] * 2
+
+
+def test_lef_has_site_and_pins(central):
+    root, _ = central
+    lef = (root / "lef" / "NAND2_X1.lef").read_text()
+    assert "SITE ombra_dh ;" in lef and "SIZE 1.920 BY 7.560 ;" in lef
+    assert re.findall(r"PIN (\w+)", lef) == ["A", "B", "Y", "VDD", "VSS"]
+
+
+def _outputs(root, name):
+    return [root / "build" / "gds" / f"{name}.gds", root / "cells" / f"{name}.cdl",
+            root / "cells" / f"{name}.v", root / "lef" / f"{name}.lef",
+            root / "build" / "cells" / name]
+
+
+def _ombra(root, *args):
+    return subprocess.run([sys.executable, "-m", "ombra", "cell", *args, "--root", str(root)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def _refused(root, name, words, *extra):
+    run = _ombra(root, name, *extra)
+    assert run.returncode != 0
+    assert words in run.stderr
+    assert not any(path.exists() for path in _outputs(root, name))
+    assert not (root / "build").exists()
+
+
+def test_channel_overflow_is_refused(tmp_path):
+    shutil.copy(ROOT / "tests" / "cases" / "OVERFLOW_X1.yaml", tmp_path / "OVERFLOW_X1.yaml")
+    (tmp_path / "cells").mkdir()
+    shutil.move(tmp_path / "OVERFLOW_X1.yaml", tmp_path / "cells")
+    _refused(tmp_path, "OVERFLOW_X1", "3 NMOS-side nets need channel tracks")
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    _refused(tmp_path, "nokit_X1", "unknown cell 'nokit_X1'")
+
+
+def test_garbled_yaml_is_refused(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "BAD_X1.yaml").write_text("function: [\"!(a)\"\nports: {A\n")
+    _refused(tmp_path, "BAD_X1", "not valid YAML")
+
+
+def test_missing_magic_is_refused(tmp_path):
+    project_copy(tmp_path, ["INV_X1"])
+    _refused(tmp_path, "INV_X1", "is not on PATH", "--magic", str(tmp_path / "no-magic"))

@@ -1,0 +1,40 @@
+# ombra-tile
+
+ombra-tile lays out static CMOS complex gates for IHP SG13G2 as double-height, body-biased leaf cells. A gate is given as a Boolean expression in a cell source under `cells/`. Its pull-down network is built from the expression and its pull-up network is the dual. The cell generator instances the kit's `sg13_lv_nmos` and `sg13_lv_pmos` through Magic's device generators, places them with klayout.db in the 7.56 um `ombra_dh` template, and writes the layout, the CDL schematic, the LEF abstract and a Verilog model. The NMOS bodies sit in an isolated p-well over nBuLay on the VPW port and the PMOS bodies in the NWell on the VNW port, so that a block designer can set the well bias; BIASTAP ties both wells to Metal3 bars.
+
+## Use
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayout, ngspice and the sign-off command `signoff` on the PATH. Python 3.11 or newer with the klayout module is needed for the package itself.
+
+    python3 -m pip install -e ".[test]"
+    make signoff        # builds every cell from its source and signs the library off
+    make test           # runs the tests
+
+`make signoff` ends with the verdict of `signoff run signoff/ombra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the project's one list of unmet figures and of the cells, studies and faults not built yet.
+
+One cell is built with `ombra cell NAME`, which prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator.
+
+## Cells
+
+| cell | function | kit cell of the same function |
+|---|---|---|
+| INV_X1 | Y = !A | sg13g2_inv_1 |
+| NAND2_X1 | Y = !(A & B) | sg13g2_nand2_1 |
+| AOI21_X1 | Y = !(A1 & A2 \| B) | sg13g2_a21oi_1 |
+| OAI211_X1 | Y = !((A1 \| A2) & B & C) | none |
+| BIASTAP | ties NWell to VNW and the p-well to VPW | none |
+
+The template, its measured dimensions and the area table are in `doc/template.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
+
+## Repository
+
+| path | holds |
+|---|---|
+| ombra/ | the Python package: networks, cell generator, bias tap, views, own checks, command line |
+| cells/ | one YAML source per cell, with its generated CDL and Verilog |
+| lef/ | the generated LEF abstracts and the `ombra_dh` site |
+| signoff/ | ombra.toml, the locked ombra.limits.toml, and pending |
+| doc/ | template, design review, budget |
+| tests/ | pytest, with cases/ for inputs the project writes and faults/ for test-bug patches |
+
+GDS, extraction output and waveforms are written under `build/` and never committed.
