@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CELLS := INV_X1 NAND2_X1 AOI21_X1 OAI211_X1 BIASTAP
 
-.PHONY: cells signoff test measure
+.PHONY: cells ties signoff test measure
 
 cells:
 	@for cell in $(CELLS); do $(PYTHON) -m ombra cell $$cell || exit 1; done
 
-signoff: cells
+ties: cells
+	$(PYTHON) -m ombra ties BIASTAP
+
+signoff: cells ties
 	signoff run signoff/ombra.toml
 
 test:

@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,11 +9,30 @@ import klayout.db as db
 from . import cellgen, devices, source, tap, views
 from . import template as t
 
-KIT_AREA = {
-    "sg13g2_inv_1": 1.44 * 3.78,
-    "sg13g2_nand2_1": 1.92 * 3.78,
-    "sg13g2_a21oi_1": 2.40 * 3.78,
-}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_lef():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
+def kit_area(name, path=None):
+    """Area of a kit cell from the SIZE line of its LEF macro, in um2."""
+    path = Path(path or kit_lef())
+    if not path.is_file():
+        raise KitError(f"the kit's cell LEF {path} does not exist")
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
+                      path.read_text(), re.S | re.M)
+    if macro is None:
+        raise KitError(f"the kit has no cell {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    if size is None:
+        raise KitError(f"the kit's LEF gives no SIZE for {name}")
+    return float(size.group(1)) * float(size.group(2))
 
 
 @dataclass
@@ -23,12 +44,11 @@ class Result:
     kit_cell: str
     kit_note: str
     free_tracks: list
+    kit_area: float = None
 
     @property
     def kit_ratio(self):
-        if self.kit_cell in KIT_AREA:
-            return self.area / KIT_AREA[self.kit_cell]
-        return None
+        return self.area / self.kit_area if self.kit_area else None
 
     def report(self):
         lines = [f"cell        {self.name}",
@@ -36,7 +56,7 @@ class Result:
                  f"area        {self.area:.2f} um2"]
         if self.kit_ratio is not None:
             lines.append(f"kit ratio   {self.kit_ratio:.2f} of {self.kit_cell} "
-                         f"({KIT_AREA[self.kit_cell]:.2f} um2)")
+                         f"({self.kit_area:.2f} um2)")
         else:
             lines.append(f"kit ratio   none: {self.kit_note or 'the kit has no such cell'}")
         tracks = " ".join(str(k) for k in self.free_tracks) or "none"
@@ -81,6 +101,7 @@ def build_cell(name, root=".", magic="magic"):
 
 def _build_cell(name, root, magic):
     src = source.load(name, root)
+    area = kit_area(src.kit_cell) if src.kit_cell else None
     folder = root / "build" / "cells" / name
     gds = root / "build" / "gds" / f"{name}.gds"
     if src.kind == "tap":
@@ -114,4 +135,4 @@ def _build_cell(name, root, magic):
     for path, text in texts.items():
         _write(path, text)
     sites = int(round(width / t.SITE_WIDTH))
-    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note, tracks)
+    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note, tracks, area)

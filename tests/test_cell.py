@@ -94,9 +94,8 @@ def _refused(root, name, words, *extra):
 
 
 def test_channel_overflow_is_refused(tmp_path):
-    shutil.copy(ROOT / "tests" / "cases" / "OVERFLOW_X1.yaml", tmp_path / "OVERFLOW_X1.yaml")
     (tmp_path / "cells").mkdir()
-    shutil.move(tmp_path / "OVERFLOW_X1.yaml", tmp_path / "cells")
+    shutil.copy(ROOT / "tests" / "cases" / "OVERFLOW_X1.yaml", tmp_path / "cells")
     _refused(tmp_path, "OVERFLOW_X1", "3 NMOS-side nets need channel tracks")
 
 
@@ -113,3 +112,37 @@ def test_garbled_yaml_is_refused(tmp_path):
 def test_missing_magic_is_refused(tmp_path):
     project_copy(tmp_path, ["INV_X1"])
     _refused(tmp_path, "INV_X1", "is not on PATH", "--magic", str(tmp_path / "no-magic"))
+
+
+def test_area_ratio_against_hand_calculation(central):
+    _, results = central
+    inv = results["INV_X1"]
+    # 3 sites of 0.48 by 7.56 against sg13g2_inv_1, SIZE 1.44 BY 3.78
+    assert inv.area == pytest.approx(1.44 * 7.56)
+    assert inv.kit_area == pytest.approx(1.44 * 3.78)
+    assert inv.kit_ratio == pytest.approx(2.0)
+
+
+def test_kit_area_of_an_unknown_cell_fails():
+    with pytest.raises(build.KitError, match="no cell nokit_inv_1"):
+        build.kit_area("nokit_inv_1")
+
+
+def test_kit_area_without_the_kit_fails(tmp_path):
+    with pytest.raises(build.KitError, match="does not exist"):
+        build.kit_area("sg13g2_inv_1", tmp_path / "missing.lef")
+
+
+def test_kit_area_without_size_fails(tmp_path):
+    path = tmp_path / "garbled.lef"
+    path.write_text("MACRO sg13g2_inv_1\n  CLASS CORE ;\nEND sg13g2_inv_1\n")
+    with pytest.raises(build.KitError, match="no SIZE"):
+        build.kit_area("sg13g2_inv_1", path)
+
+
+def test_two_nmos_side_nets_fill_the_channel(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "TWO_TRACKS_X1.yaml", tmp_path / "cells")
+    result = build.build_cell("TWO_TRACKS_X1", tmp_path)
+    assert 2 not in result.free_tracks and 3 not in result.free_tracks
+    assert 16 not in result.free_tracks and 15 not in result.free_tracks
