@@ -44,10 +44,10 @@ Review findings
        reach the Metal3 VPW bars. Since signoff's lvs does not judge a tap's
        ties inside the tap cell, the p-well-to-VSS fault can only be judged
        in the routed block.
-     - tests/test_tap.py, which follows each tie of BIASTAP through Cont,
-       Metal1, Via1, Metal2 and Via2 to its Metal3 bar without joining any
-       net by label; a copy of the layout with Via2 removed must fail it. The
-       fault itself waits for the routed block: pending row
+     - ``ombra ties BIASTAP`` in CI, which follows each tie of BIASTAP
+       through Cont, Metal1, Via1, Metal2 and Via2 to its Metal3 bar without
+       joining any net by label, with its tests in tests/test_tap.py. The
+       p-well-to-VSS fault waits for the routed block: pending row
        release1:fault:tap_pwell_to_vss.
    * - DR-3
      - The placer's cost model took the VDD net of NAND2's PMOS row, which
@@ -247,12 +247,17 @@ macro boundary.
        also passes ``ombra wells`` as planned, which checks only that the
        bodies reach a tap.
      - blocks release
-     - For the tap cell itself, fixed by the tie-path test of DR-2. For
+     - The case held for the tap: a copy of BIASTAP drawn without the Via2
+       to its lower VPW bar passed signoff's drc and lvs
+       (``signoff run --only drc,lvs`` on the patched copy, run once).
+       ``ombra ties`` now traces every tie of the tap to its bar, and the
+       [[fault]] tap_open_vpw_via plants that open and must fail it. For
        straps and macros, which are not built, ``ombra wells`` and the cmp8
        macro take on the rule that every NMOS body needs a drawn path
        through tie, vias and straps to one top-level VPW pin, with no net
-       joined by label. Open-tap and split-strap faults are added with them.
-     - tests/test_tap.py for the tap cell; pending rows
+       joined by label; the split-strap fault is added with them.
+     - ``ombra ties BIASTAP`` in CI and the fault tap_open_vpw_via
+       (tests/faults/tap_open_vpw_via.patch) for the tap; pending rows
        release1:check:wells, release1:macro:cmp8 and release1:command:tile
        for the rest.
    * - S-2
@@ -260,7 +265,8 @@ macro boundary.
        foreign wells lets a block placer set a kit cell against the macro,
        which breaks NBL.e and shorts VNW to VDD.
      - blocks release
-     - Not built yet. The macro's LEF SIZE must enclose the ring, all of its
-       nBuLay and the space to unrelated wells, and one macro is to be
-       checked with kit cells abutting each side.
+     - Not built yet, and not run: no macro exists. The macro's LEF SIZE
+       must enclose the ring, all of its nBuLay and the space to unrelated
+       wells, and one macro is to be checked with kit cells abutting each
+       side.
      - Pending rows release1:macro:cmp8 and release1:command:tile.
