@@ -68,7 +68,10 @@ def free_tracks(layout, cell):
     """Tracks k on which a minimum Metal1 wire fits across the whole cell, M1.b from every shape."""
     dbu = layout.dbu
     metal1 = db.Region(cell.begin_shapes_rec(layout.layer(*t.METAL1))).merged()
-    width = cell.bbox_per_layer(layout.layer(*t.BOUNDARY)).width()
+    outline = cell.bbox_per_layer(layout.layer(*t.BOUNDARY))
+    width = 0 if outline.empty() else outline.width()
+    if width <= 0:
+        raise ValueError(f"{cell.name} has no outline on {t.BOUNDARY[0]}/{t.BOUNDARY[1]}")
     half = int(round(t.METAL1_WIDTH / 2 / dbu))
     space = int(round(t.METAL1_SPACE / dbu))
     free = []

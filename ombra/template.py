@@ -1,5 +1,3 @@
-"""Double-height template of the ombra_dh site, in micrometres."""
-
 SITE = "ombra_dh"
 SITE_WIDTH = 0.48
 HEIGHT = 7.56

@@ -146,3 +146,11 @@ def test_two_nmos_side_nets_fill_the_channel(tmp_path):
     result = build.build_cell("TWO_TRACKS_X1", tmp_path)
     assert 2 not in result.free_tracks and 3 not in result.free_tracks
     assert 16 not in result.free_tracks and 15 not in result.free_tracks
+
+
+def test_free_tracks_without_an_outline_fail():
+    layout = db.Layout()
+    cell = layout.create_cell("NO_OUTLINE")
+    cell.shapes(layout.layer(*t.METAL1)).insert(db.DBox(0.2, 0.4, 0.5, 0.58))
+    with pytest.raises(ValueError, match="no outline"):
+        build.free_tracks(layout, cell)
