@@ -1,6 +1,6 @@
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -87,14 +87,14 @@ def plan(source, devices):
     nmos = devices[("lv_nmos", source.legs["n"])]
     pmos = devices[("lv_pmos", source.legs["p"])]
     dims = {"n": Dimensions.of(nmos), "p": Dimensions.of(pmos)}
+    if source.orders["n"] != source.orders["p"]:
+        raise ChannelError(f"{source.name}: the P and N orders must name the gates in one order")
+    order = source.orders["n"]
     both = {net.output}
     rows = {}
     for kind, devs in (("n", net.nmos), ("p", net.pmos)):
         contacted = contacted_nets(devs, both, net.output)
-        rows[kind] = arrange(kind, devs, source.orders[kind], contacted, dims[kind])
-    if source.orders["n"] != source.orders["p"]:
-        raise ChannelError(f"{source.name}: the P and N orders must name the gates in one order")
-    order = source.orders["n"]
+        rows[kind] = arrange(kind, devs, order, contacted, dims[kind])
 
     poly_gap = dims["n"].gate_length + nm(t.POLY_SPACE)
     margin = nm(t.ACTIV_MARGIN)
@@ -178,9 +178,11 @@ class Shapes:
     def write(self, layout, cell):
         for layer, boxes in sorted(self.boxes.items()):
             index = layout.layer(*layer)
+            unique = {b.to_itype(layout.dbu) for b in boxes}
             region = db.Region()
-            for b in boxes:
-                region.insert(b.to_itype(layout.dbu))
+            for b in sorted(unique, key=lambda b: (b.left, b.bottom, b.right, b.top)):
+                region.insert(b)
+            # cuts stay single squares; everything else is merged
             if layer in (t.CONT, t.VIA1, t.VIA2):
                 cell.shapes(index).insert(region)
             else:
@@ -256,8 +258,6 @@ def draw_half(plan):
         shapes.box(t.GATPOLY, xp - half, p_jog - half, xp + half, t.HALF)
 
     # supplies, vias of both-row nets, channel stubs
-    width = um(plan.width)
-    rail = t.RAIL_WIDTH / 2
     for kind, supply in (("n", "VSS"), ("p", "VDD")):
         device = plan.devices[kind]
         y = _row_centre(kind, legs)
