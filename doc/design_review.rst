@@ -104,12 +104,11 @@ Review findings
        its Metal1 are removed and the gates are closed to the GatPoly space.
        ``ombra measure``, run on GDS written by the generator's own row
        code, gives L_T(1) = 0.510, L_T(2) = 0.820, L_T(3) = 1.130 and
-       L_DS = 0.510 um, equal to the rule arithmetic. OAI211_X1 nevertheless
-       still takes 6 sites rather than 5: each input's poly column is
-       contacted on its own Metal2 pin column, 0.48 um apart, and in the
-       narrower cell no assignment of columns keeps the poly jogs 0.31 um
-       apart. The placer work may revisit this.
-     - tests/test_measure.py.
+       L_DS = 0.510 um, equal to the rule arithmetic. OAI211_X1 is drawn in
+       5 sites; it needs the second level of poly bends in the channel to
+       get there.
+     - tests/test_measure.py; tests/test_cell.py::
+       test_oai211_fits_five_sites_with_two_jog_levels.
    * - DR-8
      - INV_X4 at the kit's widths needs more leg width per half than the
        cell holds, and '!(a|a|a|a)' yields a series PMOS stack. BUF_X2 has

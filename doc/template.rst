@@ -84,7 +84,10 @@ the cell.
 
 Each input is one GatPoly column through all four diffusion rows. Where an input's NMOS and
 PMOS gates, or its gate contact, lie at different x positions, the column bends in the
-channel: once above the NMOS row (0.18 um past Activ, Gat.c) and once below the PMOS row.
+channel: once above the NMOS row and once below the PMOS row. Each bend lies on one of two
+levels, the first 0.18 um past Activ (Gat.c) and the second 0.31 um further into the
+channel; the second is taken only where neighbouring columns would otherwise come closer
+than the 0.18 um of Gat.b.
 The gate contact of each input sits on that input's Metal2 pin column, x = 0.24 + 0.48j,
 so that Cont, Metal1 pad, Via1 and the Metal2 pin are stacked. Input pins are Metal2
 stripes over the lower channel; the output's Metal2 stripe runs the height of the cell and
@@ -164,8 +167,8 @@ Printed by ``ombra cell`` for each cell. Free tracks are counted on the drawn la
      - 2.00
      - 7 (k = 2, 3, 5, 13 to 16)
    * - OAI211_X1
-     - 6
-     - 21.77
+     - 5
+     - 18.14
      - none in the kit
      -
      - 7 (k = 3, 5, 6, 12 to 15)
@@ -177,8 +180,8 @@ Printed by ``ombra cell`` for each cell. Free tracks are counted on the drawn la
      - 10 (k = 2 to 6, 12 to 16)
 
 At X1 each cell is twice the kit's area, because the double-height template draws every
-transistor twice at half width. OAI211_X1 needs six sites rather than the five that its rows
-alone would allow (both rows are 2.14 um of Activ): each input's gate contact sits on its own
-Metal2 pin column, 0.48 um apart, and at five sites no assignment of columns keeps the poly
-jogs of neighbouring inputs 0.31 um apart. The transistor orders of all four gates are
-written in their sources until the placer lands (``release1:placer``).
+transistor twice at half width. OAI211_X1 fits five sites only with the second bend level:
+its rows are 2.14 um of Activ each, which leaves 40 nm of play in five sites, and with all
+bends on one level no assignment of its four inputs to pin columns keeps the poly apart.
+The transistor orders of all four gates are written in their sources until the placer lands
+(``release1:placer``).

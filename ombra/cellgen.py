@@ -24,6 +24,7 @@ class Plan:
     devices: dict
     inputs: list
     output: str
+    jogs: dict
 
     @property
     def width(self):
@@ -43,13 +44,90 @@ def _jog_cost(fixed, channel, poly_gap):
     return sum(high - low for low, high in spans)
 
 
-def _best_shift(relative, lowest, highest, channel, poly_gap):
-    best = None
+@dataclass
+class Channel:
+    """Poly geometry of the lower channel in nm: jog levels nearest the row first."""
+    half: int
+    pad: int
+    pad_half: int
+    n_bottom: int
+    top: int
+    levels: dict
+
+    @classmethod
+    def of(cls, legs, gate_length):
+        half = gate_length // 2
+        pad_half = nm(t.CONT_SIZE / 2 + t.CONT_POLY_ENCLOSURE)
+        pad = nm(t.track_y(t.CONTACT_TRACK))
+        pitch = gate_length + nm(t.POLY_SPACE)
+        space = nm(t.POLY_SPACE)
+        n_first = nm(t.NMOS_BOTTOM + legs["n"] + t.POLY_ENDCAP) + half
+        p_first = nm(t.PMOS_TOP - legs["p"] - t.POLY_ENDCAP) - half
+        levels = {"n": [n_first], "p": [p_first]}
+        if n_first + pitch + half + space <= pad - pad_half:
+            levels["n"].append(n_first + pitch)
+        if p_first - pitch - half - space >= pad + pad_half:
+            levels["p"].append(p_first - pitch)
+        return cls(half, pad, pad_half, nm(t.NMOS_BOTTOM - t.POLY_ENDCAP), nm(t.HALF), levels)
+
+    def rects(self, kind, fixed, channel, level):
+        h = self.half
+        y = self.levels[kind][level]
+        pad = (channel - self.pad_half, self.pad - self.pad_half,
+               channel + self.pad_half, self.pad + self.pad_half)
+        jog = (min(fixed, channel) - h, y - h, max(fixed, channel) + h, y + h)
+        if kind == "n":
+            return [(fixed - h, self.n_bottom, fixed + h, y + h), jog,
+                    (channel - h, y - h, channel + h, self.pad), pad]
+        return [(channel - h, self.pad, channel + h, y + h), jog,
+                (fixed - h, y - h, fixed + h, self.top), pad]
+
+
+def _apart(first, second, space):
+    for a in first:
+        for b in second:
+            dx = max(0, b[0] - a[2], a[0] - b[2])
+            dy = max(0, b[1] - a[3], a[1] - b[3])
+            if dx * dx + dy * dy < space * space:
+                return False
+    return True
+
+
+def _levels(kind, fixed, channel, geometry):
+    """Jog level of each column, the row's own level first, or None."""
+    space = nm(t.POLY_SPACE)
+    chosen = []
+
+    def place(index):
+        if index == len(fixed):
+            return True
+        for level in range(len(geometry.levels[kind])):
+            mine = geometry.rects(kind, fixed[index], channel[index], level)
+            if all(_apart(mine, geometry.rects(kind, fixed[k], channel[k], chosen[k]), space)
+                   for k in range(index)):
+                chosen.append(level)
+                if place(index + 1):
+                    return True
+                chosen.pop()
+        return False
+
+    return list(chosen) if place(0) else None
+
+
+def _best_shift(kind, relative, lowest, highest, channel, geometry):
+    """Least jog length over the row's shifts, with the jog level of each column."""
+    poly_gap = 2 * geometry.half + nm(t.POLY_SPACE)
+    candidates = []
     for shift in range(lowest, highest + 1, 5):
-        cost = _jog_cost([x + shift for x in relative], channel, poly_gap)
-        if cost is not None and (best is None or cost < best[0]):
-            best = (cost, shift)
-    return best
+        fixed = [x + shift for x in relative]
+        candidates.append((sum(abs(a - b) for a, b in zip(fixed, channel)), shift, fixed))
+    for cost, shift, fixed in sorted(candidates):
+        if _jog_cost(fixed, channel, poly_gap) is not None:
+            return cost, shift, [0] * len(fixed)
+        levels = _levels(kind, fixed, channel, geometry)
+        if levels is not None:
+            return cost, shift, levels
+    return None
 
 
 def _single_row_nets(row, skip):
@@ -96,7 +174,7 @@ def plan(source, devices):
         contacted = contacted_nets(devs, both, net.output)
         rows[kind] = arrange(kind, devs, order, contacted, dims[kind])
 
-    poly_gap = dims["n"].gate_length + nm(t.POLY_SPACE)
+    geometry = Channel.of(source.legs, dims["n"].gate_length)
     margin = nm(t.ACTIV_MARGIN)
     span = max(r.right - r.left for r in rows.values())
     least = max(math.ceil((span + 2 * margin) / nm(t.SITE_WIDTH)), len(order) + len(both))
@@ -105,25 +183,25 @@ def plan(source, devices):
         best = None
         for chosen in itertools.combinations(range(sites), len(order)):
             channel = [_grid(j) for j in chosen]
-            shifts = {}
+            shifts, levels = {}, {}
             cost = 0
             for kind, row in rows.items():
                 relative = [row.gate_x(g) for g in order]
-                found = _best_shift(relative, margin - row.left, width - margin - row.right,
-                                    channel, poly_gap)
+                found = _best_shift(kind, relative, margin - row.left,
+                                    width - margin - row.right, channel, geometry)
                 if found is None:
                     break
                 cost += found[0]
-                shifts[kind] = found[1]
+                shifts[kind], levels[kind] = found[1], found[2]
             else:
                 if best is None or cost < best[0]:
-                    best = (cost, chosen, shifts)
+                    best = (cost, chosen, shifts, levels)
         if best is not None:
             break
     else:
         raise ChannelError(f"{source.name}: no column assignment keeps the poly jogs apart")
 
-    _, chosen, shifts = best
+    _, chosen, shifts, levels = best
     placed = {kind: rows[kind].shifted(shifts[kind]) for kind in rows}
     columns = {g: _grid(j) for g, j in zip(order, chosen)}
     free = [j for j in range(sites) if j not in chosen]
@@ -142,8 +220,10 @@ def plan(source, devices):
                                  half_width, source.name, "NMOS-side"))
     tracks.update(_assign_tracks(_single_row_nets(placed["p"], skip), t.PMOS_TRACKS,
                                  half_width, source.name, "PMOS-side"))
+    jogs = {g: (geometry.levels["n"][levels["n"][i]], geometry.levels["p"][levels["p"][i]])
+            for i, g in enumerate(order)}
     return Plan(source.name, sites, placed, columns, stripes, tracks, dict(source.legs),
-                {"n": nmos, "p": pmos}, list(order), net.output)
+                {"n": nmos, "p": pmos}, list(order), net.output, jogs)
 
 
 class Shapes:
@@ -240,14 +320,10 @@ def draw_half(plan):
         _device_shapes(shapes, plan.devices[kind], plan.rows[kind], legs)
 
     # poly columns
-    n_top = t.NMOS_BOTTOM + legs["n"]
-    p_bottom = t.PMOS_TOP - legs["p"]
-    length = plan.devices["n"].length
-    half = length / 2
-    n_jog = round(n_top + t.POLY_ENDCAP + half, 3)
-    p_jog = round(p_bottom - t.POLY_ENDCAP - half, 3)
+    half = plan.devices["n"].length / 2
     n_bottom = t.NMOS_BOTTOM - t.POLY_ENDCAP
     for gate in plan.inputs:
+        n_jog, p_jog = (um(y) for y in plan.jogs[gate])
         xn = um(plan.rows["n"].gate_x(gate))
         xp = um(plan.rows["p"].gate_x(gate))
         xc = um(plan.columns[gate])

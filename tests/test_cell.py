@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from ombra import build, template as t
+from ombra import build, cellgen, template as t
 from conftest import ROOT, project_copy
 
 # INV_X1 as drawn, lower half (y in um), read off the GDS: Metal1 of the NMOS contacts
@@ -153,3 +153,20 @@ def test_free_tracks_without_an_outline_fail():
     cell.shapes(layout.layer(*t.METAL1)).insert(db.DBox(0.2, 0.4, 0.5, 0.58))
     with pytest.raises(ValueError, match="no outline"):
         build.free_tracks(layout, cell)
+
+
+@pytest.mark.parametrize("dx, dy, apart", [
+    (180, 0, True), (175, 0, False), (0, 180, True), (0, 175, False),
+    (128, 128, True), (127, 127, False),
+])
+def test_poly_space_between_jogs(dx, dy, apart):
+    first = [(0, 0, 130, 130)]
+    second = [(130 + dx, 130 + dy, 260 + dx, 260 + dy)]
+    assert cellgen._apart(first, second, 180) is apart
+    assert cellgen._apart(second, first, 180) is apart
+
+
+def test_oai211_fits_five_sites_with_two_jog_levels(tmp_path):
+    project_copy(tmp_path, ["OAI211_X1"])
+    result = build.build_cell("OAI211_X1", tmp_path)
+    assert result.sites == 5
