@@ -174,6 +174,15 @@ def plan(source, devices):
         contacted = contacted_nets(devs, both, net.output)
         rows[kind] = arrange(kind, devs, order, contacted, dims[kind])
 
+    # a row keeps its inner spacing when shifted, so its tracks are known before the columns
+    skip = {"VDD", "VSS"} | both
+    half_width = nm(nmos.metal1[0][0].width()) // 2
+    tracks = {}
+    tracks.update(_assign_tracks(_single_row_nets(rows["n"], skip), t.NMOS_TRACKS,
+                                 half_width, source.name, "NMOS-side"))
+    tracks.update(_assign_tracks(_single_row_nets(rows["p"], skip), t.PMOS_TRACKS,
+                                 half_width, source.name, "PMOS-side"))
+
     geometry = Channel.of(source.legs, dims["n"].gate_length)
     margin = nm(t.ACTIV_MARGIN)
     span = max(r.right - r.left for r in rows.values())
@@ -213,13 +222,6 @@ def plan(source, devices):
         free.remove(j)
         stripes[name] = _grid(j)
 
-    skip = {"VDD", "VSS"} | both
-    half_width = nm(nmos.metal1[0][0].width()) // 2
-    tracks = {}
-    tracks.update(_assign_tracks(_single_row_nets(placed["n"], skip), t.NMOS_TRACKS,
-                                 half_width, source.name, "NMOS-side"))
-    tracks.update(_assign_tracks(_single_row_nets(placed["p"], skip), t.PMOS_TRACKS,
-                                 half_width, source.name, "PMOS-side"))
     jogs = {g: (geometry.levels["n"][levels["n"][i]], geometry.levels["p"][levels["p"][i]])
             for i, g in enumerate(order)}
     return Plan(source.name, sites, placed, columns, stripes, tracks, dict(source.legs),
