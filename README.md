@@ -12,7 +12,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayo
 
 `make signoff` ends with the verdict of `signoff run signoff/ombra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the project's one list of unmet figures and of the cells, studies and faults not built yet.
 
-One cell is built with `ombra cell NAME`, which prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator.
+One cell is built with `ombra cell NAME`, which prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell.
 
 ## Cells
 
