@@ -10,7 +10,6 @@ from . import cellgen, devices, source, tap, views
 from . import template as t
 
 
-
 class KitError(RuntimeError):
     pass
 
