@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cellgen, devices, source, tap, views
+from . import cellgen, devices, network, place, source, tap, views
+from .sizes import Sizes
 from . import template as t
 
 
@@ -44,6 +45,7 @@ class Result:
     kit_note: str
     free_tracks: list
     kit_area: float = None
+    placement: object = None
 
     @property
     def kit_ratio(self):
@@ -58,6 +60,12 @@ class Result:
                          f"({self.kit_area:.2f} um2)")
         else:
             lines.append(f"kit ratio   none: {self.kit_note or 'the kit has no such cell'}")
+        if self.placement is not None:
+            placed = self.placement
+            lines.append(f"placement   {placed.mode}, m = {placed.m}, row width "
+                         f"{placed.width / 1000:.3f} um")
+            lines.append(f"P row       {placed.diffusion('p')}")
+            lines.append(f"N row       {placed.diffusion('n')}")
         tracks = " ".join(str(k) for k in self.free_tracks) or "none"
         lines.append(f"free Metal1 tracks  {len(self.free_tracks)} (k = {tracks})")
         return "\n".join(lines)
@@ -88,24 +96,32 @@ def _write(path, text):
     path.write_text(text)
 
 
-def build_cell(name, root=".", magic="magic"):
+def place_cell(src, mode=None):
+    """Placement of a gate source: its own mode or WH, its pinned order if it has one."""
+    netlist = network.netlist_of(src.function)
+    order = [gate.lower() for gate in src.order] if src.order else None
+    return place.place(netlist, Sizes.measured(), mode or src.mode or "WH", order=order)
+
+
+def build_cell(name, root=".", magic="magic", mode=None):
     """Build one cell; a refused cell leaves no file and no run folder behind."""
     root = Path(root)
     folders = [root / "build", root / "build" / "cells", root / "build" / "cells" / name]
     new = [f for f in folders if not f.exists()]
     try:
-        return _build_cell(name, root, magic)
+        return _build_cell(name, root, magic, mode)
     except Exception:
         for folder in reversed(new):
             shutil.rmtree(folder, ignore_errors=True)
         raise
 
 
-def _build_cell(name, root, magic):
+def _build_cell(name, root, magic, mode):
     src = source.load(name, root)
     area = kit_area(src.kit_cell) if src.kit_cell else None
     folder = root / "build" / "cells" / name
     gds = root / "build" / "gds" / f"{name}.gds"
+    placement = None
     if src.kind == "tap":
         shapes = tap.draw(src)
         width = tap.width(src)
@@ -114,8 +130,9 @@ def _build_cell(name, root, magic):
         wanted = [("lv_nmos", src.legs["n"]), ("lv_pmos", src.legs["p"])]
         if not devices.available(magic):
             raise devices.ToolError(f"Magic ('{magic}') is not on PATH")
+        placement = place_cell(src, mode)
         made = devices.generate(wanted, folder, magic=magic)
-        plan = cellgen.plan(src, made)
+        plan = cellgen.plan(src, made, placement)
         shapes = cellgen.draw(plan)
         width = plan.width / 1000
         inputs, outputs = src.net.inputs, [src.net.output]
@@ -137,4 +154,5 @@ def _build_cell(name, root, magic):
     for path, text in texts.items():
         _write(path, text)
     sites = int(round(width / t.SITE_WIDTH))
-    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note, tracks, area)
+    return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note, tracks, area,
+                  placement)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import template as t
-from .rows import Dimensions, arrange, contacted_nets, nm
+from .rows import Dimensions, contacted_nets, lay, nm
 
 
 class ChannelError(ValueError):
@@ -159,20 +159,29 @@ def _assign_tracks(nets, tracks, half_width, name, side):
     raise ChannelError(f"{name}: the {side} nets cannot be routed on the channel tracks")
 
 
-def plan(source, devices):
-    """Place one gate in the template, or raise ChannelError before anything is drawn."""
+def plan(source, devices, placement):
+    """Place one gate in the template in the placer's orders, or raise ChannelError
+    before anything is drawn."""
     net = source.net
     nmos = devices[("lv_nmos", source.legs["n"])]
     pmos = devices[("lv_pmos", source.legs["p"])]
     dims = {"n": Dimensions.of(nmos), "p": Dimensions.of(pmos)}
-    if source.orders["n"] != source.orders["p"]:
-        raise ChannelError(f"{source.name}: the P and N orders must name the gates in one order")
-    order = source.orders["n"]
+    order = [gate.upper() for gate in placement.gate_order("p")]
+    if order != [gate.upper() for gate in placement.gate_order("n")] or len(set(order)) != len(order):
+        raise ChannelError(f"{source.name}: the generator draws each input once, in one gate "
+                           "order for both rows")
+    if any(unit.fingers > 1 for row in placement.rows.values() for unit, _ in row):
+        raise ChannelError(f"{source.name}: the generator does not draw fingers yet")
+    nets = {placement.netlist.output: net.output}
     both = {net.output}
     rows = {}
     for kind, devs in (("n", net.nmos), ("p", net.pmos)):
         contacted = contacted_nets(devs, both, net.output)
-        rows[kind] = arrange(kind, devs, order, contacted, dims[kind])
+        oriented = []
+        for unit, flipped in placement.rows[kind]:
+            left, right = unit.nodes(flipped)
+            oriented.append((nets.get(left, left), unit.gate.upper(), nets.get(right, right)))
+        rows[kind] = lay(kind, oriented, contacted, dims[kind])
 
     # a row keeps its inner spacing when shifted, so its tracks are known before the columns
     skip = {"VDD", "VSS"} | both

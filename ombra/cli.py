@@ -1,14 +1,17 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from . import build, cellgen, devices, measure, source, ties
+from . import build, cellgen, devices, measure, network, place, source, ties
+from .sizes import SizeError, Sizes
 
 
 def _cell(args):
     try:
-        result = build.build_cell(args.name, args.root, magic=args.magic)
-    except (source.SourceError, cellgen.ChannelError, devices.ToolError, build.KitError) as error:
+        result = build.build_cell(args.name, args.root, magic=args.magic, mode=args.mode)
+    except (source.SourceError, cellgen.ChannelError, devices.ToolError, build.KitError,
+            place.PlaceError, SizeError) as error:
         print(f"ombra cell: {error}", file=sys.stderr)
         return 2 if isinstance(error, source.SourceError) else 1
     print(result.report())
@@ -17,11 +20,104 @@ def _cell(args):
 
 def _measure(args):
     try:
-        _, text = measure.report(args.root, magic=args.magic)
+        figures, text = measure.report(args.root, magic=args.magic)
     except devices.ToolError as error:
         print(f"ombra measure: {error}", file=sys.stderr)
         return 1
     print(text)
+    if args.write:
+        measure.write(figures)
+        print(f"written to {measure.MEASURED}")
+    return 0
+
+
+def _fingers(text):
+    if text is None:
+        return None
+    if text.isdigit():
+        return int(text)
+    counts = {}
+    for item in text.split(","):
+        name, _, count = item.partition("=")
+        if not count.isdigit():
+            raise argparse.ArgumentTypeError(f"'{item}' is not NAME=COUNT")
+        counts[name.strip()] = int(count)
+    return counts
+
+
+def _um(value):
+    return f"{value / 1000:.3f}"
+
+
+def _place_text(found, others, sizes, expressions):
+    lines = [f"expression  {'; '.join(expressions)}",
+             f"mode        {found.mode}{'R' if found.classes > 1 or others.get('reorder') else ''}, "
+             f"{found.style} style",
+             f"dimensions  {sizes.describe()}, measured ({sizes.origin})"]
+    if found.stages and len(found.stages) == 1:
+        lines.append(f"netlist     {network.text_of(found.stages[0][1])}")
+    lines += ["", "row  breaks  width (um)  diffusion"]
+    for kind in ("p", "n"):
+        lines.append(f"{kind.upper():<4} {found.breaks[kind]:<7} {_um(found.row_widths[kind]):<11} "
+                     f"{found.diffusion(kind)}")
+    lines += ["", f"m {found.m}, width {_um(found.width)} um, height {_um(found.height)} um, "
+                  f"area {found.area / 1e6:.3f} um2",
+              f"search      {found.leaves} complete layouts and {found.steps} partial ones visited"]
+    if others.get("reorder"):
+        lines.append(f"netlist classes placed  {found.classes}")
+    lines += ["", "mode  width (um)  m  height (um)  area (um2)"]
+    for mode, other in others["modes"].items():
+        mark = "  (this one)" if mode == found.mode else ""
+        lines.append(f"{mode:<5} {_um(other.width):<11} {other.m:<2} {_um(other.height):<12} "
+                     f"{other.area / 1e6:.3f}{mark}")
+    return "\n".join(lines)
+
+
+def _place_json(found, others, sizes, expressions):
+    def summary(placed):
+        return {"width_nm": placed.width, "m": placed.m, "height_nm": placed.height,
+                "area_nm2": placed.area}
+
+    rows = {}
+    for kind in ("p", "n"):
+        rows[kind] = {"order": [[u.gate, u.nodes(f)[0], u.nodes(f)[-1]] for u, f in found.rows[kind]],
+                      "breaks": found.breaks[kind], "width_nm": found.row_widths[kind],
+                      "diffusion": found.diffusion(kind)}
+    data = {"expression": expressions, "mode": found.mode, "style": found.style,
+            "reorder": bool(others.get("reorder")), "sizes_nm": {
+                "L_T(1)": sizes.lt1, "L_T(2)": sizes.lt2, "L_DS": sizes.lds,
+                "pitch": sizes.pitch, "reach": sizes.reach},
+            "rows": rows, **summary(found), "leaves": found.leaves, "steps": found.steps,
+            "modes": {mode: summary(other) for mode, other in others["modes"].items()}}
+    if others.get("reorder"):
+        data["classes"] = found.classes
+    return json.dumps(data, indent=2)
+
+
+def _place(args):
+    try:
+        fingers = _fingers(args.fingers)
+        stages = [network.parse_stage(text) for text in args.expr]
+        network.netlist(stages, fingers)
+        sizes = Sizes.measured()
+        results = {}
+        for mode in place.MODES:
+            if args.reorder:
+                results[mode] = place.place_reordered(stages, sizes, mode, args.style, fingers)
+            else:
+                netlist = network.netlist(stages, fingers)
+                results[mode] = place.place(netlist, sizes, mode, args.style)
+                results[mode].stages = tuple(stages)
+    except (network.ExpressionError, argparse.ArgumentTypeError) as error:
+        print(f"ombra place: {error}", file=sys.stderr)
+        return 2
+    except (place.PlaceError, SizeError) as error:
+        print(f"ombra place: {error}", file=sys.stderr)
+        return 1
+    found = results[args.mode]
+    others = {"modes": results, "reorder": args.reorder}
+    write = _place_json if args.json else _place_text
+    print(write(found, others, sizes, args.expr))
     return 0
 
 
@@ -44,10 +140,23 @@ def main(argv=None):
     cell.add_argument("name")
     cell.add_argument("--root", default=".")
     cell.add_argument("--magic", default="magic")
+    cell.add_argument("--mode", choices=place.MODES,
+                      help="placement mode; the source's own or WH by default")
     cell.set_defaults(run=_cell)
+    placer = commands.add_parser("place", help="order the transistors of a gate")
+    placer.add_argument("--expr", action="append", required=True,
+                        help="'!(...)', or 'x = !(...)' for each stage before the last")
+    placer.add_argument("--mode", choices=place.MODES, required=True)
+    placer.add_argument("--reorder", action="store_true")
+    placer.add_argument("--style", choices=place.STYLES, default="relaxed")
+    placer.add_argument("--fingers", help="COUNT for every literal, or NAME=COUNT,...")
+    placer.add_argument("--json", action="store_true")
+    placer.set_defaults(run=_place)
     chains = commands.add_parser("measure", help="measure L_T(1), L_T(2), L_T(3) and L_DS")
     chains.add_argument("--root", default=".")
     chains.add_argument("--magic", default="magic")
+    chains.add_argument("--write", action="store_true",
+                        help="write the figures to the placer's ombra/measured.yaml")
     chains.set_defaults(run=_measure)
     trace = commands.add_parser("ties", help="follow each tie of a built tap to its Metal3 pin")
     trace.add_argument("name")

@@ -7,6 +7,7 @@ from . import devices, template as t
 from .cellgen import Shapes, _device_shapes, write_gds
 from .network import Transistor
 from .rows import Dimensions, arrange
+from .sizes import MEASURED
 
 CHAINS = {
     "L_T(1)": [("a", "x", "y")],
@@ -91,3 +92,10 @@ def report(root=".", magic="magic"):
     for label in ("L_T(1)", "L_T(2)", "L_T(3)", "L_DS"):
         lines.append(f"{label:<10} {dims[label]:.3f}     {rule[label]:.3f}")
     return dims, "\n".join(lines)
+
+
+def write(figures, path=MEASURED):
+    lines = ["# written by 'ombra measure --write' from chains of generated sg13_lv_nmos devices"]
+    for label in ("L_T(1)", "L_T(2)", "L_T(3)", "L_DS"):
+        lines.append(f"{label}: {figures[label]:.3f}".rstrip("0"))
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -106,6 +106,12 @@ def _lay(oriented, contacted, dims):
     return gates, nodes, segments, breaks
 
 
+def lay(kind, oriented, contacted, dims):
+    """Row of (left net, gate, right net) triples in the order and orientation given."""
+    gates, nodes, segments, breaks = _lay(oriented, contacted, dims)
+    return Row(kind, gates, nodes, segments, breaks)
+
+
 def arrange(kind, devices, order, contacted, dims):
     """Row of devices in the given gate order, oriented for the least width."""
     by_gate = {d.gate: d for d in devices}

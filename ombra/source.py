@@ -17,7 +17,8 @@ class CellSource:
     function: str
     ports: list
     legs: dict
-    orders: dict
+    order: list
+    mode: str
     kit_cell: str
     kit_note: str
     net: object = None
@@ -54,7 +55,7 @@ def _require(data, key, kind, path):
 
 def parse(name, data, path="<source>"):
     kind = data.get("kind", "gate")
-    known = {"kind", "function", "ports", "legs", "order", "kit", "kit_note"}
+    known = {"kind", "function", "ports", "legs", "order", "mode", "kit", "kit_note"}
     unknown = set(data) - known
     if unknown:
         raise SourceError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
@@ -62,12 +63,11 @@ def parse(name, data, path="<source>"):
     kit_cell = data.get("kit", "")
     kit_note = data.get("kit_note", "")
     if kind == "tap":
-        return CellSource(name, kind, "", ports, {}, {}, kit_cell, kit_note)
+        return CellSource(name, kind, "", ports, {}, None, None, kit_cell, kit_note)
     if kind != "gate":
         raise SourceError(f"{path}: unknown kind '{kind}'")
     function = _require(data, "function", str, path)
     legs = _require(data, "legs", dict, path)
-    orders = _require(data, "order", dict, path)
     try:
         net = network.build(function)
     except network.ExpressionError as error:
@@ -76,10 +76,13 @@ def parse(name, data, path="<source>"):
         width = legs.get(row)
         if not isinstance(width, (int, float)) or not 0.15 <= width <= 0.56:
             raise SourceError(f"{path}: legs.{row} must be a width from 0.15 to 0.56 um")
-        order = orders.get(row)
-        if not isinstance(order, list) or sorted(order) != sorted(net.inputs):
-            raise SourceError(f"{path}: order.{row} must name each input once: {net.inputs}")
+    order = data.get("order")
+    if order is not None and (not isinstance(order, list) or sorted(order) != sorted(net.inputs)):
+        raise SourceError(f"{path}: order must name each input once: {net.inputs}")
+    mode = data.get("mode")
+    if mode is not None and mode not in ("W", "WH", "A"):
+        raise SourceError(f"{path}: mode must be W, WH or A")
     expected = set(net.inputs) | {net.output, "VDD", "VSS", "VNW", "VPW"}
     if set(ports) != expected or len(ports) != len(expected):
         raise SourceError(f"{path}: ports must be {sorted(expected)}")
-    return CellSource(name, kind, function, ports, legs, orders, kit_cell, kit_note, net)
+    return CellSource(name, kind, function, ports, legs, order, mode, kit_cell, kit_note, net)

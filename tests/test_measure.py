@@ -1,6 +1,7 @@
 import pytest
 
 from ombra import measure
+from ombra.sizes import SizeError, Sizes
 
 
 @pytest.fixture(scope="module")
@@ -22,3 +23,27 @@ def test_uncontacted_chains_keep_only_their_end_contacts(chains):
     assert chains["L_T(2) contacts"] == 2
     assert chains["L_T(3) contacts"] == 2
     assert chains["L_DS contacts"] == 4
+
+
+def test_placer_dimensions_equal_the_measured_ones(chains):
+    held = Sizes.measured()
+    assert (held.lt1, held.lt2, held.lds) == tuple(round(chains[k] * 1000)
+                                                  for k in ("L_T(1)", "L_T(2)", "L_DS"))
+
+
+def test_measured_file_round_trips(chains, tmp_path):
+    path = tmp_path / "measured.yaml"
+    measure.write(chains, path)
+    assert Sizes.measured(path) == Sizes.measured().__class__.of(
+        chains["L_T(1)"], chains["L_T(2)"], chains["L_DS"], origin="measured.yaml")
+
+
+def test_missing_or_garbled_measured_file_fails(tmp_path):
+    with pytest.raises(SizeError, match="missing"):
+        Sizes.measured(tmp_path / "measured.yaml")
+    (tmp_path / "measured.yaml").write_text("L_T(1): [0.51\n")
+    with pytest.raises(SizeError, match="not valid YAML"):
+        Sizes.measured(tmp_path / "measured.yaml")
+    (tmp_path / "measured.yaml").write_text("L_T(1): 0.51\nL_T(2): 0.82\nL_DS: 0.512\n")
+    with pytest.raises(SizeError, match="off the 5 nm grid"):
+        Sizes.measured(tmp_path / "measured.yaml")

@@ -34,3 +34,35 @@ def test_malformed_expressions(text, position, words):
         network.parse(text)
     assert error.value.position == position
     assert words in str(error.value)
+
+
+@pytest.mark.parametrize("stages, fingers, words", [
+    (["n1 = !(a&b)", "!(n1)"], None, "stage name 'n1' is taken"),
+    (["y = !(a)", "!(y&b)"], None, "stage name 'y' is taken"),
+    (["a = !(a)", "!(a)"], None, "stage name 'a' is taken"),
+    (["!(a)", "!(a)"], None, "needs a name"),
+    (["!(a&b)"], {"q": 2}, "name no gate: q"),
+    (["!(a&b)"], True, "whole number"),
+    (["!(a&b)"], "2", "whole number"),
+    (["!(a&b)"], {"a": 0}, "whole number"),
+])
+def test_refused_stages_and_fingers(stages, fingers, words):
+    with pytest.raises(ExpressionError, match=words):
+        network.netlist_of(stages, fingers)
+
+
+def test_stage_output_is_contacted_and_gated():
+    netlist = network.netlist_of(["x = !(a&b)", "!(x|c)"])
+    assert netlist.gated == {"x"} and netlist.inputs == ("a", "b", "c")
+    assert "x" in netlist.contacted() and netlist.bare() == {"n1", "p1"}
+
+
+def test_fingers_share_their_contacts():
+    unit = network.netlist_of("!(a)", 2).nmos[0]
+    assert unit.nodes() == ["y", "VSS", "y"] and unit.nodes(True) == ["VSS", "y", "VSS"]
+
+
+def test_stage_expression_error_keeps_its_position():
+    with pytest.raises(ExpressionError) as error:
+        network.parse_stage("x = !(a&)")
+    assert error.value.position == 8
