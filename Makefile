@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := INV_X1 NAND2_X1 AOI21_X1 OAI211_X1 BIASTAP
 
-.PHONY: cells ties signoff test measure
+.PHONY: cells ties signoff test measure proof fixture
 
 cells:
 	@for cell in $(CELLS); do $(PYTHON) -m ombra cell $$cell || exit 1; done
@@ -17,3 +17,9 @@ test:
 
 measure:
 	$(PYTHON) -m ombra measure
+
+proof:
+	$(PYTHON) -m ombra.proof
+
+fixture:
+	$(PYTHON) -m ombra.reference --out tests/cases/enumeration.json

@@ -60,28 +60,32 @@ Review findings
        outputs, nets in both rows, nets with a gate or pin, and nets of more
        than two diffusion terminals are contacted; only an inner
        two-terminal net may abut uncontacted. Width is summed over each
-       stretch between contacts. The placer is not built yet.
-     - Pending row release1:placer: hand-calculated NAND2 and AOI221 row
-       widths in the placer tests, and the enumeration proof.
+       stretch between contacts (doc/placement.rst).
+     - tests/test_placement.py::test_nand2_p_row_is_two_contacted_gates and
+       ::test_aoi221_contacted_p_row_is_five_gates, the same hand figures for
+       the reference in tests/test_reference.py, and the enumeration proof
+       (``python3 -m ombra.proof``), with the ``lt1_for_lt2`` fault.
    * - DR-4
      - For '!(a&b | c)' in the order c, a, b, the output's segment ends at
        the x where the next net's segment begins, and the sweep counted one
        track where two are needed.
      - wrong result
-     - Segments are closed intervals, and two ends closer than Metal1 width
-       plus space (0.34 um) count as crossing one column. The placer is not
-       built yet.
-     - Pending row release1:placer: a test case whose m is counted by hand.
+     - Segments are closed intervals, and two segments whose ends are at most
+       Metal1 width plus space (0.34 um) apart count as crossing one column.
+     - tests/test_placement.py::test_or_of_and_in_order_c_a_b_needs_two_tracks
+       (m = 2 from the intervals written out in the test) and
+       ::test_segments_apart_by_the_reach_cross_one_column (gaps of 0.340 and
+       0.345 um).
    * - DR-5
      - With the cell height fixed, mode A's product of width and m is not the
        cell area, and the closed sweep chose an AOI21 one site wider than the
        WH result.
      - wrong result
-     - ``ombra cell`` is to place in WH by default and to take
-       ``--mode A`` for a cell that may give up a site for free tracks.
-       Until the placer lands, ``ombra cell`` takes its transistor orders
-       from the cell source, and the WH default arrives with the placer.
-     - Pending row release1:placer.
+     - ``ombra cell`` places in WH by default and takes ``--mode A`` for a
+       cell that may give up a site for free tracks.
+     - ``ombra cell AOI21_X1`` in WH and A, with the netlist as written and
+       with its other class; the sites and free tracks are in
+       doc/placement.rst.
    * - DR-6
      - At its default settings the device generator puts the gate contacts
        (topc, botc) on the rails, over VSS for the NMOS and against VDD for
@@ -174,13 +178,13 @@ Review findings
        SP_4_4 and about 104 million layouts in the five-input proof,
        28 minutes on two cores.
      - costs time
-     - Planned and not built: netlists that differ only by renaming among
-       sibling subtrees of equal shape are placed once; the proof reorders
-       up to four inputs and at five compares R with the least result over
-       the classes; the enumeration's optima are a committed fixture,
-       regenerated once per CI run.
-     - Pending rows release1:placer, release1:fault:track_extension and
-       release1:fault:lt1_for_lt2.
+     - Netlists that differ only by renaming inputs that occur once are
+       placed once; the proof enumerates every class up to four inputs and
+       at five compares R with the least placer result over the classes; the
+       enumeration's optima are a committed fixture that CI regenerates once.
+     - tests/test_fixture.py, whose regeneration time is in doc/budget.rst;
+       the class counts in the fixture. The SP_4_4 counts wait for
+       ``ombra survey`` (pending row release1:command:survey).
    * - DR-14
      - With the second wave, full 7 × 7 tables for every side-input state at
        both corners would take about 49 minutes on two cores, and the budget

@@ -183,5 +183,5 @@ At X1 each cell is twice the kit's area, because the double-height template draw
 transistor twice at half width. OAI211_X1 fits five sites only with the second bend level:
 its rows are 2.14 um of Activ each, which leaves 40 nm of play in five sites, and with all
 bends on one level no assignment of its four inputs to pin columns keeps the poly apart.
-The transistor orders of all four gates are written in their sources until the placer lands
-(``release1:placer``).
+The transistor orders of the four gates are chosen by the placer in mode WH; they are listed
+in doc/placement.rst.

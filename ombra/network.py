@@ -67,6 +67,9 @@ def _tokens(text):
             tokens.append(("name", match.group(1), start))
         elif match.group(2) in "!&|()":
             tokens.append((match.group(2), match.group(2), start))
+        elif match.group(2).isalpha():
+            raise ExpressionError(f"input names are lower-case letters and digits, "
+                                  f"not '{match.group(2)}'", start)
         else:
             raise ExpressionError(f"unknown operator '{match.group(2)}'", start)
         position = match.end()

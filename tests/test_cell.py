@@ -98,6 +98,18 @@ def test_channel_overflow_is_refused(tmp_path):
     _refused(tmp_path, "OVERFLOW_X1", "3 NMOS-side nets need channel tracks")
 
 
+def test_repeated_input_is_placed_but_refused_by_the_generator(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "REPEATED_X1.yaml", tmp_path / "cells")
+    _refused(tmp_path, "REPEATED_X1", "draws each input once")
+
+
+def test_unknown_mode_is_refused(tmp_path):
+    project_copy(tmp_path, ["INV_X1"])
+    run = _ombra(tmp_path, "INV_X1", "--mode", "H")
+    assert run.returncode == 2 and "invalid choice: 'H'" in run.stderr
+
+
 def test_unknown_cell_is_refused(tmp_path):
     _refused(tmp_path, "nokit_X1", "unknown cell 'nokit_X1'")
 
@@ -170,3 +182,11 @@ def test_oai211_fits_five_sites_with_two_jog_levels(tmp_path):
     project_copy(tmp_path, ["OAI211_X1"])
     result = build.build_cell("OAI211_X1", tmp_path)
     assert result.sites == 5
+
+
+def test_cells_are_placed_in_wh_by_default(central):
+    _, results = central
+    placed = results["NAND2_X1"].placement
+    assert placed.mode == "WH" and placed.m == 1
+    assert placed.diffusion("p") == "y -a- VDD -b- y"
+    assert "placement   WH, m = 1" in results["NAND2_X1"].report()

@@ -28,6 +28,7 @@ def test_nand2_devices():
     ("!(a^b)", 3, "unknown operator '^'"),
     ("!(a&)", 4, "expected an input name"),
     ("!(a)b", 4, "expected the end"),
+    ("!(a&B)", 4, "lower-case"),
 ])
 def test_malformed_expressions(text, position, words):
     with pytest.raises(ExpressionError) as error:

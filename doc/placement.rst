@@ -1,0 +1,344 @@
+Placement
+=========
+
+The placer orders the transistors of a gate in two rows, PMOS above NMOS, for the least
+width (W), the least height among the layouts of least width (WH) or the least area (A),
+each optionally over every netlist of the function (R). It follows sections 2 and 3 of the
+placement paper (Area-optimizing transistor placement for CMOS complex gate layout
+synthesis) in the relaxed style of its Fig. 3b without a transistor grid: both rows take the
+gates in one order, but a gate need not sit above its complement and a diffusion break in
+one row does not force one in the other. ``ombra cell`` draws each cell in the orders that
+the placer chooses.
+
+Networks
+--------
+
+A gate is given as ``!(...)`` with ``&``, ``|``, parentheses and lower-case input names;
+``&`` binds tighter than ``|``. The pull-down network is the series-parallel tree of the
+expression and the pull-up network is its dual, one transistor per literal in each. An input
+may occur more than once. A cell of several stages is a list of expressions, each but the
+last named as ``x = !(...)``; a stage output is an inner net that drives gates of later
+stages. A finger count, for every literal or per input, makes each literal that many
+parallel fingers that share their contacts; the placer handles the fingers of a literal as
+one unit.
+
+A malformed expression is refused with its position and exit status 2, and nothing is
+written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - message
+   * - (empty)
+     - empty expression at position 0
+   * - ``a&b``
+     - missing inversion '!(' at the start at position 0
+   * - ``!(a&(b|c)``
+     - expected ')', found the end at position 9
+   * - ``!(a^b)``
+     - unknown operator '^' at position 3
+
+Dimensions
+----------
+
+The placer uses only the dimensions measured on the devices that the cell generator draws.
+``ombra measure --write`` writes them to ``ombra/measured.yaml``; the figures below are
+those of the run at the commit that carries this page, and tests/test_measure.py measures
+them again in every CI run and fails if the file differs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - symbol
+     - value, um
+     - meaning
+   * - L_T(1)
+     - 0.510
+     - contact centre to contact centre across one gate
+   * - L_T(2)
+     - 0.820
+     - across two gates that share an uncontacted diffusion
+   * - L_DS
+     - 0.510
+     - contact centre to contact centre across a diffusion break
+   * - pitch
+     - 0.420
+     - Metal1 track pitch of the template
+   * - reach
+     - 0.340
+     - Metal1 width plus space (M1.a, M1.b)
+
+L_T(i) for longer uncontacted chains is L_T(1) + (i - 1)(L_T(2) - L_T(1)); the measured
+L_T(3) of 1.130 um agrees. All lengths are held as integer nanometres on the 5 nm grid, and
+a value off that grid is refused, so no comparison depends on float rounding.
+
+Contact rule
+------------
+
+A diffusion net takes a contact at every node when it is VDD or VSS, the output or a stage
+output, drives a gate, has terminals in both rows, has more than two diffusion terminals, or
+lies between the fingers of a literal. Every other net is an inner net with exactly two
+terminals in one row. It abuts without a contact when its two transistors are placed side
+by side; when they are not, it is split, and both of its ends are contacted. The placer and
+the reference enumeration read this rule from the same code in ``ombra/network.py``.
+
+Width
+-----
+
+The width of a row with no break, c, has every contacted net shared by its two abutting
+transistors and every inner net abutted without a contact. Each event that departs from
+that adds a penalty c_p, so that c_r = c + Σ c_p:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - c_p
+   * - a break after a contacted net
+     - L_DS
+   * - a break after an inner net, which is split by it
+     - 2 L_T(1) + L_DS - L_T(2)
+   * - an inner net split without a break at its end: it starts the row or a strip
+     - 2 L_T(1) - L_T(2)
+
+The third line is not in the paper, whose two penalties charge a break by the net at the
+current end of the row. When an inner net is placed at the start of the row or of a strip,
+its terminal can never abut, so the net loses its saving although no break follows it; it
+is charged once, when the split becomes certain. With it, c_r equals the width measured
+from the geometry in every case that the proof holds. The cell width is the larger c_r of
+the two rows; it is rounded up to whole 0.48 um sites only when the cell is drawn.
+
+Height
+------
+
+The height is m times the pitch, where m is the largest number of Metal1 segments that
+cross one column. A net other than VDD and VSS holds a segment from its leftmost to its
+rightmost contact over both rows; a net whose contacts all lie at one x needs none, so an
+inverter can reach m = 0. Segments are closed intervals, and two segments whose ends are at
+most 0.34 um apart cross the same column.
+
+The sweep runs left to right as transistors are appended. A column is counted once no
+later transistor can add a contact at or before it, which is left of the nearer end of the
+two rows. A net that holds a segment and still has unplaced transistors has its segment
+extended to the end of the row that holds them (the paper, section 3.4); without that, a
+column would be counted before the segments that later cross it. The m that the placer
+reports is the one that the sweep accumulated, not a recount of the finished layout.
+
+Modes and search
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - cost compared, least first
+   * - W
+     - width
+   * - WH
+     - width, then m
+   * - A
+     - area (width times height), then width, then m
+
+The search is the depth-first branch and bound of the paper's Fig. 2. It appends a PMOS
+transistor and then an NMOS transistor of the same input, trying those that abut the end of
+their row first; where an input repeats, any of its unplaced transistors may be paired. Two
+transistors with the same gate and nets are tried once. After each append the bound is the
+cost tuple of the partial placement, since penalties and counted tracks only grow, and a
+branch is cut unless its bound is below the best complete cost. A later layout therefore
+replaces the best only when it is strictly better, which keeps the first one found on ties.
+
+With R, the placer places one netlist of each class and keeps the least cost. The children
+of every series connection are permuted in both networks; since each node of the tree is a
+series connection in one of them, all children orders are tried. Two netlists fall in one
+class when they differ only by renaming inputs that occur once, which leaves every
+placement cost unchanged; inputs that repeat keep their names, so subtrees that hold them
+merge only when identical.
+
+``ombra place``
+---------------
+
+    ombra place --expr EXPR [--expr EXPR ...] --mode W|WH|A [--reorder] [--style relaxed|tgm]
+                [--fingers COUNT|NAME=COUNT,...] [--json]
+
+It prints the dimensions, both rows with their breaks and widths, m, width, height and area
+of the chosen mode, the number of complete and partial layouts the search visited, with
+``--reorder`` the number of netlist classes placed, and the optima of all three modes. A
+row is printed from left to right as nets and gates, ``-a-`` for a gate and ``|`` for a
+break. ``--style tgm`` aligns every P gate above its N gate on a grid of L_T(1), so that a
+break in either row widens both; it is for the survey's comparison with the paper.
+
+For AOI221, ``ombra place --expr '!(a&b | c&d | e)' --mode WH`` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - P row
+     - N row
+     - width, um
+     - m
+   * - W, WH
+     - p2 -c- p1 -a- y -b- p1 -d- p2 -e- VDD
+     - n2 -c- y -a- n1 -b- VSS -d- n2 | y -e- VSS
+     - 2.860
+     - 4
+   * - A
+     - y -a- p1 -b- y | VDD -e- p2 -c- p1 -d- p2
+     - y -a- n1 -b- VSS -e- y -c- n2 -d- VSS
+     - 3.060
+     - 2
+
+Cells
+-----
+
+``ombra cell NAME`` places the source's function as written, in WH unless ``--mode`` or
+the source's ``mode`` key names another, and draws it in those orders. A source may pin
+its gate order with ``order``; only the test cases in tests/cases do. The generator draws
+each input once, in one gate order for both rows, and no fingers yet; a placement outside
+that is refused before anything is drawn. ``make cells`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - P row
+     - N row
+     - m
+     - sites
+     - free tracks
+   * - INV_X1
+     - y -a- VDD
+     - y -a- VSS
+     - 0
+     - 3
+     - 9
+   * - NAND2_X1
+     - y -a- VDD -b- y
+     - y -a- n1 -b- VSS
+     - 1
+     - 4
+     - 9
+   * - AOI21_X1
+     - p1 -a1- y -a2- p1 -b- VDD
+     - y -a1- n1 -a2- VSS -b- y
+     - 2
+     - 5
+     - 7
+   * - OAI211_X1
+     - y -a1- p1 -a2- VDD -b- y -c- VDD
+     - n1 -a1- y -a2- n1 -b- n2 -c- VSS
+     - 2
+     - 5
+     - 7
+
+For AOI21_X1, ``ombra cell AOI21_X1`` and ``ombra cell AOI21_X1 --mode A`` were run on the
+source as committed and on a scratch copy whose function was rewritten as the other
+netlist class, ``!(b | a1&a2)``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - mode
+     - row width, um
+     - m
+     - sites
+     - free tracks
+   * - ``!(a1&a2 | b)``, as committed
+     - WH
+     - 1.530
+     - 2
+     - 5
+     - 7 (k = 2, 3, 5, 13 to 16)
+   * - ``!(a1&a2 | b)``, as committed
+     - A
+     - 1.530
+     - 2
+     - 5
+     - 7 (k = 2, 3, 5, 13 to 16)
+   * - ``!(b | a1&a2)``
+     - WH
+     - 1.530
+     - 2
+     - 5
+     - 7 (k = 2, 3, 5, 13 to 16)
+   * - ``!(b | a1&a2)``
+     - A
+     - 2.040
+     - 1
+     - 6
+     - 7 (k = 2, 3, 5, 13 to 16)
+
+In the committed netlist no layout has m below 2, so A picks what WH picks. In the other
+class, A trades a break for one track and the cell grows by a site, yet the drawn cell has
+no more free tracks, because the generator's channel tracks do not follow m one for one.
+This is why ``ombra cell`` places in WH by default (design review DR-5).
+
+Proof
+-----
+
+``python3 -m ombra.reference`` is a second program that shares no cost, width or sweep code
+with the placer. For each netlist it enumerates every gate order, every pairing of a
+repeated input's transistors and every orientation of each transistor, takes each row's
+width from the geometry (L_T(i) over each stretch between contacts plus L_DS per break) and
+m from a fresh count of overlapping intervals, and keeps the least cost of each mode. Its
+optima are committed in tests/cases/enumeration.json, which names the command that wrote
+it. The netlists are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - netlists
+     - layouts each
+   * - read-once, 1 to 5 inputs, relaxed
+     - 1, 2, 4, 10, 24
+     - 4, 32, 384, 6,144, 122,880
+   * - read-once, 1 to 4 inputs, tgm
+     - 1, 2, 4, 10
+     - as above
+   * - tests/cases/placement.yaml: repeated inputs, fingers, two stages
+     - 11
+     - 4 to 491,520
+   * - every netlist class of the read-once functions of 1 to 4 inputs
+     - 17 functions
+     - as above
+
+``python3 -m ombra.proof`` places every netlist in W, WH and A and compares the whole cost
+tuple with the fixture; places each function of up to four inputs with R and compares with
+the least optimum over its classes, and the class count with the fixture's; and, at five
+inputs, compares R with the least of the placer's own results over the classes. The run at
+the commit that carries this page compared 324 costs, of which none differed.
+
+Two deliberate test bugs are kept in tests/faults and run by signoff's faults check as
+``[[fault]]`` entries whose command is ``python3 -m ombra.proof``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - change
+     - costs that differ, whole proof
+     - named cases that differ, W / WH / A
+   * - track_extension
+     - no segment is extended past the row end
+     - 157 of 324
+     - 0 / 8 / 9
+   * - lt1_for_lt2
+     - the inner-net penalty uses L_T(1) for L_T(2)
+     - 4 of 324
+     - 1 / 1 / 1
+
+W orders by width alone, so no case can show a wrong track count in W. The cases
+inner_break_width (W and WH) and inner_break_area (A) are in the list because their optima
+split an inner net; tests/test_placement.py applies each patch to a copy and checks these
+counts.
+
+Search effort
+-------------
+
+For the 24 read-once netlists of five inputs, the branch and bound reached a median of
+0.002% of the 122,880 complete layouts that the enumeration visits, in each of W, WH and A
+(at most 0.004%), against a goal of 1% or less. ``python3 -m ombra.proof`` prints these
+figures in every CI run; they are a benchmark and are not gated.

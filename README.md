@@ -12,7 +12,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayo
 
 `make signoff` ends with the verdict of `signoff run signoff/ombra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the project's one list of unmet figures and of the cells, studies and faults not built yet.
 
-One cell is built with `ombra cell NAME`, which prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell.
+The placer is run on its own with `ombra place --expr '!(a1&a2 | b)' --mode WH`, which prints the P and N rows in the order it chose, their diffusion breaks, the number m of Metal1 tracks, the width, height and area, and the optima of the modes W, WH and A; `--reorder` places every netlist of the function, and `--json` prints the same as JSON. `make proof` compares the placer with the reference enumeration committed in `tests/cases/enumeration.json`, and `make fixture` writes that file again.
+
+One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell.
 
 ## Cells
 
@@ -24,17 +26,17 @@ One cell is built with `ombra cell NAME`, which prints its width in sites, its a
 | OAI211_X1 | Y = !((A1 \| A2) & B & C) | none |
 | BIASTAP | ties NWell to VNW and the p-well to VPW | none |
 
-The template, its measured dimensions and the area table are in `doc/template.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
+The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| ombra/ | the Python package: networks, cell generator, bias tap, views, own checks, command line |
+| ombra/ | the Python package: networks, placer, reference enumeration, cell generator, bias tap, views, own checks, command line |
 | cells/ | one YAML source per cell, with its generated CDL and Verilog |
 | lef/ | the generated LEF abstracts and the `ombra_dh` site |
 | signoff/ | ombra.toml, the locked ombra.limits.toml, and pending |
-| doc/ | template, design review, budget |
-| tests/ | pytest, with cases/ for inputs the project writes and faults/ for test-bug patches |
+| doc/ | template, placement, design review, budget |
+| tests/ | pytest, with cases/ for inputs and fixtures the project writes and faults/ for test-bug patches |
 
 GDS, extraction output and waveforms are written under `build/` and never committed.
