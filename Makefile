@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := INV_X1 NAND2_X1 AOI21_X1 OAI211_X1 BIASTAP
 
-.PHONY: cells ties signoff test measure proof fixture
+.PHONY: cells ties char views signoff test measure proof fixture
 
 cells:
 	@for cell in $(CELLS); do $(PYTHON) -m ombra cell $$cell || exit 1; done
@@ -9,7 +9,16 @@ cells:
 ties: cells
 	$(PYTHON) -m ombra ties BIASTAP
 
-signoff: cells ties
+char:
+	$(PYTHON) -m ombra char
+
+# the views to commit, from the last build
+views:
+	cp build/cdl/*.cdl build/verilog/*.v cells/
+	cp build/lef/*.lef lef/
+	mkdir -p lib && cp build/lib/*.lib lib/
+
+signoff: cells ties char
 	signoff run signoff/ombra.toml
 
 test:

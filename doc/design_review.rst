@@ -190,11 +190,13 @@ Review findings
        both corners would take about 49 minutes on two cores, and the budget
        had no line for the kit-cell routing or the survey.
      - blocks release
-     - Planned and not built: every side state runs at the grid's corner
-       points first, and full tables only for the slowest; the time per
-       transient is capped and measured on INV_X1; every stage has a budget
-       line.
-     - Pending rows ombra:liberty and ombra:arcs.
+     - ``ombra char`` runs every side state at the grid's four corner
+       points first, and full tables only for the states that are slowest at
+       one of them; the time per transient is measured on INV_X1; every stage
+       has a budget line.
+     - tests/test_char.py (the slowest state in either order); signoff's
+       liberty and arcs checks; the transient time and the characterisation
+       stage in doc/budget.rst.
 
 Probe findings
 --------------

@@ -141,11 +141,12 @@ def _build_cell(name, root, magic, mode):
     cell = layout.cell(name)
     yaml_path = f"cells/{name}.yaml"
     views_of = tap if src.kind == "tap" else views
+    built = root / "build"
     texts = {
-        root / "lef" / f"{name}.lef": views.lef(layout, cell, name, inputs, outputs, yaml_path),
-        root / "lef" / f"{t.SITE}.lef": views.site_lef(),
-        root / "cells" / f"{name}.cdl": views_of.cdl(src),
-        root / "cells" / f"{name}.v": views_of.verilog(src),
+        built / "lef" / f"{name}.lef": views.lef(layout, cell, name, inputs, outputs, yaml_path),
+        built / "lef" / f"{t.SITE}.lef": views.site_lef(),
+        built / "cdl" / f"{name}.cdl": views_of.cdl(src),
+        built / "verilog" / f"{name}.v": views_of.verilog(src),
     }
     tracks = free_tracks(layout, cell)
 

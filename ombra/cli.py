@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import build, cellgen, devices, measure, network, place, source, ties
+from . import build, cellgen, char, devices, measure, network, place, source, ties
 from .sizes import SizeError, Sizes
 
 
@@ -28,6 +28,27 @@ def _measure(args):
     if args.write:
         measure.write(figures)
         print(f"written to {measure.MEASURED}")
+    return 0
+
+
+def _char(args):
+    try:
+        results, worker, wall = char.characterise(args.root, args.cells or None, args.jobs,
+                                                  args.corner or None)
+        written = char.write_views(args.root, results)
+    except (char.CharError, source.SourceError) as error:
+        print(f"ombra char: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    transients = sum(worker.transients.values())
+    seconds = sum(worker.seconds.values())
+    print(f"{transients} transients in {wall:.1f} s on {worker.workers} workers, "
+          f"{seconds:.1f} core-seconds of ngspice")
+    for cell in sorted(worker.transients):
+        share = worker.seconds[cell] / worker.transients[cell]
+        print(f"  {cell:<10} {worker.transients[cell]:>5} transients, {share:.3f} core-seconds each "
+              "(leakage runs included)")
     return 0
 
 
@@ -143,6 +164,12 @@ def main(argv=None):
     cell.add_argument("--mode", choices=place.MODES,
                       help="placement mode; the source's own or WH by default")
     cell.set_defaults(run=_cell)
+    charact = commands.add_parser("char", help="characterise cells into Liberty")
+    charact.add_argument("cells", nargs="*")
+    charact.add_argument("--root", default=".")
+    charact.add_argument("--jobs", type=int, help="ngspice workers; all cores by default")
+    charact.add_argument("--corner", action="append", help="one corner only")
+    charact.set_defaults(run=_char)
     placer = commands.add_parser("place", help="order the transistors of a gate")
     placer.add_argument("--expr", action="append", required=True,
                         help="'!(...)', or 'x = !(...)' for each stage before the last")

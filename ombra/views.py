@@ -50,6 +50,28 @@ def verilog(source):
             + "endmodule\n")
 
 
+def verilog_timed(source, liberty_path, slew, load):
+    from pathlib import Path
+
+    # imported here so that building the other views does not load the Liberty parser
+    from . import liberty
+
+    net = source.net
+    arcs = []
+    for pin in net.inputs:
+        rise, fall = (liberty.lookup(liberty_path, source.name, pin, edge, slew, load)
+                      for edge in ("rise", "fall"))
+        arcs.append(f"    ({pin} => {net.output}) = ({rise:.7g}, {fall:.7g});\n")
+
+    plain = verilog(source)
+    start = plain.index(f"module {source.name} ")
+    end = plain.rindex("endmodule")
+    return (plain[:start] + "`timescale 1ns/1ps\n" + plain[start:end]
+            + f"  // delays from {Path(liberty_path).name} at slew {slew:g} ns, load {load:g} pF\n"
+            + "  specify\n" + "".join(arcs) + "  endspecify\n"
+            + plain[end:])
+
+
 def site_lef():
     return (banner("#", "ombra/template.py")
             + "VERSION 5.8 ;\n"

@@ -44,7 +44,7 @@ def _devices(cdl):
 
 def test_nand2_cdl_has_two_stacks(central):
     root, _ = central
-    devices = _devices((root / "cells" / "NAND2_X1.cdl").read_text())
+    devices = _devices((root / "build" / "cdl" / "NAND2_X1.cdl").read_text())
     nmos = [d for d in devices if d[5] == "sg13_lv_nmos"]
     assert len(nmos) == 4
     inner = {}
@@ -61,22 +61,23 @@ def test_nand2_cdl_has_two_stacks(central):
 
 def test_legs_are_half_the_kit_widths(central):
     root, _ = central
-    devices = _devices((root / "cells" / "INV_X1.cdl").read_text())
+    devices = _devices((root / "build" / "cdl" / "INV_X1.cdl").read_text())
     widths = sorted((d[5], d[6]) for d in devices)
     assert widths == [("sg13_lv_nmos", "w=0.370u")] * 2 + [("sg13_lv_pmos", "w=0.560u")] * 2
 
 
 def test_lef_has_site_and_pins(central):
     root, _ = central
-    lef = (root / "lef" / "NAND2_X1.lef").read_text()
+    lef = (root / "build" / "lef" / "NAND2_X1.lef").read_text()
     assert "SITE ombra_dh ;" in lef and "SIZE 1.920 BY 7.560 ;" in lef
     assert re.findall(r"PIN (\w+)", lef) == ["A", "B", "Y", "VDD", "VSS"]
 
 
 def _outputs(root, name):
-    return [root / "build" / "gds" / f"{name}.gds", root / "cells" / f"{name}.cdl",
-            root / "cells" / f"{name}.v", root / "lef" / f"{name}.lef",
-            root / "build" / "cells" / name]
+    return [root / "build" / "gds" / f"{name}.gds", root / "build" / "cdl" / f"{name}.cdl",
+            root / "build" / "verilog" / f"{name}.v", root / "build" / "lef" / f"{name}.lef",
+            root / "build" / "cells" / name, root / "cells" / f"{name}.cdl",
+            root / "lef" / f"{name}.lef"]
 
 
 def _ombra(root, *args):

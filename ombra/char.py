@@ -1,0 +1,565 @@
+import concurrent.futures
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import network
+
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+GRID_CORNERS = ((0, 0), (0, 6), (6, 0), (6, 6))
+CAPACITANCE_POINT = (1, 1)
+VERILOG_POINT = (1, 1)
+TYPICAL = "typ_1p20V_25C"
+CHUNK = 25
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(root="."):
+    path = Path(root) / "signoff" / "ombra.limits.toml"
+    if not path.is_file():
+        raise CharError(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: not valid TOML ({error})") from None
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+             for c in data.get("corner", [])]
+    if not found:
+        raise CharError(f"{path} names no corner")
+    return found
+
+
+def kit_models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+# arcs and side states
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    sense: str
+    states: tuple
+
+
+def _value(tree, assignment):
+    return not network.evaluate(tree, {k.lower(): bool(v) for k, v in assignment.items()})
+
+
+def arcs_of(inputs, tree):
+    """Each input's arc to the output, with every side state that lets it switch Y."""
+    found = []
+    for pin in inputs:
+        side = [name for name in inputs if name != pin]
+        states, senses = [], set()
+        for values in itertools.product((0, 1), repeat=len(side)):
+            state = dict(zip(side, values))
+            low = _value(tree, {**state, pin: 0})
+            high = _value(tree, {**state, pin: 1})
+            if low != high:
+                states.append(tuple(sorted(state.items())))
+                senses.add("positive_unate" if high else "negative_unate")
+        if not states:
+            raise CharError(f"input {pin} never switches the output")
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        found.append(Arc(pin, sense, tuple(states)))
+    return found
+
+
+def input_edge(arc, edge):
+    """Input levels before and after the edge that gives the output edge 'rise' or 'fall'."""
+    if arc.sense == "non_unate":
+        raise CharError(f"{arc.pin}: non-unate arcs are not characterised")
+    rising_in = (edge == "rise") == (arc.sense == "positive_unate")
+    return (0, 1) if rising_in else (1, 0)
+
+
+def slowest(candidates):
+    """States that are the slowest at one or more of their points, from {state: [delays]}."""
+    if not candidates:
+        raise CharError("no side state to choose from")
+    lengths = {len(delays) for delays in candidates.values()}
+    if len(lengths) != 1:
+        raise CharError("side states were run at different points")
+    chosen = []
+    for index in range(lengths.pop()):
+        worst = max(candidates, key=lambda state: (candidates[state][index], state))
+        if worst not in chosen:
+            chosen.append(worst)
+    return chosen
+
+
+# benches
+
+@dataclass
+class Point:
+    pin: str
+    edge: str
+    state: tuple
+    slew: int
+    load: int
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: Corner
+    netlist: Path
+    ports: list
+    inputs: list
+    arcs: dict
+    points: list = field(default_factory=list)
+    leakage: bool = False
+
+
+def _netlist_ports(path, cell):
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if match is None:
+        raise CharError(f"{path} holds no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def header(job):
+    models = kit_models() / "models"
+    process = job.corner.process
+    libraries = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+                 ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                 ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{process}")]
+    lines = [f"* ombra char {job.cell} at {job.corner.name}"]
+    lines += [f".lib {models / name} {section}" for name, section in libraries]
+    levels = " ".join(f"{pin.lower()}_0=0 {pin.lower()}_1=0" for pin in job.inputs)
+    lines += [f".temp {job.corner.temp:g}",
+              f".param vdd={job.corner.vdd:g} ramp=1e-10 tedge=1e-10 cload=1e-15 {levels}",
+              f".include \"{job.netlist}\"",
+              f"xdut {' '.join(port.lower() for port in job.ports)} {job.cell}",
+              "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvnw vnw 0 {vdd}", "vvpw vpw 0 0"]
+    for pin in job.inputs:
+        name = pin.lower()
+        lines.append(f"v{name} {name} 0 pwl(0 {{{name}_0}} {{tedge}} {{{name}_0}} "
+                     f"{{tedge+ramp}} {{{name}_1}})")
+    lines += ["cload y 0 {cload}", ".option method=gear reltol=1e-4 abstol=1e-13"]
+    return lines
+
+
+def window(corner, slew, load):
+    """Edge start and stop time in s; the stop leaves room for the slowest output edge."""
+    ramp = slew / 0.6 * 1e-9
+    start = 0.05e-9
+    stop = start + ramp + (1.5 + 60 * load * 1.2 / corner.vdd) * 1e-9
+    return ramp, start, stop
+
+
+def _levels(job, point):
+    arc = job.arcs[point.pin]
+    before, after = input_edge(arc, point.edge)
+    levels = {}
+    for pin in job.inputs:
+        if pin == point.pin:
+            levels[pin] = (before, after)
+        else:
+            value = dict(point.state)[pin]
+            levels[pin] = (value, value)
+    return levels
+
+
+def transient_lines(job, index, point):
+    vdd = job.corner.vdd
+    slew, load = SLEWS[point.slew], LOADS[point.load]
+    ramp, start, stop = window(job.corner, slew, load)
+    step = max(1e-12, min(10e-12, ramp / 20))
+    lines = [f"alterparam ramp={ramp:.6e}", f"alterparam tedge={start:.6e}",
+             f"alterparam cload={load * 1e-12:.6e}"]
+    for pin, (before, after) in _levels(job, point).items():
+        lines.append(f"alterparam {pin.lower()}_0={before * vdd:g}")
+        lines.append(f"alterparam {pin.lower()}_1={after * vdd:g}")
+    before, after = _levels(job, point)[point.pin]
+    sense_in = "rise" if after > before else "fall"
+    edge = point.edge
+    name = point.pin.lower()
+    low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+    lines += ["reset", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+              f"meas tran tin when v({name})={vdd / 2:g} {sense_in}=1",
+              f"meas tran tout when v(y)={vdd / 2:g} {edge}=1",
+              f"meas tran tfirst when v(y)={low * vdd:g} {edge}=1",
+              f"meas tran tlast when v(y)={high * vdd:g} {edge}=1",
+              f"meas tran qdd integ i(vvdd) from=0 to={stop:.6e}",
+              f"meas tran qnw integ i(vvnw) from=0 to={stop:.6e}",
+              f"meas tran qin integ i(v{name}) from=0 to={stop:.6e}",
+              f"meas tran ibefore avg i(vvdd) from=0 to={start * 0.9:.6e}",
+              f"meas tran iafter avg i(vvdd) from={stop * 0.95:.6e} to={stop:.6e}",
+              f"echo \"ombra {index} $&tin $&tout $&tfirst $&tlast $&qdd $&qnw $&qin "
+              f"$&ibefore $&iafter {stop:.6e}\""]
+    return lines
+
+
+def leakage_lines(job):
+    lines = []
+    for index, values in enumerate(itertools.product((0, 1), repeat=len(job.inputs))):
+        for pin, value in zip(job.inputs, values):
+            level = value * job.corner.vdd
+            lines += [f"alterparam {pin.lower()}_0={level:g}", f"alterparam {pin.lower()}_1={level:g}"]
+        lines += ["reset", "op",
+                  f"let leak = -(i(vvdd) + i(vvnw)) * {job.corner.vdd:g}",
+                  f"echo \"ombra {index} $&leak\""]
+    return lines
+
+
+def deck(job):
+    lines = header(job) + [".control"]
+    if job.leakage:
+        lines += leakage_lines(job)
+    else:
+        for index, point in enumerate(job.points):
+            lines += transient_lines(job, index, point)
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def spiceinit():
+    osdi = kit_models() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    return "\n".join(lines + [f"osdi {osdi / name}" for name in OSDI]) + "\n"
+
+
+def parse(text, expected, width, source="ngspice output"):
+    """Values of the 'ombra' lines, one per run, each with 'width' numbers."""
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("ombra "):
+            continue
+        words = line.split()[1:]
+        try:
+            index = int(words[0])
+            values = [float(word) for word in words[1:]]
+        except (ValueError, IndexError):
+            raise CharError(f"{source}: unreadable line '{line}'") from None
+        if len(values) != width or not all(math.isfinite(v) for v in values):
+            raise CharError(f"{source}: run {index} has a missing measurement: '{line}'")
+        rows[index] = values
+    missing = [i for i in range(expected) if i not in rows]
+    if missing:
+        raise CharError(f"{source}: no result for run {missing[0]} of {expected}")
+    return [rows[i] for i in range(expected)]
+
+
+def measured(job, values):
+    """Delay, transition (ns), internal energy (pJ) and input capacitance (pF) of each run."""
+    vdd = job.corner.vdd
+    results = []
+    for point, row in zip(job.points, values):
+        t_in, t_out, first, last, q_dd, q_nw, q_in, before, after, stop = row
+        if not (0 < t_in < stop and 0 < t_out <= stop and 0 < first <= last <= stop):
+            raise CharError(f"{job.cell} {point.pin} {point.edge}: a crossing lies outside "
+                            f"the window of {stop * 1e9:.2f} ns")
+        load = LOADS[point.load] * 1e-12
+        supplied = -vdd * (q_dd + q_nw)
+        leakage = -vdd * (before * t_in + after * (stop - t_in))
+        charged = load * vdd * vdd if point.edge == "rise" else 0.0
+        results.append({"delay": (t_out - t_in) * 1e9, "transition": (last - first) * 1e9,
+                        "energy": (supplied - leakage - charged) * 1e12,
+                        "capacitance": abs(q_in) / vdd * 1e12})
+    return results
+
+
+def run(job, folder, ngspice="ngspice"):
+    """Run one job's deck in its own folder; returns its parsed rows and core-seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / "bench.sp"
+    path.write_text(deck(job))
+    if shutil.which(ngspice) is None:
+        raise CharError(f"ngspice ('{ngspice}') is not on PATH")
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen([ngspice, "-b", path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / "ngspice.log").read_text()
+    if process.returncode != 0:
+        raise CharError(f"ngspice failed on {path} (exit {process.returncode}); see its log")
+    count = 2 ** len(job.inputs) if job.leakage else len(job.points)
+    rows = parse(text, count, 1 if job.leakage else 10, str(folder / "ngspice.log"))
+    return rows, usage.ru_utime + usage.ru_stime
+
+
+def _significant(value):
+    return float(f"{value:.7g}")
+
+
+# one library
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    inputs: list
+    function: str
+    tree: object
+    area: float
+    netlist: Path = None
+    ports: list = None
+    arcs: list = None
+
+
+class Characteriser:
+    def __init__(self, cells, corner_list, folder, workers=None, ngspice="ngspice"):
+        self.cells = cells
+        self.corners = corner_list
+        self.folder = Path(folder)
+        self.workers = workers or os.cpu_count() or 1
+        self.ngspice = ngspice
+        self.seconds = {}
+        self.transients = {}
+        self.count = 0
+
+    def _run_all(self, jobs):
+        results = [None] * len(jobs)
+        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
+            futures = {}
+            for index, job in enumerate(jobs):
+                self.count += 1
+                folder = self.folder / "runs" / f"{self.count:05d}"
+                futures[pool.submit(run, job, folder, self.ngspice)] = index
+            for future in concurrent.futures.as_completed(futures):
+                index = futures[future]
+                rows, seconds = future.result()
+                job = jobs[index]
+                self.seconds[job.cell] = self.seconds.get(job.cell, 0.0) + seconds
+                if not job.leakage:
+                    self.transients[job.cell] = self.transients.get(job.cell, 0) + len(job.points)
+                results[index] = rows
+        return results
+
+    def _job(self, cell, corner, points=(), leakage=False):
+        return Job(cell.name, corner, cell.netlist, cell.ports, cell.inputs,
+                   {arc.pin: arc for arc in cell.arcs}, list(points), leakage)
+
+    def _chunks(self, cell, corner, points):
+        return [self._job(cell, corner, points[i:i + CHUNK]) for i in range(0, len(points), CHUNK)]
+
+    def characterise(self):
+        results = {}
+        for corner in self.corners:
+            gates = [cell for cell in self.cells if cell.kind == "gate"]
+
+            # side states at the grid corners
+            trial = []
+            for cell in gates:
+                for arc in cell.arcs:
+                    if len(arc.states) < 2:
+                        continue
+                    for edge in ("rise", "fall"):
+                        points = [Point(arc.pin, edge, state, s, l)
+                                  for state in arc.states for s, l in GRID_CORNERS]
+                        trial.append((cell, arc, edge, self._job(cell, corner, points)))
+            chosen = {}
+            for (cell, arc, edge, job), rows in zip(trial, self._run_all([t[3] for t in trial])):
+                delays = {}
+                for point, values in zip(job.points, measured(job, rows)):
+                    delays.setdefault(point.state, []).append(values["delay"])
+                chosen[cell.name, arc.pin, edge] = slowest(delays)
+
+            # full tables of the slowest states, and leakage
+            planned = []
+            for cell in gates:
+                for arc in cell.arcs:
+                    for edge in ("rise", "fall"):
+                        states = chosen.get((cell.name, arc.pin, edge), list(arc.states))
+                        points = [Point(arc.pin, edge, state, s, l) for state in states
+                                  for s in range(len(SLEWS)) for l in range(len(LOADS))]
+                        for job in self._chunks(cell, corner, points):
+                            planned.append((cell, job))
+                planned.append((cell, self._job(cell, corner, leakage=True)))
+            outcome = self._run_all([job for _, job in planned])
+
+            for cell in self.cells:
+                rows = [(job, rows) for (owner, job), rows in zip(planned, outcome)
+                        if owner is cell]
+                results[corner.name, cell.name] = self._result(cell, corner, rows)
+        return results
+
+    def _result(self, cell, corner, rows):
+        data = {"cell": cell.name, "corner": corner.name, "process": corner.process,
+                "vdd": corner.vdd, "temp": corner.temp, "area": cell.area, "kind": cell.kind,
+                "inputs": cell.inputs, "output": "Y" if cell.kind == "gate" else None,
+                "function": cell.function, "slews": list(SLEWS), "loads": list(LOADS),
+                "generator": "ombra char"}
+        if cell.kind != "gate":
+            return data
+        tables = {}
+        leakage = []
+        for job, values in rows:
+            if job.leakage:
+                for index, states in enumerate(itertools.product((0, 1), repeat=len(cell.inputs))):
+                    leakage.append({"when": dict(zip(cell.inputs, states)),
+                                    "power": _significant(values[index][0] * 1e12)})
+                continue
+            for point, figures in zip(job.points, measured(job, values)):
+                tables.setdefault((point.pin, point.edge), {}).setdefault(
+                    point.state, {})[point.slew, point.load] = figures
+        arcs, capacitance = [], {}
+        for arc in cell.arcs:
+            entry = {"pin": arc.pin, "sense": arc.sense}
+            for edge in ("rise", "fall"):
+                by_state = tables[arc.pin, edge]
+                grid = {"states": [dict(state) for state in by_state], "delay": [],
+                        "transition": [], "energy": []}
+                for s in range(len(SLEWS)):
+                    rows_out = {"delay": [], "transition": [], "energy": []}
+                    for l in range(len(LOADS)):
+                        worst = max(by_state, key=lambda state: (by_state[state][s, l]["delay"], state))
+                        for key in rows_out:
+                            rows_out[key].append(_significant(by_state[worst][s, l][key]))
+                    for key in rows_out:
+                        grid[key].append(rows_out[key])
+                entry[edge] = grid
+                worst = max(by_state, key=lambda state: (by_state[state][CAPACITANCE_POINT]["delay"], state))
+                input_edge_name = "rise" if input_edge(arc, edge)[1] else "fall"
+                capacitance.setdefault(arc.pin, {})[input_edge_name] = _significant(
+                    by_state[worst][CAPACITANCE_POINT]["capacitance"])
+            arcs.append(entry)
+        data.update({"arcs": arcs, "capacitance": capacitance, "leakage": leakage})
+        return data
+
+
+# the command
+
+def _area(root, name):
+    path = Path(root) / "build" / "lef" / f"{name}.lef"
+    if not path.is_file():
+        raise CharError(f"{path} is missing; build the cell with 'ombra cell {name}' first")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.M)
+    if size is None:
+        raise CharError(f"{path} gives no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 4)
+
+
+def _function(tree):
+    def text(node, top=False):
+        if isinstance(node, network.Literal):
+            return node.name.upper()
+        joiner = "&" if isinstance(node, network.Series) else "|"
+        inner = joiner.join(text(child) for child in node.children)
+        return inner if top else f"({inner})"
+    return f"!({text(tree, True)})"
+
+
+def load_cells(root, names):
+    from . import source
+    cells = []
+    for name in names:
+        src = source.load(name, root)
+        if src.kind == "tap":
+            cells.append(Cell(name, "tap", [], "", None, _area(root, name)))
+            continue
+        tree = src.net.pull_down
+        cell = Cell(name, "gate", list(src.net.inputs), _function(tree), tree, _area(root, name))
+        cell.arcs = arcs_of(cell.inputs, tree)
+        cells.append(cell)
+    return cells
+
+
+def extract(root, cells, folder, config="signoff/ombra.toml"):
+    """Netlists as signoff extracts them, so that the tables fit what signoff simulates."""
+    gates = [cell for cell in cells if cell.kind == "gate"]
+    if not gates:
+        return
+    if shutil.which("signoff") is None:
+        raise CharError("signoff is not on PATH")
+    target = Path(folder) / "extracted"
+    done = subprocess.run(["signoff", "extract", config, *[c.name for c in gates], "--to",
+                           str(target.resolve()), "--out", str((Path(folder) / "extract").resolve())],
+                          cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CharError(f"signoff extract failed: {done.stdout[-400:]}{done.stderr[-400:]}")
+    for cell in gates:
+        cell.netlist = (target / f"{cell.name}.spice").resolve()
+        if not cell.netlist.is_file():
+            raise CharError(f"signoff extract wrote no {cell.netlist}")
+        cell.ports = _netlist_ports(cell.netlist, cell.name)
+        wanted = {"Y", "VDD", "VSS", "VNW", "VPW", *cell.inputs}
+        if set(cell.ports) != wanted:
+            raise CharError(f"{cell.netlist}: ports {cell.ports}, expected {sorted(wanted)}")
+
+
+def characterise(root=".", names=None, workers=None, corner_names=None, ngspice="ngspice"):
+    root = Path(root)
+    names = names or sorted(path.stem for path in (root / "cells").glob("*.yaml"))
+    folder = root / "build" / "char"
+    if (folder / "runs").exists():
+        shutil.rmtree(folder / "runs")
+    cells = load_cells(root, names)
+    chosen = corners(root)
+    if corner_names:
+        unknown = set(corner_names) - {c.name for c in chosen}
+        if unknown:
+            raise CharError(f"unknown corner {', '.join(sorted(unknown))}")
+        chosen = [c for c in chosen if c.name in corner_names]
+    extract(root, cells, folder)
+    start = time.monotonic()
+    worker = Characteriser(cells, chosen, folder, workers, ngspice)
+    results = worker.characterise()
+    for (corner, cell), data in results.items():
+        path = folder / corner / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return results, worker, time.monotonic() - start
+
+
+def library_name(corner):
+    return f"ombra_tile_{corner}"
+
+
+def write_views(root, fresh=None):
+    """Liberty of every corner from the stored results of every cell, and the timed Verilog."""
+    from . import liberty, source, views
+    root = Path(root)
+    names = sorted(path.stem for path in (root / "cells").glob("*.yaml"))
+    written = []
+    for corner in corners(root):
+        results = []
+        for name in names:
+            path = root / "build" / "char" / corner.name / f"{name}.json"
+            if not path.is_file():
+                raise CharError(f"no results for {name} at {corner.name}; run 'ombra char {name}'")
+            try:
+                results.append(json.loads(path.read_text()))
+            except json.JSONDecodeError as error:
+                raise CharError(f"{path}: not valid JSON ({error})") from None
+        target = root / "build" / "lib" / f"{library_name(corner.name)}.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        liberty.write_library(target, corner.name, results)
+        written.append(target)
+
+    typical = root / "build" / "lib" / f"{library_name(TYPICAL)}.lib"
+    for name in names:
+        src = source.load(name, root)
+        if src.kind != "gate":
+            continue
+        slew, load = SLEWS[VERILOG_POINT[0]], LOADS[VERILOG_POINT[1]]
+        target = root / "build" / "verilog" / f"{name}.v"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(views.verilog_timed(src, typical, slew, load))
+        written.append(target)
+    return written

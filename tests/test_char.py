@@ -1,0 +1,119 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from ombra import char, network
+from conftest import ROOT
+
+TYPICAL = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_state_in_either_order(order):
+    fast, slow = (("B", 0),), (("B", 1),)
+    states = [(fast, [0.10, 0.20, 0.30, 0.40]), (slow, [0.11, 0.21, 0.31, 0.41])]
+    if order:
+        states.reverse()
+    assert char.slowest(dict(states)) == [slow]
+
+
+def test_states_slowest_at_different_points_are_both_kept():
+    first, second = (("B", 0),), (("B", 1),)
+    chosen = char.slowest({first: [0.1, 0.5], second: [0.2, 0.4]})
+    assert sorted(chosen) == [first, second]
+
+
+def test_no_state_fails():
+    with pytest.raises(char.CharError, match="no side state"):
+        char.slowest({})
+
+
+def test_aoi21_side_states():
+    tree = network.parse("!(a1&a2 | b)")
+    arcs = {arc.pin: arc for arc in char.arcs_of(["A1", "A2", "B"], tree)}
+    assert arcs["A1"].states == ((("A2", 1), ("B", 0)),)
+    assert len(arcs["B"].states) == 3
+    assert all(arc.sense == "negative_unate" for arc in arcs.values())
+    assert char.input_edge(arcs["B"], "rise") == (1, 0)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no result for run 0"),
+    ("ombra 0 1.0 2.0\n", "missing measurement"),
+    ("ombra 0 1.0 nan\n", "missing measurement"),
+    ("ombra x 1.0 2.0\n", "unreadable line"),
+    ("ombra 0 1.0 2.0 3.0\n", "no result for run 1"),
+])
+def test_missing_empty_or_garbled_output_fails(text, words):
+    with pytest.raises(char.CharError, match=words):
+        char.parse(text, 2 if "run 1" in words else 1, 3)
+
+
+def _job(points):
+    arc = char.Arc("A", "negative_unate", ((),))
+    return char.Job("INV_X1", TYPICAL, None, [], ["A"], {"A": arc}, points)
+
+
+def test_crossing_after_the_window_fails():
+    job = _job([char.Point("A", "rise", (), 0, 0)])
+    row = [1e-10, 2e-10, 1.5e-10, 3.5e-9, -1e-15, 0, -1e-15, 0, 0, 3e-9]
+    with pytest.raises(char.CharError, match="outside the window"):
+        char.measured(job, [row])
+    row[3] = 2.9e-9
+    assert char.measured(job, [row])[0]["transition"] == pytest.approx(2.75)
+
+
+@pytest.fixture(scope="module")
+def inverter(central, tmp_path_factory):
+    root, _ = central
+    if not (root / "signoff").exists():
+        shutil.copytree(ROOT / "signoff", root / "signoff")
+    (root / "lef").mkdir(exist_ok=True)
+    shutil.copy(root / "build" / "cdl" / "INV_X1.cdl", root / "cells")
+    shutil.copy(root / "build" / "lef" / "INV_X1.lef", root / "lef")
+    results, worker, _ = char.characterise(root, ["INV_X1"], corner_names=[TYPICAL.name])
+    return root, results[TYPICAL.name, "INV_X1"], worker
+
+
+def test_window_too_short_fails(inverter, monkeypatch):
+    root, _, _ = inverter
+    cells = char.load_cells(root, ["INV_X1"])
+    cells[0].netlist = root / "build" / "char" / "extracted" / "INV_X1.spice"
+    cells[0].ports = char._netlist_ports(cells[0].netlist, "INV_X1")
+    monkeypatch.setattr(char, "window", lambda corner, slew, load: (1e-10, 5e-11, 1.2e-10))
+    worker = char.Characteriser(cells, [TYPICAL], root / "build" / "short", workers=1)
+    job = worker._job(cells[0], TYPICAL, [char.Point("A", "rise", (), 6, 6)])
+    with pytest.raises(char.CharError, match="missing measurement"):
+        char.run(job, root / "build" / "short" / "run")
+
+
+def test_one_point_against_a_second_ngspice_run(inverter, tmp_path):
+    root, result, _ = inverter
+    models = char.kit_models() / "models"
+    netlist = root / "build" / "char" / "extracted" / "INV_X1.spice"
+    deck = (ROOT / "tests" / "cases" / "inv_x1_rise.sp").read_text()
+    (tmp_path / "bench.sp").write_text(deck.replace("{models}", str(models))
+                                       .replace("{netlist}", str(netlist)))
+    (tmp_path / ".spiceinit").write_text(char.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    found = re.search(r"^delay\s*=\s*(\S+)", done.stdout, re.M)
+    assert found, done.stdout[-2000:]
+    second = float(found.group(1)) * 1e9
+    first = result["arcs"][0]["rise"]["delay"][1][1]
+    assert first == pytest.approx(second, rel=0.02)
+
+
+def test_inverter_tables_and_leakage(inverter):
+    _, result, worker = inverter
+    arc = result["arcs"][0]
+    for edge in ("rise", "fall"):
+        delays = arc[edge]["delay"]
+        assert len(delays) == 7 and all(len(row) == 7 for row in delays)
+        assert all(row[0] < row[-1] for row in delays)
+    assert {entry["when"]["A"] for entry in result["leakage"]} == {0, 1}
+    assert 0.001 < result["capacitance"]["A"]["rise"] < 0.02
+    assert worker.transients["INV_X1"] == 98

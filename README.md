@@ -1,10 +1,10 @@
 # ombra-tile
 
-ombra-tile lays out static CMOS complex gates for IHP SG13G2 as double-height, body-biased leaf cells. A gate is given as a Boolean expression in a cell source under `cells/`. Its pull-down network is built from the expression and its pull-up network is the dual. The cell generator instances the kit's `sg13_lv_nmos` and `sg13_lv_pmos` through Magic's device generators, places them with klayout.db in the 7.56 um `ombra_dh` template, and writes the layout, the CDL schematic, the LEF abstract and a Verilog model. The NMOS bodies sit in an isolated p-well over nBuLay on the VPW port and the PMOS bodies in the NWell on the VNW port, so that a block designer can set the well bias; BIASTAP ties both wells to Metal3 bars.
+ombra-tile lays out static CMOS complex gates for IHP SG13G2 as double-height, body-biased leaf cells. A gate is given as a Boolean expression in a cell source under `cells/`. Its pull-down network is built from the expression and its pull-up network is the dual. The cell generator instances the kit's `sg13_lv_nmos` and `sg13_lv_pmos` through Magic's device generators, places them with klayout.db in the 7.56 um `ombra_dh` template, and writes the layout, the CDL schematic, the LEF abstract and a Verilog model. `ombra char` characterises the extracted cells in ngspice into Liberty at the kit's corners typ_1p20V_25C and slow_1p08V_125C. The NMOS bodies sit in an isolated p-well over nBuLay on the VPW port and the PMOS bodies in the NWell on the VNW port, so that a block designer can set the well bias; BIASTAP ties both wells to Metal3 bars.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayout, ngspice and the sign-off command `signoff` on the PATH. Python 3.11 or newer with the klayout module is needed for the package itself.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog and the sign-off command `signoff` on the PATH. Python 3.11 or newer is needed for the package itself; pip installs its klayout, PyYAML and liberty-parser modules. The Liberty files are written with liberty-parser's `liberty.types` groups, and read back with its parser.
 
     python3 -m pip install -e ".[test]"
     make signoff        # builds every cell from its source and signs the library off
@@ -16,6 +16,10 @@ The placer is run on its own with `ombra place --expr '!(a1&a2 | b)' --mode WH`,
 
 One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell.
 
+`make signoff` builds every cell (`make cells`), traces the tap's ties, characterises the library (`make char`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
+
+`ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance, leakage in every input state and the internal energy of each edge are written too. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's.
+
 ## Cells
 
 | cell | function | kit cell of the same function |
@@ -26,17 +30,19 @@ One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate 
 | OAI211_X1 | Y = !((A1 \| A2) & B & C) | none |
 | BIASTAP | ties NWell to VNW and the p-well to VPW | none |
 
-The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
+The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| ombra/ | the Python package: networks, placer, reference enumeration, cell generator, bias tap, views, own checks, command line |
+| ombra/ | the Python package: networks, placer, reference enumeration, cell generator, bias tap, views, characteriser, Liberty writer, own checks, command line |
 | cells/ | one YAML source per cell, with its generated CDL and Verilog |
 | lef/ | the generated LEF abstracts and the `ombra_dh` site |
+| lib/ | the generated Liberty files, one for each corner |
+| benches/ | ngspice decks for signoff's benches: the tap's bias-port bench |
 | signoff/ | ombra.toml, the locked ombra.limits.toml, and pending |
-| doc/ | template, placement, design review, budget |
+| doc/ | template, placement, datasheet, design review, budget |
 | tests/ | pytest, with cases/ for inputs and fixtures the project writes and faults/ for test-bug patches |
 
 GDS, extraction output and waveforms are written under `build/` and never committed.
