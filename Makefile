@@ -1,15 +1,21 @@
 PYTHON ?= python3
-CELLS := INV_X1 NAND2_X1 AOI21_X1 OAI211_X1 BIASTAP
+CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 
-.PHONY: cells ties char views signoff test measure proof fixture
+.PHONY: install install-test cells ties char views signoff test measure proof fixture
 
-cells:
+install:
+	$(PYTHON) -m pip install -q -e .
+
+install-test:
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+cells: install
 	@for cell in $(CELLS); do $(PYTHON) -m ombra cell $$cell || exit 1; done
 
-ties: cells
+ties: install cells
 	$(PYTHON) -m ombra ties BIASTAP
 
-char:
+char: install
 	$(PYTHON) -m ombra char
 
 # the views to commit, from the last build
@@ -18,17 +24,17 @@ views:
 	cp build/lef/*.lef lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 
-signoff: cells ties char
+signoff: install cells ties char
 	signoff run signoff/ombra.toml
 
-test:
+test: install-test
 	$(PYTHON) -m pytest -q
 
-measure:
+measure: install
 	$(PYTHON) -m ombra measure
 
-proof:
+proof: install
 	$(PYTHON) -m ombra.proof
 
-fixture:
+fixture: install
 	$(PYTHON) -m ombra.reference --out tests/cases/enumeration.json

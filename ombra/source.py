@@ -86,3 +86,26 @@ def parse(name, data, path="<source>"):
     if set(ports) != expected or len(ports) != len(expected):
         raise SourceError(f"{path}: ports must be {sorted(expected)}")
     return CellSource(name, kind, function, ports, legs, order, mode, kit_cell, kit_note, net)
+
+
+def names(root="."):
+    """Every cell that has a source under cells/."""
+    return sorted(path.stem for path in (Path(root) / "cells").glob("*.yaml"))
+
+
+def unlisted(root=".", config="signoff/ombra.toml"):
+    """Cells with a source that signoff's [library] lacks, and listed cells with no source."""
+    import tomllib
+    path = Path(root) / config
+    try:
+        listed = tomllib.loads(path.read_text())["library"]["cells"]
+    except FileNotFoundError:
+        raise SourceError(f"{path} is missing") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SourceError(f"{path}: no readable [library] cells ({error})") from None
+    sources = names(root)
+    problems = [f"{name} has a source in cells/ but is not in {config}"
+                for name in sources if name not in listed]
+    problems += [f"{name} is in {config} but has no source in cells/"
+                 for name in listed if name not in sources]
+    return problems

@@ -117,3 +117,11 @@ def test_inverter_tables_and_leakage(inverter):
     assert {entry["when"]["A"] for entry in result["leakage"]} == {0, 1}
     assert 0.001 < result["capacitance"]["A"]["rise"] < 0.02
     assert worker.transients["INV_X1"] == 98
+
+
+def test_missing_ngspice_fails(tmp_path):
+    job = _job([char.Point("A", "rise", (), 0, 0)])
+    job.netlist = tmp_path / "INV_X1.spice"
+    job.ports = ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
+    with pytest.raises(char.CharError, match="is not on PATH"):
+        char.run(job, tmp_path / "run", ngspice=str(tmp_path / "no-ngspice"))

@@ -6,9 +6,10 @@ ombra-tile lays out static CMOS complex gates for IHP SG13G2 as double-height, b
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog and the sign-off command `signoff` on the PATH. Python 3.11 or newer is needed for the package itself; pip installs its klayout, PyYAML and liberty-parser modules. The Liberty files are written with liberty-parser's `liberty.types` groups, and read back with its parser.
 
-    python3 -m pip install -e ".[test]"
-    make signoff        # builds every cell from its source and signs the library off
-    make test           # runs the tests
+    make signoff        # installs the package, builds and characterises every cell, signs the library off
+    make test           # installs the package with its test extras and runs the tests
+
+Each target installs what it needs into the Python that `PYTHON` names (`python3` by default) before it runs, so neither needs a step before it.
 
 `make signoff` ends with the verdict of `signoff run signoff/ombra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the project's one list of unmet figures and of the cells, studies and faults not built yet.
 
@@ -16,7 +17,7 @@ The placer is run on its own with `ombra place --expr '!(a1&a2 | b)' --mode WH`,
 
 One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell.
 
-`make signoff` builds every cell (`make cells`), traces the tap's ties, characterises the library (`make char`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
+`make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
 `ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance, leakage in every input state and the internal energy of each edge are written too. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's.
 
