@@ -1,12 +1,16 @@
 Budget
 ======
 
-CI must end within 60 minutes on a two-core machine. Each stage below was timed by
-``.ci/run`` itself, which prints the seconds of every stage and the core count that
-``nproc`` reports. Two runs were made, each on a clean clone of the commit "Placement doc,
-proof in CI, refusals for stage names, fingers and repeated inputs in the generator" and
-with an empty HOME: one on all eight cores of the machine, and one under
-``taskset -c 0,1``, where ``nproc`` reports two cores.
+CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seconds of every
+stage and the core count that ``nproc`` reports, and ``ombra char`` prints the transients it
+ran, its wall time and the core-seconds of its ngspice processes. The figures below come
+from two runs on clean clones with an empty HOME: one on all eight cores of the machine, of
+the commit "Characterisation: ombra char, Liberty at typ and slow, timed Verilog, views
+built under build/ and judged by signoff's rebuilt check", and one under
+``taskset -c 0,1``, where ``nproc`` reports two cores, of the commit "Set-up in two make
+targets, views judged only by signoff, one cell list". Between the two, ``.ci/run`` folded
+the cells, characterisation and signoff stages into ``make signoff``; the two-core column
+splits that stage by the times that ``ombra char`` and signoff print.
 
 .. list-table::
    :header-rows: 1
@@ -17,44 +21,60 @@ with an empty HOME: one on all eight cores of the machine, and one under
      - 2 cores, s
      - plan, 2 cores
    * - install
-     - apt packages, ``pip install -e .[test]``, tool check
-     - 17
-     - 16
+     - apt packages and the tool check (pip runs inside the make targets)
+     - 14
+     - 3
      - 5 min
    * - tests
-     - ``make test`` (110 tests, with the enumeration fixture written again and the
-       placer proof)
-     - 100
-     - 90
+     - ``make test`` (138 tests, with the enumeration fixture written again, the placer
+       proof and INV_X1 characterised at the typical corner)
+     - 98
+     - 89
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 31
-     - 25
+     - 28
+     - 23
      - in the line above
    * - cells
-     - ``make cells`` (Magic and KLayout, five cells), view comparison, ``ombra ties``
-     - 7
-     - 7
+     - ``make cells`` (Magic and KLayout, five cells) and ``ombra ties``
+     - 6
+     - about 10
      - 3 min
+   * - characterisation
+     - ``ombra char``: 2,300 transients and the leakage runs at two corners
+     - 213
+     - 597
+     - 16 min
    * - signoff
      - ``signoff run signoff/ombra.toml`` whole, with four faults
-     - 79
-     - 109
+     - 55
+     - about 85
      - 18 min
    * - whole run
      -
-     - 234
-     - 247
+     - 414
+     - 810
      - 57 min
 
 The install time is that of a machine on which the packages were already present, as they
 are on this kind; a machine that has to download them takes longer. The tests run in one
-process, so two cores serve them as well as eight. Within the signoff stage on two cores,
-drc took 33 s, abutment 44 s, logic 54 s and faults 53 s, run side by side; the faults
-check runs ``python3 -m ombra.proof`` on a clean copy and on the two placer patches.
-Characterisation and the block have no stage yet (``ombra:liberty``, ``ombra:arcs`` and
-``ombra:routed`` in ``signoff/pending``).
+process, so two cores serve them as well as eight. In the two-core run, ``ombra char`` still
+started eight workers, because it counted the machine's cores rather than those it may use;
+it now counts the cores of its affinity mask. Within the signoff stage on two cores, drc
+took 24 s, abutment 29 s, logic 30 s, arcs 36 s and faults 44 s, run side by side.
+
+Characterisation
+----------------
+
+``ombra char`` ran 196 transients for INV_X1 at a cost of 0.200 core-seconds each on eight
+cores and 0.179 on two, against a budget of 0.33; the figure includes the cell's two
+leakage runs. The larger cells cost more a transient, because their netlists are larger:
+NAND2_X1 0.367, AOI21_X1 0.615 and OAI211_X1 0.755 core-seconds on eight cores. The whole
+characterisation took 1,386 core-seconds, 208.5 s of wall time on eight cores, and
+1,185 core-seconds, 597 s, on two. OAI211_X1 takes 1,076 of the 2,300 transients, because
+its side states are slowest at different grid corners and each such state is run in full.
+The two-corner total for the first release's eight further cells is not measured yet.
 
 Placer proof
 ------------

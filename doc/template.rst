@@ -9,9 +9,9 @@ legs of half the kit's width, one in each half, and the schematic holds the netw
 half in the same way.
 
 The figures on this page were read off the layouts that ``make cells`` (``ombra cell`` for
-each cell) and ``ombra measure`` wrote at the commit that carries this page; CI runs
-``make cells`` again and fails when a committed CDL, LEF or Verilog view differs from the
-rebuilt one. Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
+each cell) and ``ombra measure`` wrote at the commit that carries this page; CI builds the
+cells again, and signoff's rebuilt check fails when a committed CDL, LEF or Verilog view
+differs from the rebuilt one. Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
 
 Vertical template
 -----------------

@@ -327,7 +327,7 @@ class Characteriser:
         self.cells = cells
         self.corners = corner_list
         self.folder = Path(folder)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.ngspice = ngspice
         self.seconds = {}
         self.transients = {}
