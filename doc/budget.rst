@@ -10,7 +10,8 @@ built under build/ and judged by signoff's rebuilt check", and one under
 ``taskset -c 0,1``, where ``nproc`` reports two cores, of the commit "Set-up in two make
 targets, views judged only by signoff, one cell list". Between the two, ``.ci/run`` folded
 the cells, characterisation and signoff stages into ``make signoff``; the two-core column
-splits that stage by the times that ``ombra char`` and signoff print.
+takes the characterisation time that ``ombra char`` printed out of that stage and gives the
+rest, cells, tie trace and signoff, as one figure.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +40,7 @@ splits that stage by the times that ``ombra char`` and signoff print.
    * - cells
      - ``make cells`` (Magic and KLayout, five cells) and ``ombra ties``
      - 6
-     - about 10
+     - 98, with the signoff line
      - 3 min
    * - characterisation
      - ``ombra char``: 2,300 transients and the leakage runs at two corners
@@ -49,7 +50,7 @@ splits that stage by the times that ``ombra char`` and signoff print.
    * - signoff
      - ``signoff run signoff/ombra.toml`` whole, with four faults
      - 55
-     - about 85
+     - in the cells line
      - 18 min
    * - whole run
      -
