@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cellgen, devices, network, place, source, tap, views
+from . import cellgen, devices, fill, network, place, source, tap, views
 from .sizes import Sizes
 from . import template as t
 
@@ -122,9 +122,10 @@ def _build_cell(name, root, magic, mode):
     folder = root / "build" / "cells" / name
     gds = root / "build" / "gds" / f"{name}.gds"
     placement = None
-    if src.kind == "tap":
-        shapes = tap.draw(src)
-        width = tap.width(src)
+    if src.kind in ("tap", "fill"):
+        drawer = tap if src.kind == "tap" else fill
+        shapes = drawer.draw(src)
+        width = drawer.width(src)
         outputs, inputs = [], []
     else:
         wanted = [("lv_nmos", src.legs["n"]), ("lv_pmos", src.legs["p"])]
@@ -140,13 +141,15 @@ def _build_cell(name, root, magic, mode):
     layout = cellgen.layout_of(shapes, name)
     cell = layout.cell(name)
     yaml_path = f"cells/{name}.yaml"
-    views_of = tap if src.kind == "tap" else views
+    macro_class = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(src.kind, "CORE")
+    empty = src.kind in ("tap", "fill")
     built = root / "build"
     texts = {
-        built / "lef" / f"{name}.lef": views.lef(layout, cell, name, inputs, outputs, yaml_path),
+        built / "lef" / f"{name}.lef": views.lef(layout, cell, name, inputs, outputs, yaml_path,
+                                                 macro_class),
         built / "lef" / f"{t.SITE}.lef": views.site_lef(),
-        built / "cdl" / f"{name}.cdl": views_of.cdl(src),
-        built / "verilog" / f"{name}.v": views_of.verilog(src),
+        built / "cdl" / f"{name}.cdl": views.empty_cdl(src) if empty else views.cdl(src),
+        built / "verilog" / f"{name}.v": views.empty_verilog(src) if empty else views.verilog(src),
     }
     tracks = free_tracks(layout, cell)
 

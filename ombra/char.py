@@ -470,8 +470,8 @@ def load_cells(root, names):
     cells = []
     for name in names:
         src = source.load(name, root)
-        if src.kind == "tap":
-            cells.append(Cell(name, "tap", [], "", None, _area(root, name)))
+        if src.kind in ("tap", "fill"):
+            cells.append(Cell(name, src.kind, [], "", None, _area(root, name)))
             continue
         tree = src.net.pull_down
         cell = Cell(name, "gate", list(src.net.inputs), _function(tree), tree, _area(root, name))

@@ -84,6 +84,11 @@ def cell_section(root, name, corners, slew, load):
         lines += [f"Well tap, {area:.2f} um². Ports VDD, VSS, VNW and VPW; the tap ties the NWell "
                   "to VNW and the isolated p-well to VPW. It has no signal pin and no timing.", ""]
         return lines
+    if src.kind == "fill":
+        lines += [f"Fill, {src.sites} site{'s' if src.sites > 1 else ''}, {area:.2f} um². It "
+                  "carries the rails, NWell and nBuLay and nothing else, so that a gap between "
+                  "cells keeps the wells and the buried layer whole.", ""]
+        return lines
     kit = src.kit_cell
     ratio = f"{area / build.kit_area(kit):.2f} of {kit}" if kit else "none (the kit has no such cell)"
     inputs = ", ".join(src.net.inputs)

@@ -22,6 +22,7 @@ class CellSource:
     kit_cell: str
     kit_note: str
     net: object = None
+    sites: int = 0
 
     @property
     def inputs(self):
@@ -55,15 +56,20 @@ def _require(data, key, kind, path):
 
 def parse(name, data, path="<source>"):
     kind = data.get("kind", "gate")
-    known = {"kind", "function", "ports", "legs", "order", "mode", "kit", "kit_note"}
+    known = {"kind", "function", "ports", "legs", "order", "mode", "kit", "kit_note", "sites"}
     unknown = set(data) - known
     if unknown:
         raise SourceError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
     ports = _require(data, "ports", list, path)
     kit_cell = data.get("kit", "")
     kit_note = data.get("kit_note", "")
-    if kind == "tap":
-        return CellSource(name, kind, "", ports, {}, None, None, kit_cell, kit_note)
+    if kind in ("tap", "fill"):
+        if sorted(ports) != ["VDD", "VNW", "VPW", "VSS"]:
+            raise SourceError(f"{path}: a {kind} cell has the ports VDD, VSS, VNW and VPW")
+        sites = data.get("sites", 0)
+        if kind == "fill" and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
+            raise SourceError(f"{path}: sites must be a whole number of sites from 1")
+        return CellSource(name, kind, "", ports, {}, None, None, kit_cell, kit_note, None, sites)
     if kind != "gate":
         raise SourceError(f"{path}: unknown kind '{kind}'")
     function = _require(data, "function", str, path)

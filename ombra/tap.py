@@ -1,6 +1,5 @@
 from . import template as t
 from .cellgen import Shapes, draw_frame
-from .views import banner
 
 SITES = 3
 CONTACTS = 3
@@ -68,10 +67,3 @@ def draw(source):
     return shapes
 
 
-def cdl(source):
-    return (banner("*", f"cells/{source.name}.yaml")
-            + f".SUBCKT {source.name} {' '.join(source.ports)}\n.ENDS\n")
-
-
-def verilog(source):
-    return banner("//", f"cells/{source.name}.yaml") + f"module {source.name} ();\nendmodule\n"

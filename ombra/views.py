@@ -34,6 +34,15 @@ def cdl(source):
     return "\n".join(lines) + "\n"
 
 
+def empty_cdl(source):
+    return (banner("*", f"cells/{source.name}.yaml")
+            + f".SUBCKT {source.name} {' '.join(source.ports)}\n.ENDS\n")
+
+
+def empty_verilog(source):
+    return banner("//", f"cells/{source.name}.yaml") + f"module {source.name} ();\nendmodule\n"
+
+
 def _verilog_expression(tree):
     if isinstance(tree, network.Literal):
         return tree.name.upper()
@@ -131,12 +140,12 @@ def _shape_lines(region, dbu, indent):
     return lines
 
 
-def lef(layout, cell, name, inputs, outputs, source_path):
+def lef(layout, cell, name, inputs, outputs, source_path, macro_class="CORE"):
     dbu = layout.dbu
     regions, pieces = nets_of_pins(layout, cell)
     width = cell.bbox_per_layer(layout.layer(*t.BOUNDARY)).width() * dbu
     out = [banner("#", source_path).rstrip(), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;',
-           'DIVIDERCHAR "/" ;', "", f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
+           'DIVIDERCHAR "/" ;', "", f"MACRO {name}", f"  CLASS {macro_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {name} 0 0 ;", f"  SIZE {width:.3f} BY {t.HEIGHT:.3f} ;",
            "  SYMMETRY X Y ;", f"  SITE {t.SITE} ;"]
     used = {m: db.Region() for _, m in METALS}

@@ -191,3 +191,24 @@ def test_cells_are_placed_in_wh_by_default(central):
     assert placed.mode == "WH" and placed.m == 1
     assert placed.diffusion("p") == "y -a- VDD -b- y"
     assert "placement   WH, m = 1" in results["NAND2_X1"].report()
+
+
+@pytest.mark.parametrize("sites, words", [(0, "whole number of sites"), ("2", "whole number"),
+                                          (None, "whole number")])
+def test_fill_needs_a_site_count(tmp_path, sites, words):
+    (tmp_path / "cells").mkdir()
+    text = "kind: fill\nports: [VDD, VSS, VNW, VPW]\n" + ("" if sites is None else f"sites: {sites!r}\n")
+    (tmp_path / "cells" / "FILL_X9.yaml").write_text(text)
+    _refused(tmp_path, "FILL_X9", words)
+
+
+def test_fill_is_rails_wells_and_buried_layer_only(tmp_path):
+    project_copy(tmp_path, ["FILL_X2"])
+    result = build.build_cell("FILL_X2", tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / "FILL_X2.gds"))
+    layers = {(info.layer, info.datatype) for info in layout.layer_infos()
+              if not layout.top_cell().bbox_per_layer(layout.layer(info)).empty()}
+    assert layers == {t.METAL1, t.METAL1_PIN, t.METAL1_TEXT, t.NWELL, t.NWELL_PIN, t.NBULAY,
+                      t.SUBSTRATE_TEXT, t.BOUNDARY}
+    assert result.sites == 2 and "CLASS CORE SPACER" in (tmp_path / "build" / "lef" / "FILL_X2.lef").read_text()

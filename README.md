@@ -30,6 +30,7 @@ One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate 
 | AOI21_X1 | Y = !(A1 & A2 \| B) | sg13g2_a21oi_1 |
 | OAI211_X1 | Y = !((A1 \| A2) & B & C) | none |
 | BIASTAP | ties NWell to VNW and the p-well to VPW | none |
+| FILL_X1, FILL_X2, FILL_X4 | rails, NWell and nBuLay across a gap of 1, 2 or 4 sites | none |
 
 The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
 
