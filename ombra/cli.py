@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import build, cellgen, char, devices, measure, network, place, source, ties
+from . import build, cellgen, char, devices, measure, network, place, source, ties, wells
 from .sizes import SizeError, Sizes
 
 
@@ -50,6 +50,19 @@ def _char(args):
         print(f"  {cell:<10} {worker.transients[cell]:>5} transients, {share:.3f} core-seconds each "
               "(leakage runs included)")
     return 0
+
+
+def _wells(args):
+    try:
+        problems, bodies = wells.check(args.gds, args.top, args.magic)
+    except wells.WellError as error:
+        print(f"ombra wells: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(problem)
+    verdict = "fails" if problems else "holds"
+    print(f"the isolated p-well {verdict}: {len(problems)} problems, {bodies} NMOS bodies traced")
+    return 1 if problems else 0
 
 
 def _fingers(text):
@@ -170,6 +183,11 @@ def main(argv=None):
     charact.add_argument("--jobs", type=int, help="ngspice workers; all cores by default")
     charact.add_argument("--corner", action="append", help="one corner only")
     charact.set_defaults(run=_char)
+    well = commands.add_parser("wells", help="check the isolated p-well of a tile or block GDS")
+    well.add_argument("gds")
+    well.add_argument("--top", help="top cell, when the GDS has more than one")
+    well.add_argument("--magic", default="magic")
+    well.set_defaults(run=_wells)
     placer = commands.add_parser("place", help="order the transistors of a gate")
     placer.add_argument("--expr", action="append", required=True,
                         help="'!(...)', or 'x = !(...)' for each stage before the last")

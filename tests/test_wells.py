@@ -1,0 +1,99 @@
+import klayout.db as db
+import pytest
+
+from ombra import template as t
+from ombra import wells
+
+# the lowest isolated Activ, the P+ tie of BIASTAP and the NMOS, starts 0.28 um above the row
+ACTIV_BOTTOM = t.NMOS_BOTTOM
+
+
+def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.39,
+          width=0.62, nbulay_reach=None, opening=0.0, nbulay=True):
+    layout = db.Layout()
+    layout.dbu = t.DBU
+    top = layout.create_cell("TILE")
+    x = 0.0
+    for name in names:
+        source = db.Layout()
+        source.read(str(root / "build" / "gds" / f"{name}.gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
+        x += cell.dbbox_per_layer(layout.layer(*t.BOUNDARY)).width()
+    top.flatten(True)
+
+    # the ring meets the NWell bands at their 0.72 um overhang
+    inner = db.DBox(-t.NWELL_OVERHANG, ACTIV_BOTTOM - gap, x + t.NWELL_OVERHANG,
+                    t.HEIGHT - ACTIV_BOTTOM + gap)
+    outer = inner.enlarged(width, width)
+    ring = db.Region(outer.to_itype(t.DBU)) - db.Region(inner.to_itype(t.DBU))
+    if opening:
+        ring -= db.Region(db.DBox(x / 2, outer.bottom, x / 2 + opening, inner.bottom).to_itype(t.DBU))
+    top.shapes(layout.layer(*t.NWELL)).insert(ring)
+
+    buried = layout.layer(*t.NBULAY)
+    grown = db.Region(top.begin_shapes_rec(buried)) + db.Region(outer.enlarged(1.0, 1.0).to_itype(t.DBU))
+    if nbulay_reach is not None:
+        grown -= db.Region(db.DBox(-10, -10, x + 10, ACTIV_BOTTOM - nbulay_reach).to_itype(t.DBU))
+    top.shapes(buried).clear()
+    if nbulay:
+        top.shapes(buried).insert(grown.merged())
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture
+def root(central):
+    return central[0]
+
+
+def _problems(root, tmp_path, **options):
+    problems, bodies = wells.check(_tile(root, tmp_path / "tile.gds", **options), "TILE")
+    return problems, bodies
+
+
+def test_correct_tile_passes(root, tmp_path):
+    assert _problems(root, tmp_path) == ([], 6)
+
+
+@pytest.mark.parametrize("reach, rule", [(1.24, None), (1.235, "nmosi.b")])
+def test_buried_layer_just_past_nmosi_b(root, tmp_path, reach, rule):
+    problems, _ = _problems(root, tmp_path, nbulay_reach=reach)
+    assert [p.split(":")[0] for p in problems] == ([rule] if rule else [])
+
+
+@pytest.mark.parametrize("gap, rule", [(0.39, None), (0.385, "nmosi.c")])
+def test_ring_space_just_past_nmosi_c(root, tmp_path, gap, rule):
+    problems, _ = _problems(root, tmp_path, gap=gap)
+    assert [p.split(":")[0] for p in problems] == ([rule] if rule else [])
+
+
+@pytest.mark.parametrize("width, rule", [(0.62, None), (0.615, "nmosi.d")])
+def test_ring_width_just_past_nmosi_d(root, tmp_path, width, rule):
+    problems, _ = _problems(root, tmp_path, width=width)
+    assert [p.split(":")[0] for p in problems] == ([rule] if rule else [])
+
+
+def test_open_ring_fails(root, tmp_path):
+    problems, _ = _problems(root, tmp_path, opening=1.0)
+    assert any("no closed NWell-over-nBuLay ring" in p for p in problems)
+
+
+def test_missing_buried_layer_fails(root, tmp_path):
+    problems, _ = _problems(root, tmp_path, nbulay=False)
+    assert any("outside nBuLay" in p for p in problems)
+
+
+def test_untied_well_island_fails(root, tmp_path):
+    problems, bodies = _problems(root, tmp_path, names=("INV_X1", "NAND2_X1"))
+    assert bodies == 6
+    assert problems and "reach no tap" in problems[-1]
+
+
+def test_missing_or_garbled_gds_fails(tmp_path):
+    with pytest.raises(wells.WellError, match="does not exist"):
+        wells.check(tmp_path / "none.gds")
+    (tmp_path / "bad.gds").write_bytes(b"not a layout")
+    with pytest.raises(wells.WellError, match="not a readable GDS"):
+        wells.check(tmp_path / "bad.gds")
