@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 
-.PHONY: install install-test cells ties char views signoff test measure proof fixture
+.PHONY: install install-test cells ties char views signoff test measure proof fixture block wells
 
 install:
 	$(PYTHON) -m pip install -q -e .
@@ -24,7 +24,7 @@ views:
 	cp build/lef/*.lef lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 
-signoff: install cells ties char
+signoff: install cells ties char block wells
 	signoff run signoff/ombra.toml
 
 test: install-test
@@ -38,3 +38,23 @@ proof: install
 
 fixture: install
 	$(PYTHON) -m ombra.reference --out tests/cases/enumeration.json
+
+# the routed block, with a run-time copy of the kit's platform
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_BUILD := $(CURDIR)/build/block
+BLOCK_STEP ?= finish
+BLOCK_RESULTS := $(BLOCK_BUILD)/results/ihp-sg13g2/ombra_block/base
+
+block: install cells
+	rm -rf $(BLOCK_BUILD) && mkdir -p $(BLOCK_BUILD)
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
+	yosys -q -l $(BLOCK_BUILD)/synth.log -s block/synth.ys
+	$(PYTHON) -m ombra.block netlist $(BLOCK_BUILD)/ombra_block.v
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_BUILD) \
+		PROJECT=$(CURDIR) BLOCK_DIR=$(CURDIR)/block BLOCK_BUILD=$(BLOCK_BUILD) \
+		OMBRA_PYTHON=$(shell command -v $(PYTHON)) $(BLOCK_STEP)
+	$(PYTHON) -m ombra.block masters $(BLOCK_RESULTS)/6_final.def
+	$(PYTHON) -m ombra.block ring $(BLOCK_RESULTS)/6_final.gds
+
+wells: install
+	$(PYTHON) -m ombra wells $(BLOCK_RESULTS)/6_final.gds

@@ -46,9 +46,9 @@ Review findings
        in the routed block.
      - ``ombra ties BIASTAP`` in CI, which follows each tie of BIASTAP
        through Cont, Metal1, Via1, Metal2 and Via2 to its Metal3 bar without
-       joining any net by label, with its tests in tests/test_tap.py. The
-       p-well-to-VSS fault waits for the routed block: pending row
-       release1:fault:tap_pwell_to_vss.
+       joining any net by label, with its tests in tests/test_tap.py; the
+       ``tap_pwell_to_vss`` [[fault]], which fails signoff's routed check on
+       the block.
    * - DR-3
      - The placer's cost model took the VDD net of NAND2's PMOS row, which
        has two diffusion terminals, for an uncontacted abutment although it
@@ -147,32 +147,32 @@ Review findings
        NBL.e and shorts VNW to VDD. The platform's Metal2 tracks also miss
        most of the cells' pins.
      - blocks release
-     - Planned and not built: port buffering, kit masters and tie fan-out
-       repair are turned off, the project supplies its own tracks, fill,
-       power grid and taps, and the block step fails on any master outside
-       the library.
-     - Pending rows ombra:routed (the block's master check and signoff
-       routed) and release1:study:pin_access.
+     - ``make block`` turns port buffering and tie fan-out repair off, reads
+       no kit cell at all, supplies its own tracks, fill, power grid and
+       taps, and fails on any master outside the library.
+     - The block's master check (``python3 -m ombra.block masters``, with
+       tests/test_block.py) and signoff routed. The pin-access study waits:
+       pending row release1:study:pin_access.
    * - DR-11
      - Reported: Magic draws p-well only around diffusion, so a fill cell
        would split the band and leave a cell's NMOS bodies without a tie.
        The Magic extraction recorded in the plan did not bear this out: one
        nBuLay region gave a single body node.
      - none as reported
-     - No 40/25 polygons are drawn, only VPW text. Fill carrying nBuLay, and
-       ``ombra wells`` to check that every NMOS body reaches a tap, come with
-       the block.
-     - Pending rows release1:cell:FILL_X1, release1:check:wells and
-       release1:fault:cell_without_nbulay.
+     - No 40/25 polygons are drawn, only VPW text. The fill cells carry
+       nBuLay, and ``ombra wells`` checks that every NMOS body reaches a tap.
+     - signoff routed; ``ombra wells`` on the block in CI, with
+       tests/test_wells.py; the ``cell_without_nbulay`` [[fault]]. The
+       strap trace of S-1 is pending (release1:check:wells).
    * - DR-12
      - OpenROAD's tapcell starts odd rows a full tap pitch in, which leaves a
        PMOS at the start of such a row too far from its NWell tie and breaks
        LU.a in the block.
      - blocks release
-     - Planned and not built: the project places the tap columns, the first
-       at each row start, the last within 19 um of the row end, and none
-       more than 72 sites apart.
-     - Pending row ombra:routed (signoff routed drc).
+     - block/tapcell.tcl places the tap columns by the rule of
+       ombra/taps.py: the first at each row start, the last within 19 um of
+       the row end, and none more than 72 sites apart.
+     - tests/test_taps.py (rows just past each limit); signoff routed drc.
    * - DR-13
      - Reordering as first written gave about 92 million netlists for
        SP_4_4 and about 104 million layouts in the five-input proof,

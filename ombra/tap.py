@@ -7,7 +7,9 @@ CONTACT_PITCH = t.CONT_SIZE + 0.18  # Cnt.b
 TIE_PSD_INSET = 0.16
 STRAP_X = t.pin_x(1)
 VPW_TRACKS = (2, 16)
-VNW_TRACK = 9
+# VNW keeps off track 9, which lies over the VDD rail, so that a block's VDD vias can rise
+# through the Metal3 straps that string the bars
+VNW_TRACKS = (7, 11)
 STRAP_WIDTH = 0.20
 
 
@@ -61,9 +63,8 @@ def draw(source):
         _tie(shapes, y, False)
     _strap(shapes, "VPW", t.track_y(VPW_TRACKS[0]), p_tie)
     _strap(shapes, "VPW", t.track_y(VPW_TRACKS[1]), t.mirror_y(p_tie))
-    shapes.box(t.METAL2, STRAP_X - t.METAL2_WIDTH / 2, n_tie - 0.145,
-               STRAP_X + t.METAL2_WIDTH / 2, t.mirror_y(n_tie) + 0.145)
-    _strap(shapes, "VNW", t.track_y(VNW_TRACK), n_tie)
+    _strap(shapes, "VNW", t.track_y(VNW_TRACKS[0]), n_tie)
+    _strap(shapes, "VNW", t.track_y(VNW_TRACKS[1]), t.mirror_y(n_tie))
     return shapes
 
 

@@ -44,3 +44,18 @@ def problems(row_sites, starts):
         found.append(f"the last tap ends {gap:.2f} um before the row end, more than "
                      f"{END_REACH_UM:.0f} um")
     return found
+
+
+def main(argv=None):
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    try:
+        print(" ".join(str(start) for start in columns(int(args[0]))))
+    except (IndexError, ValueError, TapError) as error:
+        print(f"ombra.taps: give the row length in sites ({error})", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -70,6 +70,12 @@ def geometry(layout, cell):
         problems.append("isolated p-well Activ with no closed NWell-over-nBuLay ring around it at "
                         f"{_where(open_activ, dbu)}")
 
+    # a ring that also encloses bare substrate lets the p-well reach it past the nBuLay edge
+    bare = holes.interacting(isolated) - nbulay
+    if not bare.is_empty():
+        problems.append("the ring around isolated p-well Activ also encloses substrate without "
+                        f"nBuLay at {_where(bare, dbu)}")
+
     # nmosi.b, nmosi.c, nmosi.d
     scale = round(1 / dbu)
     enclosure = nbulay.enclosing_check(isolated, round(NBULAY_ENCLOSURE * scale))

@@ -9,7 +9,7 @@ ACTIV_BOTTOM = t.NMOS_BOTTOM
 
 
 def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.39,
-          width=0.62, nbulay_reach=None, opening=0.0, nbulay=True):
+          width=0.62, nbulay_reach=None, opening=0.0, nbulay=True, frame_only=False):
     layout = db.Layout()
     layout.dbu = t.DBU
     top = layout.create_cell("TILE")
@@ -33,7 +33,10 @@ def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.
     top.shapes(layout.layer(*t.NWELL)).insert(ring)
 
     buried = layout.layer(*t.NBULAY)
-    grown = db.Region(top.begin_shapes_rec(buried)) + db.Region(outer.enlarged(1.0, 1.0).to_itype(t.DBU))
+    frame = db.Region(outer.enlarged(1.0, 1.0).to_itype(t.DBU))
+    if frame_only:
+        frame -= db.Region(inner.enlarged(-0.3, -0.3).to_itype(t.DBU))
+    grown = db.Region(top.begin_shapes_rec(buried)) + frame
     if nbulay_reach is not None:
         grown -= db.Region(db.DBox(-10, -10, x + 10, ACTIV_BOTTOM - nbulay_reach).to_itype(t.DBU))
     top.shapes(buried).clear()
@@ -78,6 +81,12 @@ def test_ring_width_just_past_nmosi_d(root, tmp_path, width, rule):
 def test_open_ring_fails(root, tmp_path):
     problems, _ = _problems(root, tmp_path, opening=1.0)
     assert any("no closed NWell-over-nBuLay ring" in p for p in problems)
+
+
+def test_ring_around_bare_substrate_fails(root, tmp_path):
+    assert _problems(root, tmp_path, frame_only=True) == ([], 6)
+    problems, _ = _problems(root, tmp_path, gap=3.0, frame_only=True)
+    assert problems and "substrate without nBuLay" in problems[0]
 
 
 def test_missing_buried_layer_fails(root, tmp_path):

@@ -1,0 +1,9 @@
+# the kit's row site, so that the ombra_dh rows fall on every other kit row and its rail pattern
+VERSION 5.8 ;
+SITE CoreSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+END LIBRARY

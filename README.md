@@ -15,11 +15,13 @@ Each target installs what it needs into the Python that `PYTHON` names (`python3
 
 The placer is run on its own with `ombra place --expr '!(a1&a2 | b)' --mode WH`, which prints the P and N rows in the order it chose, their diffusion breaks, the number m of Metal1 tracks, the width, height and area, and the optima of the modes W, WH and A; `--reorder` places every netlist of the function, and `--json` prints the same as JSON. `make proof` compares the placer with the reference enumeration committed in `tests/cases/enumeration.json`, and `make fixture` writes that file again.
 
-One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell. `ombra wells GDS [--top NAME]` checks the isolated p-well of a tile or block: every N+ Activ of a transistor lies in nBuLay and outside NWell, every isolated p-well Activ lies inside a closed NWell-over-nBuLay ring that meets nmosi.b, c and d, and in Magic's flat extraction, with the labels on the wells removed, every NMOS body is the node of a VPW tie. It has not yet run on a block.
+One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` follows each tie of the built tap through its contacts and vias to the Metal3 bar it reaches, joining no nets by label, and fails unless every P+ tie reaches VPW alone and every N+ tie VNW alone; `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell. `ombra wells GDS [--top NAME]` checks the isolated p-well of a tile or block: every N+ Activ of a transistor lies in nBuLay and outside NWell, every isolated p-well Activ lies inside a closed NWell-over-nBuLay ring that meets nmosi.b, c and d, and in Magic's flat extraction, with the labels on the wells removed, every NMOS body is the node of a VPW tie. CI runs it on the block.
 
-`make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
+`make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`), routes the block (`make block`), checks its wells (`make wells`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
 `ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance, leakage in every input state and the internal energy of each edge are written too. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's.
+
+`make block` places and routes a small block, `block/src/ombra_block.v` (an 8-bit comparator and a bitwise function), with every row cell and no kit cell. Yosys maps it to the library's typical Liberty with `block/synth.ys`; OpenROAD-flow-scripts then runs on a copy of the kit's ihp-sg13g2 platform made in `build/block`, with the configuration in `block/`: ombra_dh rows over the kit's row grid, the project's tracks (0.48 um in x from 0.24, 0.42 um in y), BIASTAP columns placed by `block/tapcell.tcl` to the rule of `ombra/taps.py`, a power grid of 0.28 um Metal1 rails and Metal3 bias straps that rise to a Metal4 and Metal5 ring outside the rows (`block/pdn.tcl`), FILL_X1, FILL_X2 and FILL_X4 in every gap, Metal1 open to the router and a fixed OR_SEED. The library has no buffer, so port buffering, design repair and the clock tree are left out (`block/no_buffers.tcl`). The step fails on any master outside the library, and draws the NWell-over-nBuLay ring around the rows in the top cell of the final GDS. `make wells` runs `ombra wells` on it, and signoff's routed check runs DRC and LVS on it.
 
 ## Cells
 
@@ -43,6 +45,7 @@ The template, its measured dimensions and the area table are in `doc/template.rs
 | lef/ | the generated LEF abstracts and the `ombra_dh` site |
 | lib/ | the generated Liberty files, one for each corner |
 | benches/ | ngspice decks for signoff's benches: the tap's bias-port bench |
+| block/ | the routed block: RTL, synthesis script, OpenROAD-flow-scripts configuration, tracks, taps and power grid |
 | signoff/ | ombra.toml, the locked ombra.limits.toml, and pending |
 | doc/ | template, placement, datasheet, design review, budget |
 | tests/ | pytest, with cases/ for inputs and fixtures the project writes and faults/ for test-bug patches |
