@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 
-.PHONY: install install-test cells ties char views signoff test measure proof fixture block wells
+.PHONY: install install-test cells ties char views signoff test measure proof fixture block wells block-kit pin-access
 
 install:
 	$(PYTHON) -m pip install -q -e .
@@ -58,3 +58,22 @@ block: install cells
 
 wells: install
 	$(PYTHON) -m ombra wells $(BLOCK_RESULTS)/6_final.gds
+
+# the same block in the kit's cells, and the pin-access table of both
+KIT_RESULTS := $(BLOCK_BUILD)/results/ihp-sg13g2/ombra_block_kit/base
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+block-kit: install
+	mkdir -p $(BLOCK_BUILD)
+	test -d $(BLOCK_BUILD)/platform || cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
+	$(PYTHON) -m ombra.pinaccess subset $(KIT_LIB) $(BLOCK_BUILD)/kit_cells.lib
+	yosys -q -l $(BLOCK_BUILD)/synth_kit.log -s block/synth_kit.ys
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/kit.mk WORK_HOME=$(BLOCK_BUILD) \
+		BLOCK_DIR=$(CURDIR)/block BLOCK_BUILD=$(BLOCK_BUILD) finish
+
+pin-access: install
+	ODB=$(BLOCK_RESULTS)/6_final.odb PINS=$(BLOCK_BUILD)/pins_ombra.csv openroad -no_init -exit block/pins.tcl
+	ODB=$(KIT_RESULTS)/6_final.odb PINS=$(BLOCK_BUILD)/pins_kit.csv openroad -no_init -exit block/pins.tcl
+	$(PYTHON) -m ombra.pinaccess table \
+		--block ombra $(BLOCK_BUILD)/pins_ombra.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block/base/5_route_drc.rpt \
+		--block kit $(BLOCK_BUILD)/pins_kit.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block_kit/base/5_route_drc.rpt

@@ -151,8 +151,8 @@ Review findings
        no kit cell at all, supplies its own tracks, fill, power grid and
        taps, and fails on any master outside the library.
      - The block's master check (``python3 -m ombra.block masters``, with
-       tests/test_block.py) and signoff routed. The pin-access study waits:
-       pending row release1:study:pin_access.
+       tests/test_block.py), signoff routed, and the pin-access study in
+       doc/pin_access.rst.
    * - DR-11
      - Reported: Magic draws p-well only around diffusion, so a fill cell
        would split the band and leave a cell's NMOS bodies without a tie.

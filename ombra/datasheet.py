@@ -21,8 +21,8 @@ def kit_library(corner):
             / f"sg13g2_stdcell_{corner}.lib")
 
 
-def _cell_group(text, name, path):
-    """One cell group of a Liberty text, parsed on its own to keep large libraries quick."""
+def cell_text(text, name, path):
+    """The text of one cell group of a Liberty file, braces matched."""
     match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text, re.M)
     if match is None:
         raise DatasheetError(f"{path} has no cell {name}")
@@ -34,7 +34,12 @@ def _cell_group(text, name, path):
         if depth == 0:
             break
         index += 1
-    body = text[match.start():index + 1]
+    return text[match.start():index + 1]
+
+
+def _cell_group(text, name, path):
+    """One cell group of a Liberty text, parsed on its own to keep large libraries quick."""
+    body = cell_text(text, name, path)
     return parse_liberty(f"library (part) {{\n{body}\n}}\n").get_groups("cell")[0]
 
 

@@ -1,0 +1,12 @@
+# the kit block's supplies, built as the ombra block's: rails rising to a Metal4 and Metal5 ring
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal4 Metal5}
+add_pdn_ring -grid {grid} -layers {Metal5 Metal4} -widths {1.0} -spacings {0.6} \
+  -core_offsets {1.2} -nets {VDD VSS}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
+add_pdn_connect -grid {grid} -layers {Metal4 Metal5}

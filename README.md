@@ -21,7 +21,7 @@ One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate 
 
 `ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance, leakage in every input state and the internal energy of each edge are written too. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's.
 
-`make block` places and routes a small block, `block/src/ombra_block.v` (an 8-bit comparator and a bitwise function), with every row cell and no kit cell. Yosys maps it to the library's typical Liberty with `block/synth.ys`; OpenROAD-flow-scripts then runs on a copy of the kit's ihp-sg13g2 platform made in `build/block`, with the configuration in `block/`: ombra_dh rows over the kit's row grid, the project's tracks (0.48 um in x from 0.24, 0.42 um in y), BIASTAP columns placed by `block/tapcell.tcl` to the rule of `ombra/taps.py`, a power grid of 0.28 um Metal1 rails and Metal3 bias straps that rise to a Metal4 and Metal5 ring outside the rows (`block/pdn.tcl`), FILL_X1, FILL_X2 and FILL_X4 in every gap, Metal1 open to the router and a fixed OR_SEED. The library has no buffer, so port buffering, design repair and the clock tree are left out (`block/no_buffers.tcl`). The step fails on any master outside the library, and draws the NWell-over-nBuLay ring around the rows in the top cell of the final GDS. `make wells` runs `ombra wells` on it, and signoff's routed check runs DRC and LVS on it.
+`make block` places and routes a small block, `block/src/ombra_block.v` (an 8-bit comparator and a bitwise function), with every row cell and no kit cell. Yosys maps it to the library's typical Liberty with `block/synth.ys`; OpenROAD-flow-scripts then runs on a copy of the kit's ihp-sg13g2 platform made in `build/block`, with the configuration in `block/`: ombra_dh rows over the kit's row grid, the project's tracks (0.48 um in x from 0.24, 0.42 um in y), BIASTAP columns placed by `block/tapcell.tcl` to the rule of `ombra/taps.py`, a power grid of 0.28 um Metal1 rails and Metal3 bias straps that rise to a Metal4 and Metal5 ring outside the rows (`block/pdn.tcl`), FILL_X1, FILL_X2 and FILL_X4 in every gap, Metal1 open to the router and a fixed OR_SEED. The library has no buffer, so port buffering, design repair and the clock tree are left out (`block/no_buffers.tcl`). The step fails on any master outside the library, and draws the NWell-over-nBuLay ring around the rows in the top cell of the final GDS. `make wells` runs `ombra wells` on it, and signoff's routed check runs DRC and LVS on it. `make block-kit` routes the same design in the kit's cells of the same functions, and `make pin-access` prints, for both, the share of cell pins that the detailed router connects with no violation on them, beside the free Metal1 tracks of each ombra cell (`doc/pin_access.rst`).
 
 ## Cells
 
@@ -34,7 +34,7 @@ One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate 
 | BIASTAP | ties NWell to VNW and the p-well to VPW | none |
 | FILL_X1, FILL_X2, FILL_X4 | rails, NWell and nBuLay across a gap of 1, 2 or 4 sites | none |
 
-The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
+The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the pin-access study is `doc/pin_access.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
 
 ## Repository
 
@@ -47,7 +47,7 @@ The template, its measured dimensions and the area table are in `doc/template.rs
 | benches/ | ngspice decks for signoff's benches: the tap's bias-port bench |
 | block/ | the routed block: RTL, synthesis script, OpenROAD-flow-scripts configuration, tracks, taps and power grid |
 | signoff/ | ombra.toml, the locked ombra.limits.toml, and pending |
-| doc/ | template, placement, datasheet, design review, budget |
+| doc/ | template, placement, datasheet, pin access, design review, budget |
 | tests/ | pytest, with cases/ for inputs and fixtures the project writes and faults/ for test-bug patches |
 
 GDS, extraction output and waveforms are written under `build/` and never committed.
