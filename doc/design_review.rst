@@ -162,8 +162,7 @@ Review findings
      - No 40/25 polygons are drawn, only VPW text. The fill cells carry
        nBuLay, and ``ombra wells`` checks that every NMOS body reaches a tap.
      - signoff routed; ``ombra wells`` on the block in CI, with
-       tests/test_wells.py; the ``cell_without_nbulay`` [[fault]]. The
-       strap trace of S-1 is pending (release1:check:wells).
+       tests/test_wells.py; the ``cell_without_nbulay`` [[fault]].
    * - DR-12
      - OpenROAD's tapcell starts odd rows a full tap pitch in, which leaves a
        PMOS at the start of such a row too far from its NWell tie and breaks
@@ -256,15 +255,15 @@ macro boundary.
        to its lower VPW bar passed signoff's drc and lvs
        (``signoff run --only drc,lvs`` on the patched copy, run once).
        ``ombra ties`` now traces every tie of the tap to its bar, and the
-       [[fault]] tap_open_vpw_via plants that open and must fail it. For
-       straps and macros, which are not built, ``ombra wells`` and the cmp8
-       macro take on the rule that every NMOS body needs a drawn path
-       through tie, vias and straps to one top-level VPW pin, with no net
-       joined by label; the split-strap fault is added with them.
-     - ``ombra ties BIASTAP`` in CI and the fault tap_open_vpw_via
-       (tests/faults/tap_open_vpw_via.patch) for the tap; pending rows
-       release1:check:wells, release1:macro:cmp8 and release1:command:tile
-       for the rest.
+       [[fault]] tap_open_vpw_via plants that open and must fail it. On the
+       block, ``ombra wells`` keeps only the top cell's labels on metal, one
+       to a name, so every NMOS body must reach the one top-level VPW pin
+       through tie, vias and straps, with no net joined by label.
+     - ``ombra ties BIASTAP`` in CI and the fault tap_open_vpw_via for the
+       tap; ``ombra wells`` on the block, tests/test_wells.py (a pin on an
+       unjoined strap, no pin) and the fault split_vpw_straps for the
+       straps; pending rows release1:macro:cmp8 and release1:command:tile
+       for the macro.
    * - S-2
      - A macro LEF that leaves out the well ring, the nBuLay and the space to
        foreign wells lets a block placer set a kit cell against the macro,

@@ -1,5 +1,3 @@
-import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -102,20 +100,47 @@ def _holes(region):
     return found.merged()
 
 
+def _erase_texts(shapes):
+    for shape in list(shapes.each()):
+        if shape.is_text():
+            shapes.erase(shape)
+
+
+def _one_label_per_name(layout, cell):
+    """Keep the top cell's labels on metal only, one to a name, so that a net takes its name
+    from the drawn path to its pin and never from a label on a piece elsewhere."""
+    seen = set()
+    metals = {t.METAL1_TEXT, t.METAL2_TEXT, t.METAL3_TEXT}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        layer = (info.layer, info.datatype)
+        on_metal = layer in metals or (info.datatype == 25 and layer not in WELL_TEXTS)
+        for shape in list(cell.shapes(index).each()):
+            if not shape.is_text():
+                continue
+            name = shape.text.string
+            if on_metal and name not in seen:
+                seen.add(name)
+            else:
+                cell.shapes(index).erase(shape)
+    return seen
+
+
 def extracted_bodies(layout, cell, magic="magic"):
-    """Body node of every NMOS in Magic's flat extraction, with the well labels removed so
-    that no node takes its name from a label on a well."""
+    """Body node of every NMOS in Magic's flat extraction, in which only the top cell's
+    labels on metal name nets, one label to a name."""
     if not devices.available(magic):
         raise WellError(f"Magic ('{magic}') is not on PATH")
     flat = db.Layout()
     flat.dbu = layout.dbu
     top = flat.create_cell("WELLS")
     top.copy_tree(cell)
+    for index in flat.layer_indexes():
+        for child in flat.each_cell():
+            if child.cell_index() != top.cell_index():
+                _erase_texts(child.shapes(index))
+    labels = _one_label_per_name(flat, top)
     top.flatten(True)
-    for layer in WELL_TEXTS:
-        index = flat.find_layer(*layer)
-        if index is not None:
-            top.shapes(index).clear()
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         flat.write(str(folder / "wells.gds"))
@@ -133,21 +158,22 @@ def extracted_bodies(layout, cell, magic="magic"):
         words = line.split()
         if len(words) >= 6 and words[0][0] in "XM" and words[5] == "sg13_lv_nmos":
             bodies.append(words[4])
-    return bodies
-
-
-def _tied(body):
-    return re.search(r"(^|[.$/])VPW$", body) is not None
+    return bodies, labels
 
 
 def check(gds, top=None, magic="magic"):
     """Every problem of the isolated p-well of a GDS; an empty list means it holds."""
     layout, cell = _read(gds, top)
     problems = geometry(layout, cell)
-    bodies = extracted_bodies(layout, cell, magic)
+    bodies, labels = extracted_bodies(layout, cell, magic)
     if not bodies:
         problems.append("Magic extracted no NMOS")
-    untied = sorted({body for body in bodies if not _tied(body)})
-    if untied:
-        problems.append(f"NMOS bodies on {', '.join(untied)} reach no tap")
+    if "VPW" not in labels:
+        problems.append("the top cell has no VPW label on metal, so no body can reach the VPW pin")
+    elsewhere = sorted({body for body in bodies if body != "VPW"})
+    if elsewhere:
+        count = sum(1 for body in bodies if body != "VPW")
+        more = " and more" if len(elsewhere) > 4 else ""
+        problems.append(f"{count} NMOS bodies have no drawn path to the top-level VPW pin: on "
+                        f"{', '.join(elsewhere[:4])}{more}")
     return problems, len(bodies)

@@ -9,7 +9,8 @@ ACTIV_BOTTOM = t.NMOS_BOTTOM
 
 
 def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.39,
-          width=0.62, nbulay_reach=None, opening=0.0, nbulay=True, frame_only=False):
+          width=0.62, nbulay_reach=None, opening=0.0, nbulay=True, frame_only=False,
+          pin="tap"):
     layout = db.Layout()
     layout.dbu = t.DBU
     top = layout.create_cell("TILE")
@@ -21,7 +22,21 @@ def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.
         cell.copy_tree(source.cell(name))
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
         x += cell.dbbox_per_layer(layout.layer(*t.BOUNDARY)).width()
-    top.flatten(True)
+
+    # Metal3 straps over the taps' VPW bars, joined past the row end and labelled as the
+    # block's pin; or a pin on a strap joined to nothing
+    metal3 = layout.layer(*t.METAL3)
+    if pin == "tap":
+        for track in (2, 16):
+            y = t.track_y(track)
+            top.shapes(metal3).insert(db.DBox(0, y - 0.1, x + 1.2, y + 0.1).to_itype(t.DBU))
+        top.shapes(metal3).insert(db.DBox(x + 1.0, t.track_y(2) - 0.1, x + 1.2,
+                                          t.track_y(16) + 0.1).to_itype(t.DBU))
+        top.shapes(layout.layer(*t.METAL3_TEXT)).insert(db.DText("VPW", x + 1.1, t.HALF))
+    elif pin == "loose":
+        strap = db.DBox(x + 3, 0.74, x + 5, 0.94)
+        top.shapes(metal3).insert(strap.to_itype(t.DBU))
+        top.shapes(layout.layer(*t.METAL3_TEXT)).insert(db.DText("VPW", x + 4, 0.84))
 
     # the ring meets the NWell bands at their 0.72 um overhang
     inner = db.DBox(-t.NWELL_OVERHANG, ACTIV_BOTTOM - gap, x + t.NWELL_OVERHANG,
@@ -39,7 +54,10 @@ def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.
     grown = db.Region(top.begin_shapes_rec(buried)) + frame
     if nbulay_reach is not None:
         grown -= db.Region(db.DBox(-10, -10, x + 10, ACTIV_BOTTOM - nbulay_reach).to_itype(t.DBU))
-    top.shapes(buried).clear()
+
+    # the cells keep their other layers; their nBuLay moves to the top cell as edited
+    for cell in layout.each_cell():
+        cell.shapes(buried).clear()
     if nbulay:
         top.shapes(buried).insert(grown.merged())
     layout.write(str(path))
@@ -95,9 +113,20 @@ def test_missing_buried_layer_fails(root, tmp_path):
 
 
 def test_untied_well_island_fails(root, tmp_path):
-    problems, bodies = _problems(root, tmp_path, names=("INV_X1", "NAND2_X1"))
+    problems, bodies = _problems(root, tmp_path, names=("INV_X1", "NAND2_X1"), pin="loose")
     assert bodies == 6
-    assert problems and "reach no tap" in problems[-1]
+    assert problems == ["6 NMOS bodies have no drawn path to the top-level VPW pin: on "
+                        + problems[0].split(": on ")[1]]
+
+
+def test_pin_on_an_unjoined_strap_fails(root, tmp_path):
+    problems, _ = _problems(root, tmp_path, pin="loose")
+    assert len(problems) == 1 and "no drawn path to the top-level VPW pin" in problems[0]
+
+
+def test_missing_top_level_pin_fails(root, tmp_path):
+    problems, _ = _problems(root, tmp_path, pin=None)
+    assert "no VPW label on metal" in problems[0]
 
 
 def test_missing_or_garbled_gds_fails(tmp_path):
