@@ -2,16 +2,12 @@ Budget
 ======
 
 CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seconds of every
-stage and the core count that ``nproc`` reports, and ``ombra char`` prints the transients it
-ran, its wall time and the core-seconds of its ngspice processes. The figures below come
-from two runs on clean clones with an empty HOME: one on all eight cores of the machine, of
-the commit "Characterisation: ombra char, Liberty at typ and slow, timed Verilog, views
-built under build/ and judged by signoff's rebuilt check", and one under
-``taskset -c 0,1``, where ``nproc`` reports two cores, of the commit "Set-up in two make
-targets, views judged only by signoff, one cell list". Between the two, ``.ci/run`` folded
-the cells, characterisation and signoff stages into ``make signoff``; the two-core column
-takes the characterisation time that ``ombra char`` printed out of that stage and gives the
-rest, cells, tie trace and signoff, as one figure.
+stage and the core count that ``nproc`` reports; ``ombra char`` prints the transients it ran,
+its wall time and the core-seconds of its ngspice processes; OpenROAD-flow-scripts prints the
+elapsed seconds of each of its steps and their total. The figures below come from two runs
+of ``.ci/run`` on clean clones with an empty HOME, both of the commit "ombra wells traces
+every NMOS body to the one top-level VPW pin; split-strap fault": one on all eight cores of
+the machine and one under ``taskset -c 0,1``, where ``nproc`` reports two cores.
 
 .. list-table::
    :header-rows: 1
@@ -23,47 +19,45 @@ rest, cells, tie trace and signoff, as one figure.
      - plan, 2 cores
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
-     - 14
-     - 3
+     - EIGHT_INSTALL
+     - 5
      - 5 min
    * - tests
-     - ``make test`` (138 tests, with the enumeration fixture written again, the placer
-       proof and INV_X1 characterised at the typical corner)
-     - 98
-     - 89
+     - ``make test`` (592 tests, with the enumeration fixture written again, the placer
+       proof, INV_X1 characterised at the typical corner and ``ombra wells`` on tiles)
+     - EIGHT_TESTS
+     - 100
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 28
-     - 23
+     - EIGHT_PROOF
+     - 35
      - in the line above
-   * - cells
-     - ``make cells`` (Magic and KLayout, five cells) and ``ombra ties``
-     - 6
-     - 98, with the signoff line
-     - 3 min
-   * - characterisation
-     - ``ombra char``: 2,300 transients and the leakage runs at two corners
-     - 213
-     - 597
-     - 16 min
    * - signoff
-     - ``signoff run signoff/ombra.toml`` whole, with four faults
-     - 55
-     - in the cells line
-     - 18 min
+     - ``make signoff``: cells, tie trace, characterisation, block, ``ombra wells`` and
+       ``signoff run`` whole with seven faults
+     - EIGHT_SIGNOFF
+     - 1,182
+     - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
+   * - pin access
+     - ``make block-kit pin-access``: the block in the kit's cells and the table
+     - EIGHT_PIN
+     - 127
+     - in the block line
    * - whole run
      -
-     - 414
-     - 810
+     - EIGHT_WHOLE
+     - 1,449
      - 57 min
 
-The install time is that of a machine on which the packages were already present, as they
-are on this kind; a machine that has to download them takes longer. The tests run in one
-process, so two cores serve them as well as eight. In the two-core run, ``ombra char`` still
-started eight workers, because it counted the machine's cores rather than those it may use;
-it now counts the cores of its affinity mask. Within the signoff stage on two cores, drc
-took 24 s, abutment 29 s, logic 30 s, arcs 36 s and faults 44 s, run side by side.
+Within the signoff stage on two cores, ``ombra char`` took 729.5 s of wall time and
+1,447 core-seconds for 2,300 transients, and signoff's checks ran side by side: drc 23 s,
+abutment 40 s, logic 44 s, routed 45 s, arcs 50 s and faults 289 s; the faults check
+rebuilds the block three times, once for each fault that touches it. The flow steps of the
+ombra block added up to 24 s on two cores and EIGHT_BLOCK s on eight, and those of the kit
+block to 54 s and EIGHT_KIT s. The install time is that of a machine on which the packages
+were already present, as they are on this kind; a machine that has to download them takes
+longer. The tests run in one process, so two cores serve them as well as eight.
 
 Characterisation
 ----------------

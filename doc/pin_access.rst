@@ -49,7 +49,9 @@ carries this page printed:
      - 7 (k = 3, 5, 6, 12 to 15)
 
 Both routings ended with no violation at all, so the figure does not yet tell the two
-libraries apart at this size and utilisation; a denser block is the next step.
+libraries apart at this size and utilisation; a denser block is the next step. The routers'
+logs of the same run show where the free tracks went: the detailed router laid 328 um of the
+ombra block's 2,376 um of signal wire on Metal1, and 52 um of the kit block's 1,906 um.
 
 The share is the one figure of this study that no other check recomputes. It was compared
 once with a count on a block small enough to count: ``assign y = ~((a & b) | c)`` and

@@ -102,11 +102,13 @@ joined at the level above, as the two VSS rails are.
 
 BIASTAP is three sites wide. It holds a row of three P+ contacts in each p-well band and a row
 of three N+ contacts in the NWell beside each PMOS row. The P+ ties reach two Metal3 VPW bars
-on tracks k = 2 and 16, and the N+ ties one Metal3 VNW bar on k = 9, each 0.20 um wide and
-across the whole tap, through Via1 and Via2 on a Metal2 column at x = 0.72 um. The rails pass
-through untouched. Tap columns are placed by the block script, at most 72 sites (34.56 um)
-apart, with the first at each row start and the last within 19 um of its end; that script is
-not built yet (``ombra:routed`` in ``signoff/pending``). signoff's drc judges each row cell
+on tracks k = 2 and 16, and the N+ ties two Metal3 VNW bars on k = 7 and 11, each 0.20 um
+wide and across the whole tap, through Via1 and Via2 on a Metal2 column at x = 0.72 um. The
+VNW bars keep off k = 9, which lies over the VDD rail, so that a block's VDD vias can rise
+past the Metal3 straps that string the bars. All four bars are symmetric about the VDD rail,
+so one strap pitch serves rows in R0 and MX. The rails pass through untouched. Tap columns
+are placed by ``block/tapcell.tcl``, at most 72 sites (34.56 um) apart, with the first at
+each row start and the last within 19 um of its end. signoff's drc judges each row cell
 placed between taps.
 
 Row dimensions

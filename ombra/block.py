@@ -104,7 +104,7 @@ def draw_ring(gds, top=None):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     commands = {"netlist": netlist_problems, "masters": master_problems}
-    if len(args) != 2 or args[0] not in commands | {"ring": None}:
+    if len(args) != 2 or args[0] not in ("netlist", "masters", "ring"):
         print("usage: python3 -m ombra.block netlist FILE.v | masters FILE.def | ring FILE.gds",
               file=sys.stderr)
         return 2
