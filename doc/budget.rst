@@ -5,9 +5,11 @@ CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seco
 stage and the core count that ``nproc`` reports; ``ombra char`` prints the transients it ran,
 its wall time and the core-seconds of its ngspice processes; OpenROAD-flow-scripts prints the
 elapsed seconds of each of its steps and their total. The figures below come from two runs
-of ``.ci/run`` on clean clones with an empty HOME, both of the commit "ombra wells traces
-every NMOS body to the one top-level VPW pin; split-strap fault": one on all eight cores of
-the machine and one under ``taskset -c 0,1``, where ``nproc`` reports two cores.
+of ``.ci/run`` on clean clones with an empty HOME: one under ``taskset -c 0,1``, where
+``nproc`` reports two cores, of the commit "ombra wells traces every NMOS body to the one
+top-level VPW pin; split-strap fault", and one on all eight cores of the machine, of the
+commit after it, "Budget for the two-core run; template and pin-access pages", which changed
+only documentation.
 
 .. list-table::
    :header-rows: 1
@@ -19,34 +21,34 @@ the machine and one under ``taskset -c 0,1``, where ``nproc`` reports two cores.
      - plan, 2 cores
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
-     - EIGHT_INSTALL
+     - 5
      - 5
      - 5 min
    * - tests
      - ``make test`` (592 tests, with the enumeration fixture written again, the placer
        proof, INV_X1 characterised at the typical corner and ``ombra wells`` on tiles)
-     - EIGHT_TESTS
+     - 136
      - 100
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - EIGHT_PROOF
+     - 37
      - 35
      - in the line above
    * - signoff
      - ``make signoff``: cells, tie trace, characterisation, block, ``ombra wells`` and
        ``signoff run`` whole with seven faults
-     - EIGHT_SIGNOFF
+     - 515
      - 1,182
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - EIGHT_PIN
+     - 101
      - 127
      - in the block line
    * - whole run
      -
-     - EIGHT_WHOLE
+     - 794
      - 1,449
      - 57 min
 
@@ -54,22 +56,23 @@ Within the signoff stage on two cores, ``ombra char`` took 729.5 s of wall time 
 1,447 core-seconds for 2,300 transients, and signoff's checks ran side by side: drc 23 s,
 abutment 40 s, logic 44 s, routed 45 s, arcs 50 s and faults 289 s; the faults check
 rebuilds the block three times, once for each fault that touches it. The flow steps of the
-ombra block added up to 24 s on two cores and EIGHT_BLOCK s on eight, and those of the kit
-block to 54 s and EIGHT_KIT s. The install time is that of a machine on which the packages
+ombra block added up to 24 s on two cores and 20 s on eight, and those of the kit
+block to 54 s and 30 s. The install time is that of a machine on which the packages
 were already present, as they are on this kind; a machine that has to download them takes
 longer. The tests run in one process, so two cores serve them as well as eight.
 
 Characterisation
 ----------------
 
-``ombra char`` ran 196 transients for INV_X1 at a cost of 0.200 core-seconds each on eight
-cores and 0.179 on two, against a budget of 0.33; the figure includes the cell's two
-leakage runs. The larger cells cost more a transient, because their netlists are larger:
-NAND2_X1 0.367, AOI21_X1 0.615 and OAI211_X1 0.755 core-seconds on eight cores. The whole
-characterisation took 1,386 core-seconds, 208.5 s of wall time on eight cores, and
-1,185 core-seconds, 597 s, on two. OAI211_X1 takes 1,076 of the 2,300 transients, because
-its side states are slowest at different grid corners and each such state is run in full.
-The two-corner total for the first release's eight further cells is not measured yet.
+``ombra char`` ran 196 transients for INV_X1 at a cost of 0.224 core-seconds each on
+eight cores and 0.245 on two, against a budget of 0.33; the figure includes the cell's two
+leakage runs. The larger cells cost more a transient, because their netlists are larger; on
+two cores NAND2_X1 took 0.365, AOI21_X1 0.584 and OAI211_X1 0.822 core-seconds a transient.
+The whole characterisation took 1,535 core-seconds and 231.2 s of wall
+time on eight cores, and 1,447 core-seconds and 729.5 s on two. OAI211_X1 takes 1,076 of the
+2,300 transients, because its side states are slowest at different grid corners and each
+such state is run in full. The two-corner total for the first release's eight further cells
+is not measured yet.
 
 Placer proof
 ------------
