@@ -4,8 +4,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+from .char import LOADS, SLEWS
+
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 CORNERS = {"typ_1p20V_25C": ("tt", 1.2, 25), "slow_1p08V_125C": ("ss", 1.08, 125)}
@@ -42,12 +42,13 @@ def _require(data, keys, where):
             raise LibertyError(f"{where}: missing key '{key}'")
 
 
-def _grid(values, what):
-    if not isinstance(values, list) or len(values) != len(SLEWS):
-        raise LibertyError(f"{what}: expected {len(SLEWS)} index values")
+def _grid(values, expected, what):
+    """The results' index values, which must be the grid that the templates write."""
+    if not isinstance(values, list) or len(values) != len(expected):
+        raise LibertyError(f"{what}: expected {len(expected)} index values")
     values = [_finite(v, what) for v in values]
-    if values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
-        raise LibertyError(f"{what}: index values must be positive and ascending")
+    if values != list(expected):
+        raise LibertyError(f"{what}: {values} is not the library's grid {list(expected)}")
 
 
 def _table(values, what, negative_allowed=True):
@@ -65,8 +66,8 @@ def _check_gate(result, where):
     inputs = result["inputs"]
     if not inputs or not all(isinstance(pin, str) for pin in inputs):
         raise LibertyError(f"{where}: inputs must name the input pins")
-    _grid(result["slews"], f"{where}: slews")
-    _grid(result["loads"], f"{where}: loads")
+    _grid(result["slews"], SLEWS, f"{where}: slews")
+    _grid(result["loads"], LOADS, f"{where}: loads")
 
     # arcs
     covered = []

@@ -184,3 +184,10 @@ def test_bad_results_are_refused(change, message):
 def test_unknown_corner_is_refused():
     with pytest.raises(LibertyError, match="unknown corner 'nokit'"):
         library_text("nokit", results())
+
+
+def test_results_on_another_grid_are_refused():
+    bad = results()
+    bad[0]["loads"] = list(LOADS[:-1]) + [0.31]
+    with pytest.raises(LibertyError, match="not the library's grid"):
+        library_text(CORNER, bad)
