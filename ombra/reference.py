@@ -232,10 +232,6 @@ def optima(netlist, sizes, style="relaxed"):
     return best.result()
 
 
-def whole_number(value):
-    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
-
-
 def read_cases(path):
     """Checked cases of placement.yaml as [{name, stages, fingers}]."""
     path = Path(path)
@@ -260,22 +256,13 @@ def read_cases(path):
         if (not isinstance(stages, list) or not stages
                 or not all(isinstance(stage, str) for stage in stages)):
             raise CaseError(f"{path}: case '{name}' needs a list of stage expressions")
-        if not (fingers is None or whole_number(fingers) or (
-                isinstance(fingers, dict) and all(whole_number(v) for v in fingers.values()))):
-            raise CaseError(f"{path}: case '{name}' has fingers that are not whole numbers from 1")
 
-        # expressions and gates
+        # expressions, gates and finger counts
         try:
             netlist = network.netlist_of(stages, fingers)
             gate_sequences(netlist)
         except (ExpressionError, ValueError) as error:
             raise CaseError(f"{path}: case '{name}': {error}") from None
-
-        # the netlist ignores finger counts of unknown gates, so a misspelt name is refused here
-        gates = {unit.gate for unit in netlist.pmos}
-        unknown = sorted(set(fingers) - gates) if isinstance(fingers, dict) else []
-        if unknown:
-            raise CaseError(f"{path}: case '{name}' gives fingers of no gate: {', '.join(unknown)}")
         cases.append({"name": name, "stages": stages, "fingers": fingers})
     return cases
 

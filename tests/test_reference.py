@@ -167,6 +167,7 @@ def test_fixture_holds_current_small_entries():
     "name: shared_a\nstages: ['!(a&b | a&c)']\n",
     "- name: broken\n  stages: ['!(a&)']\n",
     "- name: typo\n  stages: ['!(a&b)']\n  fingers: {q: 2}\n",
+    "- name: no_fingers\n  stages: ['!(a&b)']\n  fingers: {a: 0}\n",
 ])
 def test_writer_fails_on_bad_cases(tmp_path, text):
     cases = tmp_path / "placement.yaml"
