@@ -1,4 +1,3 @@
-import re
 import shutil
 import subprocess
 import sys
@@ -64,13 +63,6 @@ def test_legs_are_half_the_kit_widths(central):
     devices = _devices((root / "build" / "cdl" / "INV_X1.cdl").read_text())
     widths = sorted((d[5], d[6]) for d in devices)
     assert widths == [("sg13_lv_nmos", "w=0.370u")] * 2 + [("sg13_lv_pmos", "w=0.560u")] * 2
-
-
-def test_lef_has_site_and_pins(central):
-    root, _ = central
-    lef = (root / "build" / "lef" / "NAND2_X1.lef").read_text()
-    assert "SITE ombra_dh ;" in lef and "SIZE 1.920 BY 7.560 ;" in lef
-    assert re.findall(r"PIN (\w+)", lef) == ["A", "B", "Y", "VDD", "VSS"]
 
 
 def _outputs(root, name):

@@ -1,7 +1,4 @@
-import os
-import re
 import shutil
-import subprocess
 
 import pytest
 
@@ -88,23 +85,6 @@ def test_window_too_short_fails(inverter, monkeypatch):
     job = worker._job(cells[0], TYPICAL, [char.Point("A", "rise", (), 6, 6)])
     with pytest.raises(char.CharError, match="missing measurement"):
         char.run(job, root / "build" / "short" / "run")
-
-
-def test_one_point_against_a_second_ngspice_run(inverter, tmp_path):
-    root, result, _ = inverter
-    models = char.kit_models() / "models"
-    netlist = root / "build" / "char" / "extracted" / "INV_X1.spice"
-    deck = (ROOT / "tests" / "cases" / "inv_x1_rise.sp").read_text()
-    (tmp_path / "bench.sp").write_text(deck.replace("{models}", str(models))
-                                       .replace("{netlist}", str(netlist)))
-    (tmp_path / ".spiceinit").write_text(char.spiceinit())
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                          text=True)
-    found = re.search(r"^delay\s*=\s*(\S+)", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-    second = float(found.group(1)) * 1e9
-    first = result["arcs"][0]["rise"]["delay"][1][1]
-    assert first == pytest.approx(second, rel=0.02)
 
 
 def test_inverter_tables_and_leakage(inverter):

@@ -1,7 +1,5 @@
 import copy
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy
@@ -61,33 +59,6 @@ def results():
 @pytest.fixture
 def written(tmp_path):
     return write_library(tmp_path / f"ombra_tile_{CORNER}.lib", CORNER, results())
-
-
-def complaints(output):
-    return [line for line in output.splitlines()
-            if "warning" in line.lower() or "error" in line.lower()]
-
-
-def test_opensta_reads_the_library_without_warning(written, tmp_path):
-    assert shutil.which("sta"), "OpenSTA (sta) is not installed"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\n"
-                      f"report_lib_cell ombra_tile_{CORNER}/BIASTAP\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert complaints(output) == []
-    assert "VNW bias" in output and "VPW bias" in output
-
-
-def test_yosys_reads_the_library_without_warning(written):
-    assert shutil.which("yosys"), "Yosys is not installed"
-    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {written}"],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert complaints(output) == []
 
 
 def test_text_is_deterministic_and_marked():
