@@ -203,7 +203,8 @@ def main(argv=None):
     chains.add_argument("--write", action="store_true",
                         help="write the figures to the placer's ombra/measured.yaml")
     chains.set_defaults(run=_measure)
-    trace = commands.add_parser("ties", help="follow each tie of a built tap to its Metal3 pin")
+    trace = commands.add_parser("ties", help="check that each tie of a built tap is on a net that "
+                                  "carries its own bias name alone")
     trace.add_argument("name")
     trace.add_argument("--root", default=".")
     trace.set_defaults(run=_ties)

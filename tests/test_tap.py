@@ -1,23 +1,161 @@
+import re
+
 import pytest
 import klayout.db as db
 
 from ombra import template as t, ties
 
 
-def _copy(central, tmp_path, change):
+def _built(central):
     root, _ = central
+    return root / "build" / "gds" / "BIASTAP.gds"
+
+
+def _copy(central, tmp_path, change):
     layout = db.Layout()
-    layout.read(str(root / "build" / "gds" / "BIASTAP.gds"))
+    layout.read(str(_built(central)))
     change(layout, layout.cell("BIASTAP"))
     path = tmp_path / "BIASTAP.gds"
     layout.write(str(path))
     return path
 
 
+def _region(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def _ties(layout, cell, kind):
+    """Activ pieces of one kind of tie, lowest first."""
+    psd = _region(layout, cell, t.PSD)
+    pieces = [db.Region(piece) for piece in _region(layout, cell, t.ACTIV).each()]
+    found = [piece for piece in pieces if (piece & psd).is_empty() == (kind == "N+")]
+    return sorted(found, key=lambda piece: piece.bbox().bottom)
+
+
+def _metal1_of(layout, cell, tie):
+    contacts = _region(layout, cell, t.CONT).interacting(tie)
+    return _region(layout, cell, t.METAL1).interacting(contacts)
+
+
+def _strap_of(layout, cell, tie):
+    vias = _region(layout, cell, t.VIA1).interacting(_metal1_of(layout, cell, tie))
+    return _region(layout, cell, t.METAL2).interacting(vias)
+
+
+def _labelled(layout, cell, metal, text_layer, name, near):
+    """The piece of a metal under the text of that name nearest to height near."""
+    texts = [s.text for s in cell.shapes(layout.layer(*text_layer)).each()
+             if s.is_text() and s.text.string == name]
+    text = min(texts, key=lambda text: abs(text.y - near))
+    spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+    return _region(layout, cell, metal).interacting(spot)
+
+
+def _bridge(layout, cell, layer, one, other, gap=0):
+    """A strip 160 database units wide from one piece to the other, at the left of their
+    common span. With no gap it ends on the upper piece's edge and only touches it."""
+    low, high = sorted((one.bbox(), other.bbox()), key=lambda box: box.bottom)
+    left = max(low.left, high.left)
+    cell.shapes(layout.layer(*layer)).insert(
+        db.Box(left, low.center().y, left + 160, high.bottom - gap))
+
+
+def _where(central, kind, index):
+    found = [tie for tie in ties.trace(_built(central), "BIASTAP") if tie[0] == kind]
+    _, x, y, _ = found[index]
+    return f"({x}, {y})"
+
+
 def test_every_tie_reaches_its_own_bar(central):
-    root, _ = central
-    found = ties.check(root / "build" / "gds" / "BIASTAP.gds", "BIASTAP")
+    found = ties.check(_built(central), "BIASTAP")
     assert [kind for kind, *_ in found] == ["P+", "N+", "N+", "P+"]
+    assert [labels for *_, labels in found] == [["VPW"], ["VNW"], ["VNW"], ["VPW"]]
+
+
+def _short_lower_p_tie_to_vss(layout, cell):
+    tie = _ties(layout, cell, "P+")[0]
+    metal = _metal1_of(layout, cell, tie)
+    rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VSS", tie.bbox().center().y)
+    _bridge(layout, cell, t.METAL1, metal, rail)
+
+
+def test_p_tie_shorted_to_vss_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _short_lower_p_tie_to_vss)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} reaches VPW, VSS")):
+        ties.check(path, "BIASTAP")
+
+
+def _short_n_tie_to_vdd(layout, cell):
+    tie = _ties(layout, cell, "N+")[0]
+    metal = _metal1_of(layout, cell, tie)
+    rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VDD", tie.bbox().center().y)
+    _bridge(layout, cell, t.METAL1, metal, rail)
+
+
+def test_n_tie_shorted_to_vdd_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _short_n_tie_to_vdd)
+    where = _where(central, "N+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"N+ tie at {where} reaches VDD, VNW")):
+        ties.check(path, "BIASTAP")
+
+
+def _metal1_short_of_vdd(layout, cell):
+    tie = _ties(layout, cell, "N+")[0]
+    metal = _metal1_of(layout, cell, tie)
+    rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VDD", tie.bbox().center().y)
+    _bridge(layout, cell, t.METAL1, metal, rail, gap=1)
+
+
+def test_metal1_one_unit_short_of_the_rail_passes(central, tmp_path):
+    path = _copy(central, tmp_path, _metal1_short_of_vdd)
+    found = ties.check(path, "BIASTAP")
+    assert [labels for *_, labels in found] == [["VPW"], ["VNW"], ["VNW"], ["VPW"]]
+
+
+def _join_p_strap_to_vnw_bar(layout, cell):
+    p_tie = _ties(layout, cell, "P+")[0]
+    n_tie = _ties(layout, cell, "N+")[0]
+    # the N+ tie's strap stands on the VNW bar through its Via2
+    _bridge(layout, cell, t.METAL2, _strap_of(layout, cell, p_tie), _strap_of(layout, cell, n_tie))
+
+
+def test_tie_reaching_two_bars_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _join_p_strap_to_vnw_bar)
+    p_where = _where(central, "P+", 0)
+    n_where = _where(central, "N+", 0)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert f"P+ tie at {p_where} reaches VNW, VPW" in str(caught.value)
+    assert f"N+ tie at {n_where} reaches VNW, VPW" in str(caught.value)
+
+
+def test_short_drawn_in_a_subcell_fails(central, tmp_path):
+    def change(layout, cell):
+        tie = _ties(layout, cell, "P+")[0]
+        rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VSS", tie.bbox().center().y)
+        child = layout.create_cell("SHORT")
+        _bridge(layout, child, t.METAL1, _metal1_of(layout, cell, tie), rail)
+        cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+    path = _copy(central, tmp_path, change)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} reaches VPW, VSS")):
+        ties.check(path, "BIASTAP")
+
+
+def _vss_on_the_tie_pin_layer(layout, cell):
+    metal = _metal1_of(layout, cell, _ties(layout, cell, "P+")[0])
+    centre = metal.bbox().center()
+    place = db.Trans(db.Vector(centre.x, centre.y))
+    cell.shapes(layout.layer(*t.METAL1_PIN)).insert(db.Text("VSS", place))
+
+
+def test_label_on_a_pin_layer_names_the_net(central, tmp_path):
+    path = _copy(central, tmp_path, _vss_on_the_tie_pin_layer)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} reaches VPW, VSS")):
+        ties.check(path, "BIASTAP")
 
 
 def _drop_lower_via2(layout, cell):
@@ -28,7 +166,8 @@ def _drop_lower_via2(layout, cell):
 
 def test_open_via_to_the_vpw_bar_fails(central, tmp_path):
     path = _copy(central, tmp_path, _drop_lower_via2)
-    with pytest.raises(ties.TieError, match=r"P\+ tie at \(0.72, 0.465\) reaches no Metal3 pin"):
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} reaches no Metal3 pin")):
         ties.check(path, "BIASTAP")
 
 
@@ -46,6 +185,45 @@ def test_ties_on_the_wrong_bars_fail(central, tmp_path):
         ties.check(path, "BIASTAP")
 
 
+def _drop_n_ties(layout, cell):
+    for tie in _ties(layout, cell, "N+"):
+        shapes = cell.shapes(layout.layer(*t.ACTIV))
+        for shape in list(shapes.each()):
+            if shape.bbox() == tie.bbox():
+                shapes.erase(shape)
+
+
+def test_tap_without_n_ties_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _drop_n_ties)
+    with pytest.raises(ties.TieError, match=r"no N\+ tie"):
+        ties.check(path, "BIASTAP")
+
+
+def _add_gate_poly(layout, cell):
+    cell.shapes(layout.layer(*t.GATPOLY)).insert(db.Box(0, 1200, 130, 1500))
+
+
+def test_layer_the_trace_cannot_place_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _add_gate_poly)
+    with pytest.raises(ties.TieError, match=r"5/0"):
+        ties.check(path, "BIASTAP")
+
+
+def _stray_label(layout, cell):
+    cell.shapes(layout.layer(*t.METAL1_TEXT)).insert(db.Text("VSS", db.Trans(db.Vector(720, 1500))))
+
+
+def test_label_on_no_metal_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _stray_label)
+    with pytest.raises(ties.TieError, match=r"label VSS at \(0.72, 1.5\) is on no Metal1"):
+        ties.check(path, "BIASTAP")
+
+
+def test_missing_cell_fails(central, tmp_path):
+    with pytest.raises(ties.TieError, match="has no cell NOKIT_TAP"):
+        ties.check(_built(central), "NOKIT_TAP")
+
+
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(ties.TieError, match="does not exist"):
         ties.check(tmp_path / "BIASTAP.gds", "BIASTAP")
@@ -54,5 +232,61 @@ def test_missing_layout_fails(tmp_path):
 def test_garbled_layout_fails(tmp_path):
     path = tmp_path / "BIASTAP.gds"
     path.write_bytes(b"\x00\x06\x00\x02garbled" * 8)
-    with pytest.raises(ties.TieError):
+    with pytest.raises(ties.TieError, match="not a readable layout"):
+        ties.check(path, "BIASTAP")
+
+
+def test_truncated_layout_fails(central, tmp_path):
+    whole = _built(central).read_bytes()
+    path = tmp_path / "BIASTAP.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    with pytest.raises(ties.TieError, match="not a readable layout"):
+        ties.check(path, "BIASTAP")
+
+
+def _rename_substrate_label(layout, cell):
+    texts = cell.shapes(layout.layer(*t.SUBSTRATE_TEXT))
+    shape = min(texts.each(), key=lambda s: s.text.y)
+    text = shape.text
+    text.string = "VSS"
+    shape.text = text
+
+
+def test_p_well_labelled_with_another_name_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _rename_substrate_label)
+    with pytest.raises(ties.TieError, match=r"p-well label VSS at \([\d.]+, [\d.]+\) is not VPW"):
+        ties.check(path, "BIASTAP")
+
+
+def _nwell_label_off_the_well(layout, cell):
+    texts = cell.shapes(layout.layer(*t.NWELL_PIN))
+    shape = next(texts.each())
+    text = shape.text
+    text.y = 0
+    shape.text = text
+
+
+def test_nwell_label_off_the_well_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _nwell_label_off_the_well)
+    with pytest.raises(ties.TieError, match=r"NWell label VNW at \([\d.]+, 0.0\) is not in"):
+        ties.check(path, "BIASTAP")
+
+
+def _pin_without_metal(layout, cell):
+    cell.shapes(layout.layer(*t.METAL3_PIN)).insert(db.Box(0, 1200, 400, 1400))
+
+
+def test_pin_without_its_metal_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _pin_without_metal)
+    with pytest.raises(ties.TieError, match=r"Metal3 pin at \(0.2, 1.3\) has no Metal3 under it"):
+        ties.check(path, "BIASTAP")
+
+
+def _bare_activ(layout, cell):
+    cell.shapes(layout.layer(*t.ACTIV)).insert(db.Box(230, 1200, 600, 1500))
+
+
+def test_activ_of_neither_kind_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _bare_activ)
+    with pytest.raises(ties.TieError, match=r"Activ at \(0.415, 1.35\) is neither"):
         ties.check(path, "BIASTAP")
