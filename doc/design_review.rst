@@ -44,9 +44,9 @@ Review findings
        reach the Metal3 VPW bars. Since signoff's lvs does not judge a tap's
        ties inside the tap cell, the p-well-to-VSS fault can only be judged
        in the routed block.
-     - ``ombra ties BIASTAP`` in CI, which follows each tie of BIASTAP
-       through Cont, Metal1, Via1, Metal2 and Via2 to its Metal3 bar without
-       joining any net by label, with its tests in tests/test_tap.py; the
+     - ``ombra ties BIASTAP`` in CI, which extracts the tap's nets from
+       Activ to TopMetal2 and fails unless each tie's net carries its own
+       name alone (R-2), with its tests in tests/test_tap.py; the
        ``tap_pwell_to_vss`` [[fault]], which fails signoff's routed check on
        the block.
    * - DR-3
