@@ -249,17 +249,8 @@ class Netlist:
 
     def contacted(self):
         """Nets that take a contact at every diffusion node (the contact rule)."""
-        count = self.terminals()
-        rows = {}
-        finger_nodes = set()
-        for unit in self.pmos + self.nmos:
-            nodes = unit.nodes()
-            finger_nodes.update(nodes[1:-1])
-            for net in nodes:
-                rows.setdefault(net, set()).add(unit.kind)
-        return frozenset(net for net in count
-                         if net in SUPPLIES or net in self.outputs or net in self.gated
-                         or len(rows[net]) > 1 or count[net] > 2 or net in finger_nodes)
+        return contacted_nets([(unit.kind, unit.nodes()) for unit in self.pmos + self.nmos],
+                              self.outputs, self.gated)
 
     def bare(self):
         """Inner nets of two terminals in one row, which may abut without a contact."""
@@ -268,6 +259,26 @@ class Netlist:
 
 
 SUPPLIES = frozenset({"VDD", "VSS"})
+
+
+def contacted_nets(units, outputs, pinned=frozenset()):
+    """The contact rule, which the placer and the cell generator both read: of the nets on
+    the (kind, nodes) lists of units, those contacted at every diffusion node.
+
+    A net is contacted when it is a supply or an output, has a gate or pin on it, has
+    terminals in both rows, has more than two diffusion terminals, or lies between the
+    fingers of one unit; only an inner net of two terminals in one row may abut bare."""
+    count, rows, between = {}, {}, set()
+    for kind, nodes in units:
+        between.update(nodes[1:-1])
+        for position, net in enumerate(nodes):
+            inner = 0 < position < len(nodes) - 1
+            count[net] = count.get(net, 0) + (2 if inner else 1)
+            rows.setdefault(net, set()).add(kind)
+    return frozenset(net for net in count
+                     if net in SUPPLIES or net in outputs or net in pinned
+                     or len(rows[net]) > 1 or count[net] > 2 or net in between)
+
 
 _STAGE = re.compile(r"\s*([a-z][a-z0-9]*)\s*=")
 

@@ -10,6 +10,9 @@ from . import network, place
 from .sizes import SizeError, Sizes
 
 FIXTURE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "enumeration.json"
+PARTS = ("enumeration", "classes", "counts")
+AGAINST = {"enumeration": "the enumeration's",
+           "classes": "the least over the reference's classes"}
 
 
 class FixtureError(ValueError):
@@ -18,7 +21,8 @@ class FixtureError(ValueError):
 
 @dataclass
 class Proof:
-    compared: int = 0
+    compared: dict = field(default_factory=lambda: {part: 0 for part in PARTS})
+    differ: dict = field(default_factory=lambda: {part: 0 for part in PARTS})
     misses: list = field(default_factory=list)
     shares: dict = field(default_factory=lambda: {mode: [] for mode in place.MODES})
     seconds: float = 0.0
@@ -32,10 +36,13 @@ def load(path=FIXTURE):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FixtureError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(data, dict) or not {"sizes", "netlists", "classes"} <= set(data):
-        raise FixtureError(f"{path}: needs sizes, netlists and classes")
-    if not data["netlists"] or not data["classes"]:
-        raise FixtureError(f"{path}: holds no netlists or no classes")
+    if not isinstance(data, dict) or not {"sizes", "netlists", "reordered"} <= set(data):
+        raise FixtureError(f"{path}: needs sizes, netlists and reordered")
+    if not data["netlists"] or not data["reordered"]:
+        raise FixtureError(f"{path}: holds no netlists or no series orders")
+    enumerated = {"R" in entry for entry in data["reordered"]}
+    if enumerated != {True, False}:
+        raise FixtureError(f"{path}: needs functions with and without enumerated R optima")
     return data
 
 
@@ -46,11 +53,12 @@ def _label(entry):
     return f"{name + ' ' if name else ''}{text} ({entry['style']}{fingers})"
 
 
-def _expect(proof, label, mode, found, wanted):
-    proof.compared += 1
+def _expect(proof, part, label, mode, found, wanted):
+    proof.compared[part] += 1
     if list(found) != list(wanted):
+        proof.differ[part] += 1
         proof.misses.append(f"{label} {mode}: the placer's {list(found)} differs from "
-                            f"the enumeration's {list(wanted)}")
+                            f"{AGAINST[part]} {list(wanted)}")
 
 
 def check(data, sizes, named=False):
@@ -71,32 +79,32 @@ def check(data, sizes, named=False):
         netlist = network.netlist_of(entry["stages"], entry.get("fingers"))
         for mode in place.MODES:
             found = place.place(netlist, sizes, mode, entry["style"])
-            _expect(proof, _label(entry), mode, found.key, entry[mode])
+            _expect(proof, "enumeration", _label(entry), mode, found.key, entry[mode])
             if entry["style"] == "relaxed" and len(netlist.pmos) == 5 and not entry.get("name"):
                 proof.shares[mode].append(found.leaves / entry["layouts"])
     if named:
         proof.seconds = time.process_time() - start
         return proof
 
-    # every class up to four inputs
-    for entry in data["classes"]:
+    # R against the enumeration up to four transistors a row, and beyond that against
+    # the least of the placer's own results over the reference's classes
+    for entry in data["reordered"]:
+        name = f"{entry['name']} " if entry.get("name") else ""
+        label = f"{name}{entry['expression']} R"
         stages = [(None, network.parse(entry["expression"]))]
         for mode in place.MODES:
             found = place.place_reordered(stages, sizes, mode)
-            _expect(proof, f"{entry['expression']} R", mode, found.key, entry["R"][mode])
+            if "R" in entry:
+                _expect(proof, "enumeration", label, mode, found.key, entry["R"][mode])
+            else:
+                least = min(place.place(network.netlist_of(text), sizes, mode).key
+                            for text in entry["classes"])
+                _expect(proof, "classes", label, mode, found.key, least)
+        proof.compared["counts"] += 1
         if found.classes != entry["count"]:
-            proof.misses.append(f"{entry['expression']}: {found.classes} classes placed, "
-                                f"the enumeration has {entry['count']}")
-
-    # five inputs: R against the least over the classes
-    for text in network.read_once(5):
-        tree = network.parse(text)
-        classes = network.reorderings(tree)
-        for mode in place.MODES:
-            found = place.place_reordered([(None, tree)], sizes, mode)
-            least = min(place.place(network.netlist([(None, other)]), sizes, mode).key
-                        for other in classes)
-            _expect(proof, f"{text} R", mode, found.key, least)
+            proof.differ["counts"] += 1
+            proof.misses.append(f"{label}: {found.classes} classes placed, "
+                                f"the reference has {entry['count']}")
     proof.seconds = time.process_time() - start
     return proof
 
@@ -120,8 +128,13 @@ def main(argv=None):
             count = sum(1 for line in proof.misses if f") {mode}: " in line)
             print(f"{mode}: {count} named cases differ")
         return 1 if proof.misses else 0
-    print(f"{proof.compared} placer costs compared with the enumeration, "
-          f"{len(proof.misses)} differ ({proof.seconds:.1f} s of one core)")
+    print(f"{proof.compared['enumeration']} placer costs compared with the enumeration, "
+          f"{proof.differ['enumeration']} differ")
+    print(f"{proof.compared['classes']} reordered results compared with the least over the "
+          f"reference's classes, {proof.differ['classes']} differ")
+    print(f"{proof.compared['counts']} class counts compared with the reference's, "
+          f"{proof.differ['counts']} differ")
+    print(f"{proof.seconds:.1f} s of one core")
     print("benchmark: median share of complete layouts visited against the enumeration, "
           "five transistors a row")
     for mode, shares in proof.shares.items():

@@ -1,25 +1,253 @@
 import argparse
 import itertools
 import json
+import re
 import sys
 import time
 from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from . import network
-from .network import SUPPLIES, ExpressionError
+from .network import ExpressionError, Literal, Series, parse
 from .sizes import SizeError, Sizes
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "placement.yaml"
 MODES = ("W", "WH", "A")
 STYLES = ("relaxed", "tgm")
 CASE_KEYS = {"name", "stages", "fingers"}
+RAILS = frozenset({"VDD", "VSS"})
+OUTPUT = "Y"
+LARGEST_ROW = 5
+ENUMERATED_ROW = 4
 
 
 class CaseError(ValueError):
     pass
+
+
+# netlists, written apart from ombra/network.py; only the parser is shared
+
+def tree_of(node):
+    """Own form of a parse tree: an input name, or (operator, children) with '&' or '|'."""
+    if isinstance(node, Literal):
+        return node.name
+    operator = "&" if isinstance(node, Series) else "|"
+    return (operator, tuple(tree_of(child) for child in node.children))
+
+
+def text_of(tree, top=True):
+    if isinstance(tree, str):
+        return f"!({tree})" if top else tree
+    operator, children = tree
+    inner = operator.join(text_of(child, False) for child in children)
+    return f"!({inner})" if top else f"({inner})"
+
+
+def inputs_of(tree):
+    if isinstance(tree, str):
+        return [tree]
+    return [name for child in tree[1] for name in inputs_of(child)]
+
+
+@dataclass(frozen=True)
+class Device:
+    """One literal's transistor in a row, its fingers side by side."""
+    kind: str
+    gate: str
+    source: str
+    drain: str
+    fingers: int = 1
+
+    def nodes(self, flipped=False):
+        ends = (self.drain, self.source) if flipped else (self.source, self.drain)
+        return [ends[number % 2] for number in range(self.fingers + 1)]
+
+
+@dataclass(frozen=True)
+class Circuit:
+    pmos: tuple
+    nmos: tuple
+    outputs: frozenset
+    gated: frozenset
+
+    def bare(self):
+        """Nets that may abut without a contact: exactly two diffusion terminals, both at
+        transistor ends in one row, and no supply, output, gate or finger node on them."""
+        ends = {}
+        between = set()
+        for device in self.pmos + self.nmos:
+            nodes = device.nodes()
+            between.update(nodes[1:-1])
+            for net in (nodes[0], nodes[-1]):
+                ends.setdefault(net, []).append(device.kind)
+        held = RAILS | self.outputs | self.gated | between
+        return frozenset(net for net, kinds in ends.items()
+                         if net not in held and len(kinds) == 2 and kinds[0] == kinds[1])
+
+    def contacted(self):
+        nets = {net for device in self.pmos + self.nmos for net in device.nodes()}
+        return frozenset(nets - self.bare())
+
+
+def _chain(tree, kind, top, bottom, fresh, fingers, devices):
+    """Devices of a tree between two nets; '&' is series in the pull-down, '|' in the pull-up."""
+    if isinstance(tree, str):
+        devices.append(Device(kind, tree, top, bottom, fingers[tree]))
+        return
+    operator, children = tree
+    if operator == ("&" if kind == "n" else "|"):
+        nets = [top] + [fresh() for _ in children[1:]] + [bottom]
+        for child, upper, lower in zip(children, nets, nets[1:]):
+            _chain(child, kind, upper, lower, fresh, fingers, devices)
+    else:
+        for child in children:
+            _chain(child, kind, top, bottom, fresh, fingers, devices)
+
+
+_STAGE = re.compile(r"\s*([a-z][a-z0-9]*)\s*=(.*)$", re.S)
+
+
+def stage_trees(texts):
+    """[(name, tree)] of stage expressions 'x = !(...)' or a bare '!(...)'."""
+    stages = []
+    for text in texts:
+        match = _STAGE.match(text)
+        name, body = (match.group(1), match.group(2)) if match else (None, text)
+        stages.append((name, tree_of(parse(body))))
+    return stages
+
+
+def finger_counts(fingers, gates):
+    if fingers is None:
+        fingers = 1
+    if isinstance(fingers, dict):
+        unknown = sorted(set(fingers) - set(gates))
+        if unknown:
+            raise CaseError(f"finger counts name no gate: {', '.join(unknown)}")
+        counts = {gate: fingers.get(gate, 1) for gate in gates}
+    else:
+        counts = {gate: fingers for gate in gates}
+    for gate, count in counts.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise CaseError(f"finger count of '{gate}' must be a whole number from 1")
+    return counts
+
+
+def circuit(stages, fingers=None):
+    """Both rows of a list of (name, tree) stages; the last stage drives the output."""
+    gates = [name for _, tree in stages for name in inputs_of(tree)]
+    counts = finger_counts(fingers, gates)
+    numbers = {"n": itertools.count(1), "p": itertools.count(1)}
+    pmos, nmos = [], []
+    outputs, gated, seen = set(), set(), set()
+    for position, (name, tree) in enumerate(stages):
+        last = position == len(stages) - 1
+        if not last and (name is None or name in outputs or name in seen
+                         or name in inputs_of(tree)):
+            raise CaseError("every stage but the last needs a name of its own, "
+                            "not one of an input or another stage")
+        net = OUTPUT if last else name
+        outputs.add(net)
+        for gate in inputs_of(tree):
+            (gated if gate in outputs else seen).add(gate)
+        for kind, rail, row in (("n", "VSS", nmos), ("p", "VDD", pmos)):
+            fresh = lambda kind=kind: f"{kind.upper()}{next(numbers[kind])}"
+            _chain(tree, kind, net, rail, fresh, counts, row)
+    return Circuit(tuple(pmos), tuple(nmos), frozenset(outputs), frozenset(gated))
+
+
+def circuit_of(texts, fingers=None):
+    return circuit(stage_trees(texts), fingers)
+
+
+# read-once functions and series orders
+
+def _shapes(leaves, operator):
+    """Unordered trees of 'leaves' leaves under an operator, as sorted texts."""
+    if leaves == 1:
+        return ["x"]
+    other = "|" if operator == "&" else "&"
+    options = [(size, shape) for size in range(1, leaves) for shape in _shapes(size, other)]
+    found = set()
+
+    def pick(left, start, chosen):
+        if left == 0:
+            if len(chosen) > 1:
+                found.add(operator + "(" + ",".join(chosen) + ")")
+            return
+        for index in range(start, len(options)):
+            size, shape = options[index]
+            if size <= left:
+                pick(left - size, index, chosen + [shape])
+
+    pick(leaves, 0, [])
+    return sorted(found)
+
+
+def _named(shape, names):
+    if shape == "x":
+        return next(names)
+    operator, inner = shape[0], shape[2:-1]
+    parts, depth, start = [], 0, 0
+    for index, char in enumerate(inner):
+        depth += {"(": 1, ")": -1}.get(char, 0)
+        if char == "," and depth == 0:
+            parts.append(inner[start:index])
+            start = index + 1
+    parts.append(inner[start:])
+    return (operator, tuple(_named(part, names) for part in parts))
+
+
+def functions(inputs):
+    """One expression of each read-once series-parallel function of that many inputs, up
+    to a renaming of the inputs."""
+    names = "abcdefghij"[:inputs]
+    if inputs == 1:
+        return ["!(a)"]
+    shapes = _shapes(inputs, "&") + _shapes(inputs, "|")
+    return [text_of(_named(shape, iter(names))) for shape in shapes]
+
+
+def series_orders(tree):
+    """Every ordered tree reached by permuting the children of every node, each once.
+
+    A node is a series connection in one network and a parallel one in the other, and
+    the pull-up is built from the same ordered tree, so this is every series order of
+    both networks."""
+    if isinstance(tree, str):
+        return [tree]
+    operator, children = tree
+    found = {}
+    for order in itertools.permutations(children):
+        for picked in itertools.product(*(series_orders(child) for child in order)):
+            found.setdefault((operator, tuple(picked)), None)
+    return list(found)
+
+
+def class_text(tree):
+    """Text of a tree with each input that occurs once renamed in order of appearance, in
+    upper case so that no input name is taken; two series orders of one class give one text."""
+    names = inputs_of(tree)
+    once = iter(f"I{number}" for number in itertools.count(1))
+    renamed = {name: next(once) for name in names if names.count(name) == 1}
+
+    def rename(node):
+        if isinstance(node, str):
+            return renamed.get(node, node)
+        return (node[0], tuple(rename(child) for child in node[1]))
+
+    return text_of(rename(tree))
+
+
+def netlist_classes(tree):
+    """Series orders of a function and one order of each class."""
+    orders = series_orders(tree)
+    first = {}
+    for order in orders:
+        first.setdefault(class_text(order), order)
+    return orders, list(first.values())
 
 
 def gate_span(sizes, gates):
@@ -90,7 +318,7 @@ def segments(contacts):
     low = {}
     high = {}
     for net, x in contacts:
-        if net in SUPPLIES:
+        if net in RAILS:
             continue
         if net not in low:
             low[net] = high[net] = x
@@ -257,28 +485,45 @@ def read_cases(path):
                 or not all(isinstance(stage, str) for stage in stages)):
             raise CaseError(f"{path}: case '{name}' needs a list of stage expressions")
 
-        # expressions, gates and finger counts
+        # expressions, gates, finger counts and row length
         try:
-            netlist = network.netlist_of(stages, fingers)
-            gate_sequences(netlist)
-        except (ExpressionError, ValueError) as error:
+            built = circuit_of(stages, fingers)
+        except (ExpressionError, CaseError) as error:
             raise CaseError(f"{path}: case '{name}': {error}") from None
+        if len(built.pmos) > LARGEST_ROW:
+            raise CaseError(f"{path}: case '{name}' has more than {LARGEST_ROW} "
+                            "transistors a row")
         cases.append({"name": name, "stages": stages, "fingers": fingers})
     return cases
 
 
 def entry(stages, fingers, style, sizes):
-    netlist = network.netlist_of(stages, fingers)
     return {"stages": list(stages), "fingers": fingers, "style": style,
-            **optima(netlist, sizes, style)}
+            **optima(circuit_of(stages, fingers), sizes, style)}
 
 
-def classes(expression, sizes):
-    trees = network.reorderings(network.parse(expression))
-    texts = [network.text_of(tree) for tree in trees]
-    found = [optima(network.netlist_of(text), sizes) for text in texts]
-    least = {mode: min(result[mode] for result in found) for mode in MODES}
-    return {"expression": expression, "count": len(texts), "classes": texts, "R": least}
+def reordered(expression, sizes, name=None):
+    """Series orders and classes of one function; up to four transistors a row, also the
+    least cost of each mode over the layouts of every series order."""
+    tree = tree_of(parse(expression))
+    orders, classes = netlist_classes(tree)
+    found = {"expression": expression, "orders": len(orders), "count": len(classes),
+             "classes": [text_of(order) for order in classes]}
+    if name:
+        found["name"] = name
+    if len(inputs_of(tree)) <= ENUMERATED_ROW:
+        results = [optima(circuit([(None, order)]), sizes) for order in orders]
+        found["R"] = {mode: min(result[mode] for result in results) for mode in MODES}
+        found["R"]["layouts"] = sum(result["layouts"] for result in results)
+    return found
+
+
+def repeated(case):
+    """A case of one stage, without fingers, in which an input occurs more than once."""
+    if len(case["stages"]) != 1 or case["fingers"] is not None:
+        return False
+    names = inputs_of(stage_trees(case["stages"])[0][1])
+    return len(set(names)) < len(names)
 
 
 def timed(label, work):
@@ -288,37 +533,34 @@ def timed(label, work):
     return result
 
 
-def read_once_entries(style, inputs, sizes):
-    return [entry([text], None, style, sizes) for text in network.read_once(inputs)]
-
-
-def case_entries(cases, sizes):
-    return [{"name": case["name"], **entry(case["stages"], case["fingers"], "relaxed", sizes)}
-            for case in cases]
-
-
-def class_entries(sizes):
-    return [classes(text, sizes) for inputs in range(1, 5) for text in network.read_once(inputs)]
-
-
 def fixture(cases, sizes, generator):
     # read-once functions
     entries = []
-    for style, largest in (("relaxed", 5), ("tgm", 4)):
+    for style, largest in (("relaxed", LARGEST_ROW), ("tgm", ENUMERATED_ROW)):
         for inputs in range(1, largest + 1):
             entries += timed(f"{style} style, n = {inputs}",
-                             lambda: read_once_entries(style, inputs, sizes))
+                             lambda: [entry([text], None, style, sizes)
+                                      for text in functions(inputs)])
 
-    # placement cases and classes
-    entries += timed("placement cases", lambda: case_entries(cases, sizes))
-    found = timed("netlist classes", lambda: class_entries(sizes))
+    # placement cases
+    entries += timed("placement cases", lambda: [
+        {"name": case["name"], **entry(case["stages"], case["fingers"], "relaxed", sizes)}
+        for case in cases])
+
+    # series orders and classes
+    found = []
+    for inputs in range(1, LARGEST_ROW + 1):
+        found += timed(f"series orders, n = {inputs}",
+                       lambda: [reordered(text, sizes) for text in functions(inputs)])
+    found += timed("series orders, repeated inputs", lambda: [
+        reordered(case["stages"][0], sizes, case["name"]) for case in cases if repeated(case)])
 
     return {
         "generator": generator,
         "sizes": {"lt1": sizes.lt1, "lt2": sizes.lt2, "lds": sizes.lds,
                   "pitch": sizes.pitch, "reach": sizes.reach},
         "netlists": entries,
-        "classes": found,
+        "reordered": found,
     }
 
 

@@ -1,6 +1,7 @@
 import itertools
 from dataclasses import dataclass, field
 
+from . import network
 from . import template as t
 
 
@@ -67,13 +68,12 @@ class Row:
                    [(a + dx, b + dx) for a, b in self.segments], self.breaks)
 
 
-def contacted_nets(devices, both_rows, output):
-    count = {}
-    for device in devices:
-        for net in (device.left, device.right):
-            count[net] = count.get(net, 0) + 1
-    return {net for net, n in count.items()
-            if net in ("VDD", "VSS", output) or net in both_rows or n > 2}
+def contacted_nets(devices, pinned, output):
+    """The placer's contact rule on one row of devices; pinned nets reach a Metal2 pin,
+    and a net that drives a gate of the row has a gate on it."""
+    gates = {device.gate for device in devices}
+    return network.contacted_nets([(device.kind, [device.left, device.right])
+                                   for device in devices], {output}, set(pinned) | gates)
 
 
 def _lay(oriented, contacted, dims):

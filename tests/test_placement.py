@@ -126,7 +126,59 @@ def test_placer_equals_enumeration():
     checked = proof.check(proof.load(), SIZES)
     assert not checked.misses, "\n".join(checked.misses)
     fixture = proof.load()
-    assert checked.compared == 3 * (len(fixture["netlists"]) + len(fixture["classes"]) + 24)
+    enumerated = sum(1 for entry in fixture["reordered"] if "R" in entry)
+    assert checked.compared == {
+        "enumeration": 3 * (len(fixture["netlists"]) + enumerated),
+        "classes": 3 * (len(fixture["reordered"]) - enumerated),
+        "counts": len(fixture["reordered"])}
+    assert checked.compared["classes"] == 3 * (24 + 2)
+
+
+def _one_function(expression):
+    data = proof.load()
+    entry = next(e for e in data["reordered"] if e["expression"] == expression)
+    return {"sizes": data["sizes"], "netlists": [], "reordered": [dict(entry)]}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_over_the_reference_classes_in_either_order(reverse):
+    data = _one_function("!(a&(b|c|d|e))")
+    entry = data["reordered"][0]
+    keys = [place.place(network.netlist_of(text), SIZES, "A").key for text in entry["classes"]]
+    assert len(set(keys)) == 2
+    if reverse:
+        entry["classes"].reverse()
+    checked = proof.check(data, SIZES)
+    assert checked.compared == {"enumeration": 0, "classes": 3, "counts": 1}
+    assert not checked.misses
+
+
+def test_least_over_too_few_classes_differs():
+    data = _one_function("!(a&(b|c|d|e))")
+    entry = data["reordered"][0]
+    entry["classes"] = entry["classes"][1:]
+    checked = proof.check(data, SIZES)
+    assert checked.differ == {"enumeration": 0, "classes": 1, "counts": 0}
+    assert "R A: the placer's" in checked.misses[0]
+    assert "differs from the least over the reference's classes" in checked.misses[0]
+
+
+def test_class_count_of_the_reference_differs():
+    data = _one_function("!(a|(b&c))")
+    data["reordered"][0]["count"] = 3
+    checked = proof.check(data, SIZES)
+    assert checked.differ == {"enumeration": 0, "classes": 0, "counts": 1}
+    assert checked.misses == ["!(a|(b&c)) R: 2 classes placed, the reference has 3"]
+
+
+@pytest.mark.parametrize("enumerated", [True, False])
+def test_fixture_without_both_kinds_of_function_fails(tmp_path, enumerated):
+    data = json.loads(proof.FIXTURE.read_text())
+    data["reordered"] = [e for e in data["reordered"] if ("R" in e) == enumerated]
+    path = tmp_path / "enumeration.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(proof.FixtureError, match="with and without"):
+        proof.load(path)
 
 
 def test_missing_fixture_fails(tmp_path):
@@ -181,14 +233,18 @@ def test_place_prints_every_mode():
     assert data["height_nm"] == data["m"] * SIZES.pitch
 
 
-def _patched_counts(tmp_path, name):
+def _patched_proof(tmp_path, name, *args):
     root = Path(__file__).resolve().parent.parent
     shutil.copytree(root / "ombra", tmp_path / "ombra", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(root / "tests" / "cases", tmp_path / "tests" / "cases")
     patch = root / "tests" / "faults" / f"{name}.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    done = subprocess.run([sys.executable, "-m", "ombra.proof", "--named"], cwd=tmp_path,
+    return subprocess.run([sys.executable, "-m", "ombra.proof", *args], cwd=tmp_path,
                           capture_output=True, text=True)
+
+
+def _patched_counts(tmp_path, name):
+    done = _patched_proof(tmp_path, name, "--named")
     counts = dict(re.findall(r"^(W|WH|A): (\d+) named cases differ$", done.stdout, re.M))
     assert set(counts) == {"W", "WH", "A"}, done.stdout + done.stderr
     return {mode: int(count) for mode, count in counts.items()}
@@ -203,3 +259,12 @@ def test_case_list_shows_the_track_extension_patch_in_wh_and_a(tmp_path):
     # W orders by width alone, so no case can show a wrong track count there
     counts = _patched_counts(tmp_path, "track_extension")
     assert counts["WH"] > 0 and counts["A"] > 0 and counts["W"] == 0, counts
+
+
+def test_proof_catches_reorderings_of_the_tree_only(tmp_path):
+    done = _patched_proof(tmp_path, "reorderings_tree_only")
+    differ = [int(count) for count in re.findall(r", (\d+) differ", done.stdout)]
+    assert done.returncode == 1 and sum(differ) > 0, done.stdout + done.stderr
+    reordered = re.search(r"^(\d+) reordered results compared with the least over the "
+                          r"reference's classes, (\d+) differ$", done.stdout, re.M)
+    assert reordered and int(reordered.group(2)) > 0, done.stdout

@@ -51,3 +51,25 @@ def test_orientation_takes_the_narrower_row_in_either_order(order):
     devices = [Transistor("n", "A", "Y", "m"), Transistor("n", "B", "VSS", "m")]
     row = arrange("n", devices, order, {"Y", "VSS"}, DIMS)
     assert row.breaks == 0 and _span(row) == LT2
+
+
+def _row_devices(netlist, kind):
+    return [Transistor(kind, unit.gate, *unit.nodes()) for unit in netlist.row(kind)]
+
+
+def test_stage_output_with_two_terminals_in_a_row_is_contacted():
+    # a call on the P row alone cannot see x in the N row, so its gate must keep it contacted
+    netlist = network.netlist_of(["x = !(a&b)", "!(x)"])
+    contacted = contacted_nets(_row_devices(netlist, "p"), {netlist.output}, netlist.output)
+    assert "x" in contacted and "x" in netlist.contacted()
+
+
+@pytest.mark.parametrize("expression", ["!(a)", "!(a&b)", "!(a1&a2 | b)", "!((a1|a2) & b & c)",
+                                        "!(a&b | c&d | e)", "!((a|b) & (c|d))"])
+def test_generator_rule_is_the_placers(expression):
+    netlist = network.netlist_of(expression)
+    for kind in "pn":
+        devices = _row_devices(netlist, kind)
+        nets = {net for device in devices for net in (device.left, device.right)}
+        found = contacted_nets(devices, {netlist.output}, netlist.output)
+        assert found == netlist.contacted() & nets
