@@ -77,8 +77,11 @@ is not measured yet.
 Placer proof
 ------------
 
-``python3 -m ombra.reference --out tests/cases/enumeration.json`` printed the processor
-time of each part on one core when it wrote the committed fixture:
+At the commit "Reference enumeration with its own netlists, series orders, classes and
+contact rule; proof prints each comparison apart; reorderings fault; generator reads the
+placer's contact rule", ``python3 -m ombra.reference --out`` to a scratch file wrote a file
+equal to the committed tests/cases/enumeration.json and printed the processor time of each
+part on one core:
 
 .. list-table::
    :header-rows: 1
@@ -88,24 +91,41 @@ time of each part on one core when it wrote the committed fixture:
      - s of one core
    * - read-once netlists of 1 to 4 inputs, relaxed
      - 63,044
-     - 0.7
+     - 0.4
    * - read-once netlists of 5 inputs, relaxed (limit 120 s)
      - 2,949,120
-     - 25.0
+     - 21.0
    * - read-once netlists of 1 to 4 inputs, strict alignment
      - 63,044
-     - 2.7
+     - 4.2
    * - the cases of tests/cases/placement.yaml
      - 1,014,596
-     - 8.9
-   * - the netlist classes of 1 to 4 inputs
+     - 8.8
+   * - every series order of the read-once functions of 1 to 4 inputs
+     - 794,244
+     - 9.9
+   * - series orders and classes of the read-once functions of 5 inputs
      -
-     - 1.1
+     - 0.0
+   * - series orders and classes of the repeated-input cases, with the layouts of every
+       series order of those of up to four transistors a row
+     - 198,912
+     - 1.8
    * - whole fixture
      -
-     - 38.9 (wall time)
+     - 46.7 (wall time)
 
-``python3 -m ombra.proof`` took 30.4 s of one core for its 324 comparisons. Its benchmark,
-the median share of the complete layouts that the enumeration visits which the branch and
-bound also reaches, for the 24 read-once netlists of five transistors a row, was 0.002% in
-each of W, WH and A, with 0.004% at most, against a goal of 1% or less.
+In the same commit ``python3 -m ombra.proof`` took 35.1 s of one core for its 267 costs
+compared with the enumeration, 78 reordered results compared with the least over the
+reference's classes and 46 class counts. Its benchmark, the median share of the complete
+layouts that the enumeration visits which the branch and bound also reaches, for the 24
+read-once netlists of five transistors a row, was 0.002% in each of W, WH and A, with at
+most 0.003% in W, 0.004% in WH and 0.005% in A, against a goal of 1% or less.
+
+Both commands were also run twice in turn on this commit and on the one before it,
+"Reference reader leaves finger checks to the netlist, which now refuses them itself", one
+process at a time on the shared eight-core machine. The fixture took 45.4 and 47.3 s of
+wall time before and 55.9 and 41.3 s after, and the proof 22.3 and 33.5 s before and 42.8
+and 40.0 s after; other work ran on the machine at the same time, so the rounds differ. Beside the read-once functions, the proof now places in R the two repeated-input
+cases of five transistors a row, whose 36 classes it places twice in each mode: once through
+R and once for the least over the reference's classes.

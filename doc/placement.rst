@@ -77,11 +77,14 @@ Contact rule
 ------------
 
 A diffusion net takes a contact at every node when it is VDD or VSS, the output or a stage
-output, drives a gate, has terminals in both rows, has more than two diffusion terminals, or
-lies between the fingers of a literal. Every other net is an inner net with exactly two
-terminals in one row. It abuts without a contact when its two transistors are placed side
-by side; when they are not, it is split, and both of its ends are contacted. The placer and
-the reference enumeration read this rule from the same code in ``ombra/network.py``.
+output, has a gate or a pin on it, has terminals in both rows, has more than two diffusion
+terminals, or lies between the fingers of a literal. Every other net is an inner net with
+exactly two terminals in one row. It abuts without a contact when its two transistors are
+placed side by side; when they are not, it is split, and both of its ends are contacted.
+The placer and the cell generator read this rule from one function, ``contacted_nets`` in
+``ombra/network.py``; the generator hands it one row at a time, with the nets that reach a
+Metal2 pin and the gates of that row. The reference enumeration writes the rule again on
+its own (see Proof).
 
 Width
 -----
@@ -278,13 +281,28 @@ This is why ``ombra cell`` places in WH by default (design review DR-5).
 Proof
 -----
 
-``python3 -m ombra.reference`` is a second program that shares no cost, width or sweep code
-with the placer. For each netlist it enumerates every gate order, every pairing of a
-repeated input's transistors and every orientation of each transistor, takes each row's
-width from the geometry (L_T(i) over each stretch between contacts plus L_DS per break) and
-m from a fresh count of overlapping intervals, and keeps the least cost of each mode. Its
-optima are committed in tests/cases/enumeration.json, which names the command that wrote
-it. The netlists are:
+``python3 -m ombra.reference`` is a second program that shares no netlist, contact, cost,
+width or sweep code with the placer. Of the placer's package it reads only the expression
+parser, ``parse`` and the tree it returns, and the measured dimensions. It builds each
+netlist from the parse tree itself, the pull-down with ``&`` in series and the pull-up as
+its dual, gives each transistor its own list of diffusion nodes, and applies the contact
+rule written from the other side: a net may abut bare when it has exactly two diffusion
+terminals, both at transistor ends in one row, and no supply, output, gate or finger node
+on it. For each netlist it enumerates every gate order, every pairing of a repeated input's
+transistors and every orientation of each transistor, takes each row's width from the
+geometry (L_T(i) over each stretch between contacts plus L_DS per break) and m from a fresh
+count of overlapping intervals, and keeps the least cost of each mode.
+
+For R it writes its own series orders: every permutation of the children of every node of
+the expression tree, with the pull-up built from the same ordered tree. Each node is a
+series connection in exactly one of the two networks, so these are every series order of
+both networks, each once; where an input repeats, orders that give the same tree are kept
+once. It groups the orders into classes by renaming each input that occurs once in order of
+appearance, so that renamed siblings of equal shape fall together and subtrees that hold a
+repeated input merge only when identical.
+
+Its optima are committed in tests/cases/enumeration.json, which names the command that
+wrote it. The netlists are:
 
 .. list-table::
    :header-rows: 1
@@ -301,44 +319,104 @@ it. The netlists are:
    * - tests/cases/placement.yaml: repeated inputs, fingers, two stages
      - 11
      - 4 to 491,520
-   * - every netlist class of the read-once functions of 1 to 4 inputs
-     - 17 functions
-     - as above
 
-``python3 -m ombra.proof`` places every netlist in W, WH and A and compares the whole cost
-tuple with the fixture; places each function of up to four inputs with R and compares with
-the least optimum over its classes, and the class count with the fixture's; and, at five
-inputs, compares R with the least of the placer's own results over the classes. The run at
-the commit that carries this page compared 324 costs, of which none differed.
+and the functions placed with R are:
 
-Two deliberate test bugs are kept in tests/faults and run by signoff's faults check as
-``[[fault]]`` entries whose command is ``python3 -m ombra.proof``:
+.. list-table::
+   :header-rows: 1
+
+   * - functions
+     - series orders
+     - classes
+     - R optima in the fixture
+   * - read-once, 1 to 4 inputs
+     - 1, 4, 20, 128
+     - 1, 2, 6, 22
+     - least over the layouts of every series order, 794,244 layouts
+   * - read-once, 5 inputs
+     - 840
+     - 90
+     - none
+   * - shared_a, shared_a_dual, shared_a_series
+     - 8, 8, 3
+     - 4, 4, 3
+     - least over the layouts of every series order, 198,912 layouts
+   * - shared_a_or_d, shared_a_and_b
+     - 24, 24
+     - 12, 24
+     - none
+
+``python3 -m ombra.proof`` makes three comparisons and prints each on its own line. It
+places every netlist in W, WH and A, and every function of up to four transistors a row in
+R, and compares the whole cost tuple with the enumeration's. It places every function of
+five transistors a row in R and compares the result with the least of the placer's own
+``place`` results over the reference's classes; both sides of this comparison are the
+placer's costs, so it finds a class that R leaves out, while the first comparison holds
+the costs. It compares the number of classes that R placed with the reference's count, for
+every function. At the commit "Reference enumeration with its own netlists, series orders,
+classes and contact rule; proof prints each comparison apart; reorderings fault; generator
+reads the placer's contact rule", ``python3 -m ombra.proof`` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparison
+     - compared
+     - differ
+   * - placer costs with the enumeration
+     - 267
+     - 0
+   * - reordered results with the least over the reference's classes
+     - 78
+     - 0
+   * - class counts with the reference's
+     - 46
+     - 0
+
+Three deliberate test bugs are kept in tests/faults. tests/test_placement.py applies each
+to a copy and checks that the proof shows it; signoff's faults check runs those that
+signoff/ombra.toml lists as ``[[fault]]`` entries, with the command ``python3 -m
+ombra.proof``. On copies of the same commit with each patch applied, ``python3 -m
+ombra.proof`` and ``python3 -m ombra.proof --named`` printed:
 
 .. list-table::
    :header-rows: 1
 
    * - patch
      - change
-     - costs that differ, whole proof
+     - costs with the enumeration that differ
+     - reordered results that differ
+     - class counts that differ
      - named cases that differ, W / WH / A
    * - track_extension
      - no segment is extended past the row end
-     - 157 of 324
+     - 167 of 267
+     - 0 of 78
+     - 0 of 46
      - 0 / 8 / 9
    * - lt1_for_lt2
      - the inner-net penalty uses L_T(1) for L_T(2)
-     - 4 of 324
+     - 7 of 267
+     - 0 of 78
+     - 0 of 46
      - 1 / 1 / 1
+   * - reorderings_tree_only
+     - from five literals on, R places only the tree as written
+     - 0 of 267
+     - 13 of 78
+     - 24 of 46
+     - 0 / 0 / 0
 
 W orders by width alone, so no case can show a wrong track count in W. The cases
 inner_break_width (W and WH) and inner_break_area (A) are in the list because their optima
-split an inner net; tests/test_placement.py applies each patch to a copy and checks these
-counts.
+split an inner net. ``--named`` places no function in R, so only the whole proof shows the
+third patch.
 
 Search effort
 -------------
 
 For the 24 read-once netlists of five inputs, the branch and bound reached a median of
 0.002% of the 122,880 complete layouts that the enumeration visits, in each of W, WH and A
-(at most 0.004%), against a goal of 1% or less. ``python3 -m ombra.proof`` prints these
-figures in every CI run; they are a benchmark and are not gated.
+(at most 0.003% in W, 0.004% in WH and 0.005% in A), against a goal of 1% or less, in the
+run of ``python3 -m ombra.proof`` named above. The proof prints these figures in every CI
+run; they are a benchmark and are not gated.
