@@ -52,6 +52,17 @@ def tools():
         pytest.fail(f"the tap bench runs in signoff, Magic and ngspice; not on PATH: {', '.join(missing)}")
 
 
+def drc_of_the_tap(text):
+    """signoff's drc items for BIASTAP, from the report of `signoff run --only drc -v`."""
+    section = re.search(r"^(?:PASS|FAIL|ERROR)\s+drc .*?(?=^\S|\Z)", text, re.M | re.S)
+    if not section:
+        raise ReportError("no drc section in signoff's report")
+    items = re.findall(r"^\s+(pass|fail|error) BIASTAP(\S*): (.*)$", section.group(0), re.M)
+    if not items:
+        raise ReportError("no drc item for BIASTAP in signoff's report")
+    return items
+
+
 def build_tap(folder, patch=None):
     """BIASTAP built in a copy of the project, with a test-bug patch if named."""
     for name in ("ombra", "signoff", "benches", "cells", "lef", "lib"):
@@ -94,6 +105,13 @@ def test_bench_sees_the_open_vpw_via(tools, tmp_path):
     assert rows["tap_vpw_charge"] == "missed", figures
 
 
+def test_pwell_to_vss_patch_leaves_the_tap_drc_clean(tools, tmp_path):
+    build_tap(tmp_path, "tap_pwell_to_vss")
+    done = subprocess.run(["signoff", "run", "signoff/ombra.toml", "--only", "drc", "-v"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert drc_of_the_tap(done.stdout) == [("pass", "", "no violation")]
+
+
 REPORT = """tap typ_1p20V_25C: vpw_charge_fc=0.24146, vnw_charge_fc=0.13477
 tap slow_1p08V_125C: vpw_charge_fc=0.24146, vnw_charge_fc=0.13477
 row tap_vpw_charge, met: 0.24146 fC (at least 0.15) at typ_1p20V_25C
@@ -121,3 +139,26 @@ def test_missing_or_garbled_report_fails(text, words):
     with pytest.raises(ReportError, match=re.escape(words)):
         readings(text)
 
+
+DRC = """signoff 1.6c: ombra (cells, ihp-sg13g2); logs in build/signoff/ombra
+FAIL  drc          1 of 2 items passed, 12 s
+        pass INV_X1: no violation
+        fail BIASTAP/M2.c1: KLayout: 6 of 'Min. Metal2 endcap enclosure of Via1' at (0.72, 0.465)
+        note: antenna rules are not run
+SIGNOFF FAIL ombra (not signed off): 0 passed; failed: drc
+"""
+
+
+def test_drc_report_is_read():
+    assert drc_of_the_tap(DRC) == [("fail", "/M2.c1", "KLayout: 6 of 'Min. Metal2 endcap enclosure of Via1' at (0.72, 0.465)")]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no drc section"),
+    (DRC.replace("FAIL  drc", "FAIL  lvs"), "no drc section"),
+    (DRC.replace("fail BIASTAP/M2.c1", "fail NAND2_X1/M2.c1"), "no drc item for BIASTAP"),
+    (DRC.replace("        fail BIASTAP", "FAIL  routed\n        fail BIASTAP"), "no drc item for BIASTAP"),
+])
+def test_missing_or_garbled_drc_report_fails(text, words):
+    with pytest.raises(ReportError, match=words):
+        drc_of_the_tap(text)
