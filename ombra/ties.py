@@ -26,9 +26,9 @@ TEXT = 25
 # layers that carry no net
 PLAIN = {t.PSD: "pSD", t.NWELL: "NWell", t.NBULAY: "nBuLay", t.BOUNDARY: "boundary"}
 
-# well labels name a well, which the trace does not follow, so they are judged on their own
-NWELL_TEXT = (t.NWELL[0], TEXT)
-WELL_LABELS = {t.NWELL_PIN: "N+", NWELL_TEXT: "N+", t.SUBSTRATE_TEXT: "P+"}
+# the tap's wells carry no text: a label names a well whether or not a tie reaches it, and
+# signoff's extraction then leaves the port on the well and the bench blind to an open tie
+WELL_LABELS = {t.NWELL_PIN, (t.NWELL[0], TEXT), t.SUBSTRATE_TEXT}
 
 WANTED = {"P+": ["VPW"], "N+": ["VNW"]}
 
@@ -78,7 +78,6 @@ class _Layers:
         conductors = dict(STACK)
         metals = {conductors[name][0]: name for name in METALS}
         self.labels = {name: [] for name in METALS}
-        self.well_labels = []
         for key in self.polygons:
             layer, datatype = key
             where = f"{layer}/{datatype}"
@@ -97,7 +96,12 @@ class _Layers:
                     self.problems.append(f"text {texts[0].string} on {where} ({PLAIN[key]}), "
                                          f"which names no net")
             elif key in WELL_LABELS:
-                self._well_labels(key, texts)
+                for text in texts:
+                    self.problems.append(f"well label {text.string} at "
+                                         f"{_at(text.position(), self.dbu)} on {where}: the "
+                                         f"tap's wells take their names through the ties alone")
+                if not self.polygons[key].is_empty():
+                    self.problems.append(f"{where} holds shapes; the tap draws no well pin")
             else:
                 self.problems.append(f"{where} is not a layer the trace reads")
 
@@ -116,18 +120,6 @@ class _Layers:
         elif not (polygons - under).is_empty():
             where = _at((polygons - under).bbox().center(), self.dbu)
             self.problems.append(f"{name} pin at {where} has no {name} under it")
-
-    def _well_labels(self, key, texts):
-        nwell = self.region(t.NWELL)
-        kind = WELL_LABELS[key]
-        self._pins(key, "NWell", nwell)
-        for text in texts:
-            where = _at(text.position(), self.dbu)
-            if _on(nwell, text.position()) != (kind == "N+"):
-                well = "NWell" if kind == "N+" else "p-well"
-                self.problems.append(f"{well} label {text.string} at {where} is not in its well")
-            else:
-                self.well_labels.append((kind, where, text.string))
 
     def region(self, key):
         return self.polygons.get(key, db.Region())
@@ -220,21 +212,21 @@ def _extract(gds, name):
         ties.append((kind, _um(centre.x, layout.dbu), _um(centre.y, layout.dbu), names, pin))
     if problems:
         raise TieError(f"{name}: " + "; ".join(problems))
-    return sorted(ties, key=lambda tie: (tie[2], tie[1])), layers.well_labels
+    return sorted(ties, key=lambda tie: (tie[2], tie[1]))
 
 
 def trace(gds, name):
     """Each tie of a tap, lowest first, with the names of the labels on its net."""
-    ties, _ = _extract(gds, name)
+    ties = _extract(gds, name)
     return [(kind, x, y, names) for kind, x, y, names, _ in ties]
 
 
 def check(gds, name, wanted=None):
     """Fail unless the net of every P+ tie carries VPW alone and that of every N+ tie VNW
-    alone, and every well label names its own ties."""
+    alone."""
     wanted = wanted or WANTED
     problems = []
-    ties, well_labels = _extract(gds, name)
+    ties = _extract(gds, name)
     for kind, x, y, names, pin in ties:
         if not names:
             reached = "a Metal3 pin that carries no label" if pin else "no Metal3 pin and no label"
@@ -244,10 +236,6 @@ def check(gds, name, wanted=None):
     for kind in wanted:
         if not any(tie[0] == kind for tie in ties):
             problems.append(f"no {kind} tie")
-    for kind, where, label in well_labels:
-        if [label] != wanted[kind]:
-            well = "NWell" if kind == "N+" else "p-well"
-            problems.append(f"{well} label {label} at {where} is not {', '.join(wanted[kind])}")
     if problems:
         raise TieError(f"{name}: " + "; ".join(problems))
     return [(kind, x, y, names) for kind, x, y, names, _ in ties]

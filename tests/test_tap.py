@@ -244,31 +244,22 @@ def test_truncated_layout_fails(central, tmp_path):
         ties.check(path, "BIASTAP")
 
 
-def _rename_substrate_label(layout, cell):
-    texts = cell.shapes(layout.layer(*t.SUBSTRATE_TEXT))
-    shape = min(texts.each(), key=lambda s: s.text.y)
-    text = shape.text
-    text.string = "VSS"
-    shape.text = text
+def _label_well(layer, name, y):
+    def change(layout, cell):
+        cell.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans(db.Vector(720, y))))
+    return change
 
 
-def test_p_well_labelled_with_another_name_fails(central, tmp_path):
-    path = _copy(central, tmp_path, _rename_substrate_label)
-    with pytest.raises(ties.TieError, match=r"p-well label VSS at \([\d.]+, [\d.]+\) is not VPW"):
-        ties.check(path, "BIASTAP")
-
-
-def _nwell_label_off_the_well(layout, cell):
-    texts = cell.shapes(layout.layer(*t.NWELL_PIN))
-    shape = next(texts.each())
-    text = shape.text
-    text.y = 0
-    shape.text = text
-
-
-def test_nwell_label_off_the_well_fails(central, tmp_path):
-    path = _copy(central, tmp_path, _nwell_label_off_the_well)
-    with pytest.raises(ties.TieError, match=r"NWell label VNW at \([\d.]+, 0.0\) is not in"):
+@pytest.mark.parametrize("layer, name, y", [
+    (t.SUBSTRATE_TEXT, "VPW", 900),
+    (t.SUBSTRATE_TEXT, "VSS", 900),
+    (t.NWELL_PIN, "VNW", 3000),
+    (t.NWELL_PIN, "VNW", 0),
+])
+def test_any_well_label_fails(central, tmp_path, layer, name, y):
+    # a label names a well whether or not a tie reaches it, so the tap's wells carry none
+    path = _copy(central, tmp_path, _label_well(layer, name, y))
+    with pytest.raises(ties.TieError, match=rf"well label {name} at \(0.72, {y / 1000}\)"):
         ties.check(path, "BIASTAP")
 
 
