@@ -40,8 +40,8 @@ Review findings
        wires, so a tap whose P+ ties are moved from VPW to VSS still matches
        its schematic.
      - blocks release
-     - Both p-well bands of BIASTAP carry VPW text on 40/25, and its P+ ties
-       reach the Metal3 VPW bars. Since signoff's lvs does not judge a tap's
+     - BIASTAP's P+ ties reach the Metal3 VPW bars, and its wells carry no
+       text (R-1). Since signoff's lvs does not judge a tap's
        ties inside the tap cell, the p-well-to-VSS fault can only be judged
        in the routed block.
      - ``ombra ties BIASTAP`` in CI, which extracts the tap's nets from

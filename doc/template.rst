@@ -106,7 +106,9 @@ on tracks k = 2 and 16, and the N+ ties two Metal3 VNW bars on k = 7 and 11, eac
 wide and across the whole tap, through Via1 and Via2 on a Metal2 column at x = 0.72 um. The
 VNW bars keep off k = 9, which lies over the VDD rail, so that a block's VDD vias can rise
 past the Metal3 straps that string the bars. All four bars are symmetric about the VDD rail,
-so one strap pitch serves rows in R0 and MX. The rails pass through untouched. Tap columns
+so one strap pitch serves rows in R0 and MX. The rails pass through untouched. Unlike the
+leaf cells, the tap draws no text on its wells: they take their names from the Metal3 bars
+through the ties, so that a well that no tie reaches stays unnamed. Tap columns
 are placed by ``block/tapcell.tcl``, at most 72 sites (34.56 um) apart, with the first at
 each row start and the last within 19 um of its end. signoff's drc judges each row cell
 placed between taps.
