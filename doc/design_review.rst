@@ -274,3 +274,115 @@ macro boundary.
        wells, and one macro is to be checked with kit cells abutting each
        side.
      - Pending rows release1:macro:cmp8 and release1:command:tile.
+
+Review of the first release
+---------------------------
+
+A review of the first release as landed looked for own checks that cannot show the fault they
+are named for, and for figures that no run printed. For each finding the failing case was
+first written as a test and run against the unmended code, where it failed as the row says;
+the fix followed. A case that still fails after the fix stays in the suite as a listed miss
+(an expected failure with a strict marker).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R-1
+     - ``signoff extract`` of BIASTAP left the VNW and VPW ports joined to
+       nothing: the wells were the floating nodes vnw_ and vpw_, so the DC
+       bench printed 0 pA whatever the ties did. Magic joins each bar to its
+       well (equiv lines in the .ext), but signoff leaves the port of a cell
+       without devices unjoined when its first label lies on a well, and the
+       tap's 31/2 and 40/25 text also named a well that no tie reached: a
+       charge bench on the unmended tap read 0.225 fC with both VPW Via2
+       cuts removed.
+     - wrong result
+     - The cause is the drawing. BIASTAP draws no text on its wells, which
+       take their names through the ties, and ``ombra ties`` refuses any
+       well text on the tap. ``benches/tap.sp`` steps VPW by −0.3 V and VNW
+       by +0.3 V and prints the charge drawn through each port;
+       tap_vpw_charge and tap_vnw_charge ask at least 0.15 and 0.09 fC
+       (tied 0.24 and 0.13 fC, one well untied 0.07 and 0.05 fC). The DC
+       rows, which could never fail on a netlist of capacitors, are gone.
+       One open tie of two is not seen, because both p-well bands of the
+       lone tap are one node; that case is left to ``ombra ties``.
+     - tests/test_tap_bench.py::test_bench_sees_both_wells_tied,
+       ::test_bench_sees_an_untied_p_well, ::test_bench_sees_an_untied_nwell,
+       ::test_bench_sees_the_open_vpw_via (listed miss);
+       tests/test_tap.py::test_any_well_label_fails; the [[fault]] entries
+       tap_vpw_untied and tap_vnw_untied, caught by spec.
+   * - R-2
+     - ``ombra ties`` walked upward from each tie to Metal3 and read Metal3
+       text only. A BIASTAP with Metal1 from its lower P+ tie to the VSS
+       rail, and one with Metal1 from an N+ tie to the VDD rail, both
+       passed, each tie printed as reaching VPW or VNW alone.
+     - blocks release
+     - The trace extracts the tap's nets with KLayout's LayoutToNetlist from
+       Activ to TopMetal2, each layer joined to itself and to the next, and
+       attaches every label on a metal's drawing, pin and text layer to its
+       metal without joining nets by label. A tie fails when its net
+       carries any name but its own, or none.
+     - tests/test_tap.py::test_p_tie_shorted_to_vss_fails,
+       ::test_n_tie_shorted_to_vdd_fails,
+       ::test_metal1_one_unit_short_of_the_rail_passes,
+       ::test_tie_reaching_two_bars_fails,
+       ::test_open_via_to_the_vpw_bar_fails, ::test_missing_layout_fails,
+       ::test_garbled_layout_fails, ::test_truncated_layout_fails; the
+       [[fault]] tap_open_vpw_via.
+   * - R-3
+     - R3_CASE
+     - R3_SEVERITY
+     - R3_FIX
+     - R3_COVER
+   * - R-4
+     - A copy whose ``reorderings()`` returns only the tree from five
+       literals on printed "330 placer costs compared with the enumeration,
+       0 differ". The reference also took ``reorderings()``,
+       ``read_once()``, ``Unit.nodes`` and the contact rule from the
+       placer's modules, and ombra/rows.py held a second copy of the rule.
+     - wrong result
+     - ombra/reference.py reads only the expression parser and writes its
+       own read-once functions, netlists, node lists, contact rule, series
+       orders and classes. The proof prints three lines: costs compared
+       with the enumeration, reordered results at five inputs against the
+       least over the reference's classes, and class counts. The fault is
+       kept as tests/faults/reorderings_tree_only.patch, and ombra/rows.py
+       reads the placer's rule.
+     - tests/test_placement.py::test_proof_catches_reorderings_of_the_tree_only,
+       ::test_least_over_the_reference_classes_in_either_order,
+       ::test_least_over_too_few_classes_differs,
+       ::test_class_count_of_the_reference_differs;
+       tests/test_rows.py::test_stage_output_with_two_terminals_in_a_row_is_contacted;
+       the [[fault]] reorderings_tree_only.
+   * - R-5
+     - doc/placement.rst and doc/budget.rst gave 324 costs compared and 157
+       and 4 of 324 for the two patches, where the commit that carried them
+       printed 330, 161 and 7.
+     - none
+     - Every proof and fixture figure on both pages is quoted from a run
+       named beside it.
+     - The runs named in doc/placement.rst and doc/budget.rst.
+   * - R-6
+     - tests/test_liberty.py read the Liberty with OpenSTA and Yosys,
+       tests/test_cell.py checked the LEF's SIZE, SITE and pins, and
+       tests/test_char.py compared one delay with a second ngspice run: all
+       three repeat signoff's liberty, lef and arcs checks.
+     - none
+     - The three tests are removed, with the deck that only the last one
+       read. Figures that signoff does not simulate again keep their tests.
+     - signoff's liberty, lef and arcs checks.
+   * - R-7
+     - The tap_pwell_to_vss patch removed the VPW Metal2 but kept the P+
+       ties' Via1 cuts: the patched BIASTAP had 6 M2.c1 markers and the
+       block 54, so the fault failed DRC as well as LVS.
+     - none
+     - The patch drops the Via1 cuts too. The patched tap and block pass
+       DRC, and routed fails on LVS alone (478 NMOS bodies on VSS).
+     - tests/test_tap_bench.py::test_pwell_to_vss_patch_leaves_the_tap_drc_clean;
+       the [[fault]] tap_pwell_to_vss, caught by routed.
