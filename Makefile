@@ -76,4 +76,6 @@ pin-access: install
 	ODB=$(KIT_RESULTS)/6_final.odb PINS=$(BLOCK_BUILD)/pins_kit.csv openroad -no_init -exit block/pins.tcl
 	$(PYTHON) -m ombra.pinaccess table \
 		--block ombra $(BLOCK_BUILD)/pins_ombra.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block/base/5_route_drc.rpt \
-		--block kit $(BLOCK_BUILD)/pins_kit.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block_kit/base/5_route_drc.rpt
+		$(BLOCK_BUILD)/logs/ihp-sg13g2/ombra_block/base/5_2_route.log \
+		--block kit $(BLOCK_BUILD)/pins_kit.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block_kit/base/5_route_drc.rpt \
+		$(BLOCK_BUILD)/logs/ihp-sg13g2/ombra_block_kit/base/5_2_route.log

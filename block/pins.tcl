@@ -1,21 +1,70 @@
-# every signal pin of every placed cell, with its box in um and whether its net was routed
+# every shape of every signal pin of every placed cell, and every wire and via shape of the
+# signal nets, with its layer and box in um; ombra/pinaccess.py decides which pins are reached
 read_db $::env(ODB)
 set block [ord::get_db_block]
 set scale [expr { double([$block getDbUnitsPerMicron]) }]
 set out [open $::env(PINS) w]
-puts $out "instance,pin,net,routed,x0,y0,x1,y1"
+puts $out "kind,instance,pin,net,layer,x0,y0,x1,y1"
+
+proc row { kind instance pin net layer x0 y0 x1 y1 } {
+  global out scale
+  puts $out [format "%s,%s,%s,%s,%s,%.3f,%.3f,%.3f,%.3f" $kind $instance $pin $net $layer \
+    [expr { $x0 / $scale }] [expr { $y0 / $scale }] [expr { $x1 / $scale }] [expr { $y1 / $scale }]]
+}
+
+# pin shapes
+set pins 0
 foreach inst [$block getInsts] {
   foreach iterm [$inst getITerms] {
     set net [$iterm getNet]
     if { $net == "NULL" || [$net getSigType] != "SIGNAL" } {
       continue
     }
-    set box [$iterm getBBox]
-    set routed [expr { [$net getWire] != "NULL" }]
-    puts $out [format "%s,%s,%s,%d,%.3f,%.3f,%.3f,%.3f" [$inst getName] \
-      [[$iterm getMTerm] getName] [$net getName] $routed [expr { [$box xMin] / $scale }] \
-      [expr { [$box yMin] / $scale }] [expr { [$box xMax] / $scale }] [expr { [$box yMax] / $scale }]]
+    set shapes [$iterm getGeometries]
+    if { [llength $shapes] == 0 } {
+      utl::error ORD 9002 "[$inst getName]/[[$iterm getMTerm] getName] has no pin shape"
+    }
+    foreach shape $shapes {
+      lassign $shape layer box
+      row pin [$inst getName] [[$iterm getMTerm] getName] [$net getName] [$layer getName] \
+        [$box xMin] [$box yMin] [$box xMax] [$box yMax]
+    }
+    incr pins
+  }
+}
+
+# wire and via shapes; a via's boxes are given on each of its layers, placed at its origin
+set path [odb::dbWirePath]
+set item [odb::dbWirePathShape]
+set shapes 0
+foreach net [$block getNets] {
+  set wire [$net getWire]
+  if { [$net getSigType] != "SIGNAL" || $wire == "NULL" } {
+    continue
+  }
+  set walk [odb::dbWirePathItr]
+  $walk begin $wire
+  while { [$walk getNextPath $path] } {
+    while { [$walk getNextShape $item] } {
+      set shape [$item cget -shape]
+      incr shapes
+      if { ![$shape isVia] } {
+        row wire "" "" [$net getName] [[$shape getTechLayer] getName] \
+          [$shape xMin] [$shape yMin] [$shape xMax] [$shape yMax]
+        continue
+      }
+      set via [$shape getTechVia]
+      if { $via == "NULL" } {
+        set via [$shape getVia]
+      }
+      lassign [$shape getViaXY] x y
+      foreach box [$via getBoxes] {
+        row via "" "" [$net getName] [[$box getTechLayer] getName] [expr { $x + [$box xMin] }] \
+          [expr { $y + [$box yMin] }] [expr { $x + [$box xMax] }] [expr { $y + [$box yMax] }]
+      }
+    }
   }
 }
 close $out
+puts "pin table: $pins signal pins, $shapes wire and via shapes"
 exit

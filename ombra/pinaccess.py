@@ -7,7 +7,12 @@ from pathlib import Path
 from . import datasheet
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
-MARKER = re.compile(r"bbox\s*=\s*\(\s*([-\d.]+),\s*([-\d.]+)\s*\)\s*-\s*\(\s*([-\d.]+),\s*([-\d.]+)\s*\)")
+NUMBER = r"\s*(-?\d+(?:\.\d+)?)\s*"
+VIOLATION = re.compile(r"\s*violation type: (\S.*)")
+SOURCES = re.compile(r"\s+srcs:.*")
+MARKER = re.compile(rf"\s+bbox = \({NUMBER},{NUMBER}\) - \({NUMBER},{NUMBER}\) on Layer (\S+)")
+LAYERS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+          "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
 class PinAccessError(RuntimeError):
@@ -28,45 +33,129 @@ def kit_subset(kit_lib, out, cells=KIT_CELLS):
 
 
 def markers(report):
-    """Violation boxes of a detailed-route report, in um."""
+    """Violations of a detailed-route report: type, layer and box in nm. An empty report is
+    the router's word for no violation; any line outside its three-line records is refused."""
     path = Path(report)
     if not path.is_file():
         raise PinAccessError(f"the router's report {path} does not exist")
-    text = path.read_text()
-    boxes = [tuple(float(v) for v in match.groups()) for match in MARKER.finditer(text)]
-    if text.count("violation type") != len(boxes):
-        raise PinAccessError(f"{path}: {text.count('violation type')} violations, "
-                             f"{len(boxes)} boxes read")
-    return boxes
+    lines = path.read_text().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+    found = []
+    for start in range(0, len(lines), 3):
+        record = lines[start:start + 3]
+        kind = VIOLATION.fullmatch(record[0])
+        box = MARKER.fullmatch(record[2]) if len(record) == 3 else None
+        if kind is None or box is None or not SOURCES.fullmatch(record[1]) or \
+                box.group(5) not in LAYERS:
+            raise PinAccessError(f"{path}, line {start + 1}: not in the detailed router's format: "
+                                 f"{record[0][:60]!r}")
+        found.append((kind.group(1), box.group(5), _nm(box.groups()[:4])))
+    return found
 
 
-def read_pins(table):
-    """Rows of the pin table that block/pins.tcl writes: instance, pin, net, routed, box."""
+def read_table(table):
+    """Pin shapes by instance and pin, and wire and via shapes by net, from the table that
+    block/pins.tcl writes."""
     path = Path(table)
     if not path.is_file():
         raise PinAccessError(f"the pin table {path} does not exist")
-    pins = []
+    pins, shapes = {}, {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
             try:
-                box = tuple(float(row[key]) for key in ("x0", "y0", "x1", "y1"))
-                pins.append((row["instance"], row["pin"], row["net"], row["routed"] == "1", box))
+                kind, net, layer = row["kind"], row["net"], row["layer"]
+                box = _nm(row[key] for key in ("x0", "y0", "x1", "y1"))
+                if kind not in ("pin", "wire", "via") or not net or box[0] >= box[2] or \
+                        box[1] >= box[3]:
+                    raise ValueError(kind)
             except (KeyError, TypeError, ValueError):
                 raise PinAccessError(f"{path}: unreadable row {row}") from None
+            if layer not in LAYERS:
+                raise PinAccessError(f"{path}: unknown layer {layer!r} in row {row}")
+            if kind != "pin":
+                shapes.setdefault(net, []).append((layer, box))
+                continue
+            key = (row["instance"], row["pin"])
+            owner, own = pins.setdefault(key, (net, []))
+            if owner != net:
+                raise PinAccessError(f"{path}: pin {'/'.join(key)} is on two nets, {owner} and {net}")
+            own.append((layer, box))
     if not pins:
         raise PinAccessError(f"{path} lists no pin")
-    return pins
+    if not shapes:
+        raise PinAccessError(f"{path} lists no wire or via")
+    return pins, shapes
 
 
-def _touches(box, marker):
-    return box[0] <= marker[2] and marker[0] <= box[2] and box[1] <= marker[3] and marker[1] <= box[3]
+def _nm(values):
+    return tuple(round(float(value) * 1000) for value in values)
 
 
-def share(pins, boxes):
-    """Pins on a routed net with no violation marker on them, and all pins."""
-    clean = sum(1 for _, _, _, routed, box in pins
-                if routed and not any(_touches(box, marker) for marker in boxes))
-    return clean, len(pins)
+def _overlaps(first, second):
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and \
+        second[1] < first[3]
+
+
+def _touches(first, second):
+    return first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and \
+        second[1] <= first[3]
+
+
+def reached(own, wiring):
+    """Whether a wire or via shape of the pin's net overlaps one of its shapes on its layer."""
+    return any(layer == other and _overlaps(box, shape)
+               for layer, box in own for other, shape in wiring)
+
+
+def on_pin(own, marker):
+    """Whether a violation box touches a pin shape on the pin's layer or a cut next to it."""
+    _, layer, box = marker
+    return any(_touches(shape, box) and abs(LAYERS.index(layer) - LAYERS.index(metal)) <= 1
+               for metal, shape in own)
+
+
+def access(pins, shapes, found):
+    """Pins that no shape of their own net reaches, and reached pins with a violation on them."""
+    unreached = sorted(key for key, (net, own) in pins.items()
+                       if not reached(own, shapes.get(net, ())))
+    violated = sorted(key for key, (net, own) in pins.items()
+                      if key not in unreached and any(on_pin(own, marker) for marker in found))
+    return unreached, violated
+
+
+def share(pins, shapes, found):
+    """Pins reached with no violation on them, and all pins."""
+    unreached, violated = access(pins, shapes, found)
+    return len(pins) - len(unreached) - len(violated), len(pins)
+
+
+def read_route_log(log):
+    """First-pass and final violations, vias and wire length on each layer from the detailed
+    router's log; the figures after its last pass are those of the routed block."""
+    path = Path(log)
+    if not path.is_file():
+        raise PinAccessError(f"the router's log {path} does not exist")
+    text = path.read_text()
+    done = text.rfind("[INFO DRT-0198] Complete detail routing.")
+    if done < 0:
+        raise PinAccessError(f"{path}: the detailed router did not complete")
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.$", text, re.M)
+    if not counts or not all(count.isdigit() for count in counts):
+        raise PinAccessError(f"{path}: no violation count after a pass, or an unreadable one")
+    tail = text[done:]
+    vias = re.search(r"^Total number of vias = (\d+)\.$", tail, re.M)
+    if vias is None:
+        raise PinAccessError(f"{path}: no via count after the last pass")
+    total = re.search(r"^Total wire length = (\d+) um\.$", tail, re.M)
+    layers = {name: int(length) for name, length in
+              re.findall(r"^Total wire length on LAYER (\S+) = (\d+) um\.$", tail, re.M)}
+    # each layer's length is rounded to the um on its own
+    if total is None or not layers or abs(sum(layers.values()) - int(total.group(1))) > len(layers):
+        raise PinAccessError(f"{path}: the wire length on the layers does not add up to the "
+                             f"total after the last pass")
+    return {"first pass": int(counts[0]), "final": int(counts[-1]), "vias": int(vias.group(1)),
+            "wire": int(total.group(1)), "layers": layers}
 
 
 def free_tracks(root="."):
@@ -87,6 +176,40 @@ def free_tracks(root="."):
     return found
 
 
+def measure(pins, report, log):
+    """Pin access and the router's figures of one routed block."""
+    table, shapes = read_table(pins)
+    found = markers(report)
+    route = read_route_log(log)
+    if len(found) != route["final"]:
+        raise PinAccessError(f"{report}: violation count {len(found)} in the report, "
+                             f"{route['final']} in the router's log {log}")
+    unreached, violated = access(table, shapes, found)
+    return dict(route, pins=len(table), unreached=unreached, violated=violated,
+                clean=len(table) - len(unreached) - len(violated))
+
+
+def print_table(results, tracks):
+    layers = [name for name in LAYERS
+              if any(result["layers"].get(name, 0) for result in results.values())]
+    print("library   pins   unreached   violated   clean   share    first-pass   vias   wire um   "
+          + "   ".join(f"{name} um" for name in layers))
+    for name, result in results.items():
+        lengths = "   ".join(f"{result['layers'].get(layer, 0):<{len(layer) + 3}}" for layer in layers)
+        print(f"{name:<9} {result['pins']:<6} {len(result['unreached']):<11} "
+              f"{len(result['violated']):<10} {result['clean']:<7} "
+              f"{100 * result['clean'] / result['pins']:<8.1f} {result['first pass']:<12} "
+              f"{result['vias']:<6} {result['wire']:<9} {lengths}")
+    for name, result in results.items():
+        for label in ("unreached", "violated"):
+            if result[label]:
+                print(f"{name} {label}: " + " ".join("/".join(key) for key in result[label]))
+    print("")
+    print("ombra cell  free Metal1 tracks")
+    for name, found in tracks.items():
+        print(f"{name:<11} {len(found)} (k = {' '.join(str(k) for k in found)})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ombra.pinaccess")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -94,22 +217,16 @@ def main(argv=None):
     subset.add_argument("kit_lib")
     subset.add_argument("out")
     table = commands.add_parser("table", help="print the pin-access table of both blocks")
-    table.add_argument("--block", nargs=3, action="append", required=True,
-                       metavar=("NAME", "PINS", "REPORT"))
+    table.add_argument("--block", nargs=4, action="append", required=True,
+                       metavar=("NAME", "PINS", "REPORT", "LOG"))
     table.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
         if args.command == "subset":
             kit_subset(args.kit_lib, args.out)
             return 0
-        print("library   pins   clean   share")
-        for name, pins, report in args.block:
-            clean, total = share(read_pins(pins), markers(report))
-            print(f"{name:<9} {total:<6} {clean:<7} {100 * clean / total:.1f}%")
-        print("")
-        print("ombra cell  free Metal1 tracks")
-        for name, tracks in free_tracks(args.root).items():
-            print(f"{name:<11} {len(tracks)} (k = {' '.join(str(k) for k in tracks)})")
+        results = {name: measure(pins, report, log) for name, pins, report, log in args.block}
+        print_table(results, free_tracks(args.root))
     except (PinAccessError, datasheet.DatasheetError, ValueError) as error:
         print(f"ombra.pinaccess: {error}", file=sys.stderr)
         return 1
