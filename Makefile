@@ -43,6 +43,8 @@ fixture: install
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_BUILD := $(CURDIR)/build/block
 BLOCK_STEP ?= finish
+# the share of the core that cells and tap columns fill, in percent
+BLOCK_UTILIZATION ?= 35
 BLOCK_RESULTS := $(BLOCK_BUILD)/results/ihp-sg13g2/ombra_block/base
 
 block: install cells
@@ -50,6 +52,8 @@ block: install cells
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
 	yosys -q -l $(BLOCK_BUILD)/synth.log -s block/synth.ys
 	$(PYTHON) -m ombra.block netlist $(BLOCK_BUILD)/ombra_block.v
+	$(PYTHON) -m ombra.block floorplan $(BLOCK_BUILD)/ombra_block.v $(BLOCK_UTILIZATION) --taps build/lef/*.lef \
+		> $(BLOCK_BUILD)/floorplan_ombra.mk
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_BUILD) \
 		PROJECT=$(CURDIR) BLOCK_DIR=$(CURDIR)/block BLOCK_BUILD=$(BLOCK_BUILD) \
 		OMBRA_PYTHON=$(shell command -v $(PYTHON)) $(BLOCK_STEP)
@@ -68,6 +72,8 @@ block-kit: install
 	test -d $(BLOCK_BUILD)/platform || cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
 	$(PYTHON) -m ombra.pinaccess subset $(KIT_LIB) $(BLOCK_BUILD)/kit_cells.lib
 	yosys -q -l $(BLOCK_BUILD)/synth_kit.log -s block/synth_kit.ys
+	$(PYTHON) -m ombra.block floorplan $(BLOCK_BUILD)/ombra_block_kit.v $(BLOCK_UTILIZATION) \
+		$(BLOCK_BUILD)/platform/lef/sg13g2_stdcell.lef > $(BLOCK_BUILD)/floorplan_kit.mk
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/kit.mk WORK_HOME=$(BLOCK_BUILD) \
 		BLOCK_DIR=$(CURDIR)/block BLOCK_BUILD=$(BLOCK_BUILD) finish
 

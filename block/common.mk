@@ -5,8 +5,8 @@ export DESIGN_NAME = ombra_block
 export VERILOG_FILES = $(BLOCK_DIR)/src/ombra_block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
-export CORE_UTILIZATION = 35
-export CORE_ASPECT_RATIO = 1
+# DIE_AREA and CORE_AREA come from the design's floorplan file, which the Makefile writes with
+# ombra.block from BLOCK_UTILIZATION; ORFS would size CORE_UTILIZATION before the taps go in
 export PLACE_DENSITY = 0.60
 export MIN_ROUTING_LAYER = Metal1
 export MAX_ROUTING_LAYER = Metal5

@@ -1,4 +1,5 @@
 include $(BLOCK_DIR)/common.mk
+include $(BLOCK_BUILD)/floorplan_ombra.mk
 
 export DESIGN_NICKNAME = ombra_block
 export SYNTH_NETLIST_FILES = $(BLOCK_BUILD)/ombra_block.v

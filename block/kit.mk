@@ -1,5 +1,8 @@
 # the same block mapped to the kit's cells of the same functions, for the pin-access study
 include $(BLOCK_DIR)/common.mk
+# the platform's tapcell.tcl only cuts rows: the kit's cells carry their own well ties, so this
+# core is sized from the cells alone
+include $(BLOCK_BUILD)/floorplan_kit.mk
 
 export DESIGN_NICKNAME = ombra_block_kit
 export SYNTH_NETLIST_FILES = $(BLOCK_BUILD)/ombra_block_kit.v
