@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 
-.PHONY: install install-test cells ties char views signoff test measure proof fixture block wells block-kit pin-access
+.PHONY: install install-test cells ties char views signoff test measure proof fixture block wells block-kit pin-access sweep
 
 install:
 	$(PYTHON) -m pip install -q -e .
@@ -85,3 +85,8 @@ pin-access: install
 		$(BLOCK_BUILD)/logs/ihp-sg13g2/ombra_block/base/5_2_route.log \
 		--block kit $(BLOCK_BUILD)/pins_kit.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block_kit/base/5_route_drc.rpt \
 		$(BLOCK_BUILD)/logs/ihp-sg13g2/ombra_block_kit/base/5_2_route.log
+
+# the utilisation sweep of both blocks, a study outside CI, on the netlists of the last block and
+# block-kit runs; every step has its own WORK_HOME under build/sweep
+sweep: install
+	$(PYTHON) block/sweep.py

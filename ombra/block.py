@@ -92,7 +92,7 @@ def tap_area(row_sites, rows):
 def floorplan(area, utilisation, row_nm, tapped):
     """Core of whole rows and sites, no wider than tall, in which the cells and, where tapped,
     the tap columns fill at most the utilisation (in percent), as close to it as a site allows."""
-    if not 0 < utilisation < 100:
+    if not 0 < utilisation <= 100:
         raise BlockError(f"a utilisation of {utilisation}% cannot be met")
     rows = 0
     while True:

@@ -77,3 +77,66 @@ def test_ring_needs_placed_cells(tmp_path):
     layout.write(str(tmp_path / "empty.gds"))
     with pytest.raises(block.BlockError, match="no placed cell"):
         block.draw_ring(tmp_path / "empty.gds")
+
+
+def _lef(tmp_path, sizes):
+    text = "".join(f"MACRO {name}\n  CLASS CORE ;\n  SIZE {w} BY {h} ;\nEND {name}\n\n"
+                   for name, (w, h) in sizes.items())
+    path = tmp_path / "cells.lef"
+    path.write_text("VERSION 5.8 ;\nPROPERTYDEFINITIONS\n  MACRO kind STRING ;\n"
+                    "END PROPERTYDEFINITIONS\n\n" + text)
+    return path
+
+
+def test_cell_area_from_the_lef_sizes(tmp_path):
+    lef = _lef(tmp_path, {"INV_X1": (1.44, 7.56), "NAND2_X1": (1.92, 7.56)})
+    netlist = _netlist(tmp_path, ["INV_X1", "NAND2_X1", "NAND2_X1"])
+    assert block.cell_area(netlist, [lef]) == 1440 * 7560 + 2 * 1920 * 7560
+
+
+@pytest.mark.parametrize("sizes, words", [
+    ({"INV_X1": (1.44, 7.56)}, "no LEF size for NAND2_X1"),
+    (None, "does not exist"),
+])
+def test_cell_area_without_a_size_fails(tmp_path, sizes, words):
+    lef = _lef(tmp_path, sizes) if sizes else tmp_path / "cells.lef"
+    with pytest.raises(block.BlockError, match=words):
+        block.cell_area(_netlist(tmp_path, ["INV_X1", "NAND2_X1"]), [lef])
+
+
+@pytest.mark.parametrize("tapped, row_nm", [(True, 7560), (False, 3780)])
+@pytest.mark.parametrize("utilisation", [10, 35, 84, 92])
+def test_floorplan_is_the_least_core_at_the_utilisation(tapped, row_nm, utilisation):
+    area = 2032128 * 1000
+    sites, rows, used = block.floorplan(area, utilisation, row_nm, tapped)
+    taps = block.tap_area(sites, rows) if tapped else 0
+    assert used == area + taps
+    assert 100 * used <= utilisation * sites * block.SITE_NM * rows * row_nm
+    assert sites * block.SITE_NM <= rows * row_nm
+    narrower = area + (block.tap_area(sites - 1, rows) if tapped else 0)
+    assert 100 * narrower > utilisation * (sites - 1) * block.SITE_NM * rows * row_nm
+
+
+def test_floorplan_counts_the_taps():
+    # 11 rows of 172 sites hold three columns each, 33 taps of 1.44 um by 7.56 um
+    assert block.tap_area(172, 11) == 33 * 1440 * 7560
+    tapped = block.floorplan(2032128 * 1000, 35, 7560, True)
+    bare = block.floorplan(2032128 * 1000, 35, 7560, False)
+    assert tapped[0] * tapped[1] > bare[0] * bare[1]
+
+
+@pytest.mark.parametrize("utilisation", [0, 100.5])
+def test_floorplan_past_the_limits_fails(utilisation):
+    with pytest.raises(block.BlockError, match="cannot be met"):
+        block.floorplan(1000000, utilisation, 7560, True)
+
+
+def test_floorplan_settings_start_on_the_row_grid(tmp_path):
+    lef = _lef(tmp_path, {name: (2.4, 7.56) for name in CELLS})
+    text = block.floorplan_settings(_netlist(tmp_path, CELLS * 10), [lef], 50, True)
+    core = [float(v) for v in text.split("CORE_AREA = ")[1].split()]
+    die = [float(v) for v in text.split("DIE_AREA = ")[1].split("\n")[0].split()]
+    assert core[:2] == [17.76, 18.9]
+    assert round((core[3] - core[1]) / 7.56, 6).is_integer()
+    assert round((core[2] - core[0]) / 0.48, 6).is_integer()
+    assert die == [0, 0, core[2] + 17.76, core[3] + 18.9]
