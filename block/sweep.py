@@ -61,15 +61,16 @@ def run_flow(name, utilisation, work):
 
 
 def failed_stage(logs):
-    """The first stage whose log did not reach its closing time line, with its first error."""
+    """The first stage with no log or with a log whose command failed, and its first error."""
     for prefix, stage in STAGES:
         found = sorted(logs.glob(f"{prefix}*.log"))
         if not found:
             return stage, "no log"
         for log in found:
             text = log.read_text(errors="replace")
-            if "Elapsed time:" not in text:
-                error = re.search(r"^\[ERROR [^\]]+\].*$|^Error:.*$", text, re.M)
+            error = re.search(r"^\[ERROR [^\]]+\].*$|^Error:.*$", text, re.M)
+            if error or "Command exited with non-zero status" in text or \
+                    "Elapsed time:" not in text:
                 return stage, error.group(0)[:100] if error else f"{log.name} stopped"
     return None
 
@@ -122,21 +123,29 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "sweep"))
     parser.add_argument("--step", type=int, default=10)
     parser.add_argument("--start", type=int, default=10)
+    parser.add_argument("--stop", type=int, default=100)
+    parser.add_argument("--until", choices=("either", "both"), default="either",
+                        help="stop at the first step at which either library fails, or both")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     print("lib    asked  area   share  first   vias   wire  wire um on each layer"
           + " " * 27 + "time    outcome", flush=True)
     try:
-        for utilisation in range(args.start, 101, args.step):
-            rows = [measure(name, utilisation, out) for name in LIBRARIES]
-            for row in rows:
+        failed = set()
+        for utilisation in range(args.start, args.stop + 1, args.step):
+            for name in LIBRARIES:
+                if name in failed:
+                    continue
+                row = measure(name, utilisation, out)
                 show(row)
-            if any(row["outcome"] != "routed" for row in rows):
+                if row["outcome"] != "routed":
+                    failed.add(name)
+            if failed == set(LIBRARIES) or failed and args.until == "either":
                 return 0
     except (block.BlockError, pinaccess.PinAccessError, subprocess.CalledProcessError) as error:
         print(f"block/sweep.py: {error}", file=sys.stderr)
         return 1
-    print("both libraries routed at every step")
+    print(f"no further failure up to {args.stop}%")
     return 0
 
 

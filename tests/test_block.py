@@ -140,3 +140,52 @@ def test_floorplan_settings_start_on_the_row_grid(tmp_path):
     assert round((core[3] - core[1]) / 7.56, 6).is_integer()
     assert round((core[2] - core[0]) / 0.48, 6).is_integer()
     assert die == [0, 0, core[2] + 17.76, core[3] + 18.9]
+
+
+def _sweep():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("sweep", ROOT / "block" / "sweep.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _logs(tmp_path, texts):
+    for name, text in texts.items():
+        (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+DONE = "Elapsed time: 0:00.42[h:]min:sec.\n"
+STAGE_LOGS = {"2_1_floorplan.log": DONE, "3_3_place_gp.log": DONE, "4_1_cts.log": DONE,
+              "5_1_grt.log": DONE, "5_2_route.log": DONE, "5_3_fillcell.log": DONE}
+
+
+def test_sweep_reads_a_clean_run(tmp_path):
+    assert _sweep().failed_stage(_logs(tmp_path, STAGE_LOGS)) is None
+
+
+@pytest.mark.parametrize("name, text, found", [
+    ("3_1_place_gp_skip_io.log",
+     "[ERROR GPL-0301] Utilization 102.293 % exceeds 100%.\n"
+     "Command exited with non-zero status 1\n" + DONE,
+     ("place", "[ERROR GPL-0301] Utilization 102.293 % exceeds 100%.")),
+    ("5_2_route.log", "[INFO DRT-0195] Start 0th optimization iteration.\n",
+     ("detailed route", "5_2_route.log stopped")),
+])
+def test_sweep_names_the_failed_stage(tmp_path, name, text, found):
+    assert _sweep().failed_stage(_logs(tmp_path, dict(STAGE_LOGS, **{name: text}))) == found
+
+
+def test_sweep_names_a_stage_with_no_log(tmp_path):
+    logs = {name: text for name, text in STAGE_LOGS.items() if not name.startswith("4_")}
+    assert _sweep().failed_stage(_logs(tmp_path, logs)) == ("cts", "no log")
+
+
+def test_sweep_utilisation_from_report_design_area(tmp_path):
+    sweep = _sweep()
+    assert sweep.design_utilisation(tmp_path) == "none"
+    (tmp_path / "2_3_floorplan_tapcell.log").write_text(
+        "Design area 2032 um^2 30% utilization.\nplaced 33 BIASTAP columns\n"
+        "Design area 2391 um^2 35% utilization.\n")
+    assert sweep.design_utilisation(tmp_path) == "35%"
