@@ -7,32 +7,130 @@ the kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1, the n
 mapping, since the kit has no OAI211 cell, and routes it with the settings of the ombra
 block: the same utilisation, placement density, routing layers Metal1 to Metal5, seed and
 skipped buffering, and a power grid built the same way (``block/pdn_kit.tcl``), but with the
-kit's own rail width, rows and tracks. ``make pin-access`` then writes a table of every
-signal pin of every placed cell with ``block/pins.tcl`` and prints, for both blocks, the
-share of those pins whose net the router completed and on whose pin box no violation
-marker of the detailed-route report lies.
+kit's own rail width, rows and tracks.
+
+Counting
+--------
+
+``make pin-access`` runs ``block/pins.tcl`` on the 6_final.odb of each block. It writes
+every shape of every signal pin of every placed cell, and every wire and via shape of the
+signal nets, each with its layer and box; a via gives its boxes on its lower metal, its cut
+and its upper metal. ``python3 -m ombra.pinaccess table`` then counts, for each block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rule
+   * - reached
+     - a wire or via shape of the pin's own net overlaps one of the pin's shapes, on the
+       same layer and with a positive area; a wire that abuts the pin, crosses it on
+       another layer or belongs to another net does not reach it
+   * - violated
+     - a reached pin on one of whose shapes a marker of the router's final report lies,
+       on the pin's layer or on the cut layer above or below it; touching counts
+   * - share
+     - reached pins with no violation on them, over all signal pins of the cells
+   * - first-pass violations
+     - the router's count after its first pass (its 0th iteration), from 5_2_route.log
+   * - vias, wire length
+     - the router's totals after its last pass, from the same log
+
+The report (5_route_drc.rpt) is read in the detailed router's format: three lines to a
+violation, giving its type, its sources and its box and layer. An empty report is the
+router's word for no violation. Any other line fails the table, and so do a missing report
+or log, a log in which detailed routing did not complete, and a report that holds another
+number of violations than the router's last pass.
+
+tests/test_pinaccess.py holds the cases of the count, each worked out from the coordinates
+of a table in tests/cases: a net whose only wire is a Metal3 segment over one of its pins,
+a Metal2 wire over a Metal1 pin, a via that reaches a pin by its Metal1 box, one violation on
+a pin that lies inside the bounding box of another, L-shaped pin but on none of its
+shapes, a wire overlapping a pin by 5 nm and one abutting it, and reports that are garbled,
+missing or empty.
+
+Floorplan
+---------
+
+ORFS sizes CORE_UTILIZATION from the netlist, before ``block/tapcell.tcl`` places the
+BIASTAP columns. At CORE_UTILIZATION = 35 the ombra block therefore read 43% in
+``report_design_area`` once the taps were in, and the kit block 39%, from the snapping of
+its core to whole rows and sites (``make block`` and ``make block-kit`` at commit 1eef96d).
+Both cores are now sized by ``python3 -m ombra.block floorplan NETLIST PERCENT [--taps]
+LEF ...``, which writes DIE_AREA and CORE_AREA: the least core of whole rows and sites, no
+wider than tall, starting at (17.76, 18.90) um on the kit's row grid, in which the cells'
+LEF area and, with ``--taps``, the tap columns that ``ombra/taps.py`` places in rows of
+that length fill at most PERCENT. The ombra block is sized in ombra_dh rows with the taps;
+the kit block is sized in CoreSite rows without, since the kit's cells carry their own well
+ties and the platform's tapcell.tcl places no tap. The Makefile passes BLOCK_UTILIZATION,
+35 unless given.
+
+The runs of ``make block`` and ``make block-kit pin-access`` with NUM_CORES=3 at commit
+9deb43f sized the blocks as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - cells
+     - taps
+     - core
+     - report_design_area
+   * - ombra cells
+     - 2,032.128 um²
+     - 33 BIASTAP, 359.251 um²
+     - 6,865.690 um², 11 ombra_dh rows of 172 sites
+     - 35%
+   * - kit cells
+     - 869.098 um²
+     - none
+     - 2,489.357 um², 14 CoreSite rows of 98 sites
+     - 35%
 
 Results
 -------
 
-The run of ``make signoff``, ``make block-kit`` and ``make pin-access`` at the commit that
-carries this page printed:
+The same runs printed:
 
 .. list-table::
    :header-rows: 1
 
    * - library
      - cell pins
-     - connected with no violation on them
+     - reached
+     - with no violation on them
      - share
+     - first-pass violations
+     - vias
+     - wire, um
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
    * - ombra cells
      - 415
      - 415
+     - 415
      - 100.0%
+     - 45
+     - 476
+     - 2,668
+     - 570
+     - 1,163
+     - 807
+     - 126
    * - kit cells
      - 359
      - 359
+     - 359
      - 100.0%
+     - 43
+     - 580
+     - 1,852
+     - 22
+     - 1,121
+     - 694
+     - 13
 
 .. list-table::
    :header-rows: 1
@@ -48,16 +146,419 @@ carries this page printed:
    * - OAI211_X1
      - 7 (k = 3, 5, 6, 12 to 15)
 
-Both routings ended with no violation at all, so the figure does not yet tell the two
-libraries apart at this size and utilisation; a denser block is the next step. The routers'
-logs of the same run show where the free tracks went: the detailed router laid 328 um of the
-ombra block's 2,376 um of signal wire on Metal1, and 52 um of the kit block's 1,906 um.
+Both routings end with every pin reached and no violation, so the share does not tell the
+libraries apart at this size. The router's figures do. The ombra block lays 570 um of its
+signal wire on Metal1, in the cells' free tracks, where the kit block lays 22 um, and it
+needs 476 vias where the kit block needs 580, although its core is 2.8 times larger and its
+wire 44% longer. The logs of the same runs give the violations after each pass: 45, 1, 1
+and 0 for the ombra block, 43, 9, 11, 1, 1 and 0 for the kit block, whose detailed route
+took 81 s against 13 s.
 
-The share is the one figure of this study that no other check recomputes. It was compared
-once with a count on a block small enough to count: ``assign y = ~((a & b) | c)`` and
-``assign z = ~(a & d)``, mapped to one AOI21_X1 and one NAND2_X1 and routed with the ombra
-block's configuration at 10% utilisation. The NETS section of its DEF lists seven cell
-pins, read net by net (A1, A2, B and Y of the AOI21_X1, A, B and Y of the NAND2_X1), all
-on routed nets, and its detailed-route report holds no violation: seven of seven, as the
-table printed. tests/test_pinaccess.py holds a case with a violation and an unrouted net,
-whose share of four pins in six was worked out from the case's coordinates.
+Utilisation sweep
+-----------------
+
+The sweep is a study run outside CI. ``make sweep`` runs ``block/sweep.py``, which routes
+both blocks from the netlists of the last ``make block`` and ``make block-kit`` at 10%,
+20% and so on, each step in its own WORK_HOME under ``build/sweep``, through the flow's
+route target, and stops after the first step at which either library fails to place or
+route. Each step's core comes from ``ombra.block floorplan`` at the step's utilisation.
+Placement density is the block's 0.60 up to 50% and 10 points above the utilisation beyond
+it, at most 1.0, because the global placer refuses a target density below the share that
+the cells already fill. The utilisation column is that of ``report_design_area`` once the
+taps are in (2_3_floorplan_tapcell.log). A step routes when no flow command failed and the
+router's last pass leaves no violation; the share and the router's figures are counted as
+for the table above.
+
+The run of ``make sweep`` with NUM_CORES=3 at commit 9deb43f printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - asked
+     - library
+     - report_design_area
+     - outcome
+     - share
+     - first-pass violations
+     - vias
+     - wire, um
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+   * - 10%
+     - ombra cells
+     - 10%
+     - routed
+     - 100.0%
+     - 26
+     - 525
+     - 4,026
+     - 905
+     - 1,867
+     - 836
+     - 416
+     - 0
+   * - 10%
+     - kit cells
+     - 10%
+     - routed
+     - 100.0%
+     - 62
+     - 589
+     - 2,608
+     - 28
+     - 1,679
+     - 882
+     - 18
+     - 0
+   * - 20%
+     - ombra cells
+     - 20%
+     - routed
+     - 100.0%
+     - 22
+     - 498
+     - 3,140
+     - 619
+     - 1,360
+     - 987
+     - 173
+     - 0
+   * - 20%
+     - kit cells
+     - 20%
+     - routed
+     - 100.0%
+     - 56
+     - 587
+     - 2,162
+     - 49
+     - 1,196
+     - 858
+     - 57
+     - 0
+   * - 30%
+     - ombra cells
+     - 30%
+     - routed
+     - 100.0%
+     - 39
+     - 505
+     - 2,468
+     - 493
+     - 985
+     - 775
+     - 213
+     - 0
+   * - 30%
+     - kit cells
+     - 30%
+     - routed
+     - 100.0%
+     - 52
+     - 583
+     - 2,003
+     - 41
+     - 1,007
+     - 954
+     - 0
+     - 0
+   * - 40%
+     - ombra cells
+     - 40%
+     - routed
+     - 100.0%
+     - 30
+     - 511
+     - 2,583
+     - 545
+     - 920
+     - 901
+     - 214
+     - 0
+   * - 40%
+     - kit cells
+     - 40%
+     - routed
+     - 100.0%
+     - 30
+     - 558
+     - 1,870
+     - 70
+     - 1,163
+     - 637
+     - 0
+     - 0
+   * - 50%
+     - ombra cells
+     - 50%
+     - routed
+     - 100.0%
+     - 32
+     - 511
+     - 2,505
+     - 420
+     - 933
+     - 852
+     - 299
+     - 0
+   * - 50%
+     - kit cells
+     - 50%
+     - routed
+     - 100.0%
+     - 65
+     - 580
+     - 1,831
+     - 48
+     - 1,193
+     - 563
+     - 25
+     - 0
+   * - 60%
+     - ombra cells
+     - 60%
+     - routed
+     - 100.0%
+     - 24
+     - 511
+     - 2,254
+     - 319
+     - 737
+     - 864
+     - 332
+     - 0
+   * - 60%
+     - kit cells
+     - 60%
+     - routed
+     - 100.0%
+     - 45
+     - 560
+     - 1,791
+     - 27
+     - 1,176
+     - 575
+     - 12
+     - 0
+   * - 70%
+     - ombra cells
+     - 70%
+     - routed
+     - 100.0%
+     - 40
+     - 513
+     - 2,258
+     - 321
+     - 641
+     - 904
+     - 390
+     - 0
+   * - 70%
+     - kit cells
+     - 69%
+     - routed
+     - 100.0%
+     - 34
+     - 582
+     - 1,743
+     - 19
+     - 987
+     - 736
+     - 0
+     - 0
+   * - 80%
+     - ombra cells
+     - 80%
+     - routed
+     - 100.0%
+     - 45
+     - 521
+     - 2,125
+     - 283
+     - 508
+     - 886
+     - 446
+     - 0
+   * - 80%
+     - kit cells
+     - 79%
+     - routed
+     - 100.0%
+     - 48
+     - 591
+     - 1,727
+     - 17
+     - 997
+     - 652
+     - 59
+     - 0
+   * - 90%
+     - ombra cells
+     - 90%
+     - routed
+     - 100.0%
+     - 37
+     - 551
+     - 2,312
+     - 297
+     - 679
+     - 925
+     - 410
+     - 0
+   * - 90%
+     - kit cells
+     - 89%
+     - routed
+     - 100.0%
+     - 39
+     - 627
+     - 1,856
+     - 8
+     - 1,037
+     - 743
+     - 64
+     - 3
+   * - 100%
+     - ombra cells
+     - 100%
+     - fails in global placement: GPL-0301, utilisation 102.293% exceeds 100%
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - 100%
+     - kit cells
+     - 100%
+     - fails in global placement: GPL-0301, utilisation 102.004% exceeds 100%
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+
+Both libraries route at every step up to 90% and both fail to place at 100%, where the
+global placer adds an allowance for pin density to the cell area (GPL-0035, 19.268 um² in
+the kit block) and finds more than the core. To find where each library first fails, the
+run of ``python3 block/sweep.py --start 91 --stop 99 --step 1 --until both --out
+build/sweep_fine`` at the same commit went on in steps of one point until both had failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - asked
+     - library
+     - report_design_area
+     - outcome
+     - share
+     - first-pass violations
+     - vias
+     - wire, um
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+   * - 91%
+     - ombra cells
+     - 91%
+     - routed
+     - 100.0%
+     - 32
+     - 543
+     - 2,293
+     - 319
+     - 647
+     - 909
+     - 417
+     - 0
+   * - 91%
+     - kit cells
+     - 90%
+     - routed
+     - 100.0%
+     - 48
+     - 589
+     - 1,812
+     - 5
+     - 1,103
+     - 636
+     - 67
+     - 0
+   * - 92%
+     - ombra cells
+     - 91%
+     - routed
+     - 100.0%
+     - 17
+     - 573
+     - 2,398
+     - 282
+     - 666
+     - 789
+     - 659
+     - 0
+   * - 92%
+     - kit cells
+     - 92%
+     - fails in detailed placement: DPL-0036
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - 93%
+     - ombra cells
+     - 92%
+     - routed
+     - 100.0%
+     - 40
+     - 583
+     - 2,525
+     - 232
+     - 723
+     - 894
+     - 675
+     - 0
+   * - 94%
+     - ombra cells
+     - 93%
+     - fails in detailed placement: DPL-0036
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+
+The kit block fails detailed placement at 92%, where 2 of its cells find no legal site;
+the ombra block routes at 93% and fails detailed placement at 94%. With the taps counted,
+the ombra block therefore places as densely as the kit block, and one point denser in this
+run, although its taps take 152.410 um² of its 2,337 um² core at 94% and its cells are
+double-height. At every step that routed, the ombra block laid between 232 and 905 um of
+its wire on Metal1 and the kit block between 5 and 70 um, and the ombra block needed fewer
+vias (498 to 583 against 558 to 627). Every routed step reached every pin with no violation
+on it, in both libraries; the share therefore does not separate them at any utilisation
+that places.
+
+The flow times of each step, from the command to its route target, were 62 s to 79 s for
+the ombra block and 80 s to 128 s for the kit block; a step that failed to place took 26 s
+to 36 s. The whole ``make sweep`` took 1,654 s and the finer run 417 s.
