@@ -43,11 +43,11 @@ or log, a log in which detailed routing did not complete, and a report that hold
 number of violations than the router's last pass.
 
 tests/test_pinaccess.py holds the cases of the count, each worked out from the coordinates
-of a table in tests/cases: a net whose only wire is a Metal3 segment over one of its pins,
-a Metal2 wire over a Metal1 pin, a via that reaches a pin by its Metal1 box, one violation on
-a pin that lies inside the bounding box of another, L-shaped pin but on none of its
-shapes, a wire overlapping a pin by 5 nm and one abutting it, and reports that are garbled,
-missing or empty.
+of small pin tables in tests/cases and in the tests: a net whose only wire is a Metal3
+segment across its Metal1 pins, a Metal2 wire over a Metal1 pin, a via that reaches a pin by
+its Metal1 box, one violation on a pin that lies inside the bounding box of another,
+L-shaped pin but on none of its shapes, a wire overlapping a pin by 5 nm and one abutting
+it, and reports that are garbled, missing or empty.
 
 Floorplan
 ---------

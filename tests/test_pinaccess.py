@@ -25,7 +25,7 @@ def _marker(layer, box):
 
 
 def test_share_against_a_hand_count():
-    # seven pins shapes on six pins: u2/B has only a Metal2 wire over its Metal1 shape, and
+    # seven pin shapes on six pins: u2/B has only a Metal2 wire over its Metal1 shape, and
     # the short at (6.9, 2.8) lies on u2/Y's Metal2 arm; the spacing marker touches no pin
     pins, shapes = pinaccess.read_table(CASES / "pin_access_pins.csv")
     found = pinaccess.markers(CASES / "pin_access_drc.rpt")
@@ -36,7 +36,7 @@ def test_share_against_a_hand_count():
 
 
 def test_wired_but_open_net_reaches_no_pin():
-    # net w has a wire, but only on Metal3, over u1/Y and past u2/A
+    # net w has a wire, but only a Metal3 segment across both of its Metal1 pins
     pins, shapes = pinaccess.read_table(CASES / "pin_access_open.csv")
     unreached, violated = pinaccess.access(pins, shapes, [])
     assert unreached == [("u1", "Y"), ("u2", "A")]
