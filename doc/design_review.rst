@@ -336,10 +336,29 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        ::test_garbled_layout_fails, ::test_truncated_layout_fails; the
        [[fault]] tap_open_vpw_via.
    * - R-3
-     - R3_CASE
-     - R3_SEVERITY
-     - R3_FIX
-     - R3_COVER
+     - block/pins.tcl marked a pin routed when its net had any wire, and
+       ombra/pinaccess.py read a report with no marker as clean: a crash
+       message in place of 5_route_drc.rpt gave every pin clean, a net wired
+       only on Metal3 reached all of its pins, and a marker inside another
+       pin's bounding box counted on both. ORFS sized the core before the
+       tap columns went in, so the ombra block read 43% in
+       ``report_design_area`` at CORE_UTILIZATION = 35.
+     - wrong result
+     - block/pins.tcl writes every pin, wire and via shape; a pin is reached
+       only where a shape of its own net overlaps it on its layer. The
+       report is read only in the detailed router's format (an empty one is
+       clean), and its count must equal the router's last pass in
+       5_2_route.log. ``python3 -m ombra.block floorplan`` writes CORE_AREA
+       with the tap columns counted. doc/pin_access.rst gives first-pass
+       violations, vias and wire length on each layer, and a utilisation
+       sweep of both libraries. With the taps counted, the kit block failed
+       detailed placement at 92% and the ombra block at 94%, so the
+       84% limit that the review expected did not show.
+     - tests/test_pinaccess.py::test_wired_but_open_net_reaches_no_pin,
+       ::test_garbled_report_fails, ::test_missing_report_fails,
+       ::test_one_violation_on_one_pin, ::test_report_and_log_must_agree;
+       tests/test_block.py::test_floorplan_counts_the_taps; ``make
+       pin-access`` in CI; the sweep runs named in doc/pin_access.rst.
    * - R-4
      - A copy whose ``reorderings()`` returns only the tree from five
        literals on printed "330 placer costs compared with the enumeration,
