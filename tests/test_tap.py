@@ -72,43 +72,31 @@ def test_every_tie_reaches_its_own_bar(central):
     assert [labels for *_, labels in found] == [["VPW"], ["VNW"], ["VNW"], ["VPW"]]
 
 
-def _short_lower_p_tie_to_vss(layout, cell):
-    tie = _ties(layout, cell, "P+")[0]
-    metal = _metal1_of(layout, cell, tie)
-    rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VSS", tie.bbox().center().y)
-    _bridge(layout, cell, t.METAL1, metal, rail)
+def _metal1_to_rail(kind, rail, gap=0):
+    def change(layout, cell):
+        tie = _ties(layout, cell, kind)[0]
+        metal = _metal1_of(layout, cell, tie)
+        bar = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, rail, tie.bbox().center().y)
+        _bridge(layout, cell, t.METAL1, metal, bar, gap=gap)
+    return change
 
 
 def test_p_tie_shorted_to_vss_fails(central, tmp_path):
-    path = _copy(central, tmp_path, _short_lower_p_tie_to_vss)
+    path = _copy(central, tmp_path, _metal1_to_rail("P+", "VSS"))
     where = _where(central, "P+", 0)
     with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} reaches VPW, VSS")):
         ties.check(path, "BIASTAP")
 
 
-def _short_n_tie_to_vdd(layout, cell):
-    tie = _ties(layout, cell, "N+")[0]
-    metal = _metal1_of(layout, cell, tie)
-    rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VDD", tie.bbox().center().y)
-    _bridge(layout, cell, t.METAL1, metal, rail)
-
-
 def test_n_tie_shorted_to_vdd_fails(central, tmp_path):
-    path = _copy(central, tmp_path, _short_n_tie_to_vdd)
+    path = _copy(central, tmp_path, _metal1_to_rail("N+", "VDD"))
     where = _where(central, "N+", 0)
     with pytest.raises(ties.TieError, match=re.escape(f"N+ tie at {where} reaches VDD, VNW")):
         ties.check(path, "BIASTAP")
 
 
-def _metal1_short_of_vdd(layout, cell):
-    tie = _ties(layout, cell, "N+")[0]
-    metal = _metal1_of(layout, cell, tie)
-    rail = _labelled(layout, cell, t.METAL1, t.METAL1_TEXT, "VDD", tie.bbox().center().y)
-    _bridge(layout, cell, t.METAL1, metal, rail, gap=1)
-
-
 def test_metal1_one_unit_short_of_the_rail_passes(central, tmp_path):
-    path = _copy(central, tmp_path, _metal1_short_of_vdd)
+    path = _copy(central, tmp_path, _metal1_to_rail("N+", "VDD", gap=1))
     found = ties.check(path, "BIASTAP")
     assert [labels for *_, labels in found] == [["VPW"], ["VNW"], ["VNW"], ["VPW"]]
 
