@@ -5,71 +5,74 @@ CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seco
 stage and the core count that ``nproc`` reports; ``ombra char`` prints the transients it ran,
 its wall time and the core-seconds of its ngspice processes; OpenROAD-flow-scripts prints the
 elapsed seconds of each of its steps and their total. The figures below come from two runs
-of ``.ci/run`` on clean clones with an empty HOME: one under ``taskset -c 0,1``, where
-``nproc`` reports two cores, of the commit "ombra wells traces every NMOS body to the one
-top-level VPW pin; split-strap fault", and one on all eight cores of the machine, of the
-commit after it, "Budget for the two-core run; template and pin-access pages", which changed
-only documentation.
+of ``.ci/run`` side by side, on clean clones with an empty HOME, of the commit "Design review:
+R-3 as the pin-access runs showed it": one under ``taskset -c 0,1``, where ``nproc`` reports
+two cores, and one under ``taskset -c 2-7``, where it reports six. The six-core run had
+``python3`` from a virtual environment of its own, so that the two runs' editable installs
+of the package did not replace each other.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - what runs
-     - 8 cores, s
+     - 6 cores, s
      - 2 cores, s
      - plan, 2 cores
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
      - 5
-     - 5
+     - 4
      - 5 min
    * - tests
-     - ``make test`` (592 tests, with the enumeration fixture written again, the placer
-       proof, INV_X1 characterised at the typical corner and ``ombra wells`` on tiles)
-     - 136
-     - 100
+     - ``make test`` (706 tests and one listed miss, with the enumeration fixture written
+       again, the placer proof and its reorderings fault, INV_X1 characterised at the typical
+       corner, the tap bench on the built and patched taps, and ``ombra wells`` on tiles)
+     - 204
+     - 226
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 37
-     - 35
+     - 57
+     - 58
      - in the line above
    * - signoff
      - ``make signoff``: cells, tie trace, characterisation, block, ``ombra wells`` and
-       ``signoff run`` whole with seven faults
-     - 515
-     - 1,182
+       ``signoff run`` whole with ten faults
+     - 629
+     - 1,206
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - 101
-     - 127
+     - 125
+     - 159
      - in the block line
    * - whole run
      -
-     - 794
-     - 1,449
+     - 1,020
+     - 1,653
      - 57 min
 
-Within the signoff stage on two cores, ``ombra char`` took 729.5 s of wall time and
-1,447 core-seconds for 2,300 transients, and signoff's checks ran side by side: drc 23 s,
-abutment 40 s, logic 44 s, routed 45 s, arcs 50 s and faults 289 s; the faults check
-rebuilds the block three times, once for each fault that touches it. The flow steps of the
-ombra block added up to 24 s on two cores and 20 s on eight, and those of the kit
-block to 54 s and 30 s. The install time is that of a machine on which the packages
-were already present, as they are on this kind; a machine that has to download them takes
-longer. The tests run in one process, so two cores serve them as well as eight.
+Within the signoff stage on two cores, ``ombra char`` took 753.1 s of wall time and
+1,476 core-seconds for 2,300 transients, and signoff's checks ran side by side: drc 44 s,
+abutment 33 s, logic 54 s, routed 52 s, arcs 61 s and faults 271 s; the faults check
+rebuilds the block three times, once for each fault that touches it, and the tap three
+times. The flow steps of the ombra block added up to 26 s on two cores and 23 s on six,
+and those of the kit block to 102 s and 58 s; both cores are now sized with the tap
+columns counted (doc/pin_access.rst), which made the ombra core larger than before. The
+install time is that of a machine on which the packages were already present, as they are
+on this kind; a machine that has to download them takes longer. The tests run in one
+process, so two cores serve them about as well as six.
 
 Characterisation
 ----------------
 
-``ombra char`` ran 196 transients for INV_X1 at a cost of 0.224 core-seconds each on
-eight cores and 0.245 on two, against a budget of 0.33; the figure includes the cell's two
-leakage runs. The larger cells cost more a transient, because their netlists are larger; on
-two cores NAND2_X1 took 0.365, AOI21_X1 0.584 and OAI211_X1 0.822 core-seconds a transient.
-The whole characterisation took 1,535 core-seconds and 231.2 s of wall
-time on eight cores, and 1,447 core-seconds and 729.5 s on two. OAI211_X1 takes 1,076 of the
+``ombra char`` ran 196 transients for INV_X1 at a cost of 0.251 core-seconds each on six
+cores and 0.210 on two, in the runs above, against a budget of 0.33; the figure includes the
+cell's two leakage runs. The larger cells cost more a transient, because their netlists are
+larger; on two cores NAND2_X1 took 0.408, AOI21_X1 0.631 and OAI211_X1 0.812 core-seconds a
+transient. The whole characterisation took 1,648 core-seconds and 304.7 s of wall time on
+six cores, and 1,476 core-seconds and 753.1 s on two. OAI211_X1 takes 1,076 of the
 2,300 transients, because its side states are slowest at different grid corners and each
 such state is run in full. The two-corner total for the first release's eight further cells
 is not measured yet.
