@@ -427,7 +427,7 @@ def input_pin_span(plan):
     return round(low, 3), round(high, 3)
 
 
-def draw_frame(shapes, width):
+def draw_frame(shapes, width, well_labels=True):
     """Rails, wells, implant, buried layer and outline of every row cell."""
     rail = t.RAIL_WIDTH / 2
     for y, name in ((0, "VSS"), (t.HALF, "VDD"), (t.HEIGHT, "VSS")):
@@ -436,11 +436,13 @@ def draw_frame(shapes, width):
         shapes.text(t.METAL1_TEXT, name, width / 2, y)
     shapes.box(t.NWELL, -t.NWELL_OVERHANG, t.NWELL_BOTTOM, width + t.NWELL_OVERHANG,
                t.mirror_y(t.NWELL_BOTTOM))
-    shapes.text(t.NWELL_PIN, "VNW", width / 2, t.HALF)
+    if well_labels:
+        shapes.text(t.NWELL_PIN, "VNW", width / 2, t.HALF)
     growth = t.NBULAY_GROWTH
     shapes.box(t.NBULAY, -growth, -growth, width + growth, t.HEIGHT + growth)
     for y in (t.NWELL_BOTTOM / 2, t.mirror_y(t.NWELL_BOTTOM / 2)):
-        shapes.text(t.SUBSTRATE_TEXT, "VPW", width / 2, y)
+        if well_labels:
+            shapes.text(t.SUBSTRATE_TEXT, "VPW", width / 2, y)
     shapes.box(t.BOUNDARY, 0, 0, width, t.HEIGHT)
 
 

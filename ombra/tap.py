@@ -54,11 +54,10 @@ def _strap(shapes, name, y, from_y):
 
 def draw(source):
     shapes = Shapes()
-    draw_frame(shapes, width())
-    # the wells carry no text and take their names through the ties alone: a label on a well
-    # names it whether or not a tie reaches it, and signoff's extraction of a cell without
-    # devices leaves a port whose first label lies on a well joined to nothing
-    shapes.texts = [text for text in shapes.texts if text[0] not in (t.NWELL_PIN, t.SUBSTRATE_TEXT)]
+    # the wells take their names through the ties alone: a label on a well names it whether or
+    # not a tie reaches it, and signoff's extraction of a cell without devices then leaves the
+    # port on a well joined to nothing
+    draw_frame(shapes, width(), well_labels=False)
 
     p_tie = t.NMOS_BOTTOM + 0.185
     n_tie = t.PMOS_TOP - 0.28
