@@ -34,10 +34,10 @@ measure: install
 	$(PYTHON) -m ombra measure
 
 proof: install
-	$(PYTHON) -m ombra.proof
+	$(PYTHON) -m ombra.place.proof
 
 fixture: install
-	$(PYTHON) -m ombra.reference --out tests/cases/enumeration.json
+	$(PYTHON) -m ombra.place.reference --out tests/cases/enumeration.json
 
 # the routed block, with a run-time copy of the kit's platform
 FLOW_HOME ?= /opt/orfs/flow
@@ -51,14 +51,14 @@ block: install cells
 	rm -rf $(BLOCK_BUILD) && mkdir -p $(BLOCK_BUILD)
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
 	yosys -q -l $(BLOCK_BUILD)/synth.log -s block/synth.ys
-	$(PYTHON) -m ombra.block netlist $(BLOCK_BUILD)/ombra_block.v
-	$(PYTHON) -m ombra.block floorplan $(BLOCK_BUILD)/ombra_block.v $(BLOCK_UTILIZATION) --taps build/lef/*.lef \
+	$(PYTHON) -m ombra.block.flow netlist $(BLOCK_BUILD)/ombra_block.v
+	$(PYTHON) -m ombra.block.flow floorplan $(BLOCK_BUILD)/ombra_block.v $(BLOCK_UTILIZATION) --taps build/lef/*.lef \
 		> $(BLOCK_BUILD)/floorplan_ombra.mk
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_BUILD) \
 		PROJECT=$(CURDIR) BLOCK_DIR=$(CURDIR)/block BLOCK_BUILD=$(BLOCK_BUILD) \
 		OMBRA_PYTHON=$(shell command -v $(PYTHON)) $(BLOCK_STEP)
-	$(PYTHON) -m ombra.block masters $(BLOCK_RESULTS)/6_final.def
-	$(PYTHON) -m ombra.block ring $(BLOCK_RESULTS)/6_final.gds
+	$(PYTHON) -m ombra.block.flow masters $(BLOCK_RESULTS)/6_final.def
+	$(PYTHON) -m ombra.block.flow ring $(BLOCK_RESULTS)/6_final.gds
 
 wells: install
 	$(PYTHON) -m ombra wells $(BLOCK_RESULTS)/6_final.gds
@@ -70,9 +70,9 @@ KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 block-kit: install
 	mkdir -p $(BLOCK_BUILD)
 	test -d $(BLOCK_BUILD)/platform || cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
-	$(PYTHON) -m ombra.pinaccess subset $(KIT_LIB) $(BLOCK_BUILD)/kit_cells.lib
+	$(PYTHON) -m ombra.block.pinaccess subset $(KIT_LIB) $(BLOCK_BUILD)/kit_cells.lib
 	yosys -q -l $(BLOCK_BUILD)/synth_kit.log -s block/synth_kit.ys
-	$(PYTHON) -m ombra.block floorplan $(BLOCK_BUILD)/ombra_block_kit.v $(BLOCK_UTILIZATION) \
+	$(PYTHON) -m ombra.block.flow floorplan $(BLOCK_BUILD)/ombra_block_kit.v $(BLOCK_UTILIZATION) \
 		$(BLOCK_BUILD)/platform/lef/sg13g2_stdcell.lef > $(BLOCK_BUILD)/floorplan_kit.mk
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/kit.mk WORK_HOME=$(BLOCK_BUILD) \
 		BLOCK_DIR=$(CURDIR)/block BLOCK_BUILD=$(BLOCK_BUILD) finish
@@ -80,7 +80,7 @@ block-kit: install
 pin-access: install
 	ODB=$(BLOCK_RESULTS)/6_final.odb PINS=$(BLOCK_BUILD)/pins_ombra.csv openroad -no_init -exit block/pins.tcl
 	ODB=$(KIT_RESULTS)/6_final.odb PINS=$(BLOCK_BUILD)/pins_kit.csv openroad -no_init -exit block/pins.tcl
-	$(PYTHON) -m ombra.pinaccess table \
+	$(PYTHON) -m ombra.block.pinaccess table \
 		--block ombra $(BLOCK_BUILD)/pins_ombra.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block/base/5_route_drc.rpt \
 		$(BLOCK_BUILD)/logs/ihp-sg13g2/ombra_block/base/5_2_route.log \
 		--block kit $(BLOCK_BUILD)/pins_kit.csv $(BLOCK_BUILD)/reports/ihp-sg13g2/ombra_block_kit/base/5_route_drc.rpt \

@@ -6,7 +6,7 @@ export VERILOG_FILES = $(BLOCK_DIR)/src/ombra_block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # DIE_AREA and CORE_AREA come from the design's floorplan file, which the Makefile writes with
-# ombra.block from BLOCK_UTILIZATION; ORFS would size CORE_UTILIZATION before the taps go in
+# ombra.block.flow from BLOCK_UTILIZATION; ORFS would size CORE_UTILIZATION before the taps go in
 export PLACE_DENSITY = 0.60
 export MIN_ROUTING_LAYER = Metal1
 export MAX_ROUTING_LAYER = Metal5

@@ -1,5 +1,5 @@
 # every shape of every signal pin of every placed cell, and every wire and via shape of the
-# signal nets, with its layer and box in um; ombra/pinaccess.py decides which pins are reached
+# signal nets, with its layer and box in um; ombra/block/pinaccess.py decides which pins are reached
 read_db $::env(ODB)
 set block [ord::get_db_block]
 set scale [expr { double([$block getDbUnitsPerMicron]) }]

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from ombra import block, pinaccess
+from ombra.block import flow as block, pinaccess
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))

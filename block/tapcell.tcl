@@ -1,4 +1,4 @@
-# tap columns of every ombra_dh row, from the project's rule in ombra/taps.py
+# tap columns of every ombra_dh row, from the project's rule in ombra/block/taps.py
 set block [ord::get_db_block]
 set master [[ord::get_db] findMaster BIASTAP]
 if { $master == "NULL" } {
@@ -19,7 +19,7 @@ foreach row [$block getRows] {
   }
   set origin [$row getOrigin]
   set pitch [$row getSpacing]
-  set starts [exec $::env(OMBRA_PYTHON) -m ombra.taps [$row getSiteCount]]
+  set starts [exec $::env(OMBRA_PYTHON) -m ombra.block.taps [$row getSiteCount]]
   foreach start $starts {
     set inst [odb::dbInst_create $block $master "TAP_[incr count]"]
     $inst setOrient [$row getOrient]

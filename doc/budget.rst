@@ -82,7 +82,7 @@ Placer proof
 
 At the commit "Reference enumeration with its own netlists, series orders, classes and
 contact rule; proof prints each comparison apart; reorderings fault; generator reads the
-placer's contact rule", ``python3 -m ombra.reference --out`` to a scratch file wrote a file
+placer's contact rule", ``python3 -m ombra.place.reference --out`` to a scratch file wrote a file
 equal to the committed tests/cases/enumeration.json and printed the processor time of each
 part on one core:
 
@@ -118,7 +118,7 @@ part on one core:
      -
      - 46.7 (wall time)
 
-In the same commit ``python3 -m ombra.proof`` took 35.1 s of one core for its 267 costs
+In the same commit ``python3 -m ombra.place.proof`` took 35.1 s of one core for its 267 costs
 compared with the enumeration, 78 reordered results compared with the least over the
 reference's classes and 46 class counts. Its benchmark, the median share of the complete
 layouts that the enumeration visits which the branch and bound also reaches, for the 24

@@ -64,7 +64,7 @@ Review findings
      - tests/test_placement.py::test_nand2_p_row_is_two_contacted_gates and
        ::test_aoi221_contacted_p_row_is_five_gates, the same hand figures for
        the reference in tests/test_reference.py, and the enumeration proof
-       (``python3 -m ombra.proof``), with the ``lt1_for_lt2`` fault.
+       (``python3 -m ombra.place.proof``), with the ``lt1_for_lt2`` fault.
    * - DR-4
      - For '!(a&b | c)' in the order c, a, b, the output's segment ends at
        the x where the next net's segment begins, and the sweep counted one
@@ -150,7 +150,7 @@ Review findings
      - ``make block`` turns port buffering and tie fan-out repair off, reads
        no kit cell at all, supplies its own tracks, fill, power grid and
        taps, and fails on any master outside the library.
-     - The block's master check (``python3 -m ombra.block masters``, with
+     - The block's master check (``python3 -m ombra.block.flow masters``, with
        tests/test_block.py), signoff routed, and the pin-access study in
        doc/pin_access.rst.
    * - DR-11
@@ -169,7 +169,7 @@ Review findings
        LU.a in the block.
      - blocks release
      - block/tapcell.tcl places the tap columns by the rule of
-       ombra/taps.py: the first at each row start, the last within 19 um of
+       ombra/block/taps.py: the first at each row start, the last within 19 um of
        the row end, and none more than 72 sites apart.
      - tests/test_taps.py (rows just past each limit); signoff routed drc.
    * - DR-13
@@ -337,7 +337,7 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        [[fault]] tap_open_vpw_via.
    * - R-3
      - block/pins.tcl marked a pin routed when its net had any wire, and
-       ombra/pinaccess.py read a report with no marker as clean: a crash
+       ombra/block/pinaccess.py read a report with no marker as clean: a crash
        message in place of 5_route_drc.rpt gave every pin clean, a net wired
        only on Metal3 reached all of its pins, and a marker inside another
        pin's bounding box counted on both. ORFS sized the core before the
@@ -348,7 +348,7 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        only where a shape of its own net overlaps it on its layer. The
        report is read only in the detailed router's format (an empty one is
        clean), and its count must equal the router's last pass in
-       5_2_route.log. ``python3 -m ombra.block floorplan`` writes CORE_AREA
+       5_2_route.log. ``python3 -m ombra.block.flow floorplan`` writes CORE_AREA
        with the tap columns counted. doc/pin_access.rst gives first-pass
        violations, vias and wire length on each layer, and a utilisation
        sweep of both libraries. With the taps counted, the kit block failed
@@ -364,14 +364,14 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        literals on printed "330 placer costs compared with the enumeration,
        0 differ". The reference also took ``reorderings()``,
        ``read_once()``, ``Unit.nodes`` and the contact rule from the
-       placer's modules, and ombra/rows.py held a second copy of the rule.
+       placer's modules, and ombra/cell/rows.py held a second copy of the rule.
      - wrong result
-     - ombra/reference.py reads only the expression parser and writes its
+     - ombra/place/reference.py reads only the expression parser and writes its
        own read-once functions, netlists, node lists, contact rule, series
        orders and classes. The proof prints three lines: costs compared
        with the enumeration, reordered results at five inputs against the
        least over the reference's classes, and class counts. The fault is
-       kept as tests/faults/reorderings_tree_only.patch, and ombra/rows.py
+       kept as tests/faults/reorderings_tree_only.patch, and ombra/cell/rows.py
        reads the placer's rule.
      - tests/test_placement.py::test_proof_catches_reorderings_of_the_tree_only,
        ::test_least_over_the_reference_classes_in_either_order,

@@ -15,7 +15,7 @@ Counting
 ``make pin-access`` runs ``block/pins.tcl`` on the 6_final.odb of each block. It writes
 every shape of every signal pin of every placed cell, and every wire and via shape of the
 signal nets, each with its layer and box; a via gives its boxes on its lower metal, its cut
-and its upper metal. ``python3 -m ombra.pinaccess table`` then counts, for each block:
+and its upper metal. ``python3 -m ombra.block.pinaccess table`` then counts, for each block:
 
 .. list-table::
    :header-rows: 1
@@ -56,10 +56,10 @@ ORFS sizes CORE_UTILIZATION from the netlist, before ``block/tapcell.tcl`` place
 BIASTAP columns. At CORE_UTILIZATION = 35 the ombra block therefore read 43% in
 ``report_design_area`` once the taps were in, and the kit block 39%, from the snapping of
 its core to whole rows and sites (``make block`` and ``make block-kit`` at commit 1eef96d).
-Both cores are now sized by ``python3 -m ombra.block floorplan NETLIST PERCENT [--taps]
+Both cores are now sized by ``python3 -m ombra.block.flow floorplan NETLIST PERCENT [--taps]
 LEF ...``, which writes DIE_AREA and CORE_AREA: the least core of whole rows and sites, no
 wider than tall, starting at (17.76, 18.90) um on the kit's row grid, in which the cells'
-LEF area and, with ``--taps``, the tap columns that ``ombra/taps.py`` places in rows of
+LEF area and, with ``--taps``, the tap columns that ``ombra/block/taps.py`` places in rows of
 that length fill at most PERCENT. The ombra block is sized in ombra_dh rows with the taps;
 the kit block is sized in CoreSite rows without, since the kit's cells carry their own well
 ties and the platform's tapcell.tcl places no tap. The Makefile passes BLOCK_UTILIZATION,
@@ -161,7 +161,7 @@ The sweep is a study run outside CI. ``make sweep`` runs ``block/sweep.py``, whi
 both blocks from the netlists of the last ``make block`` and ``make block-kit`` at 10%,
 20% and so on, each step in its own WORK_HOME under ``build/sweep``, through the flow's
 route target, and stops after the first step at which either library fails to place or
-route. Each step's core comes from ``ombra.block floorplan`` at the step's utilisation.
+route. Each step's core comes from ``ombra.block.flow floorplan`` at the step's utilisation.
 Placement density is the block's 0.60 up to 50% and 10 points above the utilisation beyond
 it, at most 1.0, because the global placer refuses a target density below the share that
 the cells already fill. The utilisation column is that of ``report_design_area`` once the

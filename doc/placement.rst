@@ -43,7 +43,7 @@ Dimensions
 ----------
 
 The placer uses only the dimensions measured on the devices that the cell generator draws.
-``ombra measure --write`` writes them to ``ombra/measured.yaml``; the figures below are
+``ombra measure --write`` writes them to ``ombra/place/measured.yaml``; the figures below are
 those of the run at the commit that carries this page, and tests/test_measure.py measures
 them again in every CI run and fails if the file differs.
 
@@ -82,7 +82,7 @@ terminals, or lies between the fingers of a literal. Every other net is an inner
 exactly two terminals in one row. It abuts without a contact when its two transistors are
 placed side by side; when they are not, it is split, and both of its ends are contacted.
 The placer and the cell generator read this rule from one function, ``contacted_nets`` in
-``ombra/network.py``; the generator hands it one row at a time, with the nets that reach a
+``ombra/place/network.py``; the generator hands it one row at a time, with the nets that reach a
 Metal2 pin and the gates of that row. The reference enumeration writes the rule again on
 its own (see Proof).
 
@@ -281,7 +281,7 @@ This is why ``ombra cell`` places in WH by default (design review DR-5).
 Proof
 -----
 
-``python3 -m ombra.reference`` is a second program that shares no netlist, contact, cost,
+``python3 -m ombra.place.reference`` is a second program that shares no netlist, contact, cost,
 width or sweep code with the placer. Of the placer's package it reads only the expression
 parser, ``parse`` and the tree it returns, and the measured dimensions. It builds each
 netlist from the parse tree itself, the pull-down with ``&`` in series and the pull-up as
@@ -346,7 +346,7 @@ and the functions placed with R are:
      - 12, 24
      - none
 
-``python3 -m ombra.proof`` makes three comparisons and prints each on its own line. It
+``python3 -m ombra.place.proof`` makes three comparisons and prints each on its own line. It
 places every netlist in W, WH and A, and every function of up to four transistors a row in
 R, and compares the whole cost tuple with the enumeration's. It places every function of
 five transistors a row in R and compares the result with the least of the placer's own
@@ -355,7 +355,7 @@ placer's costs, so it finds a class that R leaves out, while the first compariso
 the costs. It compares the number of classes that R placed with the reference's count, for
 every function. At the commit "Reference enumeration with its own netlists, series orders,
 classes and contact rule; proof prints each comparison apart; reorderings fault; generator
-reads the placer's contact rule", ``python3 -m ombra.proof`` printed:
+reads the placer's contact rule", ``python3 -m ombra.place.proof`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +376,8 @@ reads the placer's contact rule", ``python3 -m ombra.proof`` printed:
 Three deliberate test bugs are kept in tests/faults. tests/test_placement.py applies each
 to a copy and checks that the proof shows it; signoff's faults check runs those that
 signoff/ombra.toml lists as ``[[fault]]`` entries, with the command ``python3 -m
-ombra.proof``. On copies of the same commit with each patch applied, ``python3 -m
-ombra.proof`` and ``python3 -m ombra.proof --named`` printed:
+ombra.place.proof``. On copies of the same commit with each patch applied, ``python3 -m
+ombra.place.proof`` and ``python3 -m ombra.place.proof --named`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -418,5 +418,5 @@ Search effort
 For the 24 read-once netlists of five inputs, the branch and bound reached a median of
 0.002% of the 122,880 complete layouts that the enumeration visits, in each of W, WH and A
 (at most 0.003% in W, 0.004% in WH and 0.005% in A), against a goal of 1% or less, in the
-run of ``python3 -m ombra.proof`` named above. The proof prints these figures in every CI
+run of ``python3 -m ombra.place.proof`` named above. The proof prints these figures in every CI
 run; they are a benchmark and are not gated.

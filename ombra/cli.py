@@ -3,15 +3,20 @@ import json
 import sys
 from pathlib import Path
 
-from . import build, cellgen, char, devices, measure, network, place, source, ties, wells
-from .sizes import SizeError, Sizes
+from .block import wells
+from .cell import build, cellgen, devices, measure, source, ties
+from .char import characteriser as char
+from .char import views
+from .char.grid import CharError
+from .place import network, placer
+from .place.sizes import SizeError, Sizes
 
 
 def _cell(args):
     try:
         result = build.build_cell(args.name, args.root, magic=args.magic, mode=args.mode)
     except (source.SourceError, cellgen.ChannelError, devices.ToolError, build.KitError,
-            place.PlaceError, SizeError) as error:
+            placer.PlaceError, SizeError) as error:
         print(f"ombra cell: {error}", file=sys.stderr)
         return 2 if isinstance(error, source.SourceError) else 1
     print(result.report())
@@ -35,8 +40,8 @@ def _char(args):
     try:
         results, worker, wall = char.characterise(args.root, args.cells or None, args.jobs,
                                                   args.corner or None)
-        written = char.write_views(args.root, results)
-    except (char.CharError, source.SourceError) as error:
+        written = views.write_views(args.root)
+    except (CharError, source.SourceError) as error:
         print(f"ombra char: {error}", file=sys.stderr)
         return 1
     for path in written:
@@ -135,17 +140,17 @@ def _place(args):
         network.netlist(stages, fingers)
         sizes = Sizes.measured()
         results = {}
-        for mode in place.MODES:
+        for mode in placer.MODES:
             if args.reorder:
-                results[mode] = place.place_reordered(stages, sizes, mode, args.style, fingers)
+                results[mode] = placer.place_reordered(stages, sizes, mode, args.style, fingers)
             else:
                 netlist = network.netlist(stages, fingers)
-                results[mode] = place.place(netlist, sizes, mode, args.style)
+                results[mode] = placer.place(netlist, sizes, mode, args.style)
                 results[mode].stages = tuple(stages)
     except (network.ExpressionError, argparse.ArgumentTypeError) as error:
         print(f"ombra place: {error}", file=sys.stderr)
         return 2
-    except (place.PlaceError, SizeError) as error:
+    except (placer.PlaceError, SizeError) as error:
         print(f"ombra place: {error}", file=sys.stderr)
         return 1
     found = results[args.mode]
@@ -174,7 +179,7 @@ def main(argv=None):
     cell.add_argument("name")
     cell.add_argument("--root", default=".")
     cell.add_argument("--magic", default="magic")
-    cell.add_argument("--mode", choices=place.MODES,
+    cell.add_argument("--mode", choices=placer.MODES,
                       help="placement mode; the source's own or WH by default")
     cell.set_defaults(run=_cell)
     charact = commands.add_parser("char", help="characterise cells into Liberty")
@@ -188,20 +193,20 @@ def main(argv=None):
     well.add_argument("--top", help="top cell, when the GDS has more than one")
     well.add_argument("--magic", default="magic")
     well.set_defaults(run=_wells)
-    placer = commands.add_parser("place", help="order the transistors of a gate")
-    placer.add_argument("--expr", action="append", required=True,
+    place_command = commands.add_parser("place", help="order the transistors of a gate")
+    place_command.add_argument("--expr", action="append", required=True,
                         help="'!(...)', or 'x = !(...)' for each stage before the last")
-    placer.add_argument("--mode", choices=place.MODES, required=True)
-    placer.add_argument("--reorder", action="store_true")
-    placer.add_argument("--style", choices=place.STYLES, default="relaxed")
-    placer.add_argument("--fingers", help="COUNT for every literal, or NAME=COUNT,...")
-    placer.add_argument("--json", action="store_true")
-    placer.set_defaults(run=_place)
+    place_command.add_argument("--mode", choices=placer.MODES, required=True)
+    place_command.add_argument("--reorder", action="store_true")
+    place_command.add_argument("--style", choices=placer.STYLES, default="relaxed")
+    place_command.add_argument("--fingers", help="COUNT for every literal, or NAME=COUNT,...")
+    place_command.add_argument("--json", action="store_true")
+    place_command.set_defaults(run=_place)
     chains = commands.add_parser("measure", help="measure L_T(1), L_T(2), L_T(3) and L_DS")
     chains.add_argument("--root", default=".")
     chains.add_argument("--magic", default="magic")
     chains.add_argument("--write", action="store_true",
-                        help="write the figures to the placer's ombra/measured.yaml")
+                        help="write the figures to the placer's ombra/place/measured.yaml")
     chains.set_defaults(run=_measure)
     trace = commands.add_parser("ties", help="check that each tie of a built tap is on a net that "
                                   "carries its own bias name alone")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ombra import build
+from ombra.cell import build
 
 ROOT = Path(__file__).resolve().parent.parent
 

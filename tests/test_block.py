@@ -1,6 +1,6 @@
 import pytest
 
-from ombra import block
+from ombra.block import flow as block
 from conftest import ROOT
 
 CELLS = ["INV_X1", "NAND2_X1", "AOI21_X1", "OAI211_X1"]

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from ombra import build, cellgen, template as t
+from ombra.cell import build, cellgen, template as t
 from conftest import ROOT, project_copy
 
 # INV_X1 as drawn, lower half (y in um), read off the GDS: Metal1 of the NMOS contacts

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from ombra import source
+from ombra.cell import source
 from conftest import ROOT
 
 

@@ -2,7 +2,8 @@ import shutil
 
 import pytest
 
-from ombra import char, network
+from ombra.char import characteriser as char
+from ombra.place import network
 from conftest import ROOT
 
 TYPICAL = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)

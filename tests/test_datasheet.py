@@ -1,7 +1,7 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from ombra import datasheet
+from ombra.char import datasheet
 
 INDEX = '''index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.0234");'''
 

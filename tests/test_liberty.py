@@ -6,8 +6,9 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from ombra import source, views
-from ombra.liberty import LOADS, SLEWS, LibertyError, library_text, lookup, write_library
+from ombra.cell import source
+from ombra.char import views
+from ombra.char.liberty import LOADS, SLEWS, LibertyError, library_text, lookup, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"

@@ -1,7 +1,7 @@
 import pytest
 
-from ombra import measure
-from ombra.sizes import SizeError, Sizes
+from ombra.cell import measure, template as t
+from ombra.place.sizes import SizeError, Sizes
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +35,8 @@ def test_measured_file_round_trips(chains, tmp_path):
     path = tmp_path / "measured.yaml"
     measure.write(chains, path)
     assert Sizes.measured(path) == Sizes.measured().__class__.of(
-        chains["L_T(1)"], chains["L_T(2)"], chains["L_DS"], origin="measured.yaml")
+        chains["L_T(1)"], chains["L_T(2)"], chains["L_DS"], t.PITCH,
+        t.METAL1_WIDTH + t.METAL1_SPACE, origin="measured.yaml")
 
 
 def test_missing_or_garbled_measured_file_fails(tmp_path):
@@ -44,6 +45,6 @@ def test_missing_or_garbled_measured_file_fails(tmp_path):
     (tmp_path / "measured.yaml").write_text("L_T(1): [0.51\n")
     with pytest.raises(SizeError, match="not valid YAML"):
         Sizes.measured(tmp_path / "measured.yaml")
-    (tmp_path / "measured.yaml").write_text("L_T(1): 0.51\nL_T(2): 0.82\nL_DS: 0.512\n")
+    (tmp_path / "measured.yaml").write_text("L_T(1): 0.51\nL_T(2): 0.82\nL_DS: 0.512\npitch: 0.42\nreach: 0.34\n")
     with pytest.raises(SizeError, match="off the 5 nm grid"):
         Sizes.measured(tmp_path / "measured.yaml")

@@ -1,7 +1,7 @@
 import pytest
 
-from ombra import network
-from ombra.network import ExpressionError, Literal, Parallel, Series
+from ombra.place import network
+from ombra.place.network import ExpressionError, Literal, Parallel, Series
 
 
 def test_and_binds_tighter_than_or():

@@ -1,6 +1,6 @@
 import pytest
 
-from ombra import pinaccess
+from ombra.block import pinaccess
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from ombra import network, place, proof
-from ombra.sizes import Sizes
+from ombra.place import network, placer, proof
+from ombra.place.sizes import Sizes
 
 SIZES = Sizes.measured()
 
@@ -27,7 +27,7 @@ def _unit(netlist, kind, gate, left, right):
 def _evaluate(netlist, p_row, n_row, sizes=SIZES):
     p = [_unit(netlist, "p", *step) for step in p_row]
     n = [_unit(netlist, "n", *step) for step in n_row]
-    return place.Placer(netlist, sizes).evaluate(p, n)
+    return placer.Placer(netlist, sizes).evaluate(p, n)
 
 
 def test_nand2_p_row_is_two_contacted_gates():
@@ -35,7 +35,7 @@ def test_nand2_p_row_is_two_contacted_gates():
     found = _evaluate(netlist, [("a", "y", "VDD"), ("b", "VDD", "y")],
                       [("a", "y", "n1"), ("b", "n1", "VSS")])
     assert found.row_widths == {"p": 2 * SIZES.lt1, "n": SIZES.lt2}
-    assert place.place(netlist, SIZES, "W").row_widths["p"] == 2 * SIZES.lt1
+    assert placer.place(netlist, SIZES, "W").row_widths["p"] == 2 * SIZES.lt1
 
 
 def test_aoi221_contacted_p_row_is_five_gates():
@@ -57,13 +57,13 @@ def test_or_of_and_in_order_c_a_b_needs_two_tracks():
                       [("c", "VSS", "y"), ("a", "y", "n1"), ("b", "n1", "VSS")])
     assert found.m == 2
     least = None
-    placer = place.Placer(netlist, SIZES)
+    search = placer.Placer(netlist, SIZES)
     gates = {kind: [i for g in "cab" for i, u in enumerate(netlist.row(kind)) if u.gate == g]
              for kind in "pn"}
     for flips in itertools.product((False, True), repeat=6):
         p = list(zip(gates["p"], flips[:3]))
         n = list(zip(gates["n"], flips[3:]))
-        m = placer.evaluate(p, n).m
+        m = search.evaluate(p, n).m
         least = m if least is None else min(least, m)
     assert least == 2
 
@@ -71,7 +71,7 @@ def test_or_of_and_in_order_c_a_b_needs_two_tracks():
 @pytest.mark.parametrize("lt1, tracks", [(0.34, 2), (0.345, 1)])
 def test_segments_apart_by_the_reach_cross_one_column(lt1, tracks):
     # x runs [0, L_T(1)] and y starts at 2 L_T(1): the gap is L_T(1) against a reach of 0.34
-    sizes = Sizes.of(lt1, 0.6, 0.51)
+    sizes = Sizes.of(lt1, 0.6, 0.51, 0.42, 0.34)
     netlist = network.netlist_of(["x = !(a)", "!(x)"])
     found = _evaluate(netlist, [("a", "x", "VDD"), ("x", "VDD", "y")],
                       [("a", "VSS", "x"), ("x", "VSS", "y")], sizes)
@@ -80,24 +80,24 @@ def test_segments_apart_by_the_reach_cross_one_column(lt1, tracks):
 
 
 def test_inverter_reaches_no_track_and_no_area():
-    found = place.place(network.netlist_of("!(a)"), SIZES, "A")
+    found = placer.place(network.netlist_of("!(a)"), SIZES, "A")
     assert found.m == 0 and found.key == (0, SIZES.lt1, 0)
 
 
 def test_strict_alignment_breaks_both_rows():
     netlist = network.netlist_of("!(a&b | c)")
-    relaxed = place.place(netlist, SIZES, "W")
-    aligned = place.place(netlist, SIZES, "W", "tgm")
+    relaxed = placer.place(netlist, SIZES, "W")
+    aligned = placer.place(netlist, SIZES, "W", "tgm")
     assert aligned.row_widths["p"] == aligned.row_widths["n"]
     assert aligned.width >= 3 * SIZES.lt1 and relaxed.width <= aligned.width
 
 
 def test_pinned_order_is_kept():
     netlist = network.netlist_of("!(a1&a2 | b)")
-    found = place.place(netlist, SIZES, "WH", order=["b", "a1", "a2"])
+    found = placer.place(netlist, SIZES, "WH", order=["b", "a1", "a2"])
     assert found.gate_order("p") == found.gate_order("n") == ["b", "a1", "a2"]
-    with pytest.raises(place.PlaceError, match="name each gate"):
-        place.place(netlist, SIZES, "WH", order=["b", "a1"])
+    with pytest.raises(placer.PlaceError, match="name each gate"):
+        placer.place(netlist, SIZES, "WH", order=["b", "a1"])
 
 
 @pytest.mark.parametrize("first", [0, 1])
@@ -106,8 +106,8 @@ def test_reordering_keeps_the_least_class_in_either_order(monkeypatch, first):
     narrow = network.parse("!(c | a&b)")
     classes = [wide, narrow] if first == 0 else [narrow, wide]
     monkeypatch.setattr(network, "reorderings", lambda tree: list(classes))
-    found = place.place_reordered([(None, wide)], SIZES, "A")
-    keys = [place.place(network.netlist([(None, t)]), SIZES, "A").key for t in classes]
+    found = placer.place_reordered([(None, wide)], SIZES, "A")
+    keys = [placer.place(network.netlist([(None, t)]), SIZES, "A").key for t in classes]
     assert keys[0] != keys[1]
     assert found.key == min(keys) and found.classes == 2
 
@@ -144,7 +144,7 @@ def _one_function(expression):
 def test_least_over_the_reference_classes_in_either_order(reverse):
     data = _one_function("!(a&(b|c|d|e))")
     entry = data["reordered"][0]
-    keys = [place.place(network.netlist_of(text), SIZES, "A").key for text in entry["classes"]]
+    keys = [placer.place(network.netlist_of(text), SIZES, "A").key for text in entry["classes"]]
     assert len(set(keys)) == 2
     if reverse:
         entry["classes"].reverse()
@@ -239,7 +239,7 @@ def _patched_proof(tmp_path, name, *args):
     shutil.copytree(root / "tests" / "cases", tmp_path / "tests" / "cases")
     patch = root / "tests" / "faults" / f"{name}.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    return subprocess.run([sys.executable, "-m", "ombra.proof", *args], cwd=tmp_path,
+    return subprocess.run([sys.executable, "-m", "ombra.place.proof", *args], cwd=tmp_path,
                           capture_output=True, text=True)
 
 
@@ -252,7 +252,7 @@ def _patched_counts(tmp_path, name):
 
 def test_case_list_shows_the_inner_net_patch_in_every_mode(tmp_path):
     counts = _patched_counts(tmp_path, "lt1_for_lt2")
-    assert all(counts[mode] > 0 for mode in place.MODES), counts
+    assert all(counts[mode] > 0 for mode in placer.MODES), counts
 
 
 def test_case_list_shows_the_track_extension_patch_in_wh_and_a(tmp_path):

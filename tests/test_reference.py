@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ombra import network, reference
-from ombra.sizes import Sizes
+from ombra.place import network, reference
+from ombra.place.sizes import Sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "cases" / "enumeration.json"
@@ -68,12 +68,12 @@ def test_gap_of_exactly_reach_crosses():
     p_row = [(p["a"], False), (p["x"], True)]
     n_row = [(n["a"], True), (n["x"], False)]
 
-    at_reach = Sizes.of(0.51, 0.82, 0.34)
+    at_reach = Sizes.of(0.51, 0.82, 0.34, 0.42, 0.34)
     _, p_contacts, n_contacts = reference.layout(netlist, p_row, n_row, at_reach)
     assert reference.segments(p_contacts + n_contacts) == {"x": (0, 510), "Y": (850, 1020)}
     assert reference.geometry(netlist, p_row, n_row, at_reach) == (1360, 2)
 
-    beyond = Sizes.of(0.51, 0.82, 0.345)
+    beyond = Sizes.of(0.51, 0.82, 0.345, 0.42, 0.34)
     _, p_contacts, n_contacts = reference.layout(netlist, p_row, n_row, beyond)
     assert reference.segments(p_contacts + n_contacts) == {"x": (0, 510), "Y": (855, 1020)}
     assert reference.geometry(netlist, p_row, n_row, beyond) == (1365, 1)
@@ -283,7 +283,7 @@ def test_writer_fails_on_bad_cases(tmp_path, text):
     if text is not None:
         cases.write_text(text)
     out = tmp_path / "enumeration.json"
-    run = subprocess.run([sys.executable, "-m", "ombra.reference", "--out", str(out),
+    run = subprocess.run([sys.executable, "-m", "ombra.place.reference", "--out", str(out),
                           "--cases", str(cases)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "placement.yaml" in run.stderr

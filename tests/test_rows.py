@@ -1,8 +1,8 @@
 import pytest
 
-from ombra import network
-from ombra.network import Transistor
-from ombra.rows import Dimensions, arrange, contacted_nets
+from ombra.place import network
+from ombra.place.network import Transistor
+from ombra.cell.rows import Dimensions, arrange, contacted_nets
 
 # contact centre to gate 0.255, contact centre to Activ edge 0.15, gate length 0.13
 DIMS = Dimensions(255, 150, 130)

@@ -3,7 +3,7 @@ import re
 import pytest
 import klayout.db as db
 
-from ombra import template as t, ties
+from ombra.cell import template as t, ties
 
 
 def _built(central):

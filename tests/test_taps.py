@@ -1,6 +1,6 @@
 import pytest
 
-from ombra import taps
+from ombra.block import taps
 
 # 19 um is 39.58 sites: a tap of 3 sites at 0 reaches a row of 42 sites' end within 18.72 um
 # and leaves 19.2 um of a 43-site row

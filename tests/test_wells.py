@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from ombra import template as t
-from ombra import wells
+from ombra.cell import template as t
+from ombra.block import wells
 
 # the lowest isolated Activ, the P+ tie of BIASTAP and the NMOS, starts 0.28 um above the row
 ACTIV_BOTTOM = t.NMOS_BOTTOM

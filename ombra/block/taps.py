@@ -1,4 +1,4 @@
-from . import template as t
+from ..cell import template as t
 
 TAP_SITES = 3
 SPACING_SITES = 72
@@ -52,7 +52,7 @@ def main(argv=None):
     try:
         print(" ".join(str(start) for start in columns(int(args[0]))))
     except (IndexError, ValueError, TapError) as error:
-        print(f"ombra.taps: give the row length in sites ({error})", file=sys.stderr)
+        print(f"ombra.block.taps: give the row length in sites ({error})", file=sys.stderr)
         return 2
     return 0
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import datasheet
+from ..char import datasheet
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
 NUMBER = r"\s*(-?\d+(?:\.\d+)?)\s*"
@@ -162,7 +162,7 @@ def free_tracks(root="."):
     """Free Metal1 tracks of every logic cell, counted on its built layout."""
     import klayout.db as db
 
-    from . import build, source
+    from ..cell import build, source
     found = {}
     for name in source.names(root):
         if source.load(name, root).kind != "gate":
@@ -211,7 +211,7 @@ def print_table(results, tracks):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ombra.pinaccess")
+    parser = argparse.ArgumentParser(prog="python3 -m ombra.block.pinaccess")
     commands = parser.add_subparsers(dest="command", required=True)
     subset = commands.add_parser("subset", help="cut the kit's Liberty down to the compared cells")
     subset.add_argument("kit_lib")
@@ -228,7 +228,7 @@ def main(argv=None):
         results = {name: measure(pins, report, log) for name, pins, report, log in args.block}
         print_table(results, free_tracks(args.root))
     except (PinAccessError, datasheet.DatasheetError, ValueError) as error:
-        print(f"ombra.pinaccess: {error}", file=sys.stderr)
+        print(f"ombra.block.pinaccess: {error}", file=sys.stderr)
         return 1
     return 0
 

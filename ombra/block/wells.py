@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices
-from . import template as t
+from ..cell import devices
+from ..cell import template as t
 
 NBULAY_ENCLOSURE = 1.24   # nmosi.b
 NWELL_SPACE = 0.39        # nmosi.c

@@ -1,7 +1,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from . import network
+from ..place import network
 from . import template as t
 
 

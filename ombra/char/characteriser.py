@@ -7,47 +7,15 @@ import re
 import shutil
 import subprocess
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import network
+from ..place import network
+from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-GRID_CORNERS = ((0, 0), (0, 6), (6, 0), (6, 6))
 CAPACITANCE_POINT = (1, 1)
-VERILOG_POINT = (1, 1)
-TYPICAL = "typ_1p20V_25C"
 CHUNK = 25
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-
-
-class CharError(RuntimeError):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def corners(root="."):
-    path = Path(root) / "signoff" / "ombra.limits.toml"
-    if not path.is_file():
-        raise CharError(f"{path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path}: not valid TOML ({error})") from None
-    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
-             for c in data.get("corner", [])]
-    if not found:
-        raise CharError(f"{path} names no corner")
-    return found
 
 
 def kit_models():
@@ -466,7 +434,7 @@ def _function(tree):
 
 
 def load_cells(root, names):
-    from . import source
+    from ..cell import source
     cells = []
     for name in names:
         src = source.load(name, root)
@@ -525,41 +493,3 @@ def characterise(root=".", names=None, workers=None, corner_names=None, ngspice=
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return results, worker, time.monotonic() - start
-
-
-def library_name(corner):
-    return f"ombra_tile_{corner}"
-
-
-def write_views(root, fresh=None):
-    """Liberty of every corner from the stored results of every cell, and the timed Verilog."""
-    from . import liberty, source, views
-    root = Path(root)
-    names = sorted(path.stem for path in (root / "cells").glob("*.yaml"))
-    written = []
-    for corner in corners(root):
-        results = []
-        for name in names:
-            path = root / "build" / "char" / corner.name / f"{name}.json"
-            if not path.is_file():
-                raise CharError(f"no results for {name} at {corner.name}; run 'ombra char {name}'")
-            try:
-                results.append(json.loads(path.read_text()))
-            except json.JSONDecodeError as error:
-                raise CharError(f"{path}: not valid JSON ({error})") from None
-        target = root / "build" / "lib" / f"{library_name(corner.name)}.lib"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        liberty.write_library(target, corner.name, results)
-        written.append(target)
-
-    typical = root / "build" / "lib" / f"{library_name(TYPICAL)}.lib"
-    for name in names:
-        src = source.load(name, root)
-        if src.kind != "gate":
-            continue
-        slew, load = SLEWS[VERILOG_POINT[0]], LOADS[VERILOG_POINT[1]]
-        target = root / "build" / "verilog" / f"{name}.v"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(views.verilog_timed(src, typical, slew, load))
-        written.append(target)
-    return written

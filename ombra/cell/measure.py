@@ -3,11 +3,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, template as t
+from ..place.network import Transistor
+from ..place.sizes import MEASURED
+from . import devices
+from . import template as t
 from .cellgen import Shapes, _device_shapes, write_gds
-from .network import Transistor
 from .rows import Dimensions, arrange
-from .sizes import MEASURED
 
 CHAINS = {
     "L_T(1)": [("a", "x", "y")],
@@ -98,4 +99,8 @@ def write(figures, path=MEASURED):
     lines = ["# written by 'ombra measure --write' from chains of generated sg13_lv_nmos devices"]
     for label in ("L_T(1)", "L_T(2)", "L_T(3)", "L_DS"):
         lines.append(f"{label}: {figures[label]:.3f}".rstrip("0"))
+
+    # the template's track pitch and Metal1 reach, so that the placer reads no template
+    lines.append(f"pitch: {t.PITCH:.3f}".rstrip("0"))
+    lines.append(f"reach: {t.METAL1_WIDTH + t.METAL1_SPACE:.3f}".rstrip("0"))
     Path(path).write_text("\n".join(lines) + "\n")

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import yaml
 
-from . import template as t
 
 GRID = 5
 MEASURED = Path(__file__).with_name("measured.yaml")
@@ -34,7 +33,7 @@ class Sizes:
     origin: str = ""
 
     @classmethod
-    def of(cls, lt1, lt2, lds, pitch=t.PITCH, reach=t.METAL1_WIDTH + t.METAL1_SPACE, origin=""):
+    def of(cls, lt1, lt2, lds, pitch, reach, origin=""):
         values = [on_grid(v, label) for v, label in
                   ((lt1, "L_T(1)"), (lt2, "L_T(2)"), (lds, "L_DS"), (pitch, "pitch"),
                    (round(reach, 6), "reach"))]
@@ -51,9 +50,10 @@ class Sizes:
             data = yaml.safe_load(path.read_text())
         except yaml.YAMLError as error:
             raise SizeError(f"{path}: not valid YAML ({error})") from None
-        if not isinstance(data, dict) or not {"L_T(1)", "L_T(2)", "L_DS"} <= set(data):
-            raise SizeError(f"{path}: needs L_T(1), L_T(2) and L_DS")
-        return cls.of(data["L_T(1)"], data["L_T(2)"], data["L_DS"], origin=str(path.name))
+        if not isinstance(data, dict) or not {"L_T(1)", "L_T(2)", "L_DS", "pitch", "reach"} <= set(data):
+            raise SizeError(f"{path}: needs L_T(1), L_T(2), L_DS, pitch and reach")
+        return cls.of(data["L_T(1)"], data["L_T(2)"], data["L_DS"], data["pitch"], data["reach"],
+                      origin=str(path.name))
 
     def lt(self, gates):
         """Contact to contact across 'gates' gates with no contact between them."""

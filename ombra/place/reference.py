@@ -13,7 +13,7 @@ import yaml
 from .network import ExpressionError, Literal, Series, parse
 from .sizes import SizeError, Sizes
 
-CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "placement.yaml"
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "placement.yaml"
 MODES = ("W", "WH", "A")
 STYLES = ("relaxed", "tgm")
 CASE_KEYS = {"name", "stages", "fingers"}
@@ -567,7 +567,7 @@ def fixture(cases, sizes, generator):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(
-        prog="python3 -m ombra.reference",
+        prog="python3 -m ombra.place.reference",
         description="write the reference enumeration of transistor placements")
     parser.add_argument("--out", required=True, help="JSON file to write")
     parser.add_argument("--cases", default=str(CASES), help="placement cases (YAML)")
@@ -578,10 +578,10 @@ def main(argv=None):
         cases = read_cases(args.cases)
         sizes = Sizes.measured()
     except (CaseError, SizeError) as error:
-        print(f"ombra.reference: {error}", file=sys.stderr)
+        print(f"ombra.place.reference: {error}", file=sys.stderr)
         return 2
 
-    generator = "python3 -m ombra.reference --out tests/cases/enumeration.json"
+    generator = "python3 -m ombra.place.reference --out tests/cases/enumeration.json"
     data = fixture(cases, sizes, generator)
     Path(args.out).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return 0

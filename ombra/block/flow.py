@@ -4,8 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import source, taps
-from . import template as t
+from ..cell import source
+from ..cell import template as t
+from . import taps
 
 RING_WIDTH = 0.80
 RING_GAP = 0.50
@@ -176,7 +177,7 @@ def main(argv=None):
         return _floorplan_main(args[1:])
     commands = {"netlist": netlist_problems, "masters": master_problems}
     if len(args) != 2 or args[0] not in ("netlist", "masters", "ring"):
-        print("usage: python3 -m ombra.block netlist FILE.v | masters FILE.def | ring FILE.gds | "
+        print("usage: python3 -m ombra.block.flow netlist FILE.v | masters FILE.def | ring FILE.gds | "
               "floorplan FILE.v PERCENT [--taps] LEF ...", file=sys.stderr)
         return 2
     try:
@@ -186,10 +187,10 @@ def main(argv=None):
             return 0
         problems = commands[args[0]](args[1])
     except (BlockError, source.SourceError) as error:
-        print(f"ombra.block: {error}", file=sys.stderr)
+        print(f"ombra.block.flow: {error}", file=sys.stderr)
         return 1
     for problem in problems:
-        print(f"ombra.block: {problem}", file=sys.stderr)
+        print(f"ombra.block.flow: {problem}", file=sys.stderr)
     if not problems:
         masters = instances(args[1]) if args[0] == "netlist" else placed_masters(args[1]).values()
         counts = {}
@@ -207,7 +208,7 @@ def _floorplan_main(args):
             raise BlockError("give the netlist, the utilisation in percent and the LEF files")
         print(floorplan_settings(args[0], args[2:], float(args[1]), tapped), end="")
     except (BlockError, ValueError, taps.TapError) as error:
-        print(f"ombra.block: {error}", file=sys.stderr)
+        print(f"ombra.block.flow: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -4,7 +4,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from .char import LOADS, SLEWS
+from .grid import LOADS, SLEWS
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"

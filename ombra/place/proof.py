@@ -6,10 +6,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import network, place
+from . import network, placer
 from .sizes import SizeError, Sizes
 
-FIXTURE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "enumeration.json"
+FIXTURE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "enumeration.json"
 PARTS = ("enumeration", "classes", "counts")
 AGAINST = {"enumeration": "the enumeration's",
            "classes": "the least over the reference's classes"}
@@ -24,14 +24,14 @@ class Proof:
     compared: dict = field(default_factory=lambda: {part: 0 for part in PARTS})
     differ: dict = field(default_factory=lambda: {part: 0 for part in PARTS})
     misses: list = field(default_factory=list)
-    shares: dict = field(default_factory=lambda: {mode: [] for mode in place.MODES})
+    shares: dict = field(default_factory=lambda: {mode: [] for mode in placer.MODES})
     seconds: float = 0.0
 
 
 def load(path=FIXTURE):
     path = Path(path)
     if not path.is_file():
-        raise FixtureError(f"{path} is missing; write it with 'python3 -m ombra.reference'")
+        raise FixtureError(f"{path} is missing; write it with 'python3 -m ombra.place.reference'")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -77,8 +77,8 @@ def check(data, sizes, named=False):
         if named and not entry.get("name"):
             continue
         netlist = network.netlist_of(entry["stages"], entry.get("fingers"))
-        for mode in place.MODES:
-            found = place.place(netlist, sizes, mode, entry["style"])
+        for mode in placer.MODES:
+            found = placer.place(netlist, sizes, mode, entry["style"])
             _expect(proof, "enumeration", _label(entry), mode, found.key, entry[mode])
             if entry["style"] == "relaxed" and len(netlist.pmos) == 5 and not entry.get("name"):
                 proof.shares[mode].append(found.leaves / entry["layouts"])
@@ -92,12 +92,12 @@ def check(data, sizes, named=False):
         name = f"{entry['name']} " if entry.get("name") else ""
         label = f"{name}{entry['expression']} R"
         stages = [(None, network.parse(entry["expression"]))]
-        for mode in place.MODES:
-            found = place.place_reordered(stages, sizes, mode)
+        for mode in placer.MODES:
+            found = placer.place_reordered(stages, sizes, mode)
             if "R" in entry:
                 _expect(proof, "enumeration", label, mode, found.key, entry["R"][mode])
             else:
-                least = min(place.place(network.netlist_of(text), sizes, mode).key
+                least = min(placer.place(network.netlist_of(text), sizes, mode).key
                             for text in entry["classes"])
                 _expect(proof, "classes", label, mode, found.key, least)
         proof.compared["counts"] += 1
@@ -110,7 +110,7 @@ def check(data, sizes, named=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ombra.proof",
+    parser = argparse.ArgumentParser(prog="python3 -m ombra.place.proof",
                                      description="compare the placer with the reference enumeration")
     parser.add_argument("--fixture", default=str(FIXTURE))
     parser.add_argument("--named", action="store_true",
@@ -119,12 +119,12 @@ def main(argv=None):
     try:
         proof = check(load(args.fixture), Sizes.measured(), args.named)
     except (FixtureError, SizeError) as error:
-        print(f"ombra.proof: {error}", file=sys.stderr)
+        print(f"ombra.place.proof: {error}", file=sys.stderr)
         return 1
     for line in proof.misses:
         print(line)
     if args.named:
-        for mode in place.MODES:
+        for mode in placer.MODES:
             count = sum(1 for line in proof.misses if f") {mode}: " in line)
             print(f"{mode}: {count} named cases differ")
         return 1 if proof.misses else 0

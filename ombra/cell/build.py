@@ -6,8 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cellgen, devices, fill, network, place, source, tap, views
-from .sizes import Sizes
+from ..place import network, placer
+from ..place.sizes import Sizes
+from . import cellgen, devices, fill, source, tap, views
 from . import template as t
 
 
@@ -100,7 +101,7 @@ def place_cell(src, mode=None):
     """Placement of a gate source: its own mode or WH, its pinned order if it has one."""
     netlist = network.netlist_of(src.function)
     order = [gate.lower() for gate in src.order] if src.order else None
-    return place.place(netlist, Sizes.measured(), mode or src.mode or "WH", order=order)
+    return placer.place(netlist, Sizes.measured(), mode or src.mode or "WH", order=order)
 
 
 def build_cell(name, root=".", magic="magic", mode=None):

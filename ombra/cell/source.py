@@ -3,7 +3,7 @@ from pathlib import Path
 
 import yaml
 
-from . import network
+from ..place import network
 
 
 class SourceError(ValueError):
