@@ -1,13 +1,21 @@
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 
+# this checkout ahead of any installed ombra, so that every target and every flow hook runs the
+# code of the checkout it was started in, whatever another checkout has installed since
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+# the package's dependencies only, read from pyproject.toml; the package itself is not installed
+requirements = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	print(" ".join(repr(item) for item in project["dependencies"] + project["optional-dependencies"].get("$(1)", [])))')
+
 .PHONY: install install-test cells ties char views signoff test measure proof fixture block wells block-kit pin-access sweep
 
 install:
-	$(PYTHON) -m pip install -q -e .
+	$(PYTHON) -m pip install -q $(call requirements)
 
 install-test:
-	$(PYTHON) -m pip install -q -e ".[test]"
+	$(PYTHON) -m pip install -q $(call requirements,test)
 
 cells: install
 	@for cell in $(CELLS); do $(PYTHON) -m ombra cell $$cell || exit 1; done
