@@ -27,6 +27,29 @@ def test_states_slowest_at_different_points_are_both_kept():
 def test_no_state_fails():
     with pytest.raises(char.CharError, match="no side state"):
         char.slowest({})
+    with pytest.raises(char.CharError, match="no side state"):
+        char.slowest_at({}, (0, 0))
+    with pytest.raises(char.CharError, match="no side state"):
+        char.largest_capacitance({})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_state_at_each_point_in_either_order(order):
+    first, second = (("B", 0),), (("B", 1),)
+    figures = [(first, {(0, 0): {"delay": 0.10}, (6, 6): {"delay": 0.52}}),
+               (second, {(0, 0): {"delay": 0.11}, (6, 6): {"delay": 0.51}})]
+    if order:
+        figures.reverse()
+    assert char.slowest_at(dict(figures), (0, 0)) == second
+    assert char.slowest_at(dict(figures), (6, 6)) == first
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_capacitance_in_either_order(order):
+    figures = [((("B", 0),), 0.0041), ((("B", 1),), 0.0043)]
+    if order:
+        figures.reverse()
+    assert char.largest_capacitance(dict(figures)) == 0.0043
 
 
 def test_aoi21_side_states():
@@ -106,3 +129,22 @@ def test_missing_ngspice_fails(tmp_path):
     job.ports = ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
     with pytest.raises(char.CharError, match="is not on PATH"):
         char.run(job, tmp_path / "run", ngspice=str(tmp_path / "no-ngspice"))
+
+
+def test_capacitance_of_the_largest_state_not_the_slowest():
+    slow, fast = (("B", 0),), (("B", 1),)
+    cell = char.Cell("X", "gate", ["A", "B"], "!(A&B)", None, 1.0)
+    cell.arcs = [char.Arc("A", "negative_unate", (slow, fast))]
+    worker = char.Characteriser([cell], [TYPICAL], "unused", workers=1)
+    job = worker._job(cell, TYPICAL)
+    rows = []
+    for edge in ("rise", "fall"):
+        for state, delay, charge in ((slow, 2e-10, -4.1e-15 * 1.2), (fast, 1e-10, -4.3e-15 * 1.2)):
+            for s in range(7):
+                for l in range(7):
+                    job.points.append(char.Point("A", edge, state, s, l))
+                    rows.append([1e-10, 1e-10 + delay, 1.1e-10, 1.2e-10, 0.0, 0.0, charge, 0.0, 0.0, 5e-9])
+    leakage = worker._job(cell, TYPICAL, leakage=True)
+    result = worker._result(cell, TYPICAL, [(job, rows), (leakage, [[1e-11]] * 4)])
+    assert result["capacitance"]["A"] == {"rise": pytest.approx(0.0043), "fall": pytest.approx(0.0043)}
+    assert result["arcs"][0]["rise"]["delay"][1][1] == pytest.approx(0.2)

@@ -78,6 +78,20 @@ def slowest(candidates):
     return chosen
 
 
+def slowest_at(by_state, point):
+    """The side state with the greatest delay at one table point, from {state: {point: figures}}."""
+    if not by_state:
+        raise CharError("no side state to choose from")
+    return max(by_state, key=lambda state: (by_state[state][point]["delay"], state))
+
+
+def largest_capacitance(by_state):
+    """The greatest input capacitance over the side states, from {state: capacitance}."""
+    if not by_state:
+        raise CharError("no side state to take a capacitance from")
+    return max(by_state.values())
+
+
 # benches
 
 @dataclass
@@ -299,6 +313,7 @@ class Characteriser:
         self.ngspice = ngspice
         self.seconds = {}
         self.transients = {}
+        self.capacitance = {}
         self.count = 0
 
     def _run_all(self, jobs):
@@ -338,14 +353,18 @@ class Characteriser:
                     if len(arc.states) < 2:
                         continue
                     for edge in ("rise", "fall"):
-                        points = [Point(arc.pin, edge, state, s, l)
-                                  for state in arc.states for s, l in GRID_CORNERS]
+                        points = [Point(arc.pin, edge, state, s, l) for state in arc.states
+                                  for s, l in GRID_CORNERS + (CAPACITANCE_POINT,)]
                         trial.append((cell, arc, edge, self._job(cell, corner, points)))
             chosen = {}
             for (cell, arc, edge, job), rows in zip(trial, self._run_all([t[3] for t in trial])):
                 delays = {}
                 for point, values in zip(job.points, measured(job, rows)):
-                    delays.setdefault(point.state, []).append(values["delay"])
+                    if (point.slew, point.load) == CAPACITANCE_POINT:
+                        self.capacitance.setdefault((corner.name, cell.name, arc.pin, edge), {})[
+                            point.state] = values["capacitance"]
+                    if (point.slew, point.load) in GRID_CORNERS:
+                        delays.setdefault(point.state, []).append(values["delay"])
                 chosen[cell.name, arc.pin, edge] = slowest(delays)
 
             # full tables of the slowest states, and leakage
@@ -396,16 +415,20 @@ class Characteriser:
                 for s in range(len(SLEWS)):
                     rows_out = {"delay": [], "transition": [], "energy": []}
                     for l in range(len(LOADS)):
-                        worst = max(by_state, key=lambda state: (by_state[state][s, l]["delay"], state))
+                        worst = slowest_at(by_state, (s, l))
                         for key in rows_out:
                             rows_out[key].append(_significant(by_state[worst][s, l][key]))
                     for key in rows_out:
                         grid[key].append(rows_out[key])
                 entry[edge] = grid
-                worst = max(by_state, key=lambda state: (by_state[state][CAPACITANCE_POINT]["delay"], state))
+
+                # every side state run at the capacitance point, in the trial or in full tables
+                figures = dict(self.capacitance.get((corner.name, cell.name, arc.pin, edge), {}))
+                figures.update({state: by_state[state][CAPACITANCE_POINT]["capacitance"]
+                                for state in by_state})
                 input_edge_name = "rise" if input_edge(arc, edge)[1] else "fall"
                 capacitance.setdefault(arc.pin, {})[input_edge_name] = _significant(
-                    by_state[worst][CAPACITANCE_POINT]["capacitance"])
+                    largest_capacitance(figures))
             arcs.append(entry)
         data.update({"arcs": arcs, "capacitance": capacitance, "leakage": leakage})
         return data
