@@ -148,3 +148,12 @@ def test_capacitance_of_the_largest_state_not_the_slowest():
     result = worker._result(cell, TYPICAL, [(job, rows), (leakage, [[1e-11]] * 4)])
     assert result["capacitance"]["A"] == {"rise": pytest.approx(0.0043), "fall": pytest.approx(0.0043)}
     assert result["arcs"][0]["rise"]["delay"][1][1] == pytest.approx(0.2)
+
+
+def test_leakage_counts_every_source_at_its_level():
+    job = _job([])
+    job.inputs = ["A", "B"]
+    lines = char.leakage_lines(job)
+    sums = [line for line in lines if line.startswith("let leak")]
+    assert sums[0] == "let leak = -(i(vvdd) * 1.2 + i(vvnw) * 1.2)"
+    assert sums[3] == "let leak = -(i(vvdd) * 1.2 + i(vvnw) * 1.2 + i(va) * 1.2 + i(vb) * 1.2)"

@@ -197,13 +197,18 @@ def transient_lines(job, index, point):
 
 
 def leakage_lines(job):
+    """Static power in every input state, from every source, so that gate leakage drawn
+    through a high input counts as the kit's Liberty counts it."""
     lines = []
     for index, values in enumerate(itertools.product((0, 1), repeat=len(job.inputs))):
+        terms = [f"i(vvdd) * {job.corner.vdd:g}", f"i(vvnw) * {job.corner.vdd:g}"]
         for pin, value in zip(job.inputs, values):
             level = value * job.corner.vdd
             lines += [f"alterparam {pin.lower()}_0={level:g}", f"alterparam {pin.lower()}_1={level:g}"]
+            if value:
+                terms.append(f"i(v{pin.lower()}) * {level:g}")
         lines += ["reset", "op",
-                  f"let leak = -(i(vvdd) + i(vvnw)) * {job.corner.vdd:g}",
+                  f"let leak = -({' + '.join(terms)})",
                   f"echo \"ombra {index} $&leak\""]
     return lines
 
