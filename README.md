@@ -6,10 +6,10 @@ ombra-tile lays out static CMOS complex gates for IHP SG13G2 as double-height, b
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayout, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog and the sign-off command `signoff` on the PATH. Python 3.11 or newer is needed for the package itself; pip installs its klayout, PyYAML and liberty-parser modules. The Liberty files are written with liberty-parser's `liberty.types` groups, and read back with its parser.
 
-    make signoff        # installs the package, builds and characterises every cell, signs the library off
-    make test           # installs the package with its test extras and runs the tests
+    make signoff        # installs the dependencies, builds and characterises every cell, signs the library off
+    make test           # installs the dependencies with the test extras and runs the tests
 
-Each target installs what it needs into the Python that `PYTHON` names (`python3` by default) before it runs, so neither needs a step before it.
+Each target installs the dependencies that `pyproject.toml` lists into the Python that `PYTHON` names (`python3` by default) before it runs, so neither needs a step before it. The package itself is not installed: every target puts its own checkout first on `PYTHONPATH`, so that it and the flow's hooks run the code of the checkout that `make` was started in, whatever another checkout on the same machine has installed. The commands below are given as `ombra ...`; from the checkout's root, `python3 -m ombra ...` runs the same command on that checkout's code. `pip install -e .` provides the `ombra` command, which then runs the code of the checkout that installed it last.
 
 `make signoff` ends with the verdict of `signoff run signoff/ombra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the project's one list of unmet figures and of the cells, studies and faults not built yet.
 
