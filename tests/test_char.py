@@ -80,11 +80,63 @@ def _job(points):
 
 def test_crossing_after_the_window_fails():
     job = _job([char.Point("A", "rise", (), 0, 0)])
-    row = [1e-10, 2e-10, 1.5e-10, 3.5e-9, -1e-15, 0, -1e-15, 0, 0, 3e-9]
+    row = [1e-10, 2e-10, 1.5e-10, 3.5e-9, -1e-15, 0, -1e-15, 0, 0, 0, 0, 0, 1.2, 3e-9]
     with pytest.raises(char.CharError, match="outside the window"):
         char.measured(job, [row])
     row[3] = 2.9e-9
     assert char.measured(job, [row])[0]["transition"] == pytest.approx(2.75)
+
+
+# energy rows: charges in C, leakage currents in A, output levels in V
+
+def _energy_row(q_dd, q_nw, leakage_before, leakage_after, levels, t_in=0.5e-9, stop=3e-9):
+    return [t_in, t_in + 1e-10, t_in + 0.5e-10, t_in + 1.5e-10, q_dd, q_nw, -5e-15,
+            *leakage_before, *leakage_after, *levels, stop]
+
+
+def _energy_fj(edge, row):
+    job = _job([char.Point("A", edge, (), 1, 1)])
+    return char.measured(job, [row])[0]["energy"] * 1e3
+
+
+@pytest.mark.parametrize("edge, levels, expected", [
+    ("rise", (0.03, 1.17), 1.2 * (35.0 - 23.4 * 1.14)),
+    ("fall", (1.17, 0.03), 1.2 * 35.0),
+], ids=["rise", "fall"])
+def test_rise_edge_takes_the_load_charge_of_the_measured_swing(edge, levels, expected):
+    row = _energy_row(-35e-15, 0.0, (0.0, 0.0), (0.0, 0.0), levels)
+    assert _energy_fj(edge, row) == pytest.approx(expected, abs=1e-6)
+
+
+def test_vnw_charge_and_leakage_count_as_vdd_does():
+    row = _energy_row(-30e-15, -2e-15, (-1e-6, -0.5e-6), (-1e-6, -0.5e-6), (1.2, 0.0))
+    leaked = 1.5e-6 * 3e-9 * 1e15
+    assert _energy_fj("fall", row) == pytest.approx(1.2 * (32.0 - leaked), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_leakage_before_and_after_the_input_edge_in_either_order(order):
+    low, high = (-1e-6, -0.2e-6), (-4e-6, -0.6e-6)
+    before, after = (high, low) if order else (low, high)
+    row = _energy_row(-30e-15, 1e-15, before, after, (0.0, 1.2), t_in=0.5e-9, stop=3e-9)
+    leaked = (-sum(before) * 0.5e-9 + -sum(after) * 2.5e-9) * 1e15
+    expected = 1.2 * (29.0 - leaked - 23.4 * 1.2)
+    assert _energy_fj("rise", row) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("levels", [(0.0, float("nan")), (float("inf"), 1.2), (0.0,)],
+                         ids=["nan", "inf", "missing"])
+def test_missing_or_non_finite_swing_fails(levels):
+    row = _energy_row(-35e-15, 0.0, (0.0, 0.0), (0.0, 0.0), levels)
+    with pytest.raises(char.CharError, match="missing or not finite"):
+        _energy_fj("rise", row)
+
+
+def test_missing_row_fails():
+    job = _job([char.Point("A", edge, (), 1, 1) for edge in ("rise", "fall")])
+    row = _energy_row(-35e-15, 0.0, (0.0, 0.0), (0.0, 0.0), (0.0, 1.2))
+    with pytest.raises(char.CharError, match="1 results for 2 runs"):
+        char.measured(job, [row])
 
 
 @pytest.fixture(scope="module")
@@ -143,7 +195,8 @@ def test_capacitance_of_the_largest_state_not_the_slowest():
             for s in range(7):
                 for l in range(7):
                     job.points.append(char.Point("A", edge, state, s, l))
-                    rows.append([1e-10, 1e-10 + delay, 1.1e-10, 1.2e-10, 0.0, 0.0, charge, 0.0, 0.0, 5e-9])
+                    rows.append([1e-10, 1e-10 + delay, 1.1e-10, 1.2e-10, 0.0, 0.0, charge,
+                                 0.0, 0.0, 0.0, 0.0, 1.2, 0.0, 5e-9])
     leakage = worker._job(cell, TYPICAL, leakage=True)
     result = worker._result(cell, TYPICAL, [(job, rows), (leakage, [[1e-11]] * 4)])
     assert result["capacitance"]["A"] == {"rise": pytest.approx(0.0043), "fall": pytest.approx(0.0043)}

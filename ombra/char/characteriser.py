@@ -15,6 +15,7 @@ from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
 CAPACITANCE_POINT = (1, 1)
 CHUNK = 25
+MEASUREMENTS = 14
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
@@ -189,10 +190,14 @@ def transient_lines(job, index, point):
               f"meas tran qdd integ i(vvdd) from=0 to={stop:.6e}",
               f"meas tran qnw integ i(vvnw) from=0 to={stop:.6e}",
               f"meas tran qin integ i(v{name}) from=0 to={stop:.6e}",
-              f"meas tran ibefore avg i(vvdd) from=0 to={start * 0.9:.6e}",
-              f"meas tran iafter avg i(vvdd) from={stop * 0.95:.6e} to={stop:.6e}",
+              f"meas tran ddbefore avg i(vvdd) from=0 to={start * 0.9:.6e}",
+              f"meas tran nwbefore avg i(vvnw) from=0 to={start * 0.9:.6e}",
+              f"meas tran ddafter avg i(vvdd) from={stop * 0.95:.6e} to={stop:.6e}",
+              f"meas tran nwafter avg i(vvnw) from={stop * 0.95:.6e} to={stop:.6e}",
+              f"meas tran ystart avg v(y) from=0 to={start * 0.9:.6e}",
+              f"meas tran yend avg v(y) from={stop * 0.95:.6e} to={stop:.6e}",
               f"echo \"ombra {index} $&tin $&tout $&tfirst $&tlast $&qdd $&qnw $&qin "
-              f"$&ibefore $&iafter {stop:.6e}\""]
+              f"$&ddbefore $&nwbefore $&ddafter $&nwafter $&ystart $&yend {stop:.6e}\""]
     return lines
 
 
@@ -253,18 +258,27 @@ def parse(text, expected, width, source="ngspice output"):
 def measured(job, values):
     """Delay, transition (ns), internal energy (pJ) and input capacitance (pF) of each run."""
     vdd = job.corner.vdd
+    if len(values) != len(job.points):
+        raise CharError(f"{job.cell}: {len(values)} results for {len(job.points)} runs")
     results = []
     for point, row in zip(job.points, values):
-        t_in, t_out, first, last, q_dd, q_nw, q_in, before, after, stop = row
+        if len(row) != MEASUREMENTS or not all(math.isfinite(value) for value in row):
+            raise CharError(f"{job.cell} {point.pin} {point.edge}: a measurement is missing "
+                            f"or not finite in {row}")
+        (t_in, t_out, first, last, q_dd, q_nw, q_in, dd_before, nw_before, dd_after, nw_after,
+         y_start, y_end, stop) = row
         if not (0 < t_in < stop and 0 < t_out <= stop and 0 < first <= last <= stop):
             raise CharError(f"{job.cell} {point.pin} {point.edge}: a crossing lies outside "
                             f"the window of {stop * 1e9:.2f} ns")
+
+        # E_rise = VDD*(Q_VDD - C_L*dV_out), E_fall = VDD*Q_VDD, Q_VDD the charge that VDD and VNW
+        # deliver less leakage, switched from the settled level before to the one after at t_in
         load = LOADS[point.load] * 1e-12
-        supplied = -vdd * (q_dd + q_nw)
-        leakage = -vdd * (before * t_in + after * (stop - t_in))
-        charged = load * vdd * vdd if point.edge == "rise" else 0.0
+        delivered = -(q_dd + q_nw)
+        leaked = -((dd_before + nw_before) * t_in + (dd_after + nw_after) * (stop - t_in))
+        charged = load * (y_end - y_start) if point.edge == "rise" else 0.0
         results.append({"delay": (t_out - t_in) * 1e9, "transition": (last - first) * 1e9,
-                        "energy": (supplied - leakage - charged) * 1e12,
+                        "energy": vdd * (delivered - leaked - charged) * 1e12,
                         "capacitance": abs(q_in) / vdd * 1e12})
     return results
 
@@ -286,7 +300,7 @@ def run(job, folder, ngspice="ngspice"):
     if process.returncode != 0:
         raise CharError(f"ngspice failed on {path} (exit {process.returncode}); see its log")
     count = 2 ** len(job.inputs) if job.leakage else len(job.points)
-    rows = parse(text, count, 1 if job.leakage else 10, str(folder / "ngspice.log"))
+    rows = parse(text, count, 1 if job.leakage else MEASUREMENTS, str(folder / "ngspice.log"))
     return rows, usage.ru_utime + usage.ru_stime
 
 
