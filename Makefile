@@ -23,8 +23,10 @@ cells: install
 ties: install cells
 	$(PYTHON) -m ombra ties BIASTAP
 
+# the tables, then the step check: the study points of the built tables again at half the step
 char: install
 	$(PYTHON) -m ombra char
+	$(PYTHON) -m ombra.char.step
 
 # the views to commit, from the last build
 views:

@@ -14,6 +14,10 @@ from ..place import network
 from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
 CAPACITANCE_POINT = (1, 1)
+
+# the largest time step of each corner, fixed by the step study in doc/characterisation.rst
+LARGEST_STEP = {"typ_1p20V_25C": 10e-12, "slow_1p08V_125C": 10e-12}
+STEPS_A_RAMP = 20
 CHUNK = 25
 MEASUREMENTS = 14
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -114,6 +118,8 @@ class Job:
     arcs: dict
     points: list = field(default_factory=list)
     leakage: bool = False
+    step_scale: float = 1.0
+    largest_step: float = None
 
 
 def _netlist_ports(path, cell):
@@ -154,6 +160,13 @@ def window(corner, slew, load):
     return ramp, start, stop
 
 
+def time_step(corner, ramp, scale=1.0, largest=None):
+    """The transient's largest step in s: a share of the input ramp, at most the corner's step."""
+    if largest is None and corner.name not in LARGEST_STEP:
+        raise CharError(f"no largest time step is fixed for corner {corner.name}")
+    return min(largest or LARGEST_STEP[corner.name], ramp / STEPS_A_RAMP) * scale
+
+
 def _levels(job, point):
     arc = job.arcs[point.pin]
     before, after = input_edge(arc, point.edge)
@@ -171,7 +184,7 @@ def transient_lines(job, index, point):
     vdd = job.corner.vdd
     slew, load = SLEWS[point.slew], LOADS[point.load]
     ramp, start, stop = window(job.corner, slew, load)
-    step = max(1e-12, min(10e-12, ramp / 20))
+    step = time_step(job.corner, ramp, job.step_scale, job.largest_step)
     lines = [f"alterparam ramp={ramp:.6e}", f"alterparam tedge={start:.6e}",
              f"alterparam cload={load * 1e-12:.6e}"]
     for pin, (before, after) in _levels(job, point).items():
