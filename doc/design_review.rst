@@ -405,3 +405,75 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        DRC, and routed fails on LVS alone (478 NMOS bodies on VSS).
      - tests/test_tap_bench.py::test_pwell_to_vss_patch_leaves_the_tap_drc_clean;
        the [[fault]] tap_pwell_to_vss, caught by routed.
+
+Review of the second-wave plan
+------------------------------
+
+A review of the plan as changed for the second wave read the requirements and the plan for
+faults between the parts, by reading and arithmetic. Each case is taken with the part that it
+concerns; a case whose part is not built yet names the entry in signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W-1
+     - Checking that halving the time step moves no table value by 0.5% on every table
+       would double the characterisation, and a relative bound can never settle for
+       internal energy, a small remainder of the supply energy. An energy split that
+       moves the load's charge from one edge to the other, or swaps the edges, passes
+       signoff, which judges only the sum.
+     - blocks release
+     - The largest step of each corner is fixed by a recorded study at the grid corners and
+       the slowest input with the two lightest loads of INV_X1 and OAI211_X1 (AOI221_X1 is
+       not drawn yet); ``make char`` reruns only those points at half the step and bounds
+       delay and transition by 0.5% or 0.5 ps, energy by an absolute 0.05 fJ. Energy is
+       booked as E_rise = VDD·(Q_VDD − C_L·ΔV_out), E_fall = VDD·Q_VDD, both less leakage,
+       and one point is compared with a hand calculation from a deck of its own.
+     - ``python3 -m ombra.char.step`` in ``make char``; tests/test_step.py;
+       tests/test_energy.py; the [[fault]] energy_edges_swapped. doc/characterisation.rst
+       gives the study.
+   * - W-2
+     - Once the block buffers with the library's own cells, it can lose row cells: no
+       constant brings in TIEHI and TIELO, remove_buffers drops BUF_X2, repair_design
+       swaps INV_X1 and INV_X4, and antenna repair may insert the kit's antenna cell.
+     - blocks release
+     - Not built yet: the block has no buffering until INV_X4, BUF_X2, TIEHI and TIELO are
+       drawn. The plan's fix (dont_touch instances, ties on real inputs, the master check
+       after every stage, antenna repair off) goes in with them.
+     - signoff/pending: release1:cell:INV_X4, release1:cell:BUF_X2, release1:cell:TIEHI,
+       release1:cell:TIELO.
+   * - W-3
+     - A utilisation sweep inside CI would cost about 30 minutes on two cores, and
+       CORE_UTILIZATION sized by the flow before taps and port buffers exist is not the
+       utilisation that the placer meets.
+     - costs time
+     - Already handled with the first release's repair (R-3): ``make sweep`` is a study
+       outside CI, its utilisation read from ``report_design_area``, and
+       ``python3 -m ombra.block.flow floorplan`` sizes CORE_AREA with the tap columns
+       counted.
+     - doc/pin_access.rst with its runs named;
+       tests/test_block.py::test_sweep_utilisation_from_report_design_area and the
+       floorplan tests.
+   * - W-4
+     - A frame tile with kit inverters only in R0 above the macro tests the harmless
+       side: the kit cell's NWell overhangs its outline by 0.39 um at the top, so an MX
+       row needs 2.59 um where R0 needs 0.65 um, and ``ombra wells`` on the frame would
+       fail on the kit cells.
+     - wrong result
+     - Not built yet: no macro exists. The fix (kit inverters in R0 and MX above and
+       below, SIZE including the overhang, ``ombra wells`` on the macro only, the frame's
+       checks in the budget) goes in with the macro.
+     - signoff/pending: release1:macro:cmp8, release1:command:tile.
+   * - W-5
+     - A bias sweep to 0.6 V reverse puts VNW at 1.8 V against a PMOS gate at 0 V and the
+       isolated NMOS drains within 0.1 V of their breakdown.
+     - wrong result
+     - Not built yet: no bias bench or study exists. The sweep will stop at a reverse bias
+       of 1.65 V − VDD, as the Process Specification, section 2.3, bounds it.
+     - signoff/pending: release1:study:bias and the six ombra:spec rows.

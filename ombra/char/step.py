@@ -7,7 +7,7 @@ from . import characteriser as char
 from .grid import GRID_CORNERS, CharError, corners
 
 CELLS = ("INV_X1", "OAI211_X1")
-POINTS = GRID_CORNERS + ((6, 1),)
+POINTS = GRID_CORNERS + ((6, 1), (5, 0))
 
 # halving the step may move a delay or transition by this much, and an energy by the floor
 RELATIVE = 0.005
@@ -95,15 +95,26 @@ def _slowest(job, rows):
 
 
 def run_points(worker, cells, corner, stored, scale, largest=None):
-    jobs = []
+    planned = []
     for cell in cells:
-        job = worker._job(cell, corner, _plan(cell, stored[cell.name]))
-        job.step_scale = scale
-        job.largest_step = largest
-        jobs.append(job)
+        points = _plan(cell, stored[cell.name])
+        for start in range(0, len(points), len(POINTS)):
+            job = worker._job(cell, corner, points[start:start + len(POINTS)])
+            job.step_scale = scale
+            job.largest_step = largest
+            planned.append((cell, job))
+    outcome = worker._run_all([job for _, job in planned])
+
+    # the chunks of each cell as one job again, so that every state meets at each point
     found = {}
-    for job, rows in zip(jobs, worker._run_all(jobs)):
-        found.update({(job.cell, *key): figures for key, figures in _slowest(job, rows).items()})
+    for cell in cells:
+        whole, rows = worker._job(cell, corner), []
+        for (owner, job), values in zip(planned, outcome):
+            if owner is cell:
+                whole.points += job.points
+                rows += values
+        whole.step_scale, whole.largest_step = scale, largest
+        found.update({(cell.name, *key): figures for key, figures in _slowest(whole, rows).items()})
     return found
 
 
