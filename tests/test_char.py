@@ -1,10 +1,7 @@
-import shutil
-
 import pytest
 
 from ombra.char import characteriser as char
 from ombra.place import network
-from conftest import ROOT
 
 TYPICAL = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
@@ -140,13 +137,8 @@ def test_missing_row_fails():
 
 
 @pytest.fixture(scope="module")
-def inverter(central, tmp_path_factory):
-    root, _ = central
-    if not (root / "signoff").exists():
-        shutil.copytree(ROOT / "signoff", root / "signoff")
-    (root / "lef").mkdir(exist_ok=True)
-    shutil.copy(root / "build" / "cdl" / "INV_X1.cdl", root / "cells")
-    shutil.copy(root / "build" / "lef" / "INV_X1.lef", root / "lef")
+def inverter(extractable):
+    root = extractable
     results, worker, _ = char.characterise(root, ["INV_X1"], corner_names=[TYPICAL.name])
     return root, results[TYPICAL.name, "INV_X1"], worker
 

@@ -1,12 +1,10 @@
 import bisect
-import shutil
 import subprocess
 
 import pytest
 
 from ombra.char import characteriser as char
 from ombra.char.grid import LOADS, SLEWS, TYPICAL, corners
-from conftest import ROOT
 
 POINT = (1, 1)
 TOLERANCE_FJ = 0.15
@@ -20,13 +18,8 @@ SETTLED = {"fall": ((0.1, RISE_AT - 0.1), (FALL_AT - 0.4, FALL_AT - 0.1)),
 
 
 @pytest.fixture(scope="module")
-def extracted(central):
-    root, _ = central
-    if not (root / "signoff").exists():
-        shutil.copytree(ROOT / "signoff", root / "signoff")
-    (root / "lef").mkdir(exist_ok=True)
-    shutil.copy(root / "build" / "cdl" / "INV_X1.cdl", root / "cells")
-    shutil.copy(root / "build" / "lef" / "INV_X1.lef", root / "lef")
+def extracted(extractable):
+    root = extractable
     cells = char.load_cells(root, ["INV_X1"])
     char.extract(root, cells, root / "build" / "energy")
     corner = next(corner for corner in corners(root) if corner.name == TYPICAL)
