@@ -5,11 +5,13 @@ CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seco
 stage and the core count that ``nproc`` reports; ``ombra char`` prints the transients it ran,
 its wall time and the core-seconds of its ngspice processes; OpenROAD-flow-scripts prints the
 elapsed seconds of each of its steps and their total. The figures below come from two runs
-of ``.ci/run`` side by side, on clean clones with an empty HOME, of the commit "Design review:
-R-3 as the pin-access runs showed it": one under ``taskset -c 0,1``, where ``nproc`` reports
-two cores, and one under ``taskset -c 2-7``, where it reports six. The six-core run had
-``python3`` from a virtual environment of its own, so that the two runs' editable installs
-of the package did not replace each other.
+of ``.ci/run`` side by side, on clean clones with an empty HOME, of the commit "Liberty and
+datasheet from the recharacterised cells: leakage from every source, the largest pin
+capacitance, energy by the convention": one under ``taskset -c 0,1``, where ``nproc`` reports
+two cores, and one under ``taskset -c 2-7``, where it reports six. Both used the machine's
+``python3``; the make targets put each checkout first on PYTHONPATH, so neither run could
+import the other's code. For the first minutes of the two-core run's tests, a test process of
+an aborted earlier start still ran on the same two cores.
 
 .. list-table::
    :header-rows: 1
@@ -21,61 +23,96 @@ of the package did not replace each other.
      - plan, 2 cores
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
-     - 5
+     - 4
      - 4
      - 5 min
    * - tests
-     - ``make test`` (706 tests and one listed miss, with the enumeration fixture written
+     - ``make test`` (766 tests and one listed miss, with the enumeration fixture written
        again, the placer proof and its reorderings fault, INV_X1 characterised at the typical
-       corner, the tap bench on the built and patched taps, and ``ombra wells`` on tiles)
-     - 204
-     - 226
+       corner, the energy hand check, the kit schematic bench, the tap bench on the built and
+       patched taps, ``ombra wells`` on tiles and two clones built one after the other)
+     - 228
+     - 238
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 57
-     - 58
+     - 47
+     - 45
      - in the line above
    * - signoff
-     - ``make signoff``: cells, tie trace, characterisation, block, ``ombra wells`` and
-       ``signoff run`` whole with ten faults
-     - 629
-     - 1,206
+     - ``make signoff``: cells, tie trace, characterisation with its step check, block,
+       ``ombra wells`` and ``signoff run`` whole with eleven faults
+     - 646
+     - 1,430
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - 125
-     - 159
+     - 124
+     - 173
      - in the block line
    * - whole run
      -
-     - 1,020
-     - 1,653
+     - 1,049
+     - 1,890
      - 57 min
 
-Within the signoff stage on two cores, ``ombra char`` took 753.1 s of wall time and
-1,476 core-seconds for 2,300 transients, and signoff's checks ran side by side: drc 44 s,
-abutment 33 s, logic 54 s, routed 52 s, arcs 61 s and faults 271 s; the faults check
-rebuilds the block three times, once for each fault that touches it, and the tap three
-times. The flow steps of the ombra block added up to 26 s on two cores and 23 s on six,
-and those of the kit block to 102 s and 58 s; both cores are now sized with the tap
-columns counted (doc/pin_access.rst), which made the ombra core larger than before. The
-install time is that of a machine on which the packages were already present, as they are
-on this kind; a machine that has to download them takes longer. The tests run in one
-process, so two cores serve them about as well as six.
+Within the signoff stage on two cores, ``ombra char`` took 753.5 s of wall time and
+1,484.7 core-seconds for 2,336 transients, and its step check then ran 144 transients in
+308.6 core-seconds, about 155 s on two workers. signoff's checks ran side by side: drc 26 s,
+abutment 49 s, logic 48 s, routed 37 s, spec 41 s, arcs 56 s and faults 339 s; the faults
+check rebuilds the block three times, once for each fault that touches it, the tap three
+times, and runs the energy test once. The install time is that of a machine on which the
+packages were already present, as they are on this kind; a machine that has to download them
+takes longer. The tests run in one process, so two cores serve them about as well as six.
 
 Characterisation
 ----------------
 
-``ombra char`` ran 196 transients for INV_X1 at a cost of 0.251 core-seconds each on six
-cores and 0.210 on two, in the runs above, against a budget of 0.33; the figure includes the
-cell's two leakage runs. The larger cells cost more a transient, because their netlists are
-larger; on two cores NAND2_X1 took 0.408, AOI21_X1 0.631 and OAI211_X1 0.812 core-seconds a
-transient. The whole characterisation took 1,648 core-seconds and 304.7 s of wall time on
-six cores, and 1,476 core-seconds and 753.1 s on two. OAI211_X1 takes 1,076 of the
-2,300 transients, because its side states are slowest at different grid corners and each
-such state is run in full. The two-corner total for the first release's eight further cells
-is not measured yet.
+In the runs above ``ombra char`` cost, per transient and with each cell's leakage runs
+included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients
+     - core-seconds a transient, 6 cores
+     - core-seconds a transient, 2 cores
+   * - INV_X1
+     - 196
+     - 0.202
+     - 0.234
+   * - NAND2_X1
+     - 392
+     - 0.350
+     - 0.378
+   * - AOI21_X1
+     - 648
+     - 0.574
+     - 0.643
+   * - OAI211_X1
+     - 1,100
+     - 0.773
+     - 0.794
+   * - whole library
+     - 2,336
+     - 0.599
+     - 0.636
+
+The whole characterisation took 1,399.2 core-seconds and 257.5 s of wall time on six cores,
+and 1,484.7 core-seconds and 753.5 s on two. The plan's 0.33 core-seconds a transient holds
+for INV_X1 alone; the larger cells cost more, because their netlists are larger. The time
+step is the one the characteriser had before the step study (doc/characterisation.rst), so
+these costs are those of the first release's tables; the 36 transients more than its 2,300
+run every side state of an arc at the capacitance point. OAI211_X1 takes 1,100 of the 2,336,
+because its side states are slowest at different grid corners and each such state is run in
+full. The step check adds 144 transients at half the step, about 2.1 core-seconds each, since
+its points include the longest windows of the grid. The two-corner total for the first
+release's eight further cells is not measured yet.
+
+Outside CI, ``python3 -m ombra.char.step --study 20,10`` took 973 core-seconds of ngspice for
+576 transients on six workers, and ``python3 -m ombra.char.datasheet --jobs 6``, which runs the
+kit's schematic netlists, took 11.2 s of wall time and 36.9 s of user time.
 
 Placer proof
 ------------

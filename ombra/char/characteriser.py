@@ -10,6 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cell import source
 from ..place import network
 from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
@@ -489,7 +490,6 @@ def _function(tree):
 
 
 def load_cells(root, names):
-    from ..cell import source
     cells = []
     for name in names:
         src = source.load(name, root)
