@@ -48,12 +48,12 @@ def _char(args):
         print(f"wrote {path}")
     transients = sum(worker.transients.values())
     seconds = sum(worker.seconds.values())
-    print(f"{transients} transients in {wall:.1f} s on {worker.workers} workers, "
-          f"{seconds:.1f} core-seconds of ngspice")
+    print(f"{sum(worker.points.values())} points in {transients} transients in {wall:.1f} s on "
+          f"{worker.workers} workers, {seconds:.1f} core-seconds of ngspice")
     for cell in sorted(worker.transients):
         share = worker.seconds[cell] / worker.transients[cell]
-        print(f"  {cell:<10} {worker.transients[cell]:>5} transients, {share:.3f} core-seconds each "
-              "(leakage runs included)")
+        print(f"  {cell:<10} {worker.points[cell]:>5} points, {worker.transients[cell]:>5} "
+              f"transients, {share:.3f} core-seconds each (leakage runs included)")
     return 0
 
 

@@ -129,7 +129,7 @@ def energies(extracted):
     worker = char.Characteriser([cell], [corner], root / "build" / "energy" / "char", workers=2)
     points = [char.Point("A", edge, (), *POINT) for edge in ("rise", "fall")]
     job = worker._job(cell, corner, points)
-    rows, = worker._run_all([job])
+    rows, = worker.run_transients([job])
     ours = {point.edge: figures["energy"] * 1e3
             for point, figures in zip(job.points, char.measured(job, rows))}
     print(f"\nINV_X1 at {TYPICAL}, {slew} ns, {load * 1e3:g} fF: hand rise {hand['rise']:.4f} fJ, "

@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import itertools
 import json
 import math
@@ -16,9 +17,11 @@ from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
 CAPACITANCE_POINT = (1, 1)
 
-# the largest time step of each corner, fixed by the step study in doc/characterisation.rst
-LARGEST_STEP = {"typ_1p20V_25C": 10e-12, "slow_1p08V_125C": 10e-12}
-STEPS_A_RAMP = 20
+# each point's largest time step is a fortieth of the shorter of its input ramp and output
+# edge, from the step study in doc/characterisation.rst; a run whose step is longer than its
+# measured output edge over 39 is run again
+STEPS_AN_EDGE = 40
+RUNS = 3
 CHUNK = 25
 MEASUREMENTS = 14
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -120,7 +123,7 @@ class Job:
     points: list = field(default_factory=list)
     leakage: bool = False
     step_scale: float = 1.0
-    largest_step: float = None
+    steps: list = None
 
 
 def _netlist_ports(path, cell):
@@ -141,7 +144,8 @@ def header(job):
     lines += [f".lib {models / name} {section}" for name, section in libraries]
     levels = " ".join(f"{pin.lower()}_0=0 {pin.lower()}_1=0" for pin in job.inputs)
     lines += [f".temp {job.corner.temp:g}",
-              f".param vdd={job.corner.vdd:g} ramp=1e-10 tedge=1e-10 cload=1e-15 {levels}",
+              f".param vdd={job.corner.vdd:g} ramp=1e-10 tedge=1e-10 tsettled=1e-9 cload=1e-15 "
+              f"{levels}",
               f".include \"{job.netlist}\"",
               f"xdut {' '.join(port.lower() for port in job.ports)} {job.cell}",
               "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvnw vnw 0 {vdd}", "vvpw vpw 0 0"]
@@ -149,7 +153,10 @@ def header(job):
         name = pin.lower()
         lines.append(f"v{name} {name} 0 pwl(0 {{{name}_0}} {{tedge}} {{{name}_0}} "
                      f"{{tedge+ramp}} {{{name}_1}})")
-    lines += ["cload y 0 {cload}", ".option method=gear reltol=1e-4 abstol=1e-13"]
+    # the marker's corner is a breakpoint, so that the settled window after the edge always
+    # holds time points, however long the step
+    lines += ["cload y 0 {cload}", "vsettled settled 0 pwl(0 0 {tsettled} 0)",
+              ".option method=trap reltol=1e-4 abstol=1e-13"]
     return lines
 
 
@@ -161,11 +168,20 @@ def window(corner, slew, load):
     return ramp, start, stop
 
 
-def time_step(corner, ramp, scale=1.0, largest=None):
-    """The transient's largest step in s: a share of the input ramp, at most the corner's step."""
-    if largest is None and corner.name not in LARGEST_STEP:
-        raise CharError(f"no largest time step is fixed for corner {corner.name}")
-    return min(largest or LARGEST_STEP[corner.name], ramp / STEPS_A_RAMP) * scale
+def first_step(job, point):
+    """The point's input ramp over STEPS_AN_EDGE, in s."""
+    ramp, _, _ = window(job.corner, SLEWS[point.slew], LOADS[point.load])
+    return ramp / STEPS_AN_EDGE * job.step_scale
+
+
+def edge(transition):
+    """The output edge from rail to rail in s, from its 20% to 80% transition in ns."""
+    return transition / 0.6 * 1e-9
+
+
+def too_long(step, transition, scale=1.0):
+    """True when a run's step is longer than its own output edge over one step fewer, scaled."""
+    return step > edge(transition) * scale / (STEPS_AN_EDGE - 1)
 
 
 def _levels(job, point):
@@ -185,9 +201,10 @@ def transient_lines(job, index, point):
     vdd = job.corner.vdd
     slew, load = SLEWS[point.slew], LOADS[point.load]
     ramp, start, stop = window(job.corner, slew, load)
-    step = time_step(job.corner, ramp, job.step_scale, job.largest_step)
+    step = job.steps[index] if job.steps else first_step(job, point)
+    settled = stop * 0.95
     lines = [f"alterparam ramp={ramp:.6e}", f"alterparam tedge={start:.6e}",
-             f"alterparam cload={load * 1e-12:.6e}"]
+             f"alterparam tsettled={settled:.6e}", f"alterparam cload={load * 1e-12:.6e}"]
     for pin, (before, after) in _levels(job, point).items():
         lines.append(f"alterparam {pin.lower()}_0={before * vdd:g}")
         lines.append(f"alterparam {pin.lower()}_1={after * vdd:g}")
@@ -206,10 +223,10 @@ def transient_lines(job, index, point):
               f"meas tran qin integ i(v{name}) from=0 to={stop:.6e}",
               f"meas tran ddbefore avg i(vvdd) from=0 to={start * 0.9:.6e}",
               f"meas tran nwbefore avg i(vvnw) from=0 to={start * 0.9:.6e}",
-              f"meas tran ddafter avg i(vvdd) from={stop * 0.95:.6e} to={stop:.6e}",
-              f"meas tran nwafter avg i(vvnw) from={stop * 0.95:.6e} to={stop:.6e}",
+              f"meas tran ddafter avg i(vvdd) from={settled:.6e} to={stop:.6e}",
+              f"meas tran nwafter avg i(vvnw) from={settled:.6e} to={stop:.6e}",
               f"meas tran ystart avg v(y) from=0 to={start * 0.9:.6e}",
-              f"meas tran yend avg v(y) from={stop * 0.95:.6e} to={stop:.6e}",
+              f"meas tran yend avg v(y) from={settled:.6e} to={stop:.6e}",
               f"echo \"ombra {index} $&tin $&tout $&tfirst $&tlast $&qdd $&qnw $&qin "
               f"$&ddbefore $&nwbefore $&ddafter $&nwafter $&ystart $&yend {stop:.6e}\""]
     return lines
@@ -322,6 +339,52 @@ def _significant(value):
     return float(f"{value:.7g}")
 
 
+def settle(jobs, launch):
+    """Rows of each job, every transient run at STEPS_AN_EDGE steps of its input ramp and again
+    at as many of its output edge while its step is longer than that edge over one step fewer;
+    leakage jobs run once.
+
+    launch runs a list of jobs and returns their rows. The steps used end in each job's steps.
+    """
+    for job in jobs:
+        if not job.leakage:
+            job.steps = job.steps or [first_step(job, point) for point in job.points]
+    outcome = [list(rows) for rows in launch(jobs)]
+    runs = 1
+    while True:
+        again = []
+        for number, (job, rows) in enumerate(zip(jobs, outcome)):
+            if job.leakage:
+                continue
+            for index, figures in enumerate(measured(job, rows)):
+                if too_long(job.steps[index], figures["transition"], job.step_scale):
+                    step = edge(figures["transition"]) * job.step_scale / STEPS_AN_EDGE
+                    again.append((number, index, step))
+        if not again:
+            return outcome
+        if runs == RUNS:
+            number, index, _ = again[0]
+            point = jobs[number].points[index]
+            raise CharError(f"{jobs[number].cell} {point.pin} {point.edge} at "
+                            f"({point.slew}, {point.load}): the step is still longer than the "
+                            f"output edge over {STEPS_AN_EDGE - 1} after {RUNS} runs")
+
+        reruns = []
+        for number, group in itertools.groupby(again, key=lambda item: item[0]):
+            group = list(group)
+            for start in range(0, len(group), CHUNK):
+                part = group[start:start + CHUNK]
+                job = dataclasses.replace(jobs[number],
+                                          points=[jobs[number].points[i] for _, i, _ in part],
+                                          steps=[step for _, _, step in part])
+                reruns.append((number, [i for _, i, _ in part], job))
+        for (number, indexes, job), rows in zip(reruns, launch([job for *_, job in reruns])):
+            for index, row, step in zip(indexes, rows, job.steps):
+                outcome[number][index] = row
+                jobs[number].steps[index] = step
+        runs += 1
+
+
 # one library
 
 @dataclass
@@ -346,6 +409,7 @@ class Characteriser:
         self.ngspice = ngspice
         self.seconds = {}
         self.transients = {}
+        self.points = {}
         self.capacitance = {}
         self.count = 0
 
@@ -366,6 +430,12 @@ class Characteriser:
                     self.transients[job.cell] = self.transients.get(job.cell, 0) + len(job.points)
                 results[index] = rows
         return results
+
+    def run_transients(self, jobs):
+        for job in jobs:
+            if not job.leakage:
+                self.points[job.cell] = self.points.get(job.cell, 0) + len(job.points)
+        return settle(jobs, self._run_all)
 
     def _job(self, cell, corner, points=(), leakage=False):
         return Job(cell.name, corner, cell.netlist, cell.ports, cell.inputs,
@@ -390,7 +460,7 @@ class Characteriser:
                                   for s, l in GRID_CORNERS + (CAPACITANCE_POINT,)]
                         trial.append((cell, arc, edge, self._job(cell, corner, points)))
             chosen = {}
-            for (cell, arc, edge, job), rows in zip(trial, self._run_all([t[3] for t in trial])):
+            for (cell, arc, edge, job), rows in zip(trial, self.run_transients([t[3] for t in trial])):
                 delays = {}
                 for point, values in zip(job.points, measured(job, rows)):
                     if (point.slew, point.load) == CAPACITANCE_POINT:
@@ -411,7 +481,7 @@ class Characteriser:
                         for job in self._chunks(cell, corner, points):
                             planned.append((cell, job))
                 planned.append((cell, self._job(cell, corner, leakage=True)))
-            outcome = self._run_all([job for _, job in planned])
+            outcome = self.run_transients([job for _, job in planned])
 
             for cell in self.cells:
                 rows = [(job, rows) for (owner, job), rows in zip(planned, outcome)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from ..place import network
 from . import characteriser
-from .characteriser import CHUNK, Job, Point, arcs_of, measured, run, slowest, slowest_at
+from .characteriser import (CHUNK, Job, Point, arcs_of, measured, run, settle, slowest,
+                            slowest_at)
 from .grid import GRID_CORNERS
 
 
@@ -137,14 +138,22 @@ def characterise(requests, corner_list, folder, renames, workers=None, ngspice="
         for request, path, ports, pins in prepared:
             jobs = _jobs(request, corner, path, ports, pins)
             planned += [(corner, request, pins, job) for job in jobs]
-    outcome, seconds = [None] * len(planned), 0.0
-    with concurrent.futures.ThreadPoolExecutor(workers or len(os.sched_getaffinity(0))) as pool:
-        futures = {pool.submit(run, job, folder / "runs" / f"{index + 1:05d}", ngspice): index
-                   for index, (_, _, _, job) in enumerate(planned)}
-        for future in concurrent.futures.as_completed(futures):
-            rows, used = future.result()
-            outcome[futures[future]] = rows
-            seconds += used
+    usage = {"runs": 0, "seconds": 0.0}
+
+    def launch(jobs):
+        outcome = [None] * len(jobs)
+        with concurrent.futures.ThreadPoolExecutor(workers or len(os.sched_getaffinity(0))) as pool:
+            futures = {}
+            for index, job in enumerate(jobs):
+                usage["runs"] += 1
+                futures[pool.submit(run, job, folder / "runs" / f"{usage['runs']:05d}", ngspice)] = index
+            for future in concurrent.futures.as_completed(futures):
+                rows, used = future.result()
+                outcome[futures[future]] = rows
+                usage["seconds"] += used
+        return outcome
+
+    outcome = settle([job for _, _, _, job in planned], launch)
 
     results = {}
     for corner in corner_list:
@@ -153,4 +162,4 @@ def characterise(requests, corner_list, folder, renames, workers=None, ngspice="
                     if owner is corner and asked is request]
             results[corner.name, request.cell] = _figures(
                 request, pins, [job for job, _ in mine], [rows for _, rows in mine])
-    return results, {"runs": len(planned), "seconds": seconds}
+    return results, usage

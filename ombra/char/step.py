@@ -4,10 +4,19 @@ import sys
 from pathlib import Path
 
 from . import characteriser as char
-from .grid import GRID_CORNERS, CharError, corners
+from .grid import GRID_CORNERS, SLEWS, CharError, corners
 
-CELLS = ("INV_X1", "OAI211_X1")
-POINTS = GRID_CORNERS + ((6, 1), (5, 0))
+# every input transition at the two lightest loads, where a long ramp meets a fast output edge
+LIGHT_LOADS = tuple((slew, load) for load in (0, 1) for slew in range(len(SLEWS)))
+CHECKED = ("INV_X1",)
+STUDIED = ("INV_X1", "OAI211_X1")
+STUDY_POINTS = LIGHT_LOADS + tuple(point for point in GRID_CORNERS if point not in LIGHT_LOADS)
+
+# points of the study against a fixed fine step: the fastest light-load edge after a middle
+# ramp, and the point of the energy hand calculation in tests/test_energy.py
+REFERENCE_CELL = "INV_X1"
+REFERENCE_POINTS = ((1, 0), (1, 1))
+REFERENCE_STEP = 0.25e-12
 
 # halving the step may move a delay or transition by this much, and an energy by the floor
 RELATIVE = 0.005
@@ -58,9 +67,9 @@ def _stored(root, corner, cell):
         raise CharError(f"{path}: not valid JSON ({error})") from None
 
 
-def _plan(cell, stored):
-    """The study points of every arc and edge, for each state that its full tables were run in."""
-    points = []
+def _plan(cell, stored, points):
+    """The points of every arc and edge, for each state that its full tables were run in."""
+    planned = []
     arcs = {arc["pin"]: arc for arc in stored.get("arcs", [])}
     for arc in cell.arcs:
         if arc.pin not in arcs:
@@ -71,8 +80,8 @@ def _plan(cell, stored):
                 key = tuple(sorted((pin, int(value)) for pin, value in state.items()))
                 if key not in arc.states:
                     raise CharError(f"{cell.name} {arc.pin}: stored state {state} is not a side state")
-                points += [char.Point(arc.pin, edge, key, s, l) for s, l in POINTS]
-    return points
+                planned += [char.Point(arc.pin, edge, key, s, l) for s, l in points]
+    return planned
 
 
 def _table_values(stored, pin, edge, point):
@@ -81,7 +90,7 @@ def _table_values(stored, pin, edge, point):
     return {figure: arc[edge][figure][s][l] for figure in ("delay", "transition", "energy")}
 
 
-def _slowest(job, rows):
+def _slowest(job, rows, points):
     """{(pin, edge, point): figures} of the slowest state at each point."""
     by_arc = {}
     for point, figures in zip(job.points, char.measured(job, rows)):
@@ -89,21 +98,25 @@ def _slowest(job, rows):
             point.slew, point.load] = figures
     found = {}
     for (pin, edge), by_state in by_arc.items():
-        for point in POINTS:
+        for point in points:
             found[pin, edge, point] = by_state[char.slowest_at(by_state, point)][point]
     return found
 
 
-def run_points(worker, cells, corner, stored, scale, largest=None):
+def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None):
+    """Figures of the slowest state at each point, run to the step rule at a scale of its
+    steps, or at one fixed step in s."""
     planned = []
     for cell in cells:
-        points = _plan(cell, stored[cell.name])
-        for start in range(0, len(points), len(POINTS)):
-            job = worker._job(cell, corner, points[start:start + len(POINTS)])
+        every = _plan(cell, stored[cell.name], points)
+        for start in range(0, len(every), len(points)):
+            job = worker._job(cell, corner, every[start:start + len(points)])
             job.step_scale = scale
-            job.largest_step = largest
+            if fixed:
+                job.steps = [fixed] * len(job.points)
             planned.append((cell, job))
-    outcome = worker._run_all([job for _, job in planned])
+    jobs = [job for _, job in planned]
+    outcome = worker._run_all(jobs) if fixed else worker.run_transients(jobs)
 
     # the chunks of each cell as one job again, so that every state meets at each point
     found = {}
@@ -113,45 +126,59 @@ def run_points(worker, cells, corner, stored, scale, largest=None):
             if owner is cell:
                 whole.points += job.points
                 rows += values
-        whole.step_scale, whole.largest_step = scale, largest
-        found.update({(cell.name, *key): figures for key, figures in _slowest(whole, rows).items()})
+        found.update({(cell.name, *key): figures
+                      for key, figures in _slowest(whole, rows, points).items()})
     return found
 
 
-def check(root=".", corner_names=None, workers=None, steps=None):
-    """Rows of the comparison at each corner: the built tables against a rerun at half the step,
-    or, given largest steps in s, the study points at each against half of it."""
+def _tables(cells, stored, points):
+    return {(cell.name, arc.pin, edge, point): _table_values(stored[cell.name], arc.pin, edge, point)
+            for cell in cells for arc in cell.arcs for edge in ("rise", "fall") for point in points}
+
+
+def check(root=".", corner_names=None, workers=None, study=False, shares=None):
+    """Rows of each comparison at each corner: the built tables against a rerun at half the step,
+    at INV_X1's light-load points; with study, at the study points of the studied cells and at the
+    reference points against a fixed fine step; with shares, given as steps an edge, the study
+    points run fresh at each share against twice as many steps."""
     root = Path(root)
     chosen = [c for c in corners(root) if not corner_names or c.name in corner_names]
     if corner_names and len(chosen) != len(set(corner_names)):
         raise CharError(f"unknown corner among {', '.join(corner_names)}")
-    cells = char.load_cells(root, CELLS)
+    names, points = (STUDIED, STUDY_POINTS) if study or shares else (CHECKED, LIGHT_LOADS)
+    cells = char.load_cells(root, names)
     folder = root / "build" / "step"
     char.extract(root, cells, folder)
     worker = char.Characteriser(cells, chosen, folder, workers)
     found = {}
     for corner in chosen:
         stored = {cell.name: _stored(root, corner.name, cell.name) for cell in cells}
-        for largest in steps or [None]:
-            if largest is None:
-                coarse = {(cell.name, arc.pin, edge, point):
-                          _table_values(stored[cell.name], arc.pin, edge, point)
-                          for cell in cells for arc in cell.arcs for edge in ("rise", "fall")
-                          for point in POINTS}
-                fine = run_points(worker, cells, corner, stored, 0.5)
-            else:
-                coarse = run_points(worker, cells, corner, stored, 1.0, largest)
-                fine = run_points(worker, cells, corner, stored, 0.5, largest)
-            found[corner.name, largest] = compare(coarse, fine)
+        if shares:
+            for share in shares:
+                scale = char.STEPS_AN_EDGE / share
+                found[corner.name, f"{share:g} steps an edge against {2 * share:g}"] = compare(
+                    run_points(worker, cells, corner, stored, points, scale),
+                    run_points(worker, cells, corner, stored, points, scale / 2))
+            continue
+
+        found[corner.name, "the built tables against half the step"] = compare(
+            _tables(cells, stored, points), run_points(worker, cells, corner, stored, points, 0.5))
+        if study:
+            reference = [cell for cell in cells if cell.name == REFERENCE_CELL]
+            fine = run_points(worker, reference, corner, stored, REFERENCE_POINTS,
+                              fixed=REFERENCE_STEP)
+            found[corner.name, f"the built tables against a fixed step of "
+                  f"{REFERENCE_STEP * 1e12:g} ps"] = compare(
+                _tables(reference, stored, REFERENCE_POINTS), fine)
     return found, worker
 
 
 def _describe(row):
     (cell, pin, edge, point), figure, before, after, bound = row
     unit = "fJ" if figure == "energy" else "ps"
-    return (f"{figure} of {cell} {pin} {edge} at {point}: {before * 1000:.4f} {unit}, "
-            f"{after * 1000:.4f} {unit} at half the step, change {(before - after) * 1000:+.4f} "
-            f"{unit} against {bound * 1000:.4f} {unit}")
+    return (f"{figure} of {cell} {pin} {edge} at {point}: {before * 1000:.4f} {unit} against "
+            f"{after * 1000:.4f} {unit}, change {(before - after) * 1000:+.4f} {unit}, limit "
+            f"{bound * 1000:.4f} {unit}")
 
 
 def main(argv=None):
@@ -159,30 +186,35 @@ def main(argv=None):
     parser.add_argument("--root", default=".")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--jobs", type=int)
-    parser.add_argument("--study", help="largest steps in ps, as 20,10,5, each run at the study "
-                        "points against its half in place of the built tables")
+    parser.add_argument("--study", action="store_true",
+                        help=f"the study: {', '.join(STUDIED)} at every input transition of the "
+                        "two lightest loads and at the grid corners, and two points against a "
+                        f"{REFERENCE_STEP * 1e12:g} ps step")
+    parser.add_argument("--shares", help="steps an edge to try, as 20,30,40, each run fresh at "
+                        "the study points against twice as many")
     args = parser.parse_args(argv)
     try:
-        steps = [float(word) * 1e-12 for word in args.study.split(",")] if args.study else None
-        found, worker = check(args.root, args.corner, args.jobs, steps)
+        shares = [float(word) for word in args.shares.split(",")] if args.shares else None
+        if shares and not all(share >= 1 for share in shares):
+            raise ValueError("a share is at least one step an edge")
+        found, worker = check(args.root, args.corner, args.jobs, args.study, shares)
     except (CharError, ValueError) as error:
         print(f"ombra.char.step: {error}", file=sys.stderr)
         return 1
 
     failed = 0
-    for (corner, largest), rows in found.items():
-        step = (largest or char.LARGEST_STEP[corner]) * 1e12
-        label = ("the built tables" if largest is None else "the study points") + f" at a largest step of {step:g} ps"
+    for (corner, against), rows in found.items():
         bad = breaches(rows)
         failed += len(bad)
-        print(f"{corner}: {label} against half the step, {len(rows)} figures, {len(bad)} past "
+        print(f"{corner}: {against}, {len(rows)} figures, {len(bad)} past "
               f"their limit; largest share of a limit {max(abs(r[2] - r[3]) / r[4] for r in rows):.2f}")
         for figure in ("delay", "transition", "energy"):
             print(f"  largest {_describe(worst([r for r in rows if r[1] == figure]))}")
         for row in bad:
             print(f"  past the limit: {_describe(row)}")
-    transients = sum(worker.transients.values())
-    print(f"{transients} transients, {sum(worker.seconds.values()):.1f} core-seconds of ngspice")
+    points, transients = sum(worker.points.values()), sum(worker.transients.values())
+    print(f"{points} points to the step rule in {transients} transients, "
+          f"{sum(worker.seconds.values()):.1f} core-seconds of ngspice")
     return 1 if failed else 0
 
 
