@@ -269,3 +269,168 @@ def test_activ_of_neither_kind_fails(central, tmp_path):
     path = _copy(central, tmp_path, _bare_activ)
     with pytest.raises(ties.TieError, match=r"Activ at \(0.415, 1.35\) is neither"):
         ties.check(path, "BIASTAP")
+
+
+def _erase(layout, cell, layer, region):
+    """Shapes of a layer that touch a region."""
+    shapes = cell.shapes(layout.layer(*layer))
+    for shape in list(shapes.each()):
+        if shape.is_text():
+            continue
+        if not db.Region(shape.polygon).interacting(region).is_empty():
+            shapes.erase(shape)
+
+
+def _remove_upper_p_tie(layout, cell):
+    tie = _ties(layout, cell, "P+")[-1]
+    metal = _metal1_of(layout, cell, tie)
+    vias = _region(layout, cell, t.VIA1).interacting(metal)
+    contacts = _region(layout, cell, t.CONT).interacting(tie)
+    _erase(layout, cell, t.VIA1, vias)
+    _erase(layout, cell, t.METAL1, metal)
+    _erase(layout, cell, t.CONT, contacts)
+    _erase(layout, cell, t.PSD, tie)
+    _erase(layout, cell, t.ACTIV, tie)
+
+
+def test_tap_without_its_upper_p_tie_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _remove_upper_p_tie)
+    where = _where(central, "P+", 1)
+    with pytest.raises(ties.TieError, match=re.escape(f"no P+ tie at {where}")):
+        ties.check(path, "BIASTAP")
+
+
+def _remove_upper_p_activ(layout, cell):
+    _erase(layout, cell, t.ACTIV, _ties(layout, cell, "P+")[-1])
+
+
+def test_contacts_left_without_their_activ_fail(central, tmp_path):
+    path = _copy(central, tmp_path, _remove_upper_p_activ)
+    where = _where(central, "P+", 1)
+    with pytest.raises(ties.TieError, match=re.escape(f"no P+ tie at {where}")):
+        ties.check(path, "BIASTAP")
+
+
+def _text(layout, cell, layer, name, region):
+    centre = region.bbox().center()
+    cell.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans(db.Vector(centre.x, centre.y))))
+
+
+def _label_for_upper_via1(layout, cell):
+    metal = _metal1_of(layout, cell, _ties(layout, cell, "P+")[-1])
+    _erase(layout, cell, t.VIA1, _region(layout, cell, t.VIA1).interacting(metal))
+    _text(layout, cell, t.METAL1_TEXT, "VPW", metal)
+
+
+def test_label_on_metal1_in_place_of_via1_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _label_for_upper_via1)
+    where = _where(central, "P+", 1)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert f"P+ tie at {where} lacks its Via1" in str(caught.value)
+    assert f"P+ tie at {where} reaches no Metal3 pin" in str(caught.value)
+
+
+def _label_for_lower_via2(layout, cell):
+    _drop_lower_via2(layout, cell)
+    strap = _strap_of(layout, cell, _ties(layout, cell, "P+")[0])
+    _text(layout, cell, t.METAL2_TEXT, "VPW", strap)
+
+
+def test_label_on_metal2_in_place_of_via2_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _label_for_lower_via2)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert f"P+ tie at {where} lacks its Via2" in str(caught.value)
+    assert f"P+ tie at {where} reaches no Metal3 pin" in str(caught.value)
+
+
+def _erase_texts(layout, cell, layer, name):
+    shapes = cell.shapes(layout.layer(*layer))
+    for shape in list(shapes.each()):
+        if shape.is_text() and shape.text.string == name:
+            shapes.erase(shape)
+
+
+def _p_tie_on_unlabelled_vss(layout, cell):
+    _metal1_to_rail("P+", "VSS")(layout, cell)
+    _erase_texts(layout, cell, t.METAL1_TEXT, "VSS")
+
+
+def test_p_tie_on_an_unlabelled_vss_rail_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _p_tie_on_unlabelled_vss)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert "VSS rail at y = 0.0 carries no label" in str(caught.value)
+    assert f"VSS rail at y = 0.0 reaches the P+ tie at {where}" in str(caught.value)
+
+
+def test_unlabelled_vss_rails_fail(central, tmp_path):
+    path = _copy(central, tmp_path,
+                 lambda layout, cell: _erase_texts(layout, cell, t.METAL1_TEXT, "VSS"))
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert "VSS rail at y = 0.0 carries no label" in str(caught.value)
+    assert "VSS rail at y = 7.56 carries no label" in str(caught.value)
+
+
+def _drop_one_contact(layout, cell):
+    tie = _ties(layout, cell, "N+")[0]
+    contacts = sorted(_region(layout, cell, t.CONT).interacting(tie).each(),
+                      key=lambda contact: contact.bbox().left)
+    _erase(layout, cell, t.CONT, db.Region(contacts[-1]))
+
+
+def test_tie_short_of_a_contact_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _drop_one_contact)
+    where = _where(central, "N+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"N+ tie at {where} lacks its contact at")):
+        ties.check(path, "BIASTAP")
+
+
+def _shift_lower_via2(step):
+    def change(layout, cell):
+        shapes = cell.shapes(layout.layer(*t.VIA2))
+        lowest = min(shapes.each(), key=lambda s: s.bbox().bottom)
+        shapes.transform(lowest, db.Trans(db.Vector(step, 0)))
+    return change
+
+
+def test_via2_one_unit_off_its_place_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _shift_lower_via2(1))
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} lacks its Via2 at")):
+        ties.check(path, "BIASTAP")
+
+
+def _lower_bar_through_another_via2(layout, cell):
+    """The lower P+ strap loses its Via2 and reaches the VPW bar through a cut of its own
+    at the tap's right, on a Metal2 jog."""
+    _drop_lower_via2(layout, cell)
+    strap = _strap_of(layout, cell, _ties(layout, cell, "P+")[0]).bbox()
+    bar = _labelled(layout, cell, t.METAL3, t.METAL3_TEXT, "VPW", 0).bbox()
+    y = bar.center().y
+    cell.shapes(layout.layer(*t.METAL2)).insert(db.Box(strap.left, y - 100, 1340, y + 100))
+    cell.shapes(layout.layer(*t.VIA2)).insert(db.Box(1140, y - 95, 1330, y + 95))
+
+
+def test_bar_reached_through_a_cut_the_source_does_not_draw_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _lower_bar_through_another_via2)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert f"P+ tie at {where} lacks its Via2" in str(caught.value)
+    assert "reaches no Metal3 pin" not in str(caught.value)
+
+
+def _extra_p_activ(layout, cell):
+    cell.shapes(layout.layer(*t.ACTIV)).insert(db.Box(300, 1200, 600, 1500))
+    cell.shapes(layout.layer(*t.PSD)).insert(db.Box(160, 1050, 740, 1650))
+
+
+def test_activ_the_source_does_not_draw_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _extra_p_activ)
+    with pytest.raises(ties.TieError, match=re.escape("Activ at (0.45, 1.35) is no tie the source draws")):
+        ties.check(path, "BIASTAP")
