@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .block import wells
-from .cell import build, cellgen, devices, measure, source, ties
+from .cell import build, cellgen, devices, measure, source, tap, ties
 from .char import characteriser as char
 from .char import views
 from .char.grid import CharError
@@ -161,9 +161,17 @@ def _place(args):
 
 
 def _ties(args):
+    try:
+        src = source.load(args.name, args.root)
+    except source.SourceError as error:
+        print(f"ombra ties: {error}", file=sys.stderr)
+        return 2
+    if src.kind != "tap":
+        print(f"ombra ties: {args.name} is a {src.kind} cell, not a tap", file=sys.stderr)
+        return 2
     gds = Path(args.root) / "build" / "gds" / f"{args.name}.gds"
     try:
-        found = ties.check(gds, args.name)
+        found = ties.check(gds, args.name, tap.ties(src), tap.rails(src))
     except ties.TieError as error:
         print(f"ombra ties: {error}", file=sys.stderr)
         return 1
@@ -208,8 +216,8 @@ def main(argv=None):
     chains.add_argument("--write", action="store_true",
                         help="write the figures to the placer's ombra/place/measured.yaml")
     chains.set_defaults(run=_measure)
-    trace = commands.add_parser("ties", help="check that each tie of a built tap is on a net that "
-                                  "carries its own bias name alone")
+    trace = commands.add_parser("ties", help="check a built tap against its source: every tie "
+                                  "drawn, each reaching its own bias bar through its own cuts")
     trace.add_argument("name")
     trace.add_argument("--root", default=".")
     trace.set_defaults(run=_ties)

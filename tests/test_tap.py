@@ -3,7 +3,8 @@ import re
 import pytest
 import klayout.db as db
 
-from ombra.cell import template as t, ties
+from ombra import cli
+from ombra.cell import tap, template as t, ties
 
 
 def _built(central):
@@ -363,7 +364,7 @@ def test_p_tie_on_an_unlabelled_vss_rail_fails(central, tmp_path):
     where = _where(central, "P+", 0)
     with pytest.raises(ties.TieError) as caught:
         ties.check(path, "BIASTAP")
-    assert "VSS rail at y = 0.0 carries no label" in str(caught.value)
+    assert "VSS rail at y = 0.0 carries no VSS label" in str(caught.value)
     assert f"VSS rail at y = 0.0 reaches the P+ tie at {where}" in str(caught.value)
 
 
@@ -372,8 +373,8 @@ def test_unlabelled_vss_rails_fail(central, tmp_path):
                  lambda layout, cell: _erase_texts(layout, cell, t.METAL1_TEXT, "VSS"))
     with pytest.raises(ties.TieError) as caught:
         ties.check(path, "BIASTAP")
-    assert "VSS rail at y = 0.0 carries no label" in str(caught.value)
-    assert "VSS rail at y = 7.56 carries no label" in str(caught.value)
+    assert "VSS rail at y = 0.0 carries no VSS label" in str(caught.value)
+    assert "VSS rail at y = 7.56 carries no VSS label" in str(caught.value)
 
 
 def _drop_one_contact(layout, cell):
@@ -434,3 +435,54 @@ def test_activ_the_source_does_not_draw_fails(central, tmp_path):
     path = _copy(central, tmp_path, _extra_p_activ)
     with pytest.raises(ties.TieError, match=re.escape("Activ at (0.45, 1.35) is no tie the source draws")):
         ties.check(path, "BIASTAP")
+
+
+def _shrink_lower_n_activ(layout, cell):
+    tie = _ties(layout, cell, "N+")[0]
+    box = tie.bbox()
+    _erase(layout, cell, t.ACTIV, tie)
+    cell.shapes(layout.layer(*t.ACTIV)).insert(db.Box(box.left, box.bottom, box.right, box.top - 1))
+
+
+def test_activ_one_unit_short_of_its_box_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _shrink_lower_n_activ)
+    where = _where(central, "N+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"N+ tie at {where} has Activ short of")):
+        ties.check(path, "BIASTAP")
+
+
+def _lower_p_tie_in_nwell(layout, cell):
+    tie = _ties(layout, cell, "P+")[0]
+    _erase(layout, cell, t.PSD, tie)
+    cell.shapes(layout.layer(*t.NWELL)).insert(tie.bbox().enlarged(310))
+
+
+def test_p_tie_drawn_as_an_n_tie_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _lower_p_tie_in_nwell)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(f"P+ tie at {where} is drawn as an N+ tie")):
+        ties.check(path, "BIASTAP")
+
+
+def test_source_without_ties_fails(central):
+    with pytest.raises(ties.TieError, match="draws no tie"):
+        ties.check(_built(central), "BIASTAP", [], tap.rails())
+
+
+def test_ties_command_passes_the_built_tap(central, capsys):
+    root, _ = central
+    assert cli.main(["ties", "BIASTAP", "--root", str(root)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "P+ tie at (0.720, 0.465) reaches VPW", "N+ tie at (0.720, 3.060) reaches VNW",
+        "N+ tie at (0.720, 4.500) reaches VNW", "P+ tie at (0.720, 7.095) reaches VPW"]
+
+
+def test_ties_command_on_a_gate_fails(central, capsys):
+    root, _ = central
+    assert cli.main(["ties", "INV_X1", "--root", str(root)]) == 2
+    assert "INV_X1 is a gate cell, not a tap" in capsys.readouterr().err
+
+
+def test_ties_command_without_a_source_fails(tmp_path, capsys):
+    assert cli.main(["ties", "BIASTAP", "--root", str(tmp_path)]) == 2
+    assert "unknown cell 'BIASTAP'" in capsys.readouterr().err

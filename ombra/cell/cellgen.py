@@ -8,6 +8,9 @@ from . import template as t
 from .rows import Dimensions, contacted_nets, lay, nm
 
 
+RAILS = ((0, "VSS"), (t.HALF, "VDD"), (t.HEIGHT, "VSS"))
+
+
 class ChannelError(ValueError):
     pass
 
@@ -430,7 +433,7 @@ def input_pin_span(plan):
 def draw_frame(shapes, width, well_labels=True):
     """Rails, wells, implant, buried layer and outline of every row cell."""
     rail = t.RAIL_WIDTH / 2
-    for y, name in ((0, "VSS"), (t.HALF, "VDD"), (t.HEIGHT, "VSS")):
+    for y, name in RAILS:
         shapes.box(t.METAL1, 0, y - rail, width, y + rail)
         shapes.box(t.METAL1_PIN, 0, y - rail, width, y + rail)
         shapes.text(t.METAL1_TEXT, name, width / 2, y)

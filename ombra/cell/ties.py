@@ -1,7 +1,9 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
+from . import tap
 from . import template as t
 
 # layers above Metal3, numbered as in the kit's LVS deck
@@ -29,8 +31,6 @@ PLAIN = {t.PSD: "pSD", t.NWELL: "NWell", t.NBULAY: "nBuLay", t.BOUNDARY: "bounda
 # the tap's wells carry no text: a label names a well whether or not a tie reaches it, and
 # signoff's extraction then leaves the port on the well and the bench blind to an open tie
 WELL_LABELS = {t.NWELL_PIN, (t.NWELL[0], TEXT), t.SUBSTRATE_TEXT}
-
-WANTED = {"P+": ["VPW"], "N+": ["VNW"]}
 
 
 class TieError(RuntimeError):
@@ -141,9 +141,19 @@ def _read(path, name):
     return layout, cell
 
 
+@dataclass
+class _Net:
+    shapes: dict
+    labels: dict
+
+    @property
+    def names(self):
+        return sorted(self.labels)
+
+
 def _nets(layout, cell, layers):
-    """Each net of the cell with its Activ, the names of the labels on its metal and
-    whether it holds a Metal3 pin.
+    """Each net of the cell with its shapes on every conductor and the metals on which each
+    of its labels stands.
 
     Labels only name nets: no two pieces are joined because they carry the same text.
     """
@@ -156,32 +166,44 @@ def _nets(layout, cell, layers):
     for lower, upper in zip(order, order[1:]):
         l2n.connect(lower, upper)
 
-    labels = []
+    labels = {}
     for name in METALS:
         for datatype in (0, PIN, TEXT):
             key = (dict(STACK)[name][0], datatype)
             if layers.texts.get(key):
                 text = l2n.make_text_layer(layout.layer(*key), f"{name}.{datatype}")
                 l2n.connect(stack[name], text)
-                labels.append(text)
+                labels[name, datatype] = text
     l2n.extract_netlist()
 
-    pins = layers.region((t.METAL3[0], PIN))
     nets, attached = [], 0
     for circuit in l2n.netlist().each_circuit():
         for net in circuit.each_net():
-            texts = db.Shapes()
-            for layer in labels:
+            found = {}
+            for (metal, _), layer in labels.items():
+                texts = db.Shapes()
                 l2n.shapes_of_net(net, layer, True, texts)
-            attached += texts.size()
-            names = sorted({shape.text.string for shape in texts.each()})
-            metal3 = l2n.shapes_of_net(net, stack["Metal3"], True)
-            nets.append((l2n.shapes_of_net(net, stack["Activ"], True).merged(), names,
-                         not pins.interacting(metal3).is_empty()))
+                attached += texts.size()
+                for shape in texts.each():
+                    found.setdefault(shape.text.string, set()).add(metal)
+            shapes = {name: l2n.shapes_of_net(net, layer, True).merged()
+                      for name, layer in stack.items()}
+            nets.append(_Net(shapes, found))
     placed = sum(len(texts) for texts in layers.labels.values())
     if attached != placed:
         raise TieError(f"the extraction attached {attached} of {placed} labels to nets")
     return nets
+
+
+@dataclass
+class _Found:
+    kind: str
+    centre: object
+    activ: object
+    net: _Net
+
+    def listed(self, dbu):
+        return (self.kind, _um(self.centre.x, dbu), _um(self.centre.y, dbu), self.net.names)
 
 
 def _extract(gds, name):
@@ -191,7 +213,7 @@ def _extract(gds, name):
         raise TieError(f"{name}: " + "; ".join(layers.problems))
     nets = _nets(layout, cell, layers)
     psd, nwell = layers.region(t.PSD), layers.region(t.NWELL)
-    ties, problems = [], []
+    found, problems = [], []
     for piece in layers.region(t.ACTIV).each():
         tie = db.Region(piece)
         centre = piece.bbox().center()
@@ -203,39 +225,130 @@ def _extract(gds, name):
             problems.append(f"Activ at {_at(centre, layout.dbu)} is neither a P+ tie in pSD "
                             f"outside NWell nor an N+ tie in NWell outside pSD")
             continue
-        found = [(names, pin) for activ, names, pin in nets
-                 if not activ.interacting(tie).is_empty()]
-        if len(found) != 1:
-            problems.append(f"Activ at {_at(centre, layout.dbu)} lies on {len(found)} nets")
+        on = [net for net in nets if not net.shapes["Activ"].interacting(tie).is_empty()]
+        if len(on) != 1:
+            problems.append(f"Activ at {_at(centre, layout.dbu)} lies on {len(on)} nets")
             continue
-        names, pin = found[0]
-        ties.append((kind, _um(centre.x, layout.dbu), _um(centre.y, layout.dbu), names, pin))
+        found.append(_Found(kind, centre, tie, on[0]))
     if problems:
         raise TieError(f"{name}: " + "; ".join(problems))
-    return sorted(ties, key=lambda tie: (tie[2], tie[1]))
+    found.sort(key=lambda tie: (tie.centre.y, tie.centre.x))
+    return layout, layers, nets, found
+
+
+def _box(box, dbu):
+    left, bottom, right, top = (round(value / dbu) for value in box)
+    return db.Region(db.Box(left, bottom, right, top))
+
+
+def _covers(region, box):
+    return (box - region).is_empty()
+
+
+def _bars(layers, name):
+    """The Metal3 pin shapes that carry the text name."""
+    texts = layers.texts.get(t.METAL3_TEXT, []) + layers.texts.get(t.METAL3_PIN, [])
+    spots = db.Region()
+    for text in texts:
+        if text.string == name:
+            spots.insert(db.Box(text.position(), text.position()).enlarged(1))
+    return layers.region(t.METAL3_PIN).interacting(spots)
+
+
+def _judge_tie(tie, found, layers, dbu):
+    """Problems of one tie that the source draws."""
+    spot = f"({_um(round(tie.x / dbu), dbu)}, {_um(round(tie.y / dbu), dbu)})"
+    where = f"{tie.kind} tie at {spot}"
+    activ = _box(tie.activ, dbu)
+    mine = [piece for piece in found if _covers(piece.activ, activ)]
+    if not mine:
+        if any(not piece.activ.interacting(activ).is_empty() for piece in found):
+            drawn = activ.bbox()
+            return [f"{where} has Activ short of its drawn box {_at(drawn.p1, dbu)} to "
+                    f"{_at(drawn.p2, dbu)}"]
+        return [f"no {tie.kind} tie at {spot}: the source draws one there"]
+    piece = mine[0]
+    if piece.kind != tie.kind:
+        article = {"P+": "a", "N+": "an"}[piece.kind]
+        return [f"{where} is drawn as {article} {piece.kind} tie"]
+    net = piece.net
+    problems = []
+
+    # cuts
+    cuts = [("contact", "Cont", box) for box in tie.contacts]
+    cuts += [("Via1", "Via1", tie.via1), ("Via2", "Via2", tie.via2)]
+    for word, layer, box in cuts:
+        square = _box(box, dbu)
+        at = _at(square.bbox().center(), dbu)
+        if _covers(net.shapes[layer], square):
+            continue
+        if _covers(layers.region(dict(STACK)[layer]), square):
+            problems.append(f"{where} has its {word} at {at} on another net")
+        else:
+            problems.append(f"{where} lacks its {word} at {at}")
+
+    # the bar it must reach, named by its Metal3 pin text
+    pins = layers.region(t.METAL3_PIN).interacting(net.shapes["Metal3"])
+    bar = _box(tie.bar, dbu)
+    own = [pin for pin in _bars(layers, tie.pin).interacting(net.shapes["Metal3"]).each()
+           if _covers(db.Region(pin), bar)]
+    names = net.names
+    if pins.is_empty():
+        lower = [f"{name} on {', '.join(sorted(net.labels[name]))}" for name in names]
+        said = f"{where} reaches no Metal3 pin"
+        if lower:
+            said += f" (text {'; '.join(lower)} stands in for no cut)"
+        problems.append(said)
+    elif not own:
+        problems.append(f"{where} does not reach its {tie.pin} bar at y = "
+                        f"{_um(bar.bbox().center().y, dbu)}")
+    if names and names != [tie.pin]:
+        problems.append(f"{where} reaches {', '.join(names)}")
+    return problems
+
+
+def _judge_rail(rail, found, nets, dbu):
+    where = f"{rail.name} rail at y = {_um(round(rail.y / dbu), dbu)}"
+    box = _box(rail.box, dbu)
+    on = [net for net in nets if _covers(net.shapes["Metal1"], box)]
+    if not on:
+        return [f"{where} is not drawn across the tap"]
+    net = on[0]
+    problems = []
+    if rail.name not in net.names:
+        problems.append(f"{where} carries no {rail.name} label")
+    if net.names and net.names != [rail.name]:
+        problems.append(f"{where} carries {', '.join(net.names)}")
+    for piece in found:
+        if piece.net is net:
+            problems.append(f"{where} reaches the {piece.kind} tie at {_at(piece.centre, dbu)}")
+    return problems
 
 
 def trace(gds, name):
     """Each tie of a tap, lowest first, with the names of the labels on its net."""
-    ties = _extract(gds, name)
-    return [(kind, x, y, names) for kind, x, y, names, _ in ties]
+    layout, _, _, found = _extract(gds, name)
+    return [piece.listed(layout.dbu) for piece in found]
 
 
-def check(gds, name, wanted=None):
-    """Fail unless the net of every P+ tie carries VPW alone and that of every N+ tie VNW
-    alone."""
-    wanted = wanted or WANTED
+def check(gds, name, drawn_ties=None, drawn_rails=None):
+    """Fail unless the GDS holds every tie the tap's source draws, each with its Activ, implant,
+    contacts and cuts on its own net, reaching its own Metal3 bar and no other name, and no
+    Activ beyond them; and unless each rail carries its own label and no tie."""
+    drawn_ties = tap.ties() if drawn_ties is None else drawn_ties
+    drawn_rails = tap.rails() if drawn_rails is None else drawn_rails
+    if not drawn_ties:
+        raise TieError(f"{name}: the source draws no tie to judge the layout against")
+    layout, layers, nets, found = _extract(gds, name)
+    dbu = layout.dbu
     problems = []
-    ties = _extract(gds, name)
-    for kind, x, y, names, pin in ties:
-        if not names:
-            reached = "a Metal3 pin that carries no label" if pin else "no Metal3 pin and no label"
-            problems.append(f"{kind} tie at ({x}, {y}) reaches {reached}")
-        elif names != wanted[kind]:
-            problems.append(f"{kind} tie at ({x}, {y}) reaches {', '.join(names)}")
-    for kind in wanted:
-        if not any(tie[0] == kind for tie in ties):
-            problems.append(f"no {kind} tie")
+    for piece in found:
+        if not any(_covers(piece.activ, _box(tie.activ, dbu)) for tie in drawn_ties):
+            problems.append(f"Activ at {_at(piece.centre, dbu)} is no tie the source draws")
+    for tie in drawn_ties:
+        problems += _judge_tie(tie, found, layers, dbu)
+    for rail in drawn_rails:
+        problems += _judge_rail(rail, found, nets, dbu)
     if problems:
         raise TieError(f"{name}: " + "; ".join(problems))
-    return [(kind, x, y, names) for kind, x, y, names, _ in ties]
+    return [piece.listed(dbu) for piece in found]
