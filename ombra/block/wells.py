@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..cell import devices
+from ..cell import devices, layers
 from ..cell import template as t
 
 NBULAY_ENCLOSURE = 1.24   # nmosi.b
@@ -114,7 +114,7 @@ def _one_label_per_name(layout, cell):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         layer = (info.layer, info.datatype)
-        on_metal = layer in metals or (info.datatype == 25 and layer not in WELL_TEXTS)
+        on_metal = layer in metals or (info.datatype == layers.TEXT and layer not in WELL_TEXTS)
         for shape in list(cell.shapes(index).each()):
             if not shape.is_text():
                 continue

@@ -1,3 +1,5 @@
+from .layers import KIT
+
 SITE = "ombra_dh"
 SITE_WIDTH = 0.48
 HEIGHT = 7.56
@@ -5,27 +7,27 @@ HALF = 3.78
 PITCH = 0.42
 DBU = 0.001
 
-# layers: (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
-NWELL = (31, 0)
-NWELL_PIN = (31, 2)
-NBULAY = (32, 0)
-SUBSTRATE_TEXT = (40, 25)
-BOUNDARY = (189, 4)
+# layers, from the kit's table
+ACTIV = KIT["Activ.drawing"]
+GATPOLY = KIT["GatPoly.drawing"]
+CONT = KIT["Cont.drawing"]
+METAL1 = KIT["Metal1.drawing"]
+METAL1_PIN = KIT["Metal1.pin"]
+METAL1_TEXT = KIT["Metal1.text"]
+METAL2 = KIT["Metal2.drawing"]
+METAL2_PIN = KIT["Metal2.pin"]
+METAL2_TEXT = KIT["Metal2.text"]
+PSD = KIT["pSD.drawing"]
+VIA1 = KIT["Via1.drawing"]
+VIA2 = KIT["Via2.drawing"]
+METAL3 = KIT["Metal3.drawing"]
+METAL3_PIN = KIT["Metal3.pin"]
+METAL3_TEXT = KIT["Metal3.text"]
+NWELL = KIT["NWell.drawing"]
+NWELL_PIN = KIT["NWell.pin"]
+NBULAY = KIT["nBuLay.drawing"]
+SUBSTRATE_TEXT = KIT["Substrate.text"]
+BOUNDARY = KIT["prBoundary.boundary"]
 
 # rails
 RAIL_WIDTH = 0.28

@@ -5,32 +5,21 @@ import klayout.db as db
 
 from . import tap
 from . import template as t
-
-# layers above Metal3, numbered as in the kit's LVS deck
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
+from .layers import KIT
 
 # conductors bottom to top, each joined to the next as the kit's LVS deck connects them
-STACK = (("Activ", t.ACTIV), ("Cont", t.CONT), ("Metal1", t.METAL1), ("Via1", t.VIA1),
-         ("Metal2", t.METAL2), ("Via2", t.VIA2), ("Metal3", t.METAL3), ("Via3", VIA3),
-         ("Metal4", METAL4), ("Via4", VIA4), ("Metal5", METAL5), ("TopVia1", TOPVIA1),
-         ("TopMetal1", TOPMETAL1), ("TopVia2", TOPVIA2), ("TopMetal2", TOPMETAL2))
+CONDUCTORS = ("Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+              "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+STACK = tuple((name, KIT[f"{name}.drawing"]) for name in CONDUCTORS)
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-PIN = 2
-TEXT = 25
+LABELLED = ("drawing", "pin", "text")
 
 # layers that carry no net
 PLAIN = {t.PSD: "pSD", t.NWELL: "NWell", t.NBULAY: "nBuLay", t.BOUNDARY: "boundary"}
 
 # the tap's wells carry no text: a label names a well whether or not a tie reaches it, and
 # signoff's extraction then leaves the port on the well and the bench blind to an open tie
-WELL_LABELS = {t.NWELL_PIN, (t.NWELL[0], TEXT), t.SUBSTRATE_TEXT}
+WELL_LABELS = {KIT["NWell.pin"], KIT["NWell.text"], KIT["Substrate.text"]}
 
 
 class TieError(RuntimeError):
@@ -76,20 +65,21 @@ class _Layers:
             self.texts[key] = texts
 
         conductors = dict(STACK)
-        metals = {conductors[name][0]: name for name in METALS}
+        metals = {KIT[f"{name}.drawing"]: name for name in METALS}
+        pins = {KIT[f"{name}.{purpose}"]: name for name in METALS for purpose in ("pin", "text")}
         self.labels = {name: [] for name in METALS}
         for key in self.polygons:
             layer, datatype = key
             where = f"{layer}/{datatype}"
             polygons, texts = self.polygons[key], self.texts[key]
             if key in conductors.values():
-                if texts and layer not in metals:
+                if texts and key not in metals:
                     self.problems.append(f"text {texts[0].string} on {where}, which names no net")
-                if layer in metals:
-                    self.labels[metals[layer]] += texts
-            elif layer in metals and datatype in (PIN, TEXT):
-                name = metals[layer]
-                self._pins(key, name, self.region((layer, 0)))
+                if key in metals:
+                    self.labels[metals[key]] += texts
+            elif key in pins:
+                name = pins[key]
+                self._pins(key, name, self.region(KIT[f"{name}.drawing"]))
                 self.labels[name] += texts
             elif key in PLAIN:
                 if texts:
@@ -115,7 +105,7 @@ class _Layers:
     def _pins(self, key, name, under):
         """Shapes on a pin layer must lie on what they name; text layers hold no shapes."""
         polygons = self.polygons[key]
-        if key[1] == TEXT and not polygons.is_empty():
+        if key == KIT[f"{name}.text"] and not polygons.is_empty():
             self.problems.append(f"{key[0]}/{key[1]} is a text layer but holds shapes")
         elif not (polygons - under).is_empty():
             where = _at((polygons - under).bbox().center(), self.dbu)
@@ -168,12 +158,12 @@ def _nets(layout, cell, layers):
 
     labels = {}
     for name in METALS:
-        for datatype in (0, PIN, TEXT):
-            key = (dict(STACK)[name][0], datatype)
+        for purpose in LABELLED:
+            key = KIT[f"{name}.{purpose}"]
             if layers.texts.get(key):
-                text = l2n.make_text_layer(layout.layer(*key), f"{name}.{datatype}")
+                text = l2n.make_text_layer(layout.layer(*key), f"{name}.{purpose}")
                 l2n.connect(stack[name], text)
-                labels[name, datatype] = text
+                labels[name, purpose] = text
     l2n.extract_netlist()
 
     nets, attached = [], 0
