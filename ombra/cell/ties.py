@@ -287,7 +287,7 @@ def _judge_tie(tie, found, layers, dbu):
         lower = [f"{name} on {', '.join(sorted(net.labels[name]))}" for name in names]
         said = f"{where} reaches no Metal3 pin"
         if lower:
-            said += f" (text {'; '.join(lower)} stands in for no cut)"
+            said += f" (its net is named only by text on lower metal: {'; '.join(lower)})"
         problems.append(said)
     elif not own:
         problems.append(f"{where} does not reach its {tie.pin} bar at y = "
