@@ -53,7 +53,8 @@ def test_template_reads_the_table():
 
 
 def test_trace_reads_the_table():
-    assert [key for _, key in ties.STACK] == [layers.KIT[f"{name}.drawing"] for name, _ in ties.STACK]
+    drawn = [layers.KIT[f"{name}.drawing"] for name, _ in ties.STACK]
+    assert [key for _, key in ties.STACK] == drawn
     assert wells.WELL_TEXTS == (layers.KIT["Substrate.text"], layers.KIT["NWell.pin"])
 
 

@@ -433,7 +433,8 @@ def _extra_p_activ(layout, cell):
 
 def test_activ_the_source_does_not_draw_fails(central, tmp_path):
     path = _copy(central, tmp_path, _extra_p_activ)
-    with pytest.raises(ties.TieError, match=re.escape("Activ at (0.45, 1.35) is no tie the source draws")):
+    stray = re.escape("Activ at (0.45, 1.35) is no tie the source draws")
+    with pytest.raises(ties.TieError, match=stray):
         ties.check(path, "BIASTAP")
 
 

@@ -74,7 +74,8 @@ def read_properties(path):
             continue
         numbers = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source or "")
         if numbers is None:
-            raise LayerError(f"{path}: {name} has the source '{source}', which is no layer/datatype")
+            raise LayerError(f"{path}: {name} has the source '{source}', "
+                             f"which is no layer/datatype")
         key = (int(numbers.group(1)), int(numbers.group(2)))
         if found.get(name, key) != key:
             raise LayerError(f"{path}: {name} is given twice, as {found[name]} and {key}")
