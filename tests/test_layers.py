@@ -52,10 +52,11 @@ def test_template_reads_the_table():
         assert key is layers.KIT[name]
 
 
-def test_trace_reads_the_table():
-    drawn = [layers.KIT[f"{name}.drawing"] for name, _ in ties.STACK]
-    assert [key for _, key in ties.STACK] == drawn
-    assert wells.WELL_TEXTS == (layers.KIT["Substrate.text"], layers.KIT["NWell.pin"])
+def test_trace_and_well_check_read_the_table():
+    for name, key in ties.STACK:
+        assert key is layers.KIT[f"{name}.drawing"]
+    assert wells.WELL_TEXTS[0] is layers.KIT["Substrate.text"]
+    assert wells.WELL_TEXTS[1] is layers.KIT["NWell.pin"]
 
 
 def test_text_purpose_on_another_datatype_fails(tmp_path):
