@@ -233,12 +233,18 @@ def test_place_prints_every_mode():
     assert data["height_nm"] == data["m"] * SIZES.pitch
 
 
-def _patched_proof(tmp_path, name, *args):
+def _patched_proof(tmp_path, name, *args, fixture=False):
     root = Path(__file__).resolve().parent.parent
     shutil.copytree(root / "ombra", tmp_path / "ombra", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(root / "tests" / "cases", tmp_path / "tests" / "cases")
     patch = root / "tests" / "faults" / f"{name}.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+
+    # the fixture again from the patched copy, as 'make fixture' writes it
+    if fixture:
+        subprocess.run([sys.executable, "-m", "ombra.place.reference",
+                        "--out", "tests/cases/enumeration.json"],
+                       cwd=tmp_path, check=True, capture_output=True)
     return subprocess.run([sys.executable, "-m", "ombra.place.proof", *args], cwd=tmp_path,
                           capture_output=True, text=True)
 
@@ -268,3 +274,13 @@ def test_proof_catches_reorderings_of_the_tree_only(tmp_path):
     reordered = re.search(r"^(\d+) reordered results compared with the least over the "
                           r"reference's classes, (\d+) differ$", done.stdout, re.M)
     assert reordered and int(reordered.group(2)) > 0, done.stdout
+
+
+def test_sizes_fault_reaches_the_placer_alone(tmp_path):
+    done = _patched_proof(tmp_path, "reach_for_lds", fixture=True)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert ("the fixture was written for {'lt1': 510, 'lt2': 820, 'lds': 510, 'pitch': 420, "
+            "'reach': 340}, the placer measures {'lt1': 510, 'lt2': 820, 'lds': 340, "
+            "'pitch': 420, 'reach': 340}") in done.stderr, done.stdout + done.stderr
+    written = tmp_path / "tests" / "cases" / "enumeration.json"
+    assert written.read_text() == proof.FIXTURE.read_text()
