@@ -283,7 +283,11 @@ Proof
 
 ``python3 -m ombra.place.reference`` is a second program that shares no netlist, contact, cost,
 width or sweep code with the placer. Of the placer's package it reads only the expression
-parser, ``parse`` and the tree it returns, and the measured dimensions. It builds each
+parser, ``parse`` and the tree it returns. It reads ``ombra/place/measured.yaml`` with a
+reader of its own, not through ``ombra/place/sizes.py``, so that a fault in the placer's sizes
+shows in the proof instead of reaching both sides. A missing file, a missing dimension, a
+value that is not a length above zero in whole nanometres, or an L_T(2) not above L_T(1)
+stops it. It builds each
 netlist from the parse tree itself, the pull-down with ``&`` in series and the pull-up as
 its dual, gives each transistor its own list of diffusion nodes, and applies the contact
 rule written from the other side: a net may abut bare when it has exactly two diffusion
@@ -411,6 +415,13 @@ W orders by width alone, so no case can show a wrong track count in W. The cases
 inner_break_width (W and WH) and inner_break_area (A) are in the list because their optima
 split an inner net. ``--named`` places no function in R, so only the whole proof shows the
 third patch.
+
+A fourth deliberate test bug, tests/faults/reach_for_lds.patch, makes ``Sizes.of`` take the
+Metal1 reach for L_DS. tests/test_placement.py writes the fixture again from the patched copy,
+as ``make fixture`` does, and checks that the fixture is unchanged and that the proof stops on
+the sizes that differ. While the reference read its dimensions through ``Sizes``, the same
+copy wrote a fixture with the wrong L_DS, and the proof printed 0 differ on each of its three
+lines.
 
 Search effort
 -------------

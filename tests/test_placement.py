@@ -1,3 +1,4 @@
+import ast
 import itertools
 import json
 import re
@@ -279,8 +280,11 @@ def test_proof_catches_reorderings_of_the_tree_only(tmp_path):
 def test_sizes_fault_reaches_the_placer_alone(tmp_path):
     done = _patched_proof(tmp_path, "reach_for_lds", fixture=True)
     assert done.returncode == 1, done.stdout + done.stderr
-    assert ("the fixture was written for {'lt1': 510, 'lt2': 820, 'lds': 510, 'pitch': 420, "
-            "'reach': 340}, the placer measures {'lt1': 510, 'lt2': 820, 'lds': 340, "
-            "'pitch': 420, 'reach': 340}") in done.stderr, done.stdout + done.stderr
+    message = re.search(r"the fixture was written for (\{.*\}), the placer measures (\{.*\})$",
+                        done.stderr, re.M)
+    assert message, done.stdout + done.stderr
+    stored, held = (ast.literal_eval(part) for part in message.groups())
+    assert stored == {"lt1": 510, "lt2": 820, "lds": 510, "pitch": 420, "reach": 340}
+    assert held == {**stored, "lds": 340}
     written = tmp_path / "tests" / "cases" / "enumeration.json"
     assert written.read_text() == proof.FIXTURE.read_text()

@@ -1,5 +1,6 @@
 import itertools
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,11 +8,10 @@ from pathlib import Path
 import pytest
 
 from ombra.place import network, reference
-from ombra.place.sizes import Sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "cases" / "enumeration.json"
-MEASURED = Sizes.measured()
+MEASURED = reference.read_dimensions()
 
 
 def units(row):
@@ -68,12 +68,12 @@ def test_gap_of_exactly_reach_crosses():
     p_row = [(p["a"], False), (p["x"], True)]
     n_row = [(n["a"], True), (n["x"], False)]
 
-    at_reach = Sizes.of(0.51, 0.82, 0.34, 0.42, 0.34)
+    at_reach = reference.Dimensions(510, 820, 340, 420, 340)
     _, p_contacts, n_contacts = reference.layout(netlist, p_row, n_row, at_reach)
     assert reference.segments(p_contacts + n_contacts) == {"x": (0, 510), "Y": (850, 1020)}
     assert reference.geometry(netlist, p_row, n_row, at_reach) == (1360, 2)
 
-    beyond = Sizes.of(0.51, 0.82, 0.345, 0.42, 0.34)
+    beyond = reference.Dimensions(510, 820, 345, 420, 340)
     _, p_contacts, n_contacts = reference.layout(netlist, p_row, n_row, beyond)
     assert reference.segments(p_contacts + n_contacts) == {"x": (0, 510), "Y": (855, 1020)}
     assert reference.geometry(netlist, p_row, n_row, beyond) == (1365, 1)
@@ -287,4 +287,94 @@ def test_writer_fails_on_bad_cases(tmp_path, text):
                           "--cases", str(cases)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "placement.yaml" in run.stderr
+    assert not out.exists()
+
+
+# dimensions
+
+MEASURED_TEXT = "L_T(1): 0.51\nL_T(2): 0.82\nL_T(3): 1.13\nL_DS: 0.51\npitch: 0.42\nreach: 0.34\n"
+
+
+def _dimensions(tmp_path, text):
+    path = tmp_path / "measured.yaml"
+    path.write_text(text)
+    return reference.read_dimensions(path)
+
+
+def _with(key, value):
+    return re.sub(rf"^{re.escape(key)}: .*$", f"{key}: {value}", MEASURED_TEXT, flags=re.M)
+
+
+def test_reference_reads_no_placer_module():
+    done = subprocess.run([sys.executable, "-c", "import sys, ombra.place.reference; "
+                           "print(sorted(m for m in sys.modules if m.startswith('ombra')))"],
+                          cwd=ROOT, capture_output=True, text=True, check=True)
+    assert done.stdout.split() == ["['ombra',", "'ombra.place',", "'ombra.place.network',",
+                                   "'ombra.place.reference']"]
+
+
+def test_dimensions_in_nanometres(tmp_path):
+    assert _dimensions(tmp_path, MEASURED_TEXT) == reference.Dimensions(510, 820, 510, 420, 340)
+
+
+def test_missing_dimensions_file_fails(tmp_path):
+    with pytest.raises(reference.DimensionError, match="measured.yaml is missing"):
+        reference.read_dimensions(tmp_path / "measured.yaml")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("L_T(1): [0.51\n", "not valid YAML"),
+    ("", "needs a mapping"),
+    ("- 0.51\n- 0.82\n", "needs a mapping"),
+])
+def test_garbled_dimensions_file_fails(tmp_path, text, words):
+    with pytest.raises(reference.DimensionError, match=words):
+        _dimensions(tmp_path, text)
+
+
+@pytest.mark.parametrize("key", list(reference.DIMENSIONS))
+def test_missing_dimension_fails(tmp_path, key):
+    text = re.sub(rf"^{re.escape(key)}: .*\n", "", MEASURED_TEXT, flags=re.M)
+    with pytest.raises(reference.DimensionError, match=re.escape(f"{key} missing")):
+        _dimensions(tmp_path, text)
+
+
+@pytest.mark.parametrize("value", ["'0.51'", "0.51 um", "[0.51]", "true", "null", ".nan", ".inf",
+                                   "-0.51", "0"])
+@pytest.mark.parametrize("key", list(reference.DIMENSIONS))
+def test_garbled_dimension_fails(tmp_path, key, value):
+    with pytest.raises(reference.DimensionError, match=re.escape(f"{key} must be a length")):
+        _dimensions(tmp_path, _with(key, value))
+
+
+@pytest.mark.parametrize("value, nanometres", [("0.001", 1), ("0.511", 511), ("0.5105", None)])
+def test_dimension_in_whole_nanometres(tmp_path, value, nanometres):
+    text = _with("reach", value)
+    if nanometres is None:
+        with pytest.raises(reference.DimensionError, match="not a whole number of nm"):
+            _dimensions(tmp_path, text)
+    else:
+        assert _dimensions(tmp_path, text).reach == nanometres
+
+
+@pytest.mark.parametrize("value, passes", [("0.51", False), ("0.511", True)])
+def test_lt2_just_past_lt1(tmp_path, value, passes):
+    text = _with("L_T(2)", value)
+    if passes:
+        assert _dimensions(tmp_path, text).lt2 == 511
+    else:
+        with pytest.raises(reference.DimensionError, match=re.escape("L_T(2) must exceed L_T(1)")):
+            _dimensions(tmp_path, text)
+
+
+@pytest.mark.parametrize("text", [None, "L_T(1): 0.51\nL_T(2): 0.82\n"])
+def test_writer_fails_on_bad_dimensions(tmp_path, text):
+    measured = tmp_path / "measured.yaml"
+    if text is not None:
+        measured.write_text(text)
+    out = tmp_path / "enumeration.json"
+    run = subprocess.run([sys.executable, "-m", "ombra.place.reference", "--out", str(out),
+                          "--measured", str(measured)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "measured.yaml" in run.stderr
     assert not out.exists()

@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import json
+import math
 import re
 import sys
 import time
@@ -11,9 +12,10 @@ from pathlib import Path
 import yaml
 
 from .network import ExpressionError, Literal, Series, parse
-from .sizes import SizeError, Sizes
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "placement.yaml"
+MEASURED = Path(__file__).resolve().with_name("measured.yaml")
+DIMENSIONS = {"L_T(1)": "lt1", "L_T(2)": "lt2", "L_DS": "lds", "pitch": "pitch", "reach": "reach"}
 MODES = ("W", "WH", "A")
 STYLES = ("relaxed", "tgm")
 CASE_KEYS = {"name", "stages", "fingers"}
@@ -27,7 +29,52 @@ class CaseError(ValueError):
     pass
 
 
-# netlists, written apart from ombra/network.py; only the parser is shared
+class DimensionError(ValueError):
+    pass
+
+
+# dimensions, read apart from ombra/place/sizes.py
+
+@dataclass(frozen=True)
+class Dimensions:
+    """Row dimensions in whole nanometres: L_T(1), L_T(2), L_DS, track pitch and reach."""
+    lt1: int
+    lt2: int
+    lds: int
+    pitch: int
+    reach: int
+
+
+def read_dimensions(path=MEASURED):
+    path = Path(path)
+    if not path.is_file():
+        raise DimensionError(f"{path} is missing; write it with 'ombra measure --write'")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DimensionError(f"{path}: not valid YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise DimensionError(f"{path}: needs a mapping of dimensions")
+    missing = [key for key in DIMENSIONS if key not in data]
+    if missing:
+        raise DimensionError(f"{path}: {', '.join(missing)} missing")
+
+    lengths = {}
+    for key, name in DIMENSIONS.items():
+        value = data[key]
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value <= 0):
+            raise DimensionError(f"{path}: {key} must be a length above 0 in um, not {value!r}")
+        nanometres = round(value * 1000)
+        if abs(value * 1000 - nanometres) > 1e-6:
+            raise DimensionError(f"{path}: {key} = {value} um is not a whole number of nm")
+        lengths[name] = nanometres
+    if lengths["lt2"] <= lengths["lt1"]:
+        raise DimensionError(f"{path}: L_T(2) must exceed L_T(1)")
+    return Dimensions(**lengths)
+
+
+# netlists, written apart from ombra/place/network.py; only the parser is shared
 
 def tree_of(node):
     """Own form of a parse tree: an input name, or (operator, children) with '&' or '|'."""
@@ -571,13 +618,14 @@ def main(argv=None):
         description="write the reference enumeration of transistor placements")
     parser.add_argument("--out", required=True, help="JSON file to write")
     parser.add_argument("--cases", default=str(CASES), help="placement cases (YAML)")
+    parser.add_argument("--measured", default=str(MEASURED), help="row dimensions (YAML)")
     args = parser.parse_args(argv)
 
     # inputs before the long run
     try:
         cases = read_cases(args.cases)
-        sizes = Sizes.measured()
-    except (CaseError, SizeError) as error:
+        sizes = read_dimensions(args.measured)
+    except (CaseError, DimensionError) as error:
         print(f"ombra.place.reference: {error}", file=sys.stderr)
         return 2
 
