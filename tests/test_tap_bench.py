@@ -2,163 +2,163 @@ import math
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
 from conftest import ROOT
 
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+DECK = ROOT / "benches" / "tap.sp"
 FIGURES = ("vpw_charge_fc", "vnw_charge_fc")
-ROWS = ("tap_vpw_charge", "tap_vnw_charge")
+STEP_V = 0.3
 
 
-class ReportError(ValueError):
+class BenchError(RuntimeError):
     pass
 
 
-def readings(text):
-    """Figures at each corner and signoff's word on each row, from `signoff sim`'s report of the tap bench."""
+def figures_of(text):
+    """The tap deck's figures, from what ngspice printed."""
+    printed = dict(re.findall(r"^(\w+) = (.*)$", text, re.M))
     figures = {}
-    for corner, line in re.findall(r"^tap (\S+): (.*)$", text, re.M):
-        values = {}
-        for pair in line.split(", "):
-            name, _, value = pair.partition("=")
-            try:
-                values[name] = float(value)
-            except ValueError:
-                values[name] = math.nan
-            if not math.isfinite(values[name]):
-                raise ReportError(f"unreadable figure '{pair}' at {corner}")
-        figures[corner] = values
-    for corner in CORNERS:
-        if corner not in figures:
-            raise ReportError(f"no run of the tap bench at {corner}")
-        missing = [name for name in FIGURES if name not in figures[corner]]
-        if missing:
-            raise ReportError(f"no {', '.join(missing)} at {corner}")
+    for name in FIGURES:
+        if name not in printed:
+            raise BenchError(f"the deck printed no {name}")
+        try:
+            figures[name] = float(printed[name])
+        except ValueError:
+            figures[name] = math.nan
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"unreadable figure '{name} = {printed[name]}'")
+    return figures
 
-    rows = dict(re.findall(r"^row (\w+), ([\w ]+):", text, re.M))
-    missing = [name for name in ROWS if name not in rows]
-    if missing:
-        raise ReportError(f"no verdict on {', '.join(missing)}")
-    return figures, rows
+
+def run_deck(netlist, folder, vdd=1.2):
+    """benches/tap.sp in ngspice on one netlist of BIASTAP, fed as signoff feeds it."""
+    title, _, body = DECK.read_text().partition("\n")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tap.sp").write_text(f"{title}\n.param vdd={vdd}\n.include \"{netlist}\"\n{body}")
+    done = subprocess.run(["ngspice", "-b", "tap.sp"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed on the tap deck: {(done.stdout + done.stderr)[-300:]}")
+    return figures_of(done.stdout)
+
+
+def capacitors(to_vpw_ff, to_vnw_ff, between_ff):
+    return "\n".join([
+        "* BIASTAP as three capacitors, written by tests/test_tap_bench.py",
+        ".subckt BIASTAP VDD VSS VNW VPW",
+        f"c1 VPW VSS {to_vpw_ff}f",
+        f"c2 VNW VDD {to_vnw_ff}f",
+        f"c3 VPW VNW {between_ff}f",
+        ".ends BIASTAP",
+        ""])
+
+
+def port_capacitance(netlist, port):
+    """Sum of the capacitors on one port of an extracted netlist, in F."""
+    total = 0.0
+    found = 0
+    for ends, value in re.findall(r"^C\S* (\S+ \S+) (\S+)$", netlist.read_text(), re.M):
+        if port in ends.split():
+            total += float(value)
+            found += 1
+    if not found:
+        raise BenchError(f"{netlist}: no capacitor on {port}")
+    return total
 
 
 @pytest.fixture(scope="module")
-def tools():
-    missing = [name for name in ("signoff", "magic", "ngspice") if not shutil.which(name)]
-    if missing:
-        pytest.fail(f"the tap bench runs in signoff, Magic and ngspice; not on PATH: {', '.join(missing)}")
+def ngspice():
+    if not shutil.which("ngspice"):
+        pytest.fail("the tap deck runs in ngspice, which is not on PATH")
 
 
-def drc_of_the_tap(text):
-    """signoff's drc items for BIASTAP, from the report of `signoff run --only drc -v`."""
-    section = re.search(r"^(?:PASS|FAIL|ERROR)\s+drc .*?(?=^\S|\Z)", text, re.M | re.S)
-    if not section:
-        raise ReportError("no drc section in signoff's report")
-    items = re.findall(r"^\s+(pass|fail|error) BIASTAP(\S*): (.*)$", section.group(0), re.M)
-    if not items:
-        raise ReportError("no drc item for BIASTAP in signoff's report")
-    return items
+@pytest.fixture(scope="module")
+def extracted_tap(central, ngspice):
+    """BIASTAP built in the central copy and extracted by signoff."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff, which extracts the tap, is not on PATH")
+    root, _ = central
+    if not (root / "signoff").exists():
+        shutil.copytree(ROOT / "signoff", root / "signoff")
+    shutil.copy(root / "build" / "cdl" / "BIASTAP.cdl", root / "cells")
+    target = root / "build" / "tap_bench"
+    done = subprocess.run(["signoff", "extract", "signoff/ombra.toml", "BIASTAP", "--to",
+                           str(target / "extracted"), "--out", str(target / "extract")],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-400:] + done.stderr[-400:]
+    return target / "extracted" / "BIASTAP.spice"
 
 
-def build_tap(folder, patch=None):
-    """BIASTAP built in a copy of the project, with a test-bug patch if named."""
-    for name in ("ombra", "signoff", "benches", "cells", "lef", "lib"):
-        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / f"{patch}.patch")],
-                       cwd=folder, check=True)
-    subprocess.run([sys.executable, "-m", "ombra", "cell", "BIASTAP"], cwd=folder, check=True,
-                   capture_output=True)
+# the deck on capacitors of known value
+
+@pytest.mark.parametrize("to_vpw_ff, to_vnw_ff", [(1.0, 0.5), (0.5, 1.0)])
+def test_deck_reads_the_charge_of_each_port(ngspice, tmp_path, to_vpw_ff, to_vnw_ff):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(capacitors(to_vpw_ff, to_vnw_ff, 0.2))
+    figures = run_deck(netlist, tmp_path / "run")
+    assert figures["vpw_charge_fc"] == pytest.approx(STEP_V * (to_vpw_ff + 0.2), rel=1e-3)
+    assert figures["vnw_charge_fc"] == pytest.approx(STEP_V * (to_vnw_ff + 0.2), rel=1e-3)
 
 
-def run_bench(folder, patch=None):
-    build_tap(folder, patch)
-    done = subprocess.run(["signoff", "sim", "signoff/ombra.toml", "tap"], cwd=folder,
-                          capture_output=True, text=True)
-    figures, rows = readings(done.stdout)
-    print(f"tap bench{' with ' + patch if patch else ''}: {figures[CORNERS[0]]}; {rows}")
-    return figures, rows
+def test_deck_steps_vnw_from_each_supply(ngspice, tmp_path):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(capacitors(1.0, 0.5, 0.2))
+    for vdd in (1.08, 1.2):
+        figures = run_deck(netlist, tmp_path / f"run_{vdd}", vdd)
+        assert figures["vnw_charge_fc"] == pytest.approx(STEP_V * 0.7, rel=1e-3)
 
 
-def test_bench_sees_both_wells_tied(tools, tmp_path):
-    figures, rows = run_bench(tmp_path)
-    assert rows == {"tap_vpw_charge": "met", "tap_vnw_charge": "met"}, figures
+# the deck on the extracted tap
+
+def test_deck_on_the_extracted_tap(extracted_tap, tmp_path):
+    figures = run_deck(extracted_tap, tmp_path)
+    print(f"tap deck on {extracted_tap}: {figures}")
+    for name, port in zip(FIGURES, ("VPW", "VNW")):
+        expected = STEP_V * port_capacitance(extracted_tap, port) * 1e15
+        assert figures[name] == pytest.approx(expected, rel=1e-3), name
 
 
-def test_bench_sees_an_untied_p_well(tools, tmp_path):
-    figures, rows = run_bench(tmp_path, "tap_vpw_untied")
-    assert rows == {"tap_vpw_charge": "missed", "tap_vnw_charge": "met"}, figures
+# missing and garbled inputs
+
+def test_missing_netlist_fails(ngspice, tmp_path):
+    with pytest.raises(BenchError, match="Could not find include file"):
+        run_deck(tmp_path / "BIASTAP.spice", tmp_path / "run")
 
 
-def test_bench_sees_an_untied_nwell(tools, tmp_path):
-    figures, rows = run_bench(tmp_path, "tap_vnw_untied")
-    assert rows == {"tap_vpw_charge": "met", "tap_vnw_charge": "missed"}, figures
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:text.index("c3 ")],
+    lambda text: text.replace("c1 VPW VSS 1.0f", "c1 VPW VSS one"),
+], ids=["truncated", "word for a value"])
+def test_garbled_netlist_fails(ngspice, tmp_path, garble):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(garble(capacitors(1.0, 0.5, 0.2)))
+    with pytest.raises(BenchError, match="ngspice failed"):
+        run_deck(netlist, tmp_path / "run")
 
 
-@pytest.mark.xfail(strict=True, reason="miss: with the lower Via2 open the upper P+ tie still ties the "
-                   "p-well to VPW, so the bench reads the same charge; ombra ties catches this fault")
-def test_bench_sees_the_open_vpw_via(tools, tmp_path):
-    figures, rows = run_bench(tmp_path, "tap_open_vpw_via")
-    assert rows["tap_vpw_charge"] == "missed", figures
-
-
-def test_pwell_to_vss_patch_leaves_the_tap_drc_clean(tools, tmp_path):
-    build_tap(tmp_path, "tap_pwell_to_vss")
-    done = subprocess.run(["signoff", "run", "signoff/ombra.toml", "--only", "drc", "-v"], cwd=tmp_path,
-                          capture_output=True, text=True)
-    assert drc_of_the_tap(done.stdout) == [("pass", "", "no violation")]
-
-
-REPORT = """tap typ_1p20V_25C: vpw_charge_fc=0.24146, vnw_charge_fc=0.13477
-tap slow_1p08V_125C: vpw_charge_fc=0.24146, vnw_charge_fc=0.13477
-row tap_vpw_charge, met: 0.24146 fC (at least 0.15) at typ_1p20V_25C
-row tap_vnw_charge, missed: 0.13477 fC (at least 0.2) at typ_1p20V_25C
-"""
-
-
-def test_report_is_read():
-    figures, rows = readings(REPORT)
-    assert figures["slow_1p08V_125C"]["vnw_charge_fc"] == pytest.approx(0.13477)
-    assert rows == {"tap_vpw_charge": "met", "tap_vnw_charge": "missed"}
-
-
-@pytest.mark.parametrize("text, words", [
-    ("", "no run of the tap bench at typ_1p20V_25C"),
-    ("Error: the bench failed\n", "no run of the tap bench"),
-    (REPORT.replace("0.24146, vnw", "nan0.2, vnw", 1), "unreadable figure 'vpw_charge_fc=nan0.2'"),
-    (REPORT.replace("vpw_charge_fc=0.24146, ", "vpw_charge_fc 0.24146, ", 1), "unreadable figure"),
-    (REPORT.replace("0.24146, vnw", "nan, vnw", 1), "unreadable figure 'vpw_charge_fc=nan'"),
-    (REPORT.partition("tap slow")[0], "no run of the tap bench at slow_1p08V_125C"),
-    (REPORT.replace("vnw_charge_fc=0.13477\ntap slow", "vnw_current_pa=0\ntap slow"), "no vnw_charge_fc at typ"),
-    (REPORT.replace("row tap_vnw_charge", "tap_vnw_charge"), "no verdict on tap_vnw_charge"),
-])
-def test_missing_or_garbled_report_fails(text, words):
-    with pytest.raises(ReportError, match=re.escape(words)):
-        readings(text)
-
-
-DRC = """signoff 1.6c: ombra (cells, ihp-sg13g2); logs in build/signoff/ombra
-FAIL  drc          1 of 2 items passed, 12 s
-        pass INV_X1: no violation
-        fail BIASTAP/M2.c1: KLayout: 6 of 'Min. Metal2 endcap enclosure of Via1' at (0.72, 0.465)
-        note: antenna rules are not run
-SIGNOFF FAIL ombra (not signed off): 0 passed; failed: drc
-"""
-
-
-def test_drc_report_is_read():
-    assert drc_of_the_tap(DRC) == [("fail", "/M2.c1", "KLayout: 6 of 'Min. Metal2 endcap enclosure of Via1' at (0.72, 0.465)")]
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="miss: ngspice ignores a capacitor line with no value, with a warning alone, "
+                   "and takes one with a second number without a word; the deck then prints 0.06 or "
+                   "6e14 fC on VPW and exits 0")
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("c1 VPW VSS 1.0f", "c1 VPW VSS"),
+    lambda text: text.replace("c1 VPW VSS 1.0f", "c1 VPW VSS 1.0f 2"),
+], ids=["no value", "second number"])
+def test_capacitor_line_without_one_value_fails(ngspice, tmp_path, garble):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(garble(capacitors(1.0, 0.5, 0.2)))
+    with pytest.raises(BenchError):
+        run_deck(netlist, tmp_path / "run")
 
 
 @pytest.mark.parametrize("text, words", [
-    ("", "no drc section"),
-    (DRC.replace("FAIL  drc", "FAIL  lvs"), "no drc section"),
-    (DRC.replace("fail BIASTAP/M2.c1", "fail NAND2_X1/M2.c1"), "no drc item for BIASTAP"),
-    (DRC.replace("        fail BIASTAP", "FAIL  routed\n        fail BIASTAP"), "no drc item for BIASTAP"),
+    ("", "printed no vpw_charge_fc"),
+    ("vpw_charge_fc = 0.24\n", "printed no vnw_charge_fc"),
+    ("vpw_charge_fc = 0.24\nvnw_charge_fc = nan\n", "unreadable figure 'vnw_charge_fc = nan'"),
+    ("vpw_charge_fc = $&vpw_fc\nvnw_charge_fc = 0.13\n", "unreadable figure 'vpw_charge_fc = $&vpw_fc'"),
+    ("vpw_charge_fc = 0.24 fC\nvnw_charge_fc = 0.13\n", "unreadable figure"),
 ])
-def test_missing_or_garbled_drc_report_fails(text, words):
-    with pytest.raises(ReportError, match=words):
-        drc_of_the_tap(text)
+def test_missing_or_garbled_figure_fails(text, words):
+    with pytest.raises(BenchError, match=re.escape(words)):
+        figures_of(text)
