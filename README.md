@@ -15,7 +15,19 @@ Each target installs the dependencies that `pyproject.toml` lists into the Pytho
 
 The placer is run on its own with `ombra place --expr '!(a1&a2 | b)' --mode WH`, which prints the P and N rows in the order it chose, their diffusion breaks, the number m of Metal1 tracks, the width, height and area, and the optima of the modes W, WH and A; `--reorder` places every netlist of the function, and `--json` prints the same as JSON. `make proof` compares the placer with the reference enumeration committed in `tests/cases/enumeration.json`, and `make fixture` writes that file again.
 
-One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/place/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` extracts the nets of the built tap with KLayout's LayoutToNetlist, from Activ through every contact, via and metal up to TopMetal2, names each net by the labels on its metal's drawing, pin and text layers, joins no nets by label, and fails unless the net of every P+ tie carries VPW alone and that of every N+ tie VNW alone; it also fails on a missing kind of tie, on any text on a well (the tap's wells take their names through the ties alone, so that an untied well stays unnamed), and on any layer, shape or label it cannot place. `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell. signoff's tap bench, `benches/tap.sp`, steps VPW from 0 to −0.3 V and then VNW from VDD to VDD + 0.3 V on the extracted BIASTAP and prints the charge drawn through each port; a well tied to its port draws it, the bars alone about a third, and the rows tap_vpw_charge and tap_vnw_charge in `signoff/ombra.toml` set the least charge. The bench sees a well with no tie but not one open tie of two, since Magic extracts both p-well bands of the lone tap as one node (the nBuLay runs 1.24 um past the cell edges and the NWell band only 0.72 um, so the p-well closes around its ends); `ombra ties` catches that case. `ombra wells GDS [--top NAME]` checks the isolated p-well of a tile or block: every N+ Activ of a transistor lies in nBuLay and outside NWell, every isolated p-well Activ lies inside a closed NWell-over-nBuLay ring that meets nmosi.b, c and d, and in Magic's flat extraction, in which only the top cell's labels on metal name nets, one label to a name, every NMOS body lies on the node of the top-level VPW pin, so that each has a drawn path through its tie, vias and straps to that pin. CI runs it on the block.
+One cell is built with `ombra cell NAME [--mode W|WH|A]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and prints its width in sites, its area, its ratio to the kit's cell of the same function and the free Metal1 tracks counted on the drawn layout. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/place/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` extracts the nets of the built tap with KLayout's LayoutToNetlist, from Activ through every contact, via and metal up to TopMetal2, names each net by the labels on its metal's drawing, pin and text layers, joins no nets by label, and fails unless the net of every P+ tie carries VPW alone and that of every N+ tie VNW alone; it also fails on a missing kind of tie, on any text on a well (the tap's wells take their names through the ties alone, so that an untied well stays unnamed), and on any layer, shape or label it cannot place. `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell. signoff's tap bench, `benches/tap.sp`, steps VPW from 0 to −0.3 V and then VNW from VDD to VDD + 0.3 V on the extracted BIASTAP and prints the charge drawn through each port.
+
+signoff extracts the tap as capacitors alone, with no well junction, so the charge is mostly that of the bars' own metal and is the same at both corners. The rows tap_vpw_charge and tap_vnw_charge in `signoff/ombra.toml` set the least charge between the figures below, which `signoff sim signoff/ombra.toml tap` printed on the tap as built at f647a93 and on copies of its GDS with the named cuts removed by klayout.db. The VPW row separates a tied p-well from one untied at its contacts, Via1 or Via2, and the VNW row a tied NWell from one untied at Via1 or Via2. An NWell untied at its contacts reads within the spread of tied NWells, and one open tie of two reads as much as a tied well or more; `ombra ties` catches both.
+
+| tap | VPW charge, fC | VNW charge, fC |
+|---|---|---|
+| as drawn | 0.2415 | 0.1348 |
+| every P+ tie open at its contacts, Via1, Via2 | 0.2189, 0.1076, 0.0696 | 0.1330, 0.1317, 0.1307 |
+| every N+ tie open at its contacts, Via1, Via2 | 0.2405, 0.2370, 0.2347 | 0.1337, 0.0817, 0.0479 |
+| one P+ tie of two open at any of these levels | 0.2428 to 0.2449 | 0.1346 to 0.1348 |
+| one N+ tie of two open at any of these levels | 0.2414 to 0.2415 | 0.1366 to 0.1399 |
+
+`ombra wells GDS [--top NAME]` checks the isolated p-well of a tile or block: every N+ Activ of a transistor lies in nBuLay and outside NWell, every isolated p-well Activ lies inside a closed NWell-over-nBuLay ring that meets nmosi.b, c and d, and in Magic's flat extraction, in which only the top cell's labels on metal name nets, one label to a name, every NMOS body lies on the node of the top-level VPW pin, so that each has a drawn path through its tie, vias and straps to that pin. CI runs it on the block.
 
 `make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`), routes the block (`make block`), checks its wells (`make wells`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
