@@ -132,8 +132,8 @@ def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None):
 
 
 def _tables(cells, stored, points):
-    return {(cell.name, arc.pin, edge, point): _table_values(stored[cell.name], arc.pin, edge, point)
-            for cell in cells for arc in cell.arcs for edge in ("rise", "fall") for point in points}
+    return {(cell.name, arc.pin, edge, point):
+            _table_values(stored[cell.name], arc.pin, edge, point) for cell in cells for arc in cell.arcs for edge in ("rise", "fall") for point in points}
 
 
 def check(root=".", corner_names=None, workers=None, study=False, shares=None):
@@ -156,19 +156,20 @@ def check(root=".", corner_names=None, workers=None, study=False, shares=None):
         if shares:
             for share in shares:
                 scale = char.STEPS_AN_EDGE / share
-                found[corner.name, f"{share:g} steps an edge against {2 * share:g}"] = compare(
+                label = f"{share:g} steps an edge against {2 * share:g}"
+                found[corner.name, label, False] = compare(
                     run_points(worker, cells, corner, stored, points, scale),
                     run_points(worker, cells, corner, stored, points, scale / 2))
             continue
 
-        found[corner.name, "the built tables against half the step"] = compare(
+        found[corner.name, "the built tables against half the step", False] = compare(
             _tables(cells, stored, points), run_points(worker, cells, corner, stored, points, 0.5))
         if study:
             reference = [cell for cell in cells if cell.name == REFERENCE_CELL]
             fine = run_points(worker, reference, corner, stored, REFERENCE_POINTS,
                               fixed=REFERENCE_STEP)
             found[corner.name, f"the built tables against a fixed step of "
-                  f"{REFERENCE_STEP * 1e12:g} ps"] = compare(
+                  f"{REFERENCE_STEP * 1e12:g} ps", True] = compare(
                 _tables(reference, stored, REFERENCE_POINTS), fine)
     return found, worker
 
@@ -203,15 +204,19 @@ def main(argv=None):
         return 1
 
     failed = 0
-    for (corner, against), rows in found.items():
+    for (corner, against, every), rows in found.items():
         bad = breaches(rows)
         failed += len(bad)
-        print(f"{corner}: {against}, {len(rows)} figures, {len(bad)} past "
-              f"their limit; largest share of a limit {max(abs(r[2] - r[3]) / r[4] for r in rows):.2f}")
+        share = max(abs(row[2] - row[3]) / row[4] for row in rows)
+        print(f"{corner}: {against}, {len(rows)} figures, {len(bad)} past their limit; largest "
+              f"share of a limit {share:.2f}")
         for figure in ("delay", "transition", "energy"):
             print(f"  largest {_describe(worst([r for r in rows if r[1] == figure]))}")
         for row in bad:
             print(f"  past the limit: {_describe(row)}")
+        if every:
+            for row in rows:
+                print(f"  {_describe(row)}")
     points, transients = sum(worker.points.values()), sum(worker.transients.values())
     print(f"{points} points to the step rule in {transients} transients, "
           f"{sum(worker.seconds.values()):.1f} core-seconds of ngspice")
