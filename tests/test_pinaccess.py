@@ -43,6 +43,14 @@ def test_wired_but_open_net_reaches_no_pin():
     assert pinaccess.share(pins, shapes, []) == (1, 3)
 
 
+def test_open_net_of_unjoined_stubs_reaches_no_pin():
+    # each of the three pins of net s carries its own Metal1 stub, and nothing joins the stubs
+    pins, shapes = pinaccess.read_table(CASES / "pin_access_stubs.csv")
+    unreached, violated = pinaccess.access(pins, shapes, [])
+    assert unreached == [("u1", "Y"), ("u2", "A"), ("u3", "A")]
+    assert pinaccess.share(pins, shapes, []) == (0, 3)
+
+
 def test_one_violation_on_one_pin():
     # the marker lies on u3/A, inside the bounding box of u2/Y's L but on none of its shapes
     pins, shapes = pinaccess.read_table(CASES / "pin_access_pins.csv")
@@ -120,6 +128,19 @@ def test_missing_or_garbled_pin_table_fails(tmp_path, text, words):
         path.write_text(text)
     with pytest.raises(pinaccess.PinAccessError, match=words):
         pinaccess.read_table(path)
+
+
+@pytest.mark.parametrize("value", ["inf", "-inf", "nan", "1e3"])
+def test_coordinate_out_of_the_table_format_fails(tmp_path, capsys, value):
+    path = tmp_path / "pins.csv"
+    path.write_text(HEADER + f"pin,u1,A,a,Metal1,1.000,1.000,{value},2.000\n"
+                    + "wire,,,a,Metal1,0.500,1.400,1.100,1.600\n")
+    with pytest.raises(pinaccess.PinAccessError, match="unreadable row"):
+        pinaccess.read_table(path)
+    code = pinaccess.main(["table", "--block", "ombra", str(path), str(CASES / "pin_access_one.rpt"),
+                           str(tmp_path / "5_2_route.log")])
+    assert code == 1
+    assert "unreadable row" in capsys.readouterr().err
 
 
 # the lines of the detailed router's log that are read, with a run's figures and a last count of 2
