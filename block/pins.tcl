@@ -1,5 +1,6 @@
-# every shape of every signal pin of every placed cell, and every wire and via shape of the
-# signal nets, with its layer and box in um; ombra/block/pinaccess.py decides which pins are reached
+# every shape of every signal pin of every placed cell and of every signal port of the block, and
+# every wire and via shape of the signal nets, with its layer and box in um;
+# ombra/block/pinaccess.py decides which pins their net's wiring reaches
 read_db $::env(ODB)
 set block [ord::get_db_block]
 set scale [expr { double([$block getDbUnitsPerMicron]) }]
@@ -31,6 +32,27 @@ foreach inst [$block getInsts] {
     }
     incr pins
   }
+}
+
+# port shapes
+set ports 0
+foreach bterm [$block getBTerms] {
+  set net [$bterm getNet]
+  if { $net == "NULL" || [$net getSigType] != "SIGNAL" } {
+    continue
+  }
+  set boxes 0
+  foreach bpin [$bterm getBPins] {
+    foreach box [$bpin getBoxes] {
+      row port "" [$bterm getName] [$net getName] [[$box getTechLayer] getName] \
+        [$box xMin] [$box yMin] [$box xMax] [$box yMax]
+      incr boxes
+    }
+  }
+  if { $boxes == 0 } {
+    utl::error ORD 9003 "port [$bterm getName] has no pin shape"
+  }
+  incr ports
 }
 
 # wire and via shapes; a via's boxes are given on each of its layers, placed at its origin
@@ -66,5 +88,5 @@ foreach net [$block getNets] {
   }
 }
 close $out
-puts "pin table: $pins signal pins, $shapes wire and via shapes"
+puts "pin table: $pins signal pins, $ports signal ports, $shapes wire and via shapes"
 exit

@@ -13,9 +13,15 @@ Counting
 --------
 
 ``make pin-access`` runs ``block/pins.tcl`` on the 6_final.odb of each block. It writes
-every shape of every signal pin of every placed cell, and every wire and via shape of the
-signal nets, each with its layer and box; a via gives its boxes on its lower metal, its cut
-and its upper metal. ``python3 -m ombra.block.pinaccess table`` then counts, for each block:
+every shape of every signal pin of every placed cell, every shape of every signal port of the
+block, and every wire and via shape of the signal nets, each with its layer and box in um; a
+via gives its boxes on its lower metal, its cut and its upper metal. ``python3 -m
+ombra.block.pinaccess table`` then joins the shapes of each net. Two shapes of one net join
+where they overlap with a positive area, either on one layer or on a cut layer and the metal
+directly below or above it in the stack (Via1 between Metal1 and Metal2, and so on up to
+TopVia2 between TopMetal1 and TopMetal2); the shapes of one pin or one port count as joined.
+A net is joined when its wire and via shapes join all of its pins and ports into one piece.
+For each block the table counts:
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +29,10 @@ and its upper metal. ``python3 -m ombra.block.pinaccess table`` then counts, for
    * - figure
      - rule
    * - reached
-     - a wire or via shape of the pin's own net overlaps one of the pin's shapes, on the
-       same layer and with a positive area; a wire that abuts the pin, crosses it on
-       another layer or belongs to another net does not reach it
+     - a pin of a joined net; in a net left open no pin is reached, and neither is a pin that
+       is the only pin or port of its net, since nothing is joined to it. A wire that abuts
+       a pin, crosses it on another layer with no cut between them or belongs to another net
+       does not join it
    * - violated
      - a reached pin on one of whose shapes a marker of the router's final report lies,
        on the pin's layer or on the cut layer above or below it; touching counts
@@ -36,18 +43,25 @@ and its upper metal. ``python3 -m ombra.block.pinaccess table`` then counts, for
    * - vias, wire length
      - the router's totals after its last pass, from the same log
 
-The report (5_route_drc.rpt) is read in the detailed router's format: three lines to a
-violation, giving its type, its sources and its box and layer. An empty report is the
-router's word for no violation. Any other line fails the table, and so do a missing report
-or log, a log in which detailed routing did not complete, and a report that holds another
-number of violations than the router's last pass.
+The pin table's coordinates are read as plain decimals, the form in which
+``block/pins.tcl`` writes them; a value such as ``inf``, ``nan`` or ``1e3`` fails the table
+with the row named. The report (5_route_drc.rpt) is read in the detailed router's format:
+three lines to a violation, giving its type, its sources and its box and layer. An empty
+report is the router's word for no violation. Any other line fails the table, and so do a
+missing report or log, a log in which detailed routing did not complete, and a report that
+holds another number of violations than the router's last pass.
 
 tests/test_pinaccess.py holds the cases of the count, each worked out from the coordinates
 of small pin tables in tests/cases and in the tests: a net whose only wire is a Metal3
-segment across its Metal1 pins, a Metal2 wire over a Metal1 pin, a via that reaches a pin by
-its Metal1 box, one violation on a pin that lies inside the bounding box of another,
-L-shaped pin but on none of its shapes, a wire overlapping a pin by 5 nm and one abutting
-it, and reports that are garbled, missing or empty.
+segment across its Metal1 pins, a net of three pins each with its own Metal1 stub and
+nothing joining the stubs, the same stubs joined on Metal2 through a Via1 at each stub or
+with one join or one cut left out, a Metal2 wire over a Metal1 pin, a pin alone on its net,
+one violation on a pin that lies inside the bounding box of another, L-shaped pin but on
+none of its shapes, shapes overlapping by 5 nm and abutting, a cut against the metals two
+layers apart, the same tables with their rows in reverse order, and tables and reports that
+are garbled, missing or empty. The same file runs ``block/pins.tcl`` in openroad on
+tests/cases/pin_access_tiny.def, three kit inverters with two ports, one net from each port
+and a net of three pins whose Via1 stubs nothing joins.
 
 Floorplan
 ---------
@@ -90,7 +104,10 @@ The runs of ``make block`` and ``make block-kit pin-access`` with NUM_CORES=3 at
 Results
 -------
 
-The same runs printed:
+The same runs printed the tables below. They counted a pin as reached where a wire or via of
+its own net overlapped one of its shapes, the rule before nets were joined, and the pin
+tables of those runs held no port; the reached, violation and share figures here and in the
+sweep are therefore of that rule.
 
 .. list-table::
    :header-rows: 1

@@ -1,3 +1,8 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from ombra.block import pinaccess
@@ -6,12 +11,38 @@ from conftest import ROOT
 CASES = ROOT / "tests" / "cases"
 HEADER = "kind,instance,pin,net,layer,x0,y0,x1,y1\n"
 PIN = "pin,u1,A,a,Metal1,1.000,1.000,1.200,2.000\n"
+# port a on Metal2, joined by a via and a Metal2 wire to a Metal1 stub that the cases draw
+PORT = ("port,,a,a,Metal2,3.000,1.400,3.200,1.600\n"
+        "via,,,a,Metal1,1.400,1.400,1.600,1.600\n"
+        "via,,,a,Via1,1.410,1.410,1.590,1.590\n"
+        "via,,,a,Metal2,1.400,1.400,1.600,1.600\n"
+        "wire,,,a,Metal2,1.400,1.400,3.200,1.600\n")
+# Metal2 over the three stubs of net s, with a Via1 to each stub
+JOIN = {
+    "u1": ("via,,,s,Metal1,1.050,2.000,1.250,2.200\n"
+           "via,,,s,Via1,1.060,2.010,1.240,2.190\n"
+           "via,,,s,Metal2,1.050,2.000,1.250,2.200\n"
+           "wire,,,s,Metal2,1.050,1.400,1.250,2.200\n"),
+    "u2": ("via,,,s,Metal1,3.050,1.400,3.250,1.600\n"
+           "via,,,s,Via1,3.060,1.410,3.240,1.590\n"
+           "via,,,s,Metal2,3.050,1.400,3.250,1.600\n"
+           "wire,,,s,Metal2,1.050,1.400,3.250,1.600\n"),
+    "u3": ("via,,,s,Metal1,5.050,1.400,5.250,1.600\n"
+           "via,,,s,Via1,5.060,1.410,5.240,1.590\n"
+           "via,,,s,Metal2,5.050,1.400,5.250,1.600\n"
+           "wire,,,s,Metal2,3.050,1.400,5.250,1.600\n"),
+}
+
+
+def _write(tmp_path, lines, reverse=False):
+    rows = [line + "\n" for line in "".join(lines).splitlines() if line]
+    path = tmp_path / "pins.csv"
+    path.write_text(HEADER + "".join(reversed(rows) if reverse else rows))
+    return path
 
 
 def _table(tmp_path, rows):
-    path = tmp_path / "pins.csv"
-    path.write_text(HEADER + PIN + "".join(rows))
-    return pinaccess.read_table(path)
+    return pinaccess.read_table(_write(tmp_path, [PIN, PORT] + rows))
 
 
 def _report(tmp_path, text):
@@ -24,40 +55,64 @@ def _marker(layer, box):
     return ("Metal Spacing", layer, tuple(round(v * 1000) for v in box))
 
 
-def test_share_against_a_hand_count():
-    # seven pin shapes on six pins: u2/B has only a Metal2 wire over its Metal1 shape, and
-    # the short at (6.9, 2.8) lies on u2/Y's Metal2 arm; the spacing marker touches no pin
-    pins, shapes = pinaccess.read_table(CASES / "pin_access_pins.csv")
+def _case(name):
+    return (CASES / name).read_text().splitlines(keepends=True)[1:]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_share_against_a_hand_count(tmp_path, reverse):
+    # seven pin shapes on six pins: u2/B has only a Metal2 wire from its port over its Metal1
+    # shape, and the short at (6.9, 2.8) lies on u2/Y's Metal2 arm; the spacing marker touches
+    # no pin
+    pins, ports, shapes = pinaccess.read_table(_write(tmp_path, _case("pin_access_pins.csv"),
+                                                      reverse))
     found = pinaccess.markers(CASES / "pin_access_drc.rpt")
-    unreached, violated = pinaccess.access(pins, shapes, found)
+    unreached, violated = pinaccess.access(pins, ports, shapes, found)
     assert unreached == [("u2", "B")]
     assert violated == [("u2", "Y")]
-    assert pinaccess.share(pins, shapes, found) == (4, 6)
+    assert pinaccess.share(pins, ports, shapes, found) == (4, 6)
 
 
 def test_wired_but_open_net_reaches_no_pin():
     # net w has a wire, but only a Metal3 segment across both of its Metal1 pins
-    pins, shapes = pinaccess.read_table(CASES / "pin_access_open.csv")
-    unreached, violated = pinaccess.access(pins, shapes, [])
+    pins, ports, shapes = pinaccess.read_table(CASES / "pin_access_open.csv")
+    unreached, violated = pinaccess.access(pins, ports, shapes, [])
     assert unreached == [("u1", "Y"), ("u2", "A")]
-    assert pinaccess.share(pins, shapes, []) == (1, 3)
+    assert pinaccess.share(pins, ports, shapes, []) == (1, 3)
 
 
 def test_open_net_of_unjoined_stubs_reaches_no_pin():
     # each of the three pins of net s carries its own Metal1 stub, and nothing joins the stubs
-    pins, shapes = pinaccess.read_table(CASES / "pin_access_stubs.csv")
-    unreached, violated = pinaccess.access(pins, shapes, [])
+    pins, ports, shapes = pinaccess.read_table(CASES / "pin_access_stubs.csv")
+    unreached, violated = pinaccess.access(pins, ports, shapes, [])
     assert unreached == [("u1", "Y"), ("u2", "A"), ("u3", "A")]
-    assert pinaccess.share(pins, shapes, []) == (0, 3)
+    assert pinaccess.share(pins, ports, shapes, []) == (0, 3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("joins, cut, clean", [
+    (("u1", "u2", "u3"), True, 3),
+    (("u1", "u2"), True, 0),
+    (("u2", "u3"), True, 0),
+    (("u1", "u2", "u3"), False, 0),
+])
+def test_stubs_joined_on_metal2(tmp_path, reverse, joins, cut, clean):
+    # the net is reached only when all three stubs are joined; without u3's cut its
+    # Metal1 and Metal2 boxes lie on each other and do not join
+    rows = _case("pin_access_stubs.csv") + [JOIN[name] for name in joins]
+    if not cut:
+        rows = [row.replace("via,,,s,Via1,5.060,1.410,5.240,1.590\n", "") for row in rows]
+    pins, ports, shapes = pinaccess.read_table(_write(tmp_path, rows, reverse))
+    assert pinaccess.share(pins, ports, shapes, []) == (clean, 3)
 
 
 def test_one_violation_on_one_pin():
     # the marker lies on u3/A, inside the bounding box of u2/Y's L but on none of its shapes
-    pins, shapes = pinaccess.read_table(CASES / "pin_access_pins.csv")
+    pins, ports, shapes = pinaccess.read_table(CASES / "pin_access_pins.csv")
     found = pinaccess.markers(CASES / "pin_access_one.rpt")
     assert found == [("Metal Spacing", "Metal1", (6650, 1200, 6750, 1300))]
-    assert pinaccess.access(pins, shapes, found) == ([("u2", "B")], [("u3", "A")])
-    assert pinaccess.share(pins, shapes, found) == (4, 6)
+    assert pinaccess.access(pins, ports, shapes, found) == ([("u2", "B")], [("u3", "A")])
+    assert pinaccess.share(pins, ports, shapes, found) == (4, 6)
 
 
 @pytest.mark.parametrize("text", [
@@ -88,27 +143,44 @@ def test_empty_report_is_clean(tmp_path):
 
 def test_wire_overlap_limits(tmp_path):
     cases = {
+        "wire,,,a,Metal1,1.000,1.400,1.500,1.600\n": True,
         "wire,,,a,Metal1,1.195,1.400,1.500,1.600\n": True,
         "wire,,,a,Metal1,1.200,1.400,1.500,1.600\n": False,
-        "wire,,,a,Metal2,1.000,1.000,1.200,2.000\n": False,
-        "wire,,,b,Metal1,1.000,1.000,1.200,2.000\n": False,
+        "wire,,,a,Metal1,1.000,1.400,1.400,1.600\n": False,
+        "wire,,,a,Metal2,1.000,1.400,1.500,1.600\n": False,
+        "wire,,,b,Metal1,1.000,1.400,1.500,1.600\n": False,
     }
     for row, reached in cases.items():
-        pins, shapes = _table(tmp_path, [row])
-        assert pinaccess.share(pins, shapes, []) == (int(reached), 1), row
+        pins, ports, shapes = _table(tmp_path, [row])
+        assert pinaccess.share(pins, ports, shapes, []) == (int(reached), 1), row
 
 
-def test_marker_limits(tmp_path):
-    pins, shapes = _table(tmp_path, ["wire,,,a,Metal1,1.000,1.400,1.500,1.600\n"])
-    cases = {
-        ("Metal1", (1.205, 1.5, 1.3, 1.6)): 1,
-        ("Metal1", (1.2, 1.5, 1.3, 1.6)): 0,
-        ("Via1", (1.05, 1.45, 1.15, 1.55)): 0,
-        ("Metal3", (1.0, 1.0, 1.2, 2.0)): 1,
-        ("Via2", (1.0, 1.0, 1.2, 2.0)): 1,
-    }
-    for (layer, box), clean in cases.items():
-        assert pinaccess.share(pins, shapes, [_marker(layer, box)]) == (clean, 1), layer
+def test_net_of_one_terminal_is_open(tmp_path):
+    # u1/A alone on net a, with a Metal1 wire over it, and then with a port that no shape reaches
+    path = _write(tmp_path, [PIN, "wire,,,a,Metal1,1.000,1.400,1.500,1.600\n"])
+    assert pinaccess.share(*pinaccess.read_table(path), []) == (0, 1)
+    path = _write(tmp_path, [PIN, "port,,a,a,Metal1,3.000,1.400,3.200,1.600\n",
+                             "wire,,,a,Metal1,1.000,1.400,1.500,1.600\n"])
+    assert pinaccess.share(*pinaccess.read_table(path), []) == (0, 1)
+
+
+@pytest.mark.parametrize("first, second, joined", [
+    (("Metal1", (0, 0, 100, 100)), ("Metal1", (95, 0, 200, 100)), True),
+    (("Metal1", (0, 0, 100, 100)), ("Metal1", (100, 0, 200, 100)), False),
+    (("Metal1", (0, 0, 100, 100)), ("Metal1", (100, 100, 200, 200)), False),
+    (("Metal1", (0, 0, 100, 100)), ("Via1", (95, 95, 150, 150)), True),
+    (("Metal1", (0, 0, 100, 100)), ("Via1", (100, 0, 150, 50)), False),
+    (("Via1", (0, 0, 100, 100)), ("Metal2", (0, 0, 100, 100)), True),
+    (("Metal1", (0, 0, 100, 100)), ("Metal2", (0, 0, 100, 100)), False),
+    (("Via1", (0, 0, 100, 100)), ("Metal3", (0, 0, 100, 100)), False),
+    (("Via1", (0, 0, 100, 100)), ("Via2", (0, 0, 100, 100)), False),
+    (("Metal2", (0, 0, 100, 100)), ("Via2", (0, 0, 100, 100)), True),
+    (("Metal5", (0, 0, 100, 100)), ("TopVia1", (0, 0, 100, 100)), True),
+    (("TopVia1", (0, 0, 100, 100)), ("TopMetal1", (0, 0, 100, 100)), True),
+])
+def test_join_limits_in_both_orders(first, second, joined):
+    assert pinaccess.joined(first, second) is joined
+    assert pinaccess.joined(second, first) is joined
 
 
 @pytest.mark.parametrize("text, words", [
@@ -119,6 +191,14 @@ def test_marker_limits(tmp_path):
     (HEADER + "pin,u1,A,a,Metal1,2,1,1,3\nwire,,,a,Metal1,1,1,2,3\n", "unreadable row"),
     (HEADER + "pin,u1,A,a,Metal1,1,1,2,3\npin,u1,A,b,Metal1,1,1,2,3\nwire,,,a,Metal1,1,1,2,3\n",
      "two nets"),
+    (HEADER + "pin,,A,a,Metal1,1,1,2,3\nwire,,,a,Metal1,1,1,2,3\n", "unreadable row"),
+    (HEADER + "pin,u1,A,a,Metal1,1,1,2,3\nport,u1,a,a,Metal1,1,1,2,3\nwire,,,a,Metal1,1,1,2,3\n",
+     "unreadable row"),
+    (HEADER + "pin,u1,A,a,Metal1,1,1,2,3\nport,,,a,Metal1,1,1,2,3\nwire,,,a,Metal1,1,1,2,3\n",
+     "unreadable row"),
+    (HEADER + "pin,u1,A,a,Metal1,1,1,2,3\nwire,u1,A,a,Metal1,1,1,2,3\n", "unreadable row"),
+    (HEADER + "pin,u1,A,a,Metal1,1,1,2,3\nport,,a,a,Metal2,1,1,2,3\nport,,a,b,Metal2,1,1,2,3\n"
+     "wire,,,a,Metal1,1,1,2,3\n", "port a is on two nets"),
     (HEADER + "wire,,,a,Metal1,1,1,2,3\n", "lists no pin"),
     (HEADER + "pin,u1,A,a,Metal1,1,1,2,3\n", "lists no wire"),
 ])
@@ -128,6 +208,13 @@ def test_missing_or_garbled_pin_table_fails(tmp_path, text, words):
         path.write_text(text)
     with pytest.raises(pinaccess.PinAccessError, match=words):
         pinaccess.read_table(path)
+
+
+def test_coordinates_read_to_the_nm(tmp_path):
+    pins, ports, shapes = _table(tmp_path, ["wire,,,a,Metal1,-0.500,1.400,1.500,1.600\n"])
+    assert pins == {("u1", "A"): ("a", [("Metal1", (1000, 1000, 1200, 2000))])}
+    assert ports == {"a": ("a", [("Metal2", (3000, 1400, 3200, 1600))])}
+    assert shapes["a"][-1] == ("Metal1", (-500, 1400, 1500, 1600))
 
 
 @pytest.mark.parametrize("value", ["inf", "-inf", "nan", "1e3"])
@@ -204,3 +291,29 @@ def test_report_and_log_must_agree(tmp_path, capsys):
                            str(CASES / "pin_access_one.rpt"), str(tmp_path / "5_2_route.log")])
     assert code == 1
     assert "1 in the report, 2 in the router's log" in capsys.readouterr().err
+
+
+def test_pins_tcl_on_a_tiny_routed_block(tmp_path):
+    # net a runs from its port to u1/A, and net y from u2/Y to its port; each pin of n1 has
+    # its own Via1 stub and nothing joins them
+    if not shutil.which("openroad"):
+        pytest.fail("block/pins.tcl runs in openroad, which is not on PATH")
+    lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
+        "sg13g2_stdcell" / "lef"
+    script = tmp_path / "odb.tcl"
+    script.write_text(f"read_lef {lef / 'sg13g2_tech.lef'}\nread_lef {lef / 'sg13g2_stdcell.lef'}\n"
+                      f"read_def {CASES / 'pin_access_tiny.def'}\nwrite_db {tmp_path / 'tiny.odb'}\n")
+    for command, env in ((script, {}), (ROOT / "block" / "pins.tcl",
+                                        {"ODB": str(tmp_path / "tiny.odb"),
+                                         "PINS": str(tmp_path / "pins.csv")})):
+        subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit", str(command)],
+                       check=True, capture_output=True, env=dict(os.environ, **env))
+    pins, ports, shapes = pinaccess.read_table(tmp_path / "pins.csv")
+    assert sorted(pins) == [("u1", "A"), ("u1", "Y"), ("u2", "A"), ("u2", "Y"), ("u3", "A")]
+    assert ports == {"a": ("a", [("Metal2", (0, 1585, 200, 1785))]),
+                     "y": ("y", [("Metal2", (9800, 2400, 10000, 2600))])}
+    assert sorted(layer for layer, _ in shapes["n1"]) == ["Metal1"] * 3 + ["Metal2"] * 3 + \
+        ["Via1"] * 3
+    unreached, violated = pinaccess.access(pins, ports, shapes, [])
+    assert unreached == [("u1", "Y"), ("u2", "A"), ("u3", "A")]
+    assert pinaccess.share(pins, ports, shapes, []) == (2, 5)

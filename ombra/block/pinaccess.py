@@ -2,12 +2,14 @@ import argparse
 import csv
 import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 from ..char import datasheet
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
 NUMBER = r"\s*(-?\d+(?:\.\d+)?)\s*"
+COORDINATE = re.compile(r"-?\d+(?:\.\d+)?")
 VIOLATION = re.compile(r"\s*violation type: (\S.*)")
 SOURCES = re.compile(r"\s+srcs:.*")
 MARKER = re.compile(rf"\s+bbox = \({NUMBER},{NUMBER}\) - \({NUMBER},{NUMBER}\) on Layer (\S+)")
@@ -55,41 +57,47 @@ def markers(report):
 
 
 def read_table(table):
-    """Pin shapes by instance and pin, and wire and via shapes by net, from the table that
-    block/pins.tcl writes."""
+    """Pin shapes by instance and pin, port shapes by port, and wire and via shapes by net, from
+    the table that block/pins.tcl writes."""
     path = Path(table)
     if not path.is_file():
         raise PinAccessError(f"the pin table {path} does not exist")
-    pins, shapes = {}, {}
+    pins, ports, shapes = {}, {}, {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
             try:
-                kind, net, layer = row["kind"], row["net"], row["layer"]
-                box = _nm(row[key] for key in ("x0", "y0", "x1", "y1"))
-                if kind not in ("pin", "wire", "via") or not net or box[0] >= box[2] or \
-                        box[1] >= box[3]:
+                kind, instance, pin, net, layer = (row[key] for key in
+                                                   ("kind", "instance", "pin", "net", "layer"))
+                corners = [row[key] for key in ("x0", "y0", "x1", "y1")]
+                if not all(COORDINATE.fullmatch(value) for value in corners):
+                    raise ValueError(corners)
+                box = _nm(corners)
+                named = {"pin": bool(instance and pin), "port": bool(pin and not instance),
+                         "wire": not instance and not pin, "via": not instance and not pin}
+                if not named.get(kind) or not net or box[0] >= box[2] or box[1] >= box[3]:
                     raise ValueError(kind)
             except (KeyError, TypeError, ValueError):
                 raise PinAccessError(f"{path}: unreadable row {row}") from None
             if layer not in LAYERS:
                 raise PinAccessError(f"{path}: unknown layer {layer!r} in row {row}")
-            if kind != "pin":
+            if kind in ("wire", "via"):
                 shapes.setdefault(net, []).append((layer, box))
                 continue
-            key = (row["instance"], row["pin"])
-            owner, own = pins.setdefault(key, (net, []))
+            key, terminals = ((instance, pin), pins) if kind == "pin" else (pin, ports)
+            owner, own = terminals.setdefault(key, (net, []))
             if owner != net:
-                raise PinAccessError(f"{path}: pin {'/'.join(key)} is on two nets, {owner} and {net}")
+                name = "/".join(key) if kind == "pin" else key
+                raise PinAccessError(f"{path}: {kind} {name} is on two nets, {owner} and {net}")
             own.append((layer, box))
     if not pins:
         raise PinAccessError(f"{path} lists no pin")
     if not shapes:
         raise PinAccessError(f"{path} lists no wire or via")
-    return pins, shapes
+    return pins, ports, shapes
 
 
 def _nm(values):
-    return tuple(round(float(value) * 1000) for value in values)
+    return tuple(int((Decimal(value) * 1000).to_integral_value()) for value in values)
 
 
 def _overlaps(first, second):
@@ -102,10 +110,31 @@ def _touches(first, second):
         second[1] <= first[3]
 
 
-def reached(own, wiring):
-    """Whether a wire or via shape of the pin's net overlaps one of its shapes on its layer."""
-    return any(layer == other and _overlaps(box, shape)
-               for layer, box in own for other, shape in wiring)
+def joined(first, second):
+    """Whether two shapes of one net conduct into each other: they overlap with a positive area,
+    on one layer or on a cut layer and a metal directly below or above it."""
+    (layer, box), (other, shape) = first, second
+    return abs(LAYERS.index(layer) - LAYERS.index(other)) <= 1 and _overlaps(box, shape)
+
+
+def connected(terminals, wiring):
+    """Whether the wiring joins all terminals of a net, each given by its shapes, into one
+    piece; the shapes of one terminal count as joined, and a net of one terminal is open."""
+    pieces = [list(own) for own in terminals] + [[shape] for shape in wiring]
+    parent = list(range(len(pieces)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first in range(len(pieces)):
+        for second in range(first + 1, len(pieces)):
+            if root(first) != root(second) and \
+                    any(joined(a, b) for a in pieces[first] for b in pieces[second]):
+                parent[root(second)] = root(first)
+    return len(terminals) > 1 and len({root(index) for index in range(len(terminals))}) == 1
 
 
 def on_pin(own, marker):
@@ -115,18 +144,23 @@ def on_pin(own, marker):
                for metal, shape in own)
 
 
-def access(pins, shapes, found):
-    """Pins that no shape of their own net reaches, and reached pins with a violation on them."""
-    unreached = sorted(key for key, (net, own) in pins.items()
-                       if not reached(own, shapes.get(net, ())))
+def access(pins, ports, shapes, found):
+    """Pins that their net's wiring does not join to every other pin and port of the net, and
+    joined pins with a violation on them."""
+    terminals = {}
+    for net, own in list(pins.values()) + list(ports.values()):
+        terminals.setdefault(net, []).append(own)
+    open_nets = {net for net, group in terminals.items()
+                 if not connected(group, shapes.get(net, ()))}
+    unreached = sorted(key for key, (net, _) in pins.items() if net in open_nets)
     violated = sorted(key for key, (net, own) in pins.items()
-                      if key not in unreached and any(on_pin(own, marker) for marker in found))
+                      if net not in open_nets and any(on_pin(own, marker) for marker in found))
     return unreached, violated
 
 
-def share(pins, shapes, found):
+def share(pins, ports, shapes, found):
     """Pins reached with no violation on them, and all pins."""
-    unreached, violated = access(pins, shapes, found)
+    unreached, violated = access(pins, ports, shapes, found)
     return len(pins) - len(unreached) - len(violated), len(pins)
 
 
@@ -178,13 +212,13 @@ def free_tracks(root="."):
 
 def measure(pins, report, log):
     """Pin access and the router's figures of one routed block."""
-    table, shapes = read_table(pins)
+    table, ports, shapes = read_table(pins)
     found = markers(report)
     route = read_route_log(log)
     if len(found) != route["final"]:
         raise PinAccessError(f"{report}: violation count {len(found)} in the report, "
                              f"{route['final']} in the router's log {log}")
-    unreached, violated = access(table, shapes, found)
+    unreached, violated = access(table, ports, shapes, found)
     return dict(route, pins=len(table), unreached=unreached, violated=violated,
                 clean=len(table) - len(unreached) - len(violated))
 
