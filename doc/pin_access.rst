@@ -13,15 +13,18 @@ Counting
 --------
 
 ``make pin-access`` runs ``block/pins.tcl`` on the 6_final.odb of each block. It writes
-every shape of every signal pin of every placed cell, every shape of every signal port of the
-block, and every wire and via shape of the signal nets, each with its layer and box in um; a
-via gives its boxes on its lower metal, its cut and its upper metal. ``python3 -m
+every shape of every signal pin of every placed cell, every shape of every signal port of
+the block, and every wire and via shape of the signal nets, each with its layer and box in
+um; a via gives its boxes on its lower metal, its cut and its upper metal. ``python3 -m
 ombra.block.pinaccess table`` then joins the shapes of each net. Two shapes of one net join
 where they overlap with a positive area, either on one layer or on a cut layer and the metal
 directly below or above it in the stack (Via1 between Metal1 and Metal2, and so on up to
 TopVia2 between TopMetal1 and TopMetal2); the shapes of one pin or one port count as joined.
-A net is joined when its wire and via shapes join all of its pins and ports into one piece.
-For each block the table counts:
+A port also joins a shape on its layer with which it shares an edge of positive length,
+because the detailed router ends a wire at the inner edge of a port with no extension: in
+the ombra block of ``make block`` at commit f983612, 16 of the 30 ports met their wire only
+along an edge. A net is joined when its wire and via shapes join all of its pins and ports
+into one piece. For each block the table counts:
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +60,10 @@ segment across its Metal1 pins, a net of three pins each with its own Metal1 stu
 nothing joining the stubs, the same stubs joined on Metal2 through a Via1 at each stub or
 with one join or one cut left out, a Metal2 wire over a Metal1 pin, a pin alone on its net,
 one violation on a pin that lies inside the bounding box of another, L-shaped pin but on
-none of its shapes, shapes overlapping by 5 nm and abutting, a cut against the metals two
-layers apart, the same tables with their rows in reverse order, and tables and reports that
-are garbled, missing or empty. The same file runs ``block/pins.tcl`` in openroad on
+none of its shapes, shapes overlapping by 5 nm and abutting, a wire that ends on a port's
+edge, 5 nm short of it or on another layer, a cut against the metals two layers apart, the
+same tables with their rows in reverse order, and tables and reports that are garbled,
+missing or empty. The same file runs ``block/pins.tcl`` in openroad on
 tests/cases/pin_access_tiny.def, three kit inverters with two ports, one net from each port
 and a net of three pins whose Via1 stubs nothing joins.
 

@@ -155,6 +155,38 @@ def test_wire_overlap_limits(tmp_path):
         assert pinaccess.share(pins, ports, shapes, []) == (int(reached), 1), row
 
 
+def test_port_joins_on_its_edge(tmp_path):
+    # the detailed router ends a wire at a port's inner edge, with no extension; the Metal2
+    # wire of the cases ends at port a's left edge, x = 3.000
+    wire = "wire,,,a,Metal2,1.400,1.400,3.200,1.600\n"
+    cases = {
+        "wire,,,a,Metal2,1.400,1.400,3.000,1.600\n": True,
+        "wire,,,a,Metal2,1.400,1.400,2.995,1.600\n": False,
+        "wire,,,a,Metal1,1.400,1.400,3.000,1.600\n": False,
+    }
+    for row, reached in cases.items():
+        path = _write(tmp_path, [PIN, PORT.replace(wire, row),
+                                 "wire,,,a,Metal1,1.000,1.400,1.500,1.600\n"])
+        assert pinaccess.share(*pinaccess.read_table(path), []) == (int(reached), 1), row
+
+
+@pytest.mark.parametrize("first, second, joined", [
+    (("Metal3", (0, 0, 720, 200)), ("Metal3", (720, 0, 6000, 200)), True),
+    (("Metal3", (0, 0, 720, 200)), ("Metal3", (725, 0, 6000, 200)), False),
+    (("Metal3", (0, 0, 720, 200)), ("Metal3", (720, 200, 6000, 400)), False),
+    (("Metal3", (0, 0, 720, 200)), ("Metal2", (720, 0, 6000, 200)), False),
+    (("Metal3", (0, 0, 720, 200)), ("Via2", (720, 0, 900, 200)), False),
+    (("Metal3", (0, 0, 720, 200)), ("Via2", (715, 0, 900, 200)), True),
+])
+def test_edge_join_limits_in_both_orders(first, second, joined):
+    # a shared edge joins only shapes on one layer, and only where a port takes part
+    assert pinaccess.joined(first, second, edge=True) is joined
+    assert pinaccess.joined(second, first, edge=True) is joined
+    overlap = joined and first[0] != second[0]
+    assert pinaccess.joined(first, second) is overlap
+    assert pinaccess.joined(second, first) is overlap
+
+
 def test_net_of_one_terminal_is_open(tmp_path):
     # u1/A alone on net a, with a Metal1 wire over it, and then with a port that no shape reaches
     path = _write(tmp_path, [PIN, "wire,,,a,Metal1,1.000,1.400,1.500,1.600\n"])
@@ -224,8 +256,8 @@ def test_coordinate_out_of_the_table_format_fails(tmp_path, capsys, value):
                     + "wire,,,a,Metal1,0.500,1.400,1.100,1.600\n")
     with pytest.raises(pinaccess.PinAccessError, match="unreadable row"):
         pinaccess.read_table(path)
-    code = pinaccess.main(["table", "--block", "ombra", str(path), str(CASES / "pin_access_one.rpt"),
-                           str(tmp_path / "5_2_route.log")])
+    code = pinaccess.main(["table", "--block", "ombra", str(path),
+                           str(CASES / "pin_access_one.rpt"), str(tmp_path / "5_2_route.log")])
     assert code == 1
     assert "unreadable row" in capsys.readouterr().err
 
@@ -301,8 +333,10 @@ def test_pins_tcl_on_a_tiny_routed_block(tmp_path):
     lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
         "sg13g2_stdcell" / "lef"
     script = tmp_path / "odb.tcl"
-    script.write_text(f"read_lef {lef / 'sg13g2_tech.lef'}\nread_lef {lef / 'sg13g2_stdcell.lef'}\n"
-                      f"read_def {CASES / 'pin_access_tiny.def'}\nwrite_db {tmp_path / 'tiny.odb'}\n")
+    script.write_text(f"read_lef {lef / 'sg13g2_tech.lef'}\n"
+                      f"read_lef {lef / 'sg13g2_stdcell.lef'}\n"
+                      f"read_def {CASES / 'pin_access_tiny.def'}\n"
+                      f"write_db {tmp_path / 'tiny.odb'}\n")
     for command, env in ((script, {}), (ROOT / "block" / "pins.tcl",
                                         {"ODB": str(tmp_path / "tiny.odb"),
                                          "PINS": str(tmp_path / "pins.csv")})):

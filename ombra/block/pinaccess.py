@@ -110,17 +110,25 @@ def _touches(first, second):
         second[1] <= first[3]
 
 
-def joined(first, second):
+def joined(first, second, edge=False):
     """Whether two shapes of one net conduct into each other: they overlap with a positive area,
-    on one layer or on a cut layer and a metal directly below or above it."""
+    on one layer or on a cut layer and a metal directly below or above it; with edge, shapes on
+    one layer that share an edge of positive length join too."""
     (layer, box), (other, shape) = first, second
+    if edge and layer == other:
+        width = min(box[2], shape[2]) - max(box[0], shape[0])
+        height = min(box[3], shape[3]) - max(box[1], shape[1])
+        return width >= 0 and height >= 0 and width + height > 0
     return abs(LAYERS.index(layer) - LAYERS.index(other)) <= 1 and _overlaps(box, shape)
 
 
-def connected(terminals, wiring):
-    """Whether the wiring joins all terminals of a net, each given by its shapes, into one
-    piece; the shapes of one terminal count as joined, and a net of one terminal is open."""
-    pieces = [list(own) for own in terminals] + [[shape] for shape in wiring]
+def connected(pins, ports, wiring):
+    """Whether the wiring joins all pins and ports of a net, each given by its shapes, into
+    one piece; the shapes of one pin or port count as joined, and a lone pin or port is open."""
+    # the detailed router ends a wire at a port's inner edge with no extension, so a port
+    # also joins on a shared edge; pins and wires join only where they overlap
+    pieces = [list(own) for own in pins + ports] + [[shape] for shape in wiring]
+    terminals = len(pins) + len(ports)
     parent = list(range(len(pieces)))
 
     def root(index):
@@ -131,10 +139,11 @@ def connected(terminals, wiring):
 
     for first in range(len(pieces)):
         for second in range(first + 1, len(pieces)):
+            edge = len(pins) <= first < terminals or len(pins) <= second < terminals
             if root(first) != root(second) and \
-                    any(joined(a, b) for a in pieces[first] for b in pieces[second]):
+                    any(joined(a, b, edge) for a in pieces[first] for b in pieces[second]):
                 parent[root(second)] = root(first)
-    return len(terminals) > 1 and len({root(index) for index in range(len(terminals))}) == 1
+    return terminals > 1 and len({root(index) for index in range(terminals)}) == 1
 
 
 def on_pin(own, marker):
@@ -148,10 +157,11 @@ def access(pins, ports, shapes, found):
     """Pins that their net's wiring does not join to every other pin and port of the net, and
     joined pins with a violation on them."""
     terminals = {}
-    for net, own in list(pins.values()) + list(ports.values()):
-        terminals.setdefault(net, []).append(own)
-    open_nets = {net for net, group in terminals.items()
-                 if not connected(group, shapes.get(net, ()))}
+    for index, group in enumerate((pins, ports)):
+        for net, own in group.values():
+            terminals.setdefault(net, ([], []))[index].append(own)
+    open_nets = {net for net, (own, port) in terminals.items()
+                 if not connected(own, port, shapes.get(net, ()))}
     unreached = sorted(key for key, (net, _) in pins.items() if net in open_nets)
     violated = sorted(key for key, (net, own) in pins.items()
                       if net not in open_nets and any(on_pin(own, marker) for marker in found))
