@@ -1,5 +1,5 @@
 # every shape of every signal pin of every placed cell and of every signal port of the block, and
-# every wire and via shape of the signal nets, with its layer and box in um;
+# the wire and via shapes along the routed paths of the signal nets, with its layer and box in um;
 # ombra/block/pinaccess.py decides which pins their net's wiring reaches
 read_db $::env(ODB)
 set block [ord::get_db_block]
@@ -55,7 +55,9 @@ foreach bterm [$block getBTerms] {
   incr ports
 }
 
-# wire and via shapes; a via's boxes are given on each of its layers, placed at its origin
+# wire and via shapes; a via's boxes are given on each of its layers, placed at its origin.
+# the path iterator does not return the router's patch rectangles (RECT in the routed DEF),
+# so they are not written; leaving one out can leave a net open in the count, never join one
 set path [odb::dbWirePath]
 set item [odb::dbWirePathShape]
 set shapes 0

@@ -14,17 +14,20 @@ Counting
 
 ``make pin-access`` runs ``block/pins.tcl`` on the 6_final.odb of each block. It writes
 every shape of every signal pin of every placed cell, every shape of every signal port of
-the block, and every wire and via shape of the signal nets, each with its layer and box in
-um; a via gives its boxes on its lower metal, its cut and its upper metal. ``python3 -m
-ombra.block.pinaccess table`` then joins the shapes of each net. Two shapes of one net join
-where they overlap with a positive area, either on one layer or on a cut layer and the metal
-directly below or above it in the stack (Via1 between Metal1 and Metal2, and so on up to
-TopVia2 between TopMetal1 and TopMetal2); the shapes of one pin or one port count as joined.
-A port also joins a shape on its layer with which it shares an edge of positive length,
-because the detailed router ends a wire at the inner edge of a port with no extension: in
-the ombra block of ``make block`` at commit f983612, 16 of the 30 ports met their wire only
-along an edge. A net is joined when its wire and via shapes join all of its pins and ports
-into one piece. For each block the table counts:
+the block, and the wire and via shapes along the routed paths of the signal nets, each with
+its layer and box in um; a via gives its boxes on its lower metal, its cut and its upper
+metal. The router's patch rectangles (RECT in the routed DEF) are not written, because the
+path iterator of OpenDB does not return them; a missing patch can leave a net open in the
+count but cannot join one. ``python3 -m ombra.block.pinaccess table`` then joins the shapes
+of each net. Two shapes of one net join where they overlap with a positive area, either on
+one layer or on a cut layer and the metal directly below or above it in the stack (Via1
+between Metal1 and Metal2, and so on up to TopVia2 between TopMetal1 and TopMetal2); the
+shapes of one pin or one port count as joined. A port also joins a shape on its layer with
+which it shares an edge of positive length, because the detailed router ends a wire at the
+inner edge of a port with no extension: in the ombra block of ``make block`` at commit
+f983612, 16 of the 30 ports met their wire only along an edge. A net is joined when its wire
+and via shapes join all of its pins and ports into one piece. For each block the table
+counts:
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +112,12 @@ Results
 -------
 
 The same runs printed the tables below. They counted a pin as reached where a wire or via of
-its own net overlapped one of its shapes, the rule before nets were joined, and the pin
-tables of those runs held no port; the reached, violation and share figures here and in the
-sweep are therefore of that rule.
+its own net overlapped one of its shapes, the rule before nets were joined, and their pin
+tables held no port; the reached, violation and share figures here and in the sweep are of
+that rule. The blocks of ``make block`` and ``make block-kit`` with NUM_CORES=1 at commit
+f983612, counted by ``make pin-access`` at commit 03d78a8 with nets joined as above, gave the
+same cell pins, first-pass violations, vias and wire lengths as below and every pin reached
+with no violation on it, 415 of 415 in the ombra block and 359 of 359 in the kit block.
 
 .. list-table::
    :header-rows: 1
