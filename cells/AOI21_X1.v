@@ -6,8 +6,8 @@ module AOI21_X1 (A1, A2, B, Y);
   assign Y = ~((A1 & A2) | B);
   // delays from ombra_tile_typ_1p20V_25C.lib at slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.206251, 0.168072);
-    (A2 => Y) = (0.208494, 0.167843);
-    (B => Y) = (0.218881, 0.116845);
+    (A1 => Y) = (0.206438, 0.16826);
+    (A2 => Y) = (0.208693, 0.167942);
+    (B => Y) = (0.218918, 0.117102);
   endspecify
 endmodule

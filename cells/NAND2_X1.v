@@ -6,7 +6,7 @@ module NAND2_X1 (A, B, Y);
   assign Y = ~(A & B);
   // delays from ombra_tile_typ_1p20V_25C.lib at slew 0.0966 ns, load 0.0234 pF
   specify
-    (A => Y) = (0.122762, 0.163486);
-    (B => Y) = (0.12401, 0.163859);
+    (A => Y) = (0.122965, 0.163677);
+    (B => Y) = (0.124246, 0.163964);
   endspecify
 endmodule
