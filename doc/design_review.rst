@@ -279,10 +279,13 @@ Review of the first release
 ---------------------------
 
 A review of the first release as landed looked for own checks that cannot show the fault they
-are named for, and for figures that no run printed. For each finding the failing case was
-first written as a test and run against the unmended code, where it failed as the row says;
-the fix followed. A case that still fails after the fix stays in the suite as a listed miss
-(an expected failure with a strict marker).
+are named for, and for figures that no run printed (R-1 to R-7). A later review of the two
+repairs ran the project's own checks on faulty inputs made for the purpose (R-8 to R-16). For
+each finding the failing case was first written as a test and run against the unmended code,
+where it failed as the row says; the fix followed. A case that still fails after the fix stays
+in the suite as a listed miss (an expected failure with a strict marker). A case that only
+signoff's own bench can show is a listed miss of this page instead, named in its row with the
+reason; it is no pending row, because nothing fails under it.
 
 .. list-table::
    :header-rows: 1
@@ -299,23 +302,17 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        bench printed 0 pA whatever the ties did. Magic joins each bar to its
        well (equiv lines in the .ext), but signoff leaves the port of a cell
        without devices unjoined when its first label lies on a well, and the
-       tap's 31/2 and 40/25 text also named a well that no tie reached: a
-       charge bench on the unmended tap read 0.225 fC with both VPW Via2
-       cuts removed.
+       tap's 31/2 and 40/25 text also named a well that no tie reached.
      - wrong result
      - The cause is the drawing. BIASTAP draws no text on its wells, which
        take their names through the ties, and ``ombra ties`` refuses any
        well text on the tap. ``benches/tap.sp`` steps VPW by −0.3 V and VNW
-       by +0.3 V and prints the charge drawn through each port;
-       tap_vpw_charge and tap_vnw_charge ask at least 0.15 and 0.09 fC
-       (tied 0.24 and 0.13 fC, one well untied 0.07 and 0.05 fC). The DC
-       rows, which could never fail on a netlist of capacitors, are gone.
-       One open tie of two is not seen, because both p-well bands of the
-       lone tap are one node; that case is left to ``ombra ties``.
-     - tests/test_tap_bench.py::test_bench_sees_both_wells_tied,
-       ::test_bench_sees_an_untied_p_well, ::test_bench_sees_an_untied_nwell,
-       ::test_bench_sees_the_open_vpw_via (listed miss);
-       tests/test_tap.py::test_any_well_label_fails; the [[fault]] entries
+       by +0.3 V and prints the charge drawn through each port, whose least
+       values tap_vpw_charge and tap_vnw_charge set (R-9 gives the limits and
+       the figures). The DC rows, which could never fail on a netlist of
+       capacitors, are gone. One open tie of two is not seen by the bench
+       (R-9); that case is left to ``ombra ties`` (R-8).
+     - tests/test_tap.py::test_any_well_label_fails; the [[fault]] entries
        tap_vpw_untied and tap_vnw_untied, caught by spec.
    * - R-2
      - ``ombra ties`` walked upward from each tie to Metal3 and read Metal3
@@ -345,7 +342,8 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
        ``report_design_area`` at CORE_UTILIZATION = 35.
      - wrong result
      - block/pins.tcl writes every pin, wire and via shape; a pin is reached
-       only where a shape of its own net overlaps it on its layer. The
+       only where a shape of its own net overlaps it on its layer (R-15
+       replaces this rule with the joined net). The
        report is read only in the detailed router's format (an empty one is
        clean), and its count must equal the router's last pass in
        5_2_route.log. ``python3 -m ombra.block.flow floorplan`` writes CORE_AREA
@@ -398,13 +396,185 @@ the fix followed. A case that still fails after the fix stays in the suite as a 
      - signoff's liberty, lef and arcs checks.
    * - R-7
      - The tap_pwell_to_vss patch removed the VPW Metal2 but kept the P+
-       ties' Via1 cuts: the patched BIASTAP had 6 M2.c1 markers and the
-       block 54, so the fault failed DRC as well as LVS.
+       ties' Via1 cuts, which then had no Metal2 over them (rule M2.c1), so
+       the fault failed DRC as well as LVS.
      - none
-     - The patch drops the Via1 cuts too. The patched tap and block pass
-       DRC, and routed fails on LVS alone (478 NMOS bodies on VSS).
-     - tests/test_tap_bench.py::test_pwell_to_vss_patch_leaves_the_tap_drc_clean;
-       the [[fault]] tap_pwell_to_vss, caught by routed.
+     - The patch drops the Via1 cuts too, so that the fault fails routed on
+       the NMOS bodies that it moves to VSS. No test now runs DRC on the
+       patched tap: the test that did so repeated signoff's drc check and
+       was removed with R-13.
+     - the [[fault]] tap_pwell_to_vss, caught by routed.
+   * - R-8
+     - ``ombra ties`` passed BIASTAP, exit 0, with the upper P+ tie removed
+       whole, with its Activ deleted and its contacts left, with its Via1
+       removed and a VPW text on its Metal1, with the lowest Via2 removed and
+       a VPW text on the floating Metal2, and with the VSS labels deleted and
+       a P+ tie joined to the rail. The trace asked only for one tie of each
+       kind and took a label on the tie's net in place of a Metal3 pin.
+     - wrong result
+     - ombra/cell/tap.py lists every tie that it draws (kind, Activ,
+       contacts, Via1, Via2 and the Metal3 bar that it must reach) and the
+       rails. ``ombra ties`` judges the built tap against that list: each
+       tie in its implant and well with every contact and cut on its own
+       net; that net, extracted without joining by label, holding the Metal3
+       pin of its own bar and no other name; no Activ beyond the listed
+       ties; each rail carrying its own label and no tie. A text on a lower
+       metal never names a tie's net.
+     - tests/test_tap.py::test_tap_without_its_upper_p_tie_fails,
+       ::test_contacts_left_without_their_activ_fail,
+       ::test_label_on_metal1_in_place_of_via1_fails,
+       ::test_label_on_metal2_in_place_of_via2_fails,
+       ::test_p_tie_on_an_unlabelled_vss_rail_fails,
+       ::test_unlabelled_vss_rails_fail, ::test_tie_short_of_a_contact_fails,
+       ::test_via2_one_unit_off_its_place_fails,
+       ::test_bar_reached_through_a_cut_the_source_does_not_draw_fails,
+       ::test_activ_the_source_does_not_draw_fails,
+       ::test_activ_one_unit_short_of_its_box_fails,
+       ::test_p_tie_drawn_as_an_n_tie_fails, ::test_source_without_ties_fails,
+       ::test_ties_command_on_a_gate_fails,
+       ::test_ties_command_without_a_source_fails and the earlier cases of the
+       file; ``ombra ties BIASTAP`` in CI; the [[fault]] tap_open_vpw_via.
+   * - R-9
+     - ``signoff extract`` writes BIASTAP as capacitors alone, so the tap
+       bench reads mostly the bars' own metal. A p-well untied at its
+       contacts read 0.2189 fC on VPW against 0.2415 fC as drawn and met the
+       least of 0.15 fC; an NWell untied at its contacts read 0.1337 fC
+       against 0.1348 fC.
+     - wrong result
+     - tap_vpw_charge asks at least 0.227 fC and tap_vnw_charge 0.106 fC,
+       each midway between the highest reading of a well untied at one level
+       and the lowest of a tied well, the other well's faults included. The
+       figures are in the README, from ``signoff sim signoff/ombra.toml tap``
+       at f647a93 on copies of the built tap with the named cuts removed; both
+       corners read the same. The [[fault]] tap_vpw_contacts_open draws the
+       tap without its P+ contacts; it met the old least and misses the new
+       one. Listed misses of this page: an NWell untied at its contacts
+       (0.1337 fC, within the 0.1307 to 0.1399 fC of tied NWells) and one
+       open tie of two at any level (at or above the tap as drawn), both
+       left to ``ombra ties`` (R-8).
+     - the [[fault]] entries tap_vpw_contacts_open, tap_vpw_untied and
+       tap_vnw_untied, caught by spec; ``ombra ties`` for the two listed
+       misses.
+   * - R-10
+     - The step study ran at the grid corners and at (2.5074 ns, 23.4 fF) and
+       (1.263 ns, 1 fF), where the step hardly matters, while the page named
+       (0.6408 ns, 1 fF). At the middle input transitions of the lightest
+       load a step of 8 to 10 ps spans the output edge in a few steps:
+       INV_X1's rise transition at (0.0966 ns, 1 fF) was 33.54 ps in the
+       committed Liberty against 31.97 ps converged.
+     - wrong result
+     - Each point runs at a fortieth of its input ramp, and again at a
+       fortieth of its measured output edge while its step is longer than
+       that edge over 39, at most three runs a point, with no cap.
+       Transients integrate by the trapezoidal rule, which conserves the
+       charge that the energy is summed from, and the settled windows hold
+       time points through a breakpoint. The study runs INV_X1 and OAI211_X1
+       at every input transition of the two lightest loads and at the grid
+       corners at both corners, and two points against a 0.25 ps step;
+       a twentieth and a thirtieth of each edge left the internal energy at
+       (2.5074 ns, 300 fF) past its 0.05 fJ floor. The library is
+       characterised again at the new step. doc/characterisation.rst gives
+       the runs.
+     - ``python3 -m ombra.char.step`` in ``make char`` (INV_X1's light-load
+       points at half the step); tests/test_step.py::
+       test_point_with_an_edge_longer_than_its_ramp_runs_once,
+       ::test_point_with_a_short_edge_is_run_again_on_its_edge,
+       ::test_step_just_inside_and_just_past_the_edge_over_one_step_fewer,
+       ::test_half_the_step_halves_the_first_run_and_the_rerun,
+       ::test_reruns_land_on_their_own_points_in_either_order,
+       ::test_edge_that_keeps_shrinking_fails_after_the_last_run; the study
+       ``python3 -m ombra.char.step --study`` outside CI.
+   * - R-11
+     - tests/test_step.py's case for ``worst()`` gave both rows the same
+       share of their limit, so a ``worst()`` that picked by point name
+       passed in both orders.
+     - none
+     - The rows use 0.8 and 0.7 of their limits, and the row with the
+       smaller share has the larger change and the later name. The
+       name-picking ``worst()`` now fails in both orders.
+     - tests/test_step.py::test_worst_share_of_the_limit_in_either_order.
+   * - R-12
+     - doc/characterisation.rst explained 0.089 fJ between the characteriser
+       and the hand calculation with a study that was not kept, and gave the
+       energy fault's failure with no run; this page quoted the tap's charge
+       with its text on the wells, its figures untied, the DRC markers of the
+       old tap_pwell_to_vss patch and the NMOS bodies that the fault moves,
+       with no run beside them.
+     - none
+     - The energy figures are those of ``pytest -s tests/test_energy.py`` and
+       of the step study's 0.25 ps run, each with its commit, and the fault's
+       failure is that of the same test on a patched copy. The tap's figures
+       are those of R-9. The figures of the unmended tap, of the old patch's
+       markers and of the moved bodies are taken out.
+     - the runs named in doc/characterisation.rst and in R-9.
+   * - R-13
+     - tests/test_tap_bench.py asserted that ``signoff sim`` judged the tap's
+       spec rows met, repeated the [[fault]] entries tap_vpw_untied and
+       tap_vnw_untied and the open VPW via as a listed miss, and ran
+       ``signoff run --only drc`` on the tap_pwell_to_vss patch: all verdicts
+       that signoff makes.
+     - none
+     - Those tests are removed. The file runs benches/tap.sp in ngspice on
+       capacitors of known value, in both orders and at both supplies, on the
+       netlist that ``signoff extract`` writes, and on a missing netlist, a
+       garbled netlist and a garbled figure, which must fail. Listed miss: a
+       capacitor line with no value, or with a second number, still gives a
+       figure, because ngspice warns and goes on.
+     - tests/test_tap_bench.py::test_deck_reads_the_charge_of_each_port,
+       ::test_deck_steps_vnw_from_each_supply, ::test_deck_on_the_extracted_tap,
+       ::test_missing_netlist_fails, ::test_garbled_netlist_fails,
+       ::test_missing_or_garbled_figure_fails,
+       ::test_capacitor_line_without_one_value_fails (listed miss).
+   * - R-14
+     - ombra/place/reference.py took Sizes from ombra/place/sizes.py, so a
+       fault in ``Sizes.of`` reached the placer and its reference alike: with
+       tests/faults/reach_for_lds.patch (``Sizes.of`` takes the Metal1 reach,
+       0.34 um, for L_DS) and the fixture written again, the proof printed
+       0 differ on all three lines. Its comment named a moved path.
+     - wrong result
+     - The reference reads ombra/place/measured.yaml with a reader of its own
+       and imports nothing from sizes.py; it fails on a missing file, a
+       missing dimension, a value that is not a length in whole nanometres
+       above zero, and an L_T(2) not above L_T(1). With the patch the
+       rewritten fixture equals the committed one, and the proof stops with
+       exit 1 on the sizes that differ.
+     - tests/test_placement.py::test_sizes_fault_reaches_the_placer_alone;
+       tests/test_reference.py::test_reference_reads_no_placer_module and the
+       reader's cases.
+   * - R-15
+     - ombra/block/pinaccess.py counted a pin as reached when any shape of
+       its net overlapped it: three pins with unjoined Metal1 stubs counted
+       3 of 3. A row with ``inf`` coordinates ended in a traceback, and
+       ``1e3`` was read as 1000.
+     - wrong result
+     - block/pins.tcl also writes the block's ports. A pin is reached only
+       when its net's wires and vias join all the net's pins and ports into
+       one piece, shapes joining where they overlap on one layer or between
+       a cut and the metal next to it; a port also joins a wire of its layer
+       along a shared edge, where the detailed router ends its wire. A pin
+       alone on its net is not reached. Coordinates must be plain decimals.
+       ``make block``, ``make block-kit`` and ``make pin-access`` with
+       NUM_CORES=1 (blocks built at f983612, counted at 03d78a8) read 415 of
+       415 and 359 of 359 pins reached; without the edge join the ombra
+       block read 53 of its 415 pins unreached.
+     - tests/test_pinaccess.py::test_open_net_of_unjoined_stubs_reaches_no_pin,
+       ::test_stubs_joined_on_metal2,
+       ::test_coordinate_out_of_the_table_format_fails,
+       ::test_join_limits_in_both_orders, ::test_edge_join_limits_in_both_orders,
+       ::test_port_joins_on_its_edge, ::test_net_of_one_terminal_is_open,
+       ::test_pins_tcl_on_a_tiny_routed_block; ``make pin-access`` in CI.
+   * - R-16
+     - ombra/cell/template.py and ombra/cell/ties.py each typed GDS layer
+       numbers, and ombra/block/wells.py the text datatype.
+     - none
+     - One table, ombra/cell/layers.py, names the kit's layers as its layer
+       properties file does, and the template, the tie trace and the well
+       check read it. Every cell's GDS, rebuilt, was identical under
+       KLayout's LayoutDiff.
+     - tests/test_layers.py::test_table_matches_the_kit,
+       ::test_changed_number_fails, ::test_template_reads_the_table,
+       ::test_trace_and_well_check_read_the_table and the cases of a missing
+       or garbled properties file.
 
 Review of the second-wave plan
 ------------------------------
