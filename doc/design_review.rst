@@ -599,9 +599,9 @@ concerns; a case whose part is not built yet names the entry in signoff/pending 
        moves the load's charge from one edge to the other, or swaps the edges, passes
        signoff, which judges only the sum.
      - blocks release
-     - The largest step of each corner is fixed by a recorded study at the grid corners and
-       the slowest input with the two lightest loads of INV_X1 and OAI211_X1 (AOI221_X1 is
-       not drawn yet); ``make char`` reruns only those points at half the step and bounds
+     - The step of each point follows from its own edges, with the share fixed by a
+       recorded study of INV_X1 and OAI211_X1 (AOI221_X1 is not drawn yet), as R-10 gives
+       it; ``make char`` reruns only INV_X1's light-load points at half the step and bounds
        delay and transition by 0.5% or 0.5 ps, energy by an absolute 0.05 fJ. Energy is
        booked as E_rise = VDD·(Q_VDD − C_L·ΔV_out), E_fall = VDD·Q_VDD, both less leakage,
        and one point is compared with a hand calculation from a deck of its own.
