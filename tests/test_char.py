@@ -164,7 +164,9 @@ def test_inverter_tables_and_leakage(inverter):
         assert all(row[0] < row[-1] for row in delays)
     assert {entry["when"]["A"] for entry in result["leakage"]} == {0, 1}
     assert 0.001 < result["capacitance"]["A"]["rise"] < 0.02
-    assert worker.transients["INV_X1"] == 98
+    # every point once, and again where a light load gives an edge shorter than a slow ramp
+    assert worker.points["INV_X1"] == 98
+    assert 98 < worker.transients["INV_X1"] <= 98 * char.RUNS
 
 
 def test_missing_ngspice_fails(tmp_path):
