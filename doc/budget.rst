@@ -2,16 +2,13 @@ Budget
 ======
 
 CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seconds of every
-stage and the core count that ``nproc`` reports; ``ombra char`` prints the transients it ran,
-its wall time and the core-seconds of its ngspice processes; OpenROAD-flow-scripts prints the
-elapsed seconds of each of its steps and their total. The figures below come from two runs
-of ``.ci/run`` side by side, on clean clones with an empty HOME, of the commit "Liberty and
-datasheet from the recharacterised cells: leakage from every source, the largest pin
-capacitance, energy by the convention": one under ``taskset -c 0,1``, where ``nproc`` reports
-two cores, and one under ``taskset -c 2-7``, where it reports six. Both used the machine's
-``python3``; the make targets put each checkout first on PYTHONPATH, so neither run could
-import the other's code. For the first minutes of the two-core run's tests, a test process of
-an aborted earlier start still ran on the same two cores.
+stage and the core count that ``nproc`` reports; ``ombra char`` prints the points and
+transients it ran, its wall time and the core-seconds of its ngspice processes;
+OpenROAD-flow-scripts prints the elapsed seconds of each of its steps and their total. The
+figures below come from two runs of ``.ci/run`` side by side, on clean clones with an empty
+HOME, of the commit "Inverter characterisation test counts its points, and reruns within the
+step rule's bound" (34170cc): one under ``taskset -c 0,1``, where ``nproc`` reports two cores,
+and one under ``taskset -c 2-7``, where it reports six. Both used the machine's ``python3``.
 
 .. list-table::
    :header-rows: 1
@@ -24,95 +21,106 @@ an aborted earlier start still ran on the same two cores.
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
      - 4
-     - 4
+     - 6
      - 5 min
    * - tests
-     - ``make test`` (766 tests and one listed miss, with the enumeration fixture written
-       again, the placer proof and its reorderings fault, INV_X1 characterised at the typical
-       corner, the energy hand check, the kit schematic bench, the tap bench on the built and
-       patched taps, ``ombra wells`` on tiles and two clones built one after the other)
-     - 228
-     - 238
+     - ``make test`` (900 tests and two listed misses, with the enumeration fixture written
+       again, the placer proof with its reorderings and sizes faults, INV_X1 characterised at
+       the typical corner, the energy hand check, the kit schematic bench, the tap deck in
+       ngspice, ``ombra ties`` on changed taps, ``ombra wells`` on tiles, ``pins.tcl`` on a
+       small routed block and two clones built one after the other)
+     - 285
+     - 298
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 47
-     - 45
+     - 35
+     - 39
      - in the line above
    * - signoff
      - ``make signoff``: cells, tie trace, characterisation with its step check, block,
-       ``ombra wells`` and ``signoff run`` whole with eleven faults
-     - 646
-     - 1,430
+       ``ombra wells`` and ``signoff run`` whole with twelve faults
+     - 667
+     - 1,727
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - 124
-     - 173
+     - 112
+     - 145
      - in the block line
    * - whole run
      -
-     - 1,049
-     - 1,890
+     - 1,103
+     - 2,215
      - 57 min
 
-Within the signoff stage on two cores, ``ombra char`` took 753.5 s of wall time and
-1,484.7 core-seconds for 2,336 transients, and its step check then ran 144 transients in
-308.6 core-seconds, about 155 s on two workers. signoff's checks ran side by side: drc 26 s,
-abutment 49 s, logic 48 s, routed 37 s, spec 41 s, arcs 56 s and faults 339 s; the faults
-check rebuilds the block three times, once for each fault that touches it, the tap three
-times, and runs the energy test once. The install time is that of a machine on which the
-packages were already present, as they are on this kind; a machine that has to download them
-takes longer. The tests run in one process, so two cores serve them about as well as six.
+Within the signoff stage on two cores, ``ombra char`` took 1,070.7 s of wall time and
+2,109.8 core-seconds, and its step check ran 103 transients in 31.4 core-seconds. signoff's
+faults check took 403 s on two cores and 149 s on six; it rebuilds the block three times,
+once for each fault that touches it, the tap four times, and runs the energy test once. The
+install time is that of a machine on which the packages were already present.
 
 Characterisation
 ----------------
 
-In the runs above ``ombra char`` cost, per transient and with each cell's leakage runs
-included:
+Each table point is run at a fortieth of its input ramp and again at a fortieth of its
+output edge where that is shorter (doc/characterisation.rst), so a point costs one to three
+transients. In the runs above ``ombra char`` cost, with each cell's leakage runs included:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - points
      - transients
      - core-seconds a transient, 6 cores
      - core-seconds a transient, 2 cores
    * - INV_X1
      - 196
-     - 0.202
-     - 0.234
+     - 309
+     - 0.218
+     - 0.183
    * - NAND2_X1
      - 392
-     - 0.350
-     - 0.378
+     - 581
+     - 0.384
+     - 0.313
    * - AOI21_X1
      - 648
-     - 0.574
-     - 0.643
+     - 926
+     - 0.616
+     - 0.582
    * - OAI211_X1
      - 1,100
-     - 0.773
-     - 0.794
+     - 1,562
+     - 0.779
+     - 0.853
    * - whole library
      - 2,336
-     - 0.599
-     - 0.636
+     - 3,378
+     - 0.615
+     - 0.625
 
-The whole characterisation took 1,399.2 core-seconds and 257.5 s of wall time on six cores,
-and 1,484.7 core-seconds and 753.5 s on two. The plan's 0.33 core-seconds a transient holds
-for INV_X1 alone; the larger cells cost more, because their netlists are larger. The time
-step is the one the characteriser had before the step study (doc/characterisation.rst), so
-these costs are those of the first release's tables; the 36 transients more than its 2,300
-run every side state of an arc at the capacitance point. OAI211_X1 takes 1,100 of the 2,336,
-because its side states are slowest at different grid corners and each such state is run in
-full. The step check adds 144 transients at half the step, about 2.1 core-seconds each, since
-its points include the longest windows of the grid. The two-corner total for the first
-release's eight further cells is not measured yet.
+The whole characterisation took 2,077.5 core-seconds and 385.5 s of wall time on six cores,
+and 2,109.8 core-seconds and 1,070.7 s on two, that is 0.90 core-seconds a table point
+against 0.64 with the first release's step (1,484.7 core-seconds for the same 2,336 points on
+two cores). The plan's 0.33 core-seconds a transient is not met, by a factor of 2.7 a point:
+the step study (doc/characterisation.rst) found a twentieth of each edge too coarse for the
+internal energy at the heaviest load, and a fortieth costs more steps on every point; after
+the fastest input ramp the step is 0.78 ps through the whole window.
 
-Outside CI, ``python3 -m ombra.char.step --study 20,10`` took 973 core-seconds of ngspice for
-576 transients on six workers, and ``python3 -m ombra.char.datasheet --jobs 6``, which runs the
-kit's schematic netlists, took 11.2 s of wall time and 36.9 s of user time.
+At 0.90 core-seconds a point, the whole library's 5,900 points at two corners would take
+about 2,660 s of characterisation alone on two cores. With the other stages as measured above
+(1,144 s of the two-core run was spent outside characterisation, and that part grows with the
+cells too), the two-core estimate for the first release with its second wave is at least
+63 minutes, past the 55 minutes at which the plan calls for a budget repair.
+
+Outside CI, on eight cores shared with other work: ``python3 -m ombra.char.step --study
+--jobs 6`` ran 646 transients in 793.5 core-seconds, and ``python3 -m ombra.char.step
+--shares 20,30,40 --jobs 6`` 4,036 transients in 2,771.6 core-seconds. ``python3 -m
+ombra.char.datasheet --jobs 2``, which runs the kit's schematic netlists, took 48.5 s of wall
+time on the commit "Liberty, timed Verilog and datasheet from the tables at the point-by-point
+step" (0b39915).
 
 Placer proof
 ------------
