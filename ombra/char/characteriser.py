@@ -174,14 +174,14 @@ def first_step(job, point):
     return ramp / STEPS_AN_EDGE * job.step_scale
 
 
-def edge(transition):
+def output_edge(transition):
     """The output edge from rail to rail in s, from its 20% to 80% transition in ns."""
     return transition / 0.6 * 1e-9
 
 
 def too_long(step, transition, scale=1.0):
     """True when a run's step is longer than its own output edge over one step fewer, scaled."""
-    return step > edge(transition) * scale / (STEPS_AN_EDGE - 1)
+    return step > output_edge(transition) * scale / (STEPS_AN_EDGE - 1)
 
 
 def _levels(job, point):
@@ -358,7 +358,7 @@ def settle(jobs, launch):
                 continue
             for index, figures in enumerate(measured(job, rows)):
                 if too_long(job.steps[index], figures["transition"], job.step_scale):
-                    step = edge(figures["transition"]) * job.step_scale / STEPS_AN_EDGE
+                    step = output_edge(figures["transition"]) * job.step_scale / STEPS_AN_EDGE
                     again.append((number, index, step))
         if not again:
             return outcome
