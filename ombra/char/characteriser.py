@@ -134,14 +134,18 @@ def _netlist_ports(path, cell):
     return match.group(1).split()
 
 
+def model_libraries(corner):
+    """The kit's model files and sections of one corner, as signoff loads them."""
+    process = corner.process
+    return [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+            ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+            ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{process}")]
+
+
 def header(job):
     models = kit_models() / "models"
-    process = job.corner.process
-    libraries = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
-                 ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-                 ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{process}")]
     lines = [f"* ombra char {job.cell} at {job.corner.name}"]
-    lines += [f".lib {models / name} {section}" for name, section in libraries]
+    lines += [f".lib {models / name} {section}" for name, section in model_libraries(job.corner)]
     levels = " ".join(f"{pin.lower()}_0=0 {pin.lower()}_1=0" for pin in job.inputs)
     lines += [f".temp {job.corner.temp:g}",
               f".param vdd={job.corner.vdd:g} ramp=1e-10 tedge=1e-10 tsettled=1e-9 cload=1e-15 "
