@@ -9,13 +9,16 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 requirements = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
 	print(" ".join(repr(item) for item in project["dependencies"] + project["optional-dependencies"].get("$(1)", [])))')
 
-.PHONY: install install-test cells ties char views signoff test measure proof fixture block wells block-kit pin-access sweep
+.PHONY: install install-test install-study cells ties char views signoff test measure proof fixture block wells block-kit pin-access sweep bias-study
 
 install:
 	$(PYTHON) -m pip install -q $(call requirements)
 
 install-test:
 	$(PYTHON) -m pip install -q $(call requirements,test)
+
+install-study:
+	$(PYTHON) -m pip install -q $(call requirements,study)
 
 cells: install
 	@for cell in $(CELLS); do $(PYTHON) -m ombra cell $$cell || exit 1; done
@@ -100,3 +103,7 @@ pin-access: install
 # block-kit runs; every step has its own WORK_HOME under build/sweep
 sweep: install
 	$(PYTHON) block/sweep.py
+
+# every logic cell at the bias points and over the bias sweep, a study outside CI
+bias-study: install-study cells
+	$(PYTHON) -m ombra.char.bias study

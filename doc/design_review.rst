@@ -644,6 +644,9 @@ concerns; a case whose part is not built yet names the entry in signoff/pending 
      - A bias sweep to 0.6 V reverse puts VNW at 1.8 V against a PMOS gate at 0 V and the
        isolated NMOS drains within 0.1 V of their breakdown.
      - wrong result
-     - Not built yet: no bias bench or study exists. The sweep will stop at a reverse bias
-       of 1.65 V − VDD, as the Process Specification, section 2.3, bounds it.
-     - signoff/pending: release1:study:bias and the six ombra:spec rows.
+     - Fixed with the bias study: the sweep runs from the deepest 50 mV step not past a
+       reverse bias of 1.65 V − VDD (−0.45 V at typ_1p20V_25C, −0.55 V at
+       slow_1p08V_125C) to +0.3 V, so VNW never exceeds 1.65 V (Process Specification,
+       sections 2.2 and 2.3). The bench and the datasheet stay at ±0.3 V.
+     - ``bias.sweep_points`` in ombra/char/bias.py and its test in tests/test_bias.py;
+       doc/bias.rst gives the range and the sweep tables.

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .block import wells
 from .cell import build, cellgen, devices, measure, source, tap, ties
+from .char import bias
 from .char import characteriser as char
 from .char import views
 from .char.grid import CharError
@@ -20,6 +21,12 @@ def _cell(args):
         print(f"ombra cell: {error}", file=sys.stderr)
         return 2 if isinstance(error, source.SourceError) else 1
     print(result.report())
+    if args.bias:
+        try:
+            print(bias.cell_bias(args.root, args.name))
+        except (bias.BiasError, CharError, source.SourceError) as error:
+            print(f"ombra cell: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
@@ -189,6 +196,8 @@ def main(argv=None):
     cell.add_argument("--magic", default="magic")
     cell.add_argument("--mode", choices=placer.MODES,
                       help="placement mode; the source's own or WH by default")
+    cell.add_argument("--bias", action="store_true",
+                      help="extract the cell and print its delay and leakage at each bias point")
     cell.set_defaults(run=_cell)
     charact = commands.add_parser("char", help="characterise cells into Liberty")
     charact.add_argument("cells", nargs="*")

@@ -124,15 +124,18 @@ def _device_lines(points):
     return lines
 
 
+def _device_control(points):
+    lines = ["op"]
+    for point in points:
+        lines += [f"let current_nmos_{point.name}_ua = -i(vnmos_{point.name}) * 1e6",
+                  f"let current_pmos_{point.name}_ua = i(vpmos_{point.name}) * 1e6",
+                  f"echo \"current_nmos_{point.name}_ua = $&current_nmos_{point.name}_ua\"",
+                  f"echo \"current_pmos_{point.name}_ua = $&current_pmos_{point.name}_ua\""]
+    return lines
+
+
 def _control_lines(cells, points, devices):
-    lines = [".control"]
-    if devices:
-        lines.append("op")
-        for point in points:
-            lines += [f"let current_nmos_{point.name}_ua = -i(vnmos_{point.name}) * 1e6",
-                      f"let current_pmos_{point.name}_ua = i(vpmos_{point.name}) * 1e6",
-                      f"echo \"current_nmos_{point.name}_ua = $&current_nmos_{point.name}_ua\"",
-                      f"echo \"current_pmos_{point.name}_ua = $&current_pmos_{point.name}_ua\""]
+    lines = [".control"] + (_device_control(points) if devices else [])
     lines += [f"tran {STEP_PS}p {STOP_NS:g}n 0 {STEP_PS}p", "let half = v(vdd)[0] / 2"]
     arcs = {(cell.name, arc.pin): arc for cell in cells for arc in cell.arcs}
     for run in runs(cells, points):
@@ -326,23 +329,23 @@ def leakage_deck(cell, corner, points):
                      f"i(vpw_{point.name}) * {point.vpw:g}"]
             terms += [f"i(v{pin.lower()}_{point.name}) * {corner.vdd:g}"
                       for pin, value in zip(cell.inputs, values) if value]
-            names = (f"leakage_{point.name}_s{bits}_nw", f"vnw_{point.name}_s{bits}_na",
-                     f"vpw_{point.name}_s{bits}_na")
-            lines += [f"let {names[0]} = -({' + '.join(terms)}) * 1e9",
-                      f"let {names[1]} = -i(vnw_{point.name}) * 1e9",
-                      f"let {names[2]} = -i(vpw_{point.name}) * 1e9"]
+            names = (f"leakage_{point.name}_s{bits}_pw", f"vnw_{point.name}_s{bits}_pa",
+                     f"vpw_{point.name}_s{bits}_pa")
+            lines += [f"let {names[0]} = -({' + '.join(terms)}) * 1e12",
+                      f"let {names[1]} = -i(vnw_{point.name}) * 1e12",
+                      f"let {names[2]} = -i(vpw_{point.name}) * 1e12"]
             lines += [f"echo \"{name} = $&{name}\"" for name in names]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def leakage(values, cell, points, where):
-    """{point: {state bits: (power nW, VNW current nA, VPW current nA)}}."""
+    """{point: {state bits: (power pW, VNW current pA, VPW current pA)}}."""
     found = {}
     for point in points:
         for values_in in itertools.product((0, 1), repeat=len(cell.inputs)):
             bits = "".join(str(value) for value in values_in)
-            names = (f"leakage_{point.name}_s{bits}_nw", f"vnw_{point.name}_s{bits}_na",
-                     f"vpw_{point.name}_s{bits}_na")
+            names = (f"leakage_{point.name}_s{bits}_pw", f"vnw_{point.name}_s{bits}_pa",
+                     f"vpw_{point.name}_s{bits}_pa")
             for name in names:
                 if name not in values:
                     raise BiasError(f"{where}: no {name}")
@@ -350,10 +353,17 @@ def leakage(values, cell, points, where):
     return found
 
 
-def transient_deck(cell, corner, points):
-    title = f"* {cell.name} delay at each bias point"
+def transient_deck(cell, corner, point):
+    title = f"* {cell.name} delay at {point.name}"
     return "\n".join([title, *header(corner, [cell.netlist]),
-                      deck_body([cell], {cell.name: cell.ports}, points, devices=False)])
+                      deck_body([cell], {cell.name: cell.ports}, [point], devices=False)])
+
+
+def device_deck(corner, points):
+    title = "* a lone sg13_lv_nmos and sg13_lv_pmos at each bias point"
+    lines = [title, *header(corner, []), *_source_lines(points), *_device_lines(points),
+             ".control", *_device_control(points), ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 @dataclass
@@ -364,32 +374,58 @@ class Measured:
     leakage: dict
 
 
-def measure(cells, corner_list, folder, points=POINTS, workers=None, ngspice="ngspice"):
-    """Delay of every arc and leakage of every state of each cell, at each point and corner."""
+def _merge(target, part):
+    for key, value in part.items():
+        if isinstance(value, dict) and isinstance(target.get(key), dict):
+            _merge(target[key], value)
+        else:
+            target[key] = value
+    return target
+
+
+def measure(cells, corner_list, folder, points=POINTS, workers=None, ngspice="ngspice",
+            devices=False):
+    """Delay of every arc and leakage of every state of each cell, at each point and corner, one
+    deck a cell, point and kind; with devices, the lone transistors' currents of each corner too."""
     jobs = []
     for corner in corner_list:
         for cell in cells:
-            jobs.append((cell, corner, "delay", transient_deck(cell, corner, points)))
-            jobs.append((cell, corner, "leakage", leakage_deck(cell, corner, points)))
+            for point in points:
+                jobs.append((cell.name, corner, point, "delay", transient_deck(cell, corner, point)))
+                jobs.append((cell.name, corner, point, "leakage",
+                             leakage_deck(cell, corner, [point])))
+        if devices:
+            jobs.append(("devices", corner, None, "currents", device_deck(corner, points)))
     workers = workers or len(os.sched_getaffinity(0))
     outputs, seconds = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(run_deck, text, Path(folder) / f"{corner.name}" / f"{cell.name}_{kind}",
-                               ngspice): (cell, corner, kind)
-                   for cell, corner, kind, text in jobs}
+        futures = {}
+        for number, (name, corner, point, kind, text) in enumerate(jobs):
+            run_folder = Path(folder) / f"{number:05d}"
+            futures[pool.submit(run_deck, text, run_folder, ngspice)] = (name, corner, point, kind)
         for future in concurrent.futures.as_completed(futures):
-            cell, corner, kind = futures[future]
+            name, corner, point, kind = futures[future]
             output, used = future.result()
-            outputs[cell.name, corner.name, kind] = output
+            outputs[name, corner.name, point.name if point else None, kind] = output
             seconds += used
-    found = []
+
+    found, device_currents = [], {}
     for corner in corner_list:
         for cell in cells:
-            where = f"{cell.name} at {corner.name}"
-            timed = printed(outputs[cell.name, corner.name, "delay"], where)
-            static = printed(outputs[cell.name, corner.name, "leakage"], where)
-            found.append(Measured(cell.name, corner.name, delays(timed, [cell], points, where),
-                                  leakage(static, cell, points, where)))
+            timed, static = {}, {}
+            for point in points:
+                where = f"{cell.name} at {corner.name}, {point.name}"
+                _merge(timed, delays(printed(outputs[cell.name, corner.name, point.name, "delay"],
+                                             where), [cell], [point], where))
+                _merge(static, leakage(printed(outputs[cell.name, corner.name, point.name,
+                                                       "leakage"], where), cell, [point], where))
+            found.append(Measured(cell.name, corner.name, timed, static))
+        if devices:
+            where = f"the lone devices at {corner.name}"
+            device_currents[corner.name] = currents(
+                printed(outputs["devices", corner.name, None, "currents"], where), points, where)
+    if devices:
+        return found, device_currents, seconds
     return found, seconds
 
 
@@ -422,7 +458,7 @@ def cell_report(found, points=POINTS):
     for measured in found:
         lines += [f"bias        {measured.cell} at {measured.corner}, "
                   f"{SLEWS[SLEW]} ns input, {LOADS[LOAD] * 1000:g} fF",
-                  "  point     VPW V  VNW V  rise ps         fall ps         leakage nW"]
+                  "  point     VPW V  VNW V  rise ps         fall ps         leakage pW"]
         zero = {edge: worst_delay(measured.delays[measured.cell, edge], "zero")
                 for edge in ("rise", "fall")}
         zero_leak = mean_leakage(measured.leakage["zero"])
@@ -435,7 +471,7 @@ def cell_report(found, points=POINTS):
                 cells.append(f"{value * 1e12:7.2f} {change:+6.1f}%")
             leak = mean_leakage(measured.leakage[point.name])
             lines.append(f"  {point.name:<8} {point.vpw:+6.2f} {point.vnw(vdd):6.2f}  "
-                         f"{cells[0]}  {cells[1]}  {leak:8.3f} x{leak / zero_leak:.2f}")
+                         f"{cells[0]}  {cells[1]}  {leak:9.2f} x{leak / zero_leak:.2f}")
     return "\n".join(lines)
 
 
@@ -448,12 +484,232 @@ def cell_bias(root, name, folder=None, workers=None):
     return cell_report(found) + f"\nbias bench  {seconds:.1f} core-seconds of ngspice"
 
 
+# the study
+
+def _table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {value}" for value in row[1:]]
+    return lines + [""]
+
+
+def _change(value, zero):
+    return f"{value * 1e12:.1f} ({(value - zero) / zero * 100:+.1f}%)"
+
+
+def _arc_rows(found, gates):
+    rows = []
+    for measured in found:
+        for arc in gates[measured.cell].arcs:
+            for edge in ("rise", "fall"):
+                by_arc = {key: value for key, value in measured.delays[measured.cell, edge].items()
+                          if key[0] == arc.pin}
+                zero = worst_delay(by_arc, "zero")
+                rows.append([measured.cell, arc.pin, edge, f"{zero * 1e12:.1f}",
+                             _change(worst_delay(by_arc, "forward"), zero),
+                             _change(worst_delay(by_arc, "reverse"), zero)])
+    return rows
+
+
+def _leakage_rows(found, gates):
+    rows = []
+    for measured in found:
+        inputs = gates[measured.cell].inputs
+        for bits in measured.leakage["zero"]:
+            state = " ".join(f"{pin}={bit}" for pin, bit in zip(inputs, bits))
+            row = [measured.cell, state]
+            for point in POINTS:
+                power, vnw, vpw = measured.leakage[point.name][bits]
+                row += [f"{power:.1f}", f"{vnw:.1f}", f"{vpw:.1f}"]
+            rows.append(row)
+    return rows
+
+
+def _sweep_rows(found, points, vdd):
+    rows = []
+    for point in points:
+        row = [f"{point.vpw:+.2f}", f"{point.vnw(vdd):.2f}"]
+        for measured in found:
+            slowest_delay = max(worst_delay(measured.delays[measured.cell, edge], point.name)
+                                for edge in ("rise", "fall"))
+            row += [f"{slowest_delay * 1e12:.1f}", f"{mean_leakage(measured.leakage[point.name]):.1f}"]
+        rows.append(row)
+    return rows
+
+
+def _deepest(corner_list):
+    return ", ".join(f"{GATE_LIMIT - corner.vdd:.2f} V at {corner.vdd:g} V" for corner in corner_list)
+
+
+def _least_leakage(swept, points):
+    parts = []
+    for measured in swept:
+        point = min(points, key=lambda point: (mean_leakage(measured.leakage[point.name]),
+                                               point.vpw))
+        parts.append(f"{measured.cell} {point.vpw:+.2f} V")
+    return ", ".join(parts)
+
+
+def study_text(corner_list, gates, found, device_currents, sweeps, usage):
+    names = ", ".join(gates)
+    lines = [".. generated by python3 -m ombra.char.bias study from the cells as signoff extracts "
+             "them and the kit's models; do not edit", "", "Body bias", "=========", "",
+             "Every cell is body-biased. VNW is the NWell over nBuLay under the PMOS and VPW the "
+             "isolated p-well under the NMOS; both are ports of every cell, tied in each row by "
+             "BIASTAP to the block's VNW and VPW pins, so that the designer sets the bias. Zero "
+             "bias, at which the Liberty files are characterised, puts VNW at VDD and VPW at 0.", "",
+             "Bias points", "-----------", ""]
+    lines += _table("The library's bias points", ["point", "VPW", "VNW"],
+                    [["zero", "0", "VDD"], ["forward", f"+{SHIFT:g} V", f"VDD − {SHIFT:g} V"],
+                     ["reverse", f"−{SHIFT:g} V", f"VDD + {SHIFT:g} V"]])
+    lines += [f"Forward bias stops at {SHIFT:g} V. The extracted netlists hold no element between "
+              "VPW and VNW: the kit's isolated NMOS is the plain sg13_lv_nmos with its body on "
+              "VPW, so only the N+ to p-well junctions inside the transistor model are simulated. "
+              "The p-well to nBuLay junction is absent; the kit's isolbox model of it is made for "
+              "reverse bias and leaves out the bipolar effect. Past about 0.5 V forward the vertical "
+              "NPN of an N+ source, the p-well and nBuLay conducts, and no kit model gives its "
+              f"collector current. At {SHIFT:g} V the junctions stay well below conduction and "
+              "VNW − VPW stays positive, so the nBuLay to p-well junction is reverse biased.", "",
+              f"Reverse bias may go deeper, but never past {GATE_LIMIT:g} V − VDD "
+              f"({_deepest(corner_list)}): VNW then faces a PMOS gate at 0 V within the thin-oxide "
+              f"limit of VGS ≤ {GATE_LIMIT:g} V, and the drains of the isolated NMOS keep their "
+              "margin to the 2.0 V breakdown (Process Specification, sections 2.2 and 2.3).", "",
+              "Bench", "-----", "",
+              "benches/bias.sp is the bench that signoff runs at both corners against the locked "
+              "rows fbb_speedup, rbb_slowdown, nmos_fbb_gain, pmos_fbb_gain, nmos_rbb_loss and "
+              "pmos_rbb_loss. It is written by ``python3 -m ombra.char.bias deck`` and drives every "
+              f"arc, output edge and side state of {', '.join(BENCH_CELLS)} at "
+              f"{SLEWS[SLEW]} ns input transition (a straight ramp of {SLEWS[SLEW] / 0.6:.3g} ns "
+              f"from rail to rail) into {LOADS[LOAD] * 1000:g} fF, at each point, with a step of "
+              f"{STEP_PS} ps. Its post script takes each cell and output edge's slowest arc and "
+              "side state at zero bias, and prints the least speed-up at forward bias and the "
+              "least slow-down at reverse bias over those cells and edges. A lone sg13_lv_nmos "
+              "and sg13_lv_pmos, 1 um by 0.13 um with |VGS| = |VDS| = VDD, give the drain current "
+              "shifts. ``ombra cell NAME --bias`` runs the same bench on one freshly extracted "
+              "cell.", "",
+              "Study", "-----", "",
+              f"The tables below cover every logic cell ({names}) at both corners, at the bench's "
+              "input transition and load. A delay is that of the slowest side state at each "
+              "point, as in the Liberty files. Leakage is the power that every source of the cell "
+              "delivers in one input state, VPW and VNW included; the port currents flow into the "
+              "cell. The sweep moves VPW in steps of "
+              f"{SWEEP_STEP * 1000:g} mV from the deepest reverse bias allowed above to "
+              f"+{SHIFT:g} V, with VNW moving the other way; each cell's figure is its slowest "
+              "edge and its mean leakage over the input states. The same command writes "
+              "build/bias/sweep.png, which is not committed.", ""]
+    for corner in corner_list:
+        here = [measured for measured in found if measured.corner == corner.name]
+        title = f"{corner.name}"
+        lines += [title, "~" * len(title), ""]
+        by_point = device_currents[corner.name]
+        device_rows = []
+        for device in ("nmos", "pmos"):
+            zero = by_point[device]["zero"]
+            device_rows.append([f"sg13_lv_{device}", f"{zero:.1f}",
+                                f"{by_point[device]['forward']:.1f} "
+                                f"({(by_point[device]['forward'] - zero) / zero * 100:+.1f}%)",
+                                f"{by_point[device]['reverse']:.1f} "
+                                f"({(by_point[device]['reverse'] - zero) / zero * 100:+.1f}%)"])
+        lines += _table(f"Drain current of a lone device at {corner.name}, uA",
+                        ["device", "zero", "forward", "reverse"], device_rows)
+        benched = [measured for measured in here if measured.cell in BENCH_CELLS]
+        table = _merge({}, {key: value for measured in benched
+                            for key, value in measured.delays.items()})
+        figures = spec_figures(table, by_point)
+        lines += _table(f"The bench's figures at {corner.name}, from the study's own runs",
+                        ["figure", "value, %"], [[name, f"{value:.2f}"]
+                                                 for name, value in figures.items()])
+        lines += _table(f"Delay at {corner.name}, ps, with the change against zero bias",
+                        ["cell", "pin", "output edge", "zero", "forward", "reverse"],
+                        _arc_rows(here, gates))
+        lines += _table(f"Leakage at {corner.name}: power in pW, VNW and VPW port currents in pA",
+                        ["cell", "inputs", "zero, pW", "VNW", "VPW", "forward, pW", "VNW", "VPW",
+                         "reverse, pW", "VNW", "VPW"], _leakage_rows(here, gates))
+        swept = [measured for measured in sweeps[corner.name]]
+        header = ["VPW, V", "VNW, V"]
+        for measured in swept:
+            header += [f"{measured.cell}, ps", f"{measured.cell}, pW"]
+        lines += _table(f"Sweep at {corner.name}: slowest delay and mean leakage", header,
+                        _sweep_rows(swept, sweep_points(corner.vdd), corner.vdd))
+        lines += [f"Over the sweep at {corner.name}, each cell's mean leakage is least at this "
+                  f"VPW: {_least_leakage(swept, sweep_points(corner.vdd))}.", ""]
+    lines += ["Run", "---", "",
+              f"``python3 -m ombra.char.bias study`` ran {usage['decks']} ngspice decks, one "
+              f"thread each, in {usage['seconds']:.0f} core-seconds and {usage['wall']:.0f} s on "
+              f"{usage['workers']} workers, at the commit that carries this page.", ""]
+    return "\n".join(lines)
+
+
+def plot(path, corner_list, sweeps):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError:
+        raise BiasError("the sweep plot needs matplotlib: make install-study") from None
+    figure, axes = pyplot.subplots(2, len(corner_list), figsize=(6 * len(corner_list), 8),
+                                   squeeze=False)
+    for column, corner in enumerate(corner_list):
+        points = sweep_points(corner.vdd)
+        volts = [point.vpw for point in points]
+        for measured in sweeps[corner.name]:
+            for edge in ("rise", "fall"):
+                axes[0][column].plot(volts, [worst_delay(measured.delays[measured.cell, edge],
+                                                         point.name) * 1e12 for point in points],
+                                     label=f"{measured.cell} {edge}")
+            axes[1][column].semilogy(volts, [mean_leakage(measured.leakage[point.name])
+                                             for point in points], label=measured.cell)
+        axes[0][column].set_title(corner.name)
+        axes[0][column].set_ylabel("delay, ps")
+        axes[1][column].set_ylabel("mean leakage, pW")
+        for row in (0, 1):
+            axes[row][column].set_xlabel("VPW, V (VNW = VDD − VPW)")
+            axes[row][column].grid(True)
+            axes[row][column].legend(fontsize=7)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def study(root=".", workers=None, out="doc/bias.rst", picture="build/bias/sweep.png"):
+    root = Path(root)
+    folder = root / "build" / "bias" / "study"
+    if folder.exists():
+        shutil.rmtree(folder)
+    names = [name for name in source.names(root) if source.load(name, root).kind == "gate"]
+    cells = prepared(root, names, folder)
+    gates = {cell.name: cell for cell in cells}
+    corner_list = corners(root)
+    workers = workers or len(os.sched_getaffinity(0))
+    start = time.monotonic()
+    found, device_currents, seconds = measure(cells, corner_list, folder / "points", POINTS,
+                                              workers, devices=True)
+    decks = len(corner_list) * (2 * len(cells) * len(POINTS) + 1)
+    sweeps = {}
+    for corner in corner_list:
+        points = sweep_points(corner.vdd)
+        sweeps[corner.name], used = measure(cells, [corner], folder / "sweep" / corner.name,
+                                            points, workers)
+        seconds += used
+        decks += 2 * len(cells) * len(points)
+    usage = {"decks": decks, "seconds": seconds, "wall": time.monotonic() - start,
+             "workers": workers}
+    text = study_text(corner_list, gates, found, device_currents, sweeps, usage)
+    plot(root / picture, corner_list, sweeps)
+    (root / out).write_text(text)
+    return usage
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ombra.char.bias")
     parser.add_argument("--root", default=".")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("deck", help="write benches/bias.sp")
     commands.add_parser("post", help="the spec figures of a signoff run, from $SIGNOFF_DIR")
+    studied = commands.add_parser("study", help="every logic cell at each bias point and over "
+                                  "the sweep, into doc/bias.rst and build/bias/sweep.png")
+    studied.add_argument("--jobs", type=int, help="ngspice workers; all cores by default")
     args = parser.parse_args(argv)
     try:
         if args.command == "deck":
@@ -462,6 +718,11 @@ def main(argv=None):
             print(f"wrote {path}")
         elif args.command == "post":
             post(args.root)
+        elif args.command == "study":
+            usage = study(args.root, args.jobs)
+            print(f"wrote doc/bias.rst and build/bias/sweep.png: {usage['decks']} decks, "
+                  f"{usage['seconds']:.1f} core-seconds, {usage['wall']:.1f} s on "
+                  f"{usage['workers']} workers")
     except (BiasError, CharError, source.SourceError) as error:
         print(f"ombra.char.bias: {error}", file=sys.stderr)
         return 1

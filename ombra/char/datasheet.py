@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..cell import build, source
-from . import characteriser, kit_schematic
+from . import bias, characteriser, kit_schematic
 from .grid import LOADS, SLEWS, TYPICAL, VERILOG_POINT, CharError, corners, library_name
 
 KIT_PINS = {"B": "B1"}
@@ -249,7 +250,7 @@ def _ratios(libraries, gates, fanouts, schematic):
 
 # writing
 
-def _gate_section(libraries, name, src, fanout, corner_names):
+def _gate_section(libraries, name, src, fanout, corner_names, biased):
     kit_name = src.kit_cell
     area = characteriser._area(libraries.root, name)
     ratio = (f"{area / build.kit_area(kit_name):.2f} of {kit_name}" if kit_name
@@ -294,10 +295,35 @@ def _gate_section(libraries, name, src, fanout, corner_names):
                           ["corner", "load, fF", "arc", "Y rise", "Y fall", "sum"], energy)
     lines += _table_lines("Leakage, pW, the mean over the input states", ["corner", "leakage"],
                           leakage)
+    lines += _bias_lines(biased, {corner.name: corner.vdd for corner in corners(libraries.root)})
     return lines
 
 
-def cell_section(libraries, name, src, fanouts, corner_names):
+def _bias_lines(biased, supplies):
+    rows = []
+    for measured in biased:
+        vdd = supplies[measured.corner]
+        zero = {edge: bias.worst_delay(measured.delays[measured.cell, edge], "zero")
+                for edge in EDGES}
+        zero_leakage = bias.mean_leakage(measured.leakage["zero"])
+        for point in bias.POINTS:
+            row = [measured.corner, point.name, f"{point.vpw:g}", f"{point.vnw(vdd):g}"]
+            for edge in EDGES:
+                value = bias.worst_delay(measured.delays[measured.cell, edge], point.name)
+                change = (value - zero[edge]) / zero[edge] * 100
+                row.append(f"{value * 1e12:.1f}" + (f" ({change:+.1f}%)" if point.name != "zero"
+                                                    else ""))
+            value = bias.mean_leakage(measured.leakage[point.name])
+            row.append(f"{value:.1f}" + (f" (× {value / zero_leakage:.2f})"
+                                         if point.name != "zero" else ""))
+            rows.append(row)
+    return _table_lines(f"Body bias: slowest arc at {SLEWS[bias.SLEW]} ns and "
+                        f"{LOADS[bias.LOAD] * 1000:g} fF, ps, and mean leakage, pW",
+                        ["corner", "point", "VPW, V", "VNW, V", "Y rise delay", "Y fall delay",
+                         "leakage"], rows)
+
+
+def cell_section(libraries, name, src, fanouts, corner_names, biased):
     lines = [name, "-" * len(name), ""]
     area = characteriser._area(libraries.root, name)
     if src.kind == "tap":
@@ -308,7 +334,8 @@ def cell_section(libraries, name, src, fanouts, corner_names):
         return lines + [f"Fill, {src.sites} site{'s' if src.sites > 1 else ''}, {area:.2f} um². "
                         "It carries the rails, NWell and nBuLay and nothing else, so that a gap "
                         "between cells keeps the wells and the buried layer whole.", ""]
-    return lines + _gate_section(libraries, name, src, fanouts[name], corner_names)
+    return lines + _gate_section(libraries, name, src, fanouts[name], corner_names,
+                                 [measured for measured in biased if measured.cell == name])
 
 
 def _introduction(fanouts, delay, leakage):
@@ -350,6 +377,21 @@ def _introduction(fanouts, delay, leakage):
                   "than its own schematic netlists run on ombra char's bench "
                   "(ombra/char/kit_schematic.py); the ranges were computed by ``python3 -m "
                   "ombra.char.datasheet`` at the commit that carries this page.", ""]
+    lines += ["Every cell's VNW and VPW are the designer's to set, through BIASTAP. The Liberty "
+              "files are characterised at zero bias; each cell's section gives its slowest arc and "
+              "its mean leakage at the three points below as well, and doc/bias.rst holds the "
+              "whole study.", ""]
+    lines += _table_lines("Bias points", ["point", "VPW", "VNW"],
+                          [["zero", "0", "VDD"],
+                           ["forward", f"+{bias.SHIFT:g} V", f"VDD − {bias.SHIFT:g} V"],
+                           ["reverse", f"−{bias.SHIFT:g} V", f"VDD + {bias.SHIFT:g} V"]])
+    lines += [f"The largest forward bias is {bias.SHIFT:g} V. Beyond about 0.5 V the vertical NPN "
+              "formed by an N+ source, the p-well and nBuLay conducts, and the kit has no model "
+              "for its collector current: its isolbox model of the p-well to nBuLay junction is "
+              "made for reverse bias, and the extracted netlists hold no element between VPW and "
+              f"VNW. Reverse bias may go to {bias.GATE_LIMIT:g} V − VDD, which keeps VNW within "
+              "the thin-oxide gate limit and the isolated NMOS drains clear of their breakdown.",
+              ""]
     lines += ["Internal energy is booked differently. Ours is, for each edge, what the supplies "
               "deliver during it less leakage, and for the rising output edge also less the "
               "charge put on the load: E_rise = VDD·(Q_VDD − C_L·ΔV_out) and E_fall = "
@@ -368,9 +410,19 @@ def text(root=".", workers=None, log=sys.stdout):
     gates = {name: src for name, src in sources.items() if src.kind == "gate"}
     libraries = Libraries(root)
     fanouts = _fanouts(libraries, gates)
+
+    # every logic cell at the bias points
+    start = time.monotonic()
+    folder = root / "build" / "datasheet" / "bias"
+    if folder.exists():
+        shutil.rmtree(folder)
+    cells = bias.prepared(root, list(gates), folder)
+    biased, seconds = bias.measure(cells, corner_list, folder / "runs", bias.POINTS, workers)
+    print(f"bias points: {seconds:.1f} core-s, {time.monotonic() - start:.1f} s wall", file=log)
+
     sections = []
     for name, src in sources.items():
-        sections += cell_section(libraries, name, src, fanouts, corner_names)
+        sections += cell_section(libraries, name, src, fanouts, corner_names, biased)
 
     # the kit's schematic on char's bench
     compared = {name: src for name, src in gates.items() if src.kit_cell}
@@ -403,7 +455,7 @@ def main(argv=None):
     try:
         written = text(args.root, args.jobs)
     except (DatasheetError, CharError, build.KitError, source.SourceError,
-            kit_schematic.KitSchematicError) as error:
+            kit_schematic.KitSchematicError, bias.BiasError) as error:
         print(f"ombra.char.datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.root, args.out).write_text(written)

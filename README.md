@@ -29,6 +29,8 @@ signoff extracts the tap as capacitors alone, with no well junction, so the char
 
 `ombra wells GDS [--top NAME]` checks the isolated p-well of a tile or block: every N+ Activ of a transistor lies in nBuLay and outside NWell, every isolated p-well Activ lies inside a closed NWell-over-nBuLay ring that meets nmosi.b, c and d, and in Magic's flat extraction, in which only the top cell's labels on metal name nets, one label to a name, every NMOS body lies on the node of the top-level VPW pin, so that each has a drawn path through its tie, vias and straps to that pin. CI runs it on the block.
 
+`benches/bias.sp`, written by `python3 -m ombra.char.bias deck` from the cell sources and `signoff/ombra.toml`, is the bias bench that signoff runs at both corners: every arc, output edge and side state of INV_X1, NAND2_X1, AOI21_X1 and OAI211_X1 at an input transition of 0.0966 ns into 23.4 fF, and a lone sg13_lv_nmos and sg13_lv_pmos, at the zero, forward and reverse bias points that `doc/bias.rst` gives. Its post script, `python3 -m ombra.char.bias post`, takes each cell and edge's slowest arc at zero bias and prints the least speed-up and slow-down over them and the devices' current shifts, which the locked spec rows judge. `ombra cell NAME --bias` also extracts the cell with `signoff extract` and prints its slowest rise and fall delay and its mean leakage at the three points beside the zero-bias figures, at both corners. `make bias-study`, outside CI, runs `python3 -m ombra.char.bias study`: every logic cell, both corners, each arc's delay and each input state's leakage with the VNW and VPW port currents at the three points, and a sweep of VPW over the range that `doc/bias.rst` states, into `doc/bias.rst` and a plot, `build/bias/sweep.png`, that is not committed. It needs matplotlib, which `make install-study` installs.
+
 `make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`), routes the block (`make block`), checks its wells (`make wells`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
 `ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance (the largest over the side states), leakage in every input state (from every source, the gate leakage of high inputs included) and the internal energy of each edge are written too; `doc/characterisation.rst` gives their definitions, the energy convention and the time-step study. Each point's time step is a fortieth of its input ramp, or of its output edge where that is shorter, with no cap. `make char` ends with `python3 -m ombra.char.step`, which runs INV_X1 again at half the time step at every input transition of the two lightest loads and fails when a figure of the built tables moves past its limit; `python3 -m ombra.char.step --study`, outside CI, does the same for INV_X1 and OAI211_X1 at those points and the grid corners, and compares two points with a 0.25 ps step. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.char.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's, at the grid load nearest a fan-out of four and at 1 fF, and runs the same benches on the kit's schematic netlists, so that the page can say how the kit's Liberty compares with its own schematic.
@@ -46,20 +48,20 @@ signoff extracts the tap as capacitors alone, with no well junction, so the char
 | BIASTAP | ties NWell to VNW and the p-well to VPW | none |
 | FILL_X1, FILL_X2, FILL_X4 | rails, NWell and nBuLay across a gap of 1, 2 or 4 sites | none |
 
-The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the characteriser's benches and conventions are in `doc/characterisation.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the pin-access study is `doc/pin_access.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
+The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the characteriser's benches and conventions are in `doc/characterisation.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the pin-access study is `doc/pin_access.rst`; the bias points, the bench and the bias study are in `doc/bias.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| ombra/ | the Python package, one folder a flow step: place/ (networks, placer, sizes, reference enumeration, proof), cell/ (template, devices, rows, generator, sources, views, measurement, tap, fill, ties), char/ (grid and corners, characteriser, Liberty, timed Verilog, datasheet), block/ (flow steps, taps, wells, pin access), and the command line on top |
+| ombra/ | the Python package, one folder a flow step: place/ (networks, placer, sizes, reference enumeration, proof), cell/ (template, devices, rows, generator, sources, views, measurement, tap, fill, ties), char/ (grid and corners, characteriser, Liberty, timed Verilog, datasheet, bias bench and study), block/ (flow steps, taps, wells, pin access), and the command line on top |
 | cells/ | one YAML source per cell, with its generated CDL and Verilog |
 | lef/ | the generated LEF abstracts and the `ombra_dh` site |
 | lib/ | the generated Liberty files, one for each corner |
-| benches/ | ngspice decks for signoff's benches: the tap's well-charge bench |
+| benches/ | ngspice decks for signoff's benches: the tap's well-charge bench and the bias bench |
 | block/ | the routed block: RTL, synthesis script, OpenROAD-flow-scripts configuration, tracks, taps and power grid |
 | signoff/ | ombra.toml, the locked ombra.limits.toml, and pending |
-| doc/ | template, placement, characterisation, datasheet, pin access, design review, budget |
+| doc/ | template, placement, characterisation, datasheet, bias, pin access, design review, budget |
 | tests/ | pytest, with cases/ for inputs and fixtures the project writes and faults/ for test-bug patches |
 
 GDS, extraction output and waveforms are written under `build/` and never committed.
