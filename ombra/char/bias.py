@@ -268,6 +268,9 @@ def post(root=".", folder=None, out=sys.stdout):
     values = printed(log.read_text(), str(log))
     cells = char.load_cells(root, list(BENCH_CELLS))
     table = delays(values, cells, where=str(log))
+    for (cell, edge), by_arc in sorted(table.items()):
+        for point, delay in by_arc[slowest(by_arc)].items():
+            print(f"{cell.lower()}_{edge}_{point}_ps = {delay * 1e12:.3f}", file=out)
     for (cell, edge), figures in sorted(shifts(table).items()):
         print(f"{cell.lower()}_{edge}_fbb_speedup_pct = {figures['speedup']:.4f}", file=out)
         print(f"{cell.lower()}_{edge}_rbb_slowdown_pct = {figures['slowdown']:.4f}", file=out)
