@@ -37,8 +37,10 @@ views:
 	cp build/lef/*.lef lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 
+# the bias bench's zero-bias INV_X1 delays, as signoff's run printed them, against the Liberty
 signoff: install cells ties char block wells
 	signoff run signoff/ombra.toml
+	$(PYTHON) -m ombra.char.bias liberty
 
 test: install-test
 	$(PYTHON) -m pytest -q

@@ -8,6 +8,7 @@ from conftest import ROOT
 from ombra.char import bias
 from ombra.char import characteriser as char
 from ombra.char.grid import TYPICAL, corners
+from ombra.char import liberty
 from ombra.char.liberty import parse_liberty
 
 LIBERTY = ROOT / "lib" / f"ombra_tile_{TYPICAL}.lib"
@@ -97,3 +98,59 @@ def test_bias_option_refuses_a_cell_without_logic(extractable):
                           env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert done.returncode == 1
     assert "no logic cell among BIASTAP" in done.stderr
+
+
+# the bench's INV_X1 figures against the Liberty
+
+def liberty_delay(edge):
+    return liberty.lookup(LIBERTY, "INV_X1", "A", edge, 0.0966, 0.0234) * 1e3
+
+
+def post_log(folder, rise, fall, extra=""):
+    path = folder / "post.log"
+    path.write_text(f"inv_x1_fall_zero_ps = {fall}\ninv_x1_rise_zero_ps = {rise}\n{extra}")
+    return path
+
+
+@pytest.mark.parametrize("share", [0.981, 1.019])
+def test_bench_within_two_percent_of_the_liberty_passes(tmp_path, share):
+    path = post_log(tmp_path, liberty_delay("rise") * share, liberty_delay("fall") * share)
+    assert len(bias.against_liberty(path, LIBERTY)) == 2
+
+
+@pytest.mark.parametrize("edge,share", [("rise", 1.021), ("rise", 0.979),
+                                        ("fall", 1.021), ("fall", 0.979)])
+def test_bench_just_past_two_percent_fails(tmp_path, edge, share):
+    figures = {"rise": liberty_delay("rise"), "fall": liberty_delay("fall")}
+    figures[edge] *= share
+    path = post_log(tmp_path, figures["rise"], figures["fall"])
+    with pytest.raises(bias.BiasError, match=f"INV_X1 {edge}.*past 2%"):
+        bias.against_liberty(path, LIBERTY)
+
+
+def test_swapped_edges_fail(tmp_path):
+    path = post_log(tmp_path, liberty_delay("fall"), liberty_delay("rise"))
+    with pytest.raises(bias.BiasError, match="past 2%"):
+        bias.against_liberty(path, LIBERTY)
+
+
+@pytest.mark.parametrize("text,message", [
+    ("inv_x1_rise_zero_ps = 119.3\n", "0 lines give inv_x1_fall_zero_ps"),
+    ("inv_x1_rise_zero_ps = 119.3\ninv_x1_fall_zero_ps = abc\n", "unreadable value"),
+    ("inv_x1_rise_zero_ps = 119.3\ninv_x1_fall_zero_ps = nan\n", "is not a delay"),
+    ("inv_x1_rise_zero_ps = 119.3\ninv_x1_rise_zero_ps = 119.3\ninv_x1_fall_zero_ps = 108\n",
+     "2 lines give inv_x1_rise_zero_ps"),
+])
+def test_garbled_or_missing_bench_lines_fail(tmp_path, text, message):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(bias.BiasError, match=message):
+        bias.against_liberty(path, LIBERTY)
+
+
+def test_missing_log_or_liberty_fails(tmp_path):
+    with pytest.raises(bias.BiasError, match="is missing"):
+        bias.against_liberty(tmp_path / "post.log", LIBERTY)
+    path = post_log(tmp_path, 119.3, 108.1)
+    with pytest.raises(bias.BiasError, match="no such Liberty file"):
+        bias.against_liberty(path, tmp_path / "nokit.lib")

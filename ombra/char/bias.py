@@ -15,6 +15,8 @@ from pathlib import Path
 from ..cell import source
 from . import characteriser as char
 from .grid import LOADS, SLEWS, TYPICAL, CharError, corners
+from .liberty import LibertyError
+from .liberty import lookup as liberty_lookup
 
 SHIFT = 0.3
 GATE_LIMIT = 1.65
@@ -26,6 +28,7 @@ STOP_NS = 1.5
 STEP_PS = 2
 DEVICE = "w=1u l=0.13u"
 SWEEP_STEP = 0.05
+LIBERTY_TOLERANCE = 0.02
 FIGURES = ("fbb_speedup_pct", "rbb_slowdown_pct", "nmos_fbb_gain_pct", "pmos_fbb_gain_pct",
            "nmos_rbb_loss_pct", "pmos_rbb_loss_pct")
 LINE = re.compile(r"^\s*((?:delay|current|leakage|vnw|vpw)_\w+)\s*=\s*(\S+)", re.M)
@@ -276,6 +279,35 @@ def post(root=".", folder=None, out=sys.stdout):
         print(f"{cell.lower()}_{edge}_rbb_slowdown_pct = {figures['slowdown']:.4f}", file=out)
     for name, value in spec_figures(table, currents(values, where=str(log))).items():
         print(f"{name} = {value:.4f}", file=out)
+
+
+def against_liberty(log, liberty, cell="INV_X1", tolerance=LIBERTY_TOLERANCE):
+    """The bench's zero-bias delays of one cell against the Liberty at the bench's point."""
+    log = Path(log)
+    if not log.is_file():
+        raise BiasError(f"{log} is missing")
+    text = log.read_text()
+    lines = []
+    for edge in ("rise", "fall"):
+        name = f"{cell.lower()}_{edge}_zero_ps"
+        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise BiasError(f"{log}: {len(found)} lines give {name}")
+        try:
+            bench = float(found[0])
+        except ValueError:
+            raise BiasError(f"{log}: unreadable value '{name} = {found[0]}'") from None
+        try:
+            table = liberty_lookup(liberty, cell, "A", edge, SLEWS[SLEW], LOADS[LOAD]) * 1e3
+        except LibertyError as error:
+            raise BiasError(str(error)) from None
+        if not (math.isfinite(bench) and bench > 0):
+            raise BiasError(f"{log}: '{name} = {found[0]}' is not a delay")
+        off = (bench - table) / table
+        lines.append(f"{cell} {edge}: bench {bench:.2f} ps, Liberty {table:.2f} ps, {off * 100:+.2f}%")
+        if abs(off) > tolerance:
+            raise BiasError(f"{lines[-1]}, past {tolerance * 100:g}%")
+    return lines
 
 
 # own runs on extracted netlists
@@ -713,6 +745,10 @@ def main(argv=None):
     studied = commands.add_parser("study", help="every logic cell at each bias point and over "
                                   "the sweep, into doc/bias.rst and build/bias/sweep.png")
     studied.add_argument("--jobs", type=int, help="ngspice workers; all cores by default")
+    compared = commands.add_parser("liberty", help="INV_X1's zero-bias delays from a signoff run "
+                                   "of the bench against the typical Liberty")
+    compared.add_argument("--log", default=f"build/signoff/ombra/spec/bias/{TYPICAL}/post.log")
+    compared.add_argument("--lib", default=f"lib/ombra_tile_{TYPICAL}.lib")
     args = parser.parse_args(argv)
     try:
         if args.command == "deck":
@@ -721,6 +757,9 @@ def main(argv=None):
             print(f"wrote {path}")
         elif args.command == "post":
             post(args.root)
+        elif args.command == "liberty":
+            for line in against_liberty(Path(args.root) / args.log, Path(args.root) / args.lib):
+                print(line)
         elif args.command == "study":
             usage = study(args.root, args.jobs)
             print(f"wrote doc/bias.rst and build/bias/sweep.png: {usage['decks']} decks, "
