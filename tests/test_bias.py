@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT
 from ombra.char import bias
 from ombra.char import characteriser as char
-from ombra.char.grid import TYPICAL, CharError, corners
+from ombra.char.grid import TYPICAL, corners
 from ombra.char.liberty import lookup
 
 LIBERTY = ROOT / "lib" / f"ombra_tile_{TYPICAL}.lib"
@@ -62,11 +62,6 @@ def test_committed_deck_is_the_generated_one(bench_root):
     assert (ROOT / bias.DECK).read_text() == bias.deck_text(bench_root)
 
 
-@pytest.mark.xfail(strict=True, raises=CharError,
-                   reason="miss: deck_text loads the cells with characteriser.load_cells, which reads "
-                   "build/lef/NAME.lef for an area the deck never uses, so 'python3 -m ombra.char.bias "
-                   "deck' fails on a checkout whose cells are not built, though the deck says it is "
-                   "generated from cells/*.yaml and signoff/ombra.toml")
 def test_deck_is_generated_from_the_sources_alone(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "signoff").mkdir()
@@ -272,7 +267,7 @@ def test_post_prints_the_figures_of_a_run(bench_root, bench_cells, tmp_path):
     out = io.StringIO()
     bias.post(bench_root, tmp_path, out)
     figures = posted(out.getvalue())
-    assert len(figures) == len(bias.BENCH_CELLS) * 2 * 2 + len(bias.FIGURES)
+    assert len(figures) == len(bias.BENCH_CELLS) * 2 * (2 + len(bias.POINTS)) + len(bias.FIGURES)
     for name, value in POSTED.items():
         assert figures[name] == value, name
 
@@ -378,20 +373,24 @@ def measure_with(inverter, folder, ngspice):
     ("echo 'Circuit: * INV_X1 delay at each bias point'", "no delay_inv_x1_a_rise_s_zero"),
 ], ids=["word", "nan", "nothing printed"])
 def test_garbled_or_incomplete_output_fails(inverter, tmp_path, body, words):
-    with pytest.raises(bias.BiasError, match=re.escape(f"INV_X1 at {TYPICAL}: {words}")):
+    with pytest.raises(bias.BiasError, match=re.escape(f"INV_X1 at {TYPICAL}, zero: {words}")):
         measure_with(inverter, tmp_path, fake_ngspice(tmp_path, f"{body}\nexit 0"))
 
 
 def echoes(inverter, leaving):
-    return "\n".join(f"echo '{run.tag} = 1.1e-10'" for run in bias.runs(inverter) if run.tag != leaving)
+    lines = [f"echo '{run.tag} = 1.1e-10'" for run in bias.runs(inverter) if run.tag != leaving]
+    if leaving:
+        lines += [f"echo '{kind}_{point.name}_s{bits}_{unit} = 1.0'" for point in bias.POINTS
+                  for bits in "01" for kind, unit in (("leakage", "pw"), ("vnw", "pa"), ("vpw", "pa"))]
+    return "\n".join(lines)
 
 
 @pytest.mark.parametrize("leaving, words", [
-    ("delay_inv_x1_a_fall_s_reverse", "no delay_inv_x1_a_fall_s_reverse"),
-    (None, "no leakage_zero_s0_nw"),
+    ("delay_inv_x1_a_fall_s_reverse", "reverse: no delay_inv_x1_a_fall_s_reverse"),
+    (None, "zero: no leakage_zero_s0_pw"),
 ], ids=["one delay", "every leakage"])
 def test_output_short_of_a_value_fails(inverter, tmp_path, leaving, words):
-    with pytest.raises(bias.BiasError, match=re.escape(f"INV_X1 at {TYPICAL}: {words}")):
+    with pytest.raises(bias.BiasError, match=re.escape(f"INV_X1 at {TYPICAL}, {words}")):
         measure_with(inverter, tmp_path, fake_ngspice(tmp_path, f"{echoes(inverter, leaving)}\nexit 0"))
 
 
@@ -405,3 +404,18 @@ def test_missing_ngspice_fails(inverter, tmp_path):
     words = f"ngspice ('{tmp_path / 'none'}') is not on PATH"
     with pytest.raises(bias.BiasError, match=re.escape(words)):
         measure_with(inverter, tmp_path, str(tmp_path / "none"))
+
+
+def test_post_without_signoff_dir_fails(bench_root, bench_cells, tmp_path, monkeypatch):
+    run_log(bench_cells, tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bias.BiasError, match="SIGNOFF_DIR is not set"):
+        bias.post(bench_root, out=io.StringIO())
+
+
+def test_ngspice_named_relative_to_the_caller_runs(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'delay_x = 1e-10'\nexit 0")
+    monkeypatch.chdir(tmp_path)
+    output, _ = bias.run_deck("* deck\n.end\n", tmp_path / "run", ngspice="./ngspice")
+    assert "delay_x = 1e-10" in output

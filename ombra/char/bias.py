@@ -169,7 +169,7 @@ def signoff_ports(root="."):
 
 
 def deck_text(root="."):
-    cells = char.load_cells(root, list(BENCH_CELLS))
+    cells = char.load_cells(root, list(BENCH_CELLS), area=False)
     ports = signoff_ports(root)
     missing = [cell.name for cell in cells if cell.name not in ports]
     if missing:
@@ -264,12 +264,15 @@ def spec_figures(table, device_currents):
 
 def post(root=".", folder=None, out=sys.stdout):
     """The spec figures of one signoff run of benches/bias.sp, from its run.log."""
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ""))
-    log = folder / "run.log"
+    if folder is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise BiasError("SIGNOFF_DIR is not set; signoff sets it for a bench's post script")
+        folder = os.environ["SIGNOFF_DIR"]
+    log = Path(folder) / "run.log"
     if not log.is_file():
         raise BiasError(f"{log} is missing")
     values = printed(log.read_text(), str(log))
-    cells = char.load_cells(root, list(BENCH_CELLS))
+    cells = char.load_cells(root, list(BENCH_CELLS), area=False)
     table = delays(values, cells, where=str(log))
     for (cell, edge), by_arc in sorted(table.items()):
         for point, delay in by_arc[slowest(by_arc)].items():
@@ -322,14 +325,15 @@ def header(corner, netlists, params=""):
 
 def run_deck(text, folder, ngspice="ngspice"):
     """One deck in its own folder, one thread; returns ngspice's output and core-seconds."""
-    if shutil.which(ngspice) is None:
+    program = shutil.which(ngspice)
+    if program is None:
         raise BiasError(f"ngspice ('{ngspice}') is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(char.spiceinit())
     (folder / "bench.sp").write_text(text)
     with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen([ngspice, "-b", "bench.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen([str(Path(program).resolve()), "-b", "bench.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     output = (folder / "ngspice.log").read_text()
     if os.waitstatus_to_exitcode(status) != 0:
@@ -466,7 +470,7 @@ def measure(cells, corner_list, folder, points=POINTS, workers=None, ngspice="ng
 
 def prepared(root, names, folder):
     """The named logic cells, extracted by signoff."""
-    cells = [cell for cell in char.load_cells(root, names) if cell.kind == "gate"]
+    cells = [cell for cell in char.load_cells(root, names, area=False) if cell.kind == "gate"]
     if not cells:
         raise BiasError(f"no logic cell among {', '.join(names)}")
     try:

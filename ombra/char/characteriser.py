@@ -563,15 +563,17 @@ def _function(tree):
     return f"!({text(tree, True)})"
 
 
-def load_cells(root, names):
+def load_cells(root, names, area=True):
+    """Cells from their sources; the area, read from the built LEF, only where asked for."""
     cells = []
     for name in names:
         src = source.load(name, root)
+        size = _area(root, name) if area else None
         if src.kind in ("tap", "fill"):
-            cells.append(Cell(name, src.kind, [], "", None, _area(root, name)))
+            cells.append(Cell(name, src.kind, [], "", None, size))
             continue
         tree = src.net.pull_down
-        cell = Cell(name, "gate", list(src.net.inputs), _function(tree), tree, _area(root, name))
+        cell = Cell(name, "gate", list(src.net.inputs), _function(tree), tree, size)
         cell.arcs = arcs_of(cell.inputs, tree)
         cells.append(cell)
     return cells
