@@ -28,28 +28,24 @@ def swapped(by_point):
 
 @pytest.fixture(scope="module")
 def bench_root(tmp_path_factory):
-    """The bench cells' sources and signoff/ombra.toml, with the committed LEF views as built ones."""
+    """The bench cells' sources and signoff/ombra.toml, with nothing built."""
     root = tmp_path_factory.mktemp("bias")
     (root / "signoff").mkdir()
     (root / "cells").mkdir()
-    (root / "build" / "lef").mkdir(parents=True)
     shutil.copy(ROOT / "signoff" / "ombra.toml", root / "signoff")
-
-    # load_cells reads each cell's area from build/lef, which the deck and the post script never use
     for name in bias.BENCH_CELLS:
         shutil.copy(ROOT / "cells" / f"{name}.yaml", root / "cells")
-        shutil.copy(ROOT / "lef" / f"{name}.lef", root / "build" / "lef")
     return root
 
 
 @pytest.fixture(scope="module")
 def bench_cells(bench_root):
-    return char.load_cells(bench_root, list(bias.BENCH_CELLS))
+    return char.load_cells(bench_root, list(bias.BENCH_CELLS), area=False)
 
 
 @pytest.fixture(scope="module")
 def inverter(bench_root):
-    return char.load_cells(bench_root, ["INV_X1"])
+    return char.load_cells(bench_root, ["INV_X1"], area=False)
 
 
 def values_of(cells, delay=100e-12):
@@ -58,17 +54,12 @@ def values_of(cells, delay=100e-12):
 
 # the committed deck
 
-def test_committed_deck_is_the_generated_one(bench_root):
+def test_committed_deck_is_the_generated_one():
+    assert (ROOT / bias.DECK).read_text() == bias.deck_text(ROOT)
+
+
+def test_deck_is_generated_from_the_sources_alone(bench_root):
     assert (ROOT / bias.DECK).read_text() == bias.deck_text(bench_root)
-
-
-def test_deck_is_generated_from_the_sources_alone(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "ombra.toml", tmp_path / "signoff")
-    for name in bias.BENCH_CELLS:
-        shutil.copy(ROOT / "cells" / f"{name}.yaml", tmp_path / "cells")
-    assert (ROOT / bias.DECK).read_text() == bias.deck_text(tmp_path)
 
 
 # least and slowest
