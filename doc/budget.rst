@@ -6,9 +6,9 @@ stage and the core count that ``nproc`` reports; ``ombra char`` prints the point
 transients it ran, its wall time and the core-seconds of its ngspice processes;
 OpenROAD-flow-scripts prints the elapsed seconds of each of its steps and their total. The
 figures below come from two runs of ``.ci/run`` side by side, on clean clones with an empty
-HOME, of the commit "Inverter characterisation test counts its points, and reruns within the
-step rule's bound" (34170cc): one under ``taskset -c 0,1``, where ``nproc`` reports two cores,
-and one under ``taskset -c 2-7``, where it reports six. Both used the machine's ``python3``.
+HOME, of the commit "Bias study page from a run on eight workers" (ba37750): one under
+``taskset -c 0,1``, where ``nproc`` reports two cores, and one under ``taskset -c 2-7``, where
+it reports six. Both used the machine's ``python3``, and both ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -20,45 +20,51 @@ and one under ``taskset -c 2-7``, where it reports six. Both used the machine's 
      - plan, 2 cores
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
-     - 4
-     - 6
+     - 3
+     - 3
      - 5 min
    * - tests
-     - ``make test`` (900 tests and two listed misses, with the enumeration fixture written
+     - ``make test`` (964 tests and two listed misses, with the enumeration fixture written
        again, the placer proof with its reorderings and sizes faults, INV_X1 characterised at
-       the typical corner, the energy hand check, the kit schematic bench, the tap deck in
-       ngspice, ``ombra ties`` on changed taps, ``ombra wells`` on tiles, ``pins.tcl`` on a
-       small routed block and two clones built one after the other)
-     - 285
-     - 298
+       the typical corner, the energy hand check, the kit schematic bench, the tap deck and
+       the bias decks in ngspice, ``ombra ties`` on changed taps, ``ombra wells`` on tiles,
+       ``pins.tcl`` on a small routed block and two clones built one after the other)
+     - 221
+     - 188
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 35
-     - 39
+     - 45
+     - 48
      - in the line above
    * - signoff
      - ``make signoff``: cells, tie trace, characterisation with its step check, block,
-       ``ombra wells`` and ``signoff run`` whole with twelve faults
-     - 667
-     - 1,727
+       ``ombra wells``, ``signoff run`` whole with thirteen faults, and the bias bench's
+       INV_X1 delays against the Liberty
+     - 766
+     - 1,625
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - 112
-     - 145
+     - 195
+     - 134
      - in the block line
    * - whole run
      -
-     - 1,103
-     - 2,215
+     - 1,230
+     - 1,998
      - 57 min
 
-Within the signoff stage on two cores, ``ombra char`` took 1,070.7 s of wall time and
-2,109.8 core-seconds, and its step check ran 103 transients in 31.4 core-seconds. signoff's
-faults check took 403 s on two cores and 149 s on six; it rebuilds the block three times,
-once for each fault that touches it, the tap four times, and runs the energy test once. The
-install time is that of a machine on which the packages were already present.
+Within the signoff stage on two cores, ``ombra char`` took 1,084.4 s of wall time and
+2,037.7 core-seconds, and its step check ran 103 transients in 22.1 core-seconds. signoff's
+spec check, which runs the tap bench and the bias bench at both corners on freshly extracted
+cells, took 111 s on two cores and 48 s on six. Its faults check took 277 s on two cores and
+157 s on six; it rebuilds the block three times, once for each fault that touches it, the tap
+four times, runs the energy test once, and runs the bias bench at both corners again for
+bias_points_swapped, which took 70 s of wall time on two cores and 91 s on six, beside the
+other faults. The install time is that of a machine on which the packages were already
+present. The two runs shared the machine, so their stage times are not a measure of scaling:
+the tests and pin-access stages took longer on six cores than on two.
 
 Characterisation
 ----------------
@@ -79,41 +85,42 @@ transients. In the runs above ``ombra char`` cost, with each cell's leakage runs
      - 196
      - 309
      - 0.218
-     - 0.183
+     - 0.200
    * - NAND2_X1
      - 392
      - 581
-     - 0.384
-     - 0.313
+     - 0.373
+     - 0.344
    * - AOI21_X1
      - 648
      - 926
-     - 0.616
-     - 0.582
+     - 0.634
+     - 0.568
    * - OAI211_X1
      - 1,100
      - 1,562
-     - 0.779
-     - 0.853
+     - 0.831
+     - 0.800
    * - whole library
      - 2,336
      - 3,378
-     - 0.615
-     - 0.625
+     - 0.642
+     - 0.603
 
-The whole characterisation took 2,077.5 core-seconds and 385.5 s of wall time on six cores,
-and 2,109.8 core-seconds and 1,070.7 s on two, that is 0.90 core-seconds a table point
-against 0.64 with the first release's step (1,484.7 core-seconds for the same 2,336 points on
-two cores). The plan's 0.33 core-seconds a transient is not met, by a factor of 2.7 a point:
-the step study (doc/characterisation.rst) found a twentieth of each edge too coarse for the
-internal energy at the heaviest load, and a fortieth costs more steps on every point; after
-the fastest input ramp the step is 0.78 ps through the whole window.
+The whole characterisation took 2,169.0 core-seconds and 449.3 s of wall time on six cores,
+and 2,037.7 core-seconds and 1,084.4 s on two, that is 0.87 core-seconds a table point on two
+cores, against 0.64 with the first release's step (1,484.7 core-seconds for the same 2,336
+points on two cores, in an earlier run). The plan's 0.33 core-seconds a transient is not met,
+by a factor of about 2.6 a point: the step study (doc/characterisation.rst) found a twentieth
+of each edge too coarse for the internal energy at the heaviest load, and a fortieth costs
+more steps on every point; after the fastest input ramp the step is 0.78 ps through the whole
+window.
 
-At 0.90 core-seconds a point, the whole library's 5,900 points at two corners would take
-about 2,660 s of characterisation alone on two cores. With the other stages as measured above
-(1,144 s of the two-core run was spent outside characterisation, and that part grows with the
+At 0.87 core-seconds a point, the whole library's 5,900 points at two corners would take
+about 2,570 s of characterisation alone on two cores. With the other stages as measured above
+(914 s of the two-core run was spent outside characterisation, and that part grows with the
 cells too), the two-core estimate for the first release with its second wave is at least
-63 minutes, past the 55 minutes at which the plan calls for a budget repair.
+58 minutes, past the 55 minutes at which the plan calls for a budget repair.
 
 Outside CI, on eight cores shared with other work: ``python3 -m ombra.char.step --study
 --jobs 6`` ran 646 transients in 793.5 core-seconds, and ``python3 -m ombra.char.step
@@ -121,6 +128,25 @@ Outside CI, on eight cores shared with other work: ``python3 -m ombra.char.step 
 ombra.char.datasheet --jobs 2``, which runs the kit's schematic netlists, took 48.5 s of wall
 time on the commit "Liberty, timed Verilog and datasheet from the tables at the point-by-point
 step" (0b39915).
+
+Bias bench and study
+--------------------
+
+benches/bias.sp runs 96 cell instances and the two lone devices in one ngspice process at each
+corner. Its step is 2 ps, half of the characteriser's rule at the bench's input ramp. In the
+working copy of the commit "Bias bench: every arc of the four first-release cells..."
+(b8d348c), ``signoff sim signoff/ombra.toml bias --corner slow_1p08V_125C`` gave delays within
+0.003% of the same run at 1 ps, and took 42.6 s of wall time at 2 ps, extraction of the four
+cells included (63.0 s for the typical corner at 1 ps). ``signoff run signoff/ombra.toml
+--only spec``, both benches at both corners, took 47 s on eight cores.
+
+Outside CI, on eight cores: ``ombra cell AOI21_X1 --bias`` took 7.5 s of wall time and 20.4
+core-seconds of ngspice for both corners, and ``python3 -m ombra.char.bias study --jobs 8``
+ran 322 decks in 458.8 core-seconds and 66.5 s of wall time, both on the commit "Bias bench
+loads its cells from the sources alone..." (28a28d1). ``python3 -m ombra.char.datasheet
+--jobs 6``, which now runs every logic cell at the three bias points as well (69.8
+core-seconds and 16.0 s of wall time of its 34.5 s), ran in the working copy before the commit
+"Bias study and ombra cell --bias..." (71038d8).
 
 Placer proof
 ------------

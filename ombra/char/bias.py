@@ -625,8 +625,12 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
               "side state at zero bias, and prints the least speed-up at forward bias and the "
               "least slow-down at reverse bias over those cells and edges. A lone sg13_lv_nmos "
               "and sg13_lv_pmos, 1 um by 0.13 um with |VGS| = |VDS| = VDD, give the drain current "
-              "shifts. ``ombra cell NAME --bias`` runs the same bench on one freshly extracted "
-              "cell.", "",
+              "shifts. The bench's zero-bias INV_X1 delays, as signoff's run printed them, must "
+              f"lie within {LIBERTY_TOLERANCE * 100:g}% of the typical Liberty at the same point (``python3 -m "
+              "ombra.char.bias liberty`` at the end of ``make signoff``), and the [[fault]] "
+              "bias_points_swapped, which drives the forward-bias instances at the reverse point "
+              "and the other way round, must fail the row fbb_speedup. ``ombra cell NAME --bias`` "
+              "runs the same bench on one freshly extracted cell.", "",
               "Study", "-----", "",
               f"The tables below cover every logic cell ({names}) at both corners, at the bench's "
               "input transition and load. A delay is that of the slowest side state at each "

@@ -29,7 +29,7 @@ signoff extracts the tap as capacitors alone, with no well junction, so the char
 
 `ombra wells GDS [--top NAME]` checks the isolated p-well of a tile or block: every N+ Activ of a transistor lies in nBuLay and outside NWell, every isolated p-well Activ lies inside a closed NWell-over-nBuLay ring that meets nmosi.b, c and d, and in Magic's flat extraction, in which only the top cell's labels on metal name nets, one label to a name, every NMOS body lies on the node of the top-level VPW pin, so that each has a drawn path through its tie, vias and straps to that pin. CI runs it on the block.
 
-`benches/bias.sp`, written by `python3 -m ombra.char.bias deck` from the cell sources and `signoff/ombra.toml`, is the bias bench that signoff runs at both corners: every arc, output edge and side state of INV_X1, NAND2_X1, AOI21_X1 and OAI211_X1 at an input transition of 0.0966 ns into 23.4 fF, and a lone sg13_lv_nmos and sg13_lv_pmos, at the zero, forward and reverse bias points that `doc/bias.rst` gives. Its post script, `python3 -m ombra.char.bias post`, takes each cell and edge's slowest arc at zero bias and prints the least speed-up and slow-down over them and the devices' current shifts, which the locked spec rows judge. `make signoff` ends with `python3 -m ombra.char.bias liberty`, which fails unless INV_X1's zero-bias rise and fall delays, as signoff's run of the bench printed them at the typical corner, lie within 2% of the typical Liberty at the same point. `ombra cell NAME --bias` also extracts the cell with `signoff extract` and prints its slowest rise and fall delay and its mean leakage at the three points beside the zero-bias figures, at both corners. `make bias-study`, outside CI, runs `python3 -m ombra.char.bias study`: every logic cell, both corners, each arc's delay and each input state's leakage with the VNW and VPW port currents at the three points, and a sweep of VPW over the range that `doc/bias.rst` states, into `doc/bias.rst` and a plot, `build/bias/sweep.png`, that is not committed. It needs matplotlib, which `make install-study` installs.
+`benches/bias.sp`, written by `python3 -m ombra.char.bias deck` from the cell sources and `signoff/ombra.toml`, is the bias bench that signoff runs at both corners: every arc, output edge and side state of INV_X1, NAND2_X1, AOI21_X1 and OAI211_X1 at an input transition of 0.0966 ns into 23.4 fF, and a lone sg13_lv_nmos and sg13_lv_pmos, at the zero, forward and reverse bias points that `doc/bias.rst` gives. Its post script, `python3 -m ombra.char.bias post`, takes each cell and edge's slowest arc at zero bias and prints the least speed-up and slow-down over them and the devices' current shifts, which the locked spec rows judge. `make signoff` ends with `python3 -m ombra.char.bias liberty`, which fails unless INV_X1's zero-bias rise and fall delays, as signoff's run of the bench printed them at the typical corner, agree with the typical Liberty at the same point within the bound that `doc/bias.rst` gives. `ombra cell NAME --bias` also extracts the cell with `signoff extract` and prints its slowest rise and fall delay and its mean leakage at the three points beside the zero-bias figures, at both corners. `make bias-study`, outside CI, runs `python3 -m ombra.char.bias study`: every logic cell, both corners, each arc's delay and each input state's leakage with the VNW and VPW port currents at the three points, and a sweep of VPW over the range that `doc/bias.rst` states, into `doc/bias.rst` and a plot, `build/bias/sweep.png`, that is not committed. It needs matplotlib, which `make install-study` installs.
 
 `make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`), routes the block (`make block`), checks its wells (`make wells`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
