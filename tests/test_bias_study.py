@@ -154,3 +154,9 @@ def test_missing_log_or_liberty_fails(tmp_path):
     path = post_log(tmp_path, 119.3, 108.1)
     with pytest.raises(bias.BiasError, match="no such Liberty file"):
         bias.against_liberty(path, tmp_path / "nokit.lib")
+
+
+def test_bias_option_reads_the_corners_of_its_own_root(extractable, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    report = bias.cell_bias(extractable, "INV_X1", tmp_path / "bias", workers=2)
+    assert report.count("bias        INV_X1 at ") == len(corners(ROOT))

@@ -307,7 +307,8 @@ def against_liberty(log, liberty, cell="INV_X1", tolerance=LIBERTY_TOLERANCE):
         if not (math.isfinite(bench) and bench > 0):
             raise BiasError(f"{log}: '{name} = {found[0]}' is not a delay")
         off = (bench - table) / table
-        lines.append(f"{cell} {edge}: bench {bench:.2f} ps, Liberty {table:.2f} ps, {off * 100:+.2f}%")
+        lines.append(f"{cell} {edge}: bench {bench:.2f} ps, Liberty {table:.2f} ps, "
+                     f"{off * 100:+.2f}%")
         if abs(off) > tolerance:
             raise BiasError(f"{lines[-1]}, past {tolerance * 100:g}%")
     return lines
@@ -491,8 +492,8 @@ def mean_leakage(by_state):
     return sum(power for power, _, _ in by_state.values()) / len(by_state)
 
 
-def cell_report(found, points=POINTS):
-    """The table that `ombra cell NAME --bias` prints for one cell."""
+def cell_report(found, supplies, points=POINTS):
+    """The table that `ombra cell NAME --bias` prints for one cell, from {corner: VDD}."""
     lines = []
     for measured in found:
         lines += [f"bias        {measured.cell} at {measured.corner}, "
@@ -501,7 +502,7 @@ def cell_report(found, points=POINTS):
         zero = {edge: worst_delay(measured.delays[measured.cell, edge], "zero")
                 for edge in ("rise", "fall")}
         zero_leak = mean_leakage(measured.leakage["zero"])
-        vdd = {corner.name: corner.vdd for corner in corners()}[measured.corner]
+        vdd = supplies[measured.corner]
         for point in points:
             cells = []
             for edge in ("rise", "fall"):
@@ -519,8 +520,10 @@ def cell_bias(root, name, folder=None, workers=None):
     if folder.exists():
         shutil.rmtree(folder)
     cells = prepared(root, [name], folder)
-    found, seconds = measure(cells, corners(root), folder / "runs", workers=workers)
-    return cell_report(found) + f"\nbias bench  {seconds:.1f} core-seconds of ngspice"
+    corner_list = corners(root)
+    found, seconds = measure(cells, corner_list, folder / "runs", workers=workers)
+    supplies = {corner.name: corner.vdd for corner in corner_list}
+    return cell_report(found, supplies) + f"\nbias bench  {seconds:.1f} core-seconds of ngspice"
 
 
 # the study
@@ -531,6 +534,12 @@ def _table(title, header, rows):
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {value}" for value in row[1:]]
     return lines + [""]
+
+
+def point_rows():
+    """The bias points as the study and the datasheet give them."""
+    return [["zero", "0", "VDD"], ["forward", f"+{SHIFT:g} V", f"VDD − {SHIFT:g} V"],
+            ["reverse", f"−{SHIFT:g} V", f"VDD + {SHIFT:g} V"]]
 
 
 def _change(value, zero):
@@ -572,13 +581,15 @@ def _sweep_rows(found, points, vdd):
         for measured in found:
             slowest_delay = max(worst_delay(measured.delays[measured.cell, edge], point.name)
                                 for edge in ("rise", "fall"))
-            row += [f"{slowest_delay * 1e12:.1f}", f"{mean_leakage(measured.leakage[point.name]):.1f}"]
+            row += [f"{slowest_delay * 1e12:.1f}",
+                    f"{mean_leakage(measured.leakage[point.name]):.1f}"]
         rows.append(row)
     return rows
 
 
 def _deepest(corner_list):
-    return ", ".join(f"{GATE_LIMIT - corner.vdd:.2f} V at {corner.vdd:g} V" for corner in corner_list)
+    return ", ".join(f"{GATE_LIMIT - corner.vdd:.2f} V at {corner.vdd:g} V"
+                     for corner in corner_list)
 
 
 def _least_leakage(swept, points):
@@ -599,9 +610,7 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
              "BIASTAP to the block's VNW and VPW pins, so that the designer sets the bias. Zero "
              "bias, at which the Liberty files are characterised, puts VNW at VDD and VPW at 0.", "",
              "Bias points", "-----------", ""]
-    lines += _table("The library's bias points", ["point", "VPW", "VNW"],
-                    [["zero", "0", "VDD"], ["forward", f"+{SHIFT:g} V", f"VDD − {SHIFT:g} V"],
-                     ["reverse", f"−{SHIFT:g} V", f"VDD + {SHIFT:g} V"]])
+    lines += _table("The library's bias points", ["point", "VPW", "VNW"], point_rows())
     lines += [f"Forward bias stops at {SHIFT:g} V. The extracted netlists hold no element between "
               "VPW and VNW: the kit's isolated NMOS is the plain sg13_lv_nmos with its body on "
               "VPW, so only the N+ to p-well junctions inside the transistor model are simulated. "
@@ -626,8 +635,9 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
               "least slow-down at reverse bias over those cells and edges. A lone sg13_lv_nmos "
               "and sg13_lv_pmos, 1 um by 0.13 um with |VGS| = |VDS| = VDD, give the drain current "
               "shifts. The bench's zero-bias INV_X1 delays, as signoff's run printed them, must "
-              f"lie within {LIBERTY_TOLERANCE * 100:g}% of the typical Liberty at the same point (``python3 -m "
-              "ombra.char.bias liberty`` at the end of ``make signoff``), and the [[fault]] "
+              f"lie within {LIBERTY_TOLERANCE * 100:g}% of the typical Liberty at the same point "
+              "(``python3 -m ombra.char.bias liberty`` at the end of ``make signoff``), and the "
+              "[[fault]] "
               "bias_points_swapped, which drives the forward-bias instances at the reverse point "
               "and the other way round, must fail the row fbb_speedup. ``ombra cell NAME --bias`` "
               "runs the same bench on one freshly extracted cell.", "",
@@ -669,7 +679,7 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
         lines += _table(f"Leakage at {corner.name}: power in pW, VNW and VPW port currents in pA",
                         ["cell", "inputs", "zero, pW", "VNW", "VPW", "forward, pW", "VNW", "VPW",
                          "reverse, pW", "VNW", "VPW"], _leakage_rows(here, gates))
-        swept = [measured for measured in sweeps[corner.name]]
+        swept = sweeps[corner.name]
         header = ["VPW, V", "VNW, V"]
         for measured in swept:
             header += [f"{measured.cell}, ps", f"{measured.cell}, pW"]

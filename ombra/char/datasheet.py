@@ -381,10 +381,7 @@ def _introduction(fanouts, delay, leakage):
               "files are characterised at zero bias; each cell's section gives its slowest arc and "
               "its mean leakage at the three points below as well, and doc/bias.rst holds the "
               "whole study.", ""]
-    lines += _table_lines("Bias points", ["point", "VPW", "VNW"],
-                          [["zero", "0", "VDD"],
-                           ["forward", f"+{bias.SHIFT:g} V", f"VDD − {bias.SHIFT:g} V"],
-                           ["reverse", f"−{bias.SHIFT:g} V", f"VDD + {bias.SHIFT:g} V"]])
+    lines += _table_lines("Bias points", ["point", "VPW", "VNW"], bias.point_rows())
     lines += [f"The largest forward bias is {bias.SHIFT:g} V. Beyond about 0.5 V the vertical NPN "
               "formed by an N+ source, the p-well and nBuLay conducts, and the kit has no model "
               "for its collector current: its isolbox model of the p-well to nBuLay junction is "
