@@ -249,11 +249,13 @@ WIRE = "wire,,,,a,Metal1,1,1,2,3\n"
     (HEADER.replace("master,", "") + "pin,u1,A,a,Metal1,1,1,2,3\nwire,,,a,Metal1,1,1,2,3\n",
      "header"),
     (HEADER.replace("instance,master", "master,instance") + ONE + WIRE, "header"),
+    (HEADER + ONE.replace("\n", ",sg13g2_inv_1\n") + WIRE, "unreadable row"),
 ], ids=["missing", "letter for a coordinate", "unknown layer", "unknown kind", "empty box",
         "pin on two nets", "pin without instance", "port with instance", "port without name",
         "wire with instance", "port on two nets", "no pin", "no wire", "pin without master",
         "number for a master", "master with a space", "port with master", "wire with master",
-        "two masters", "two masters reversed", "header without master", "header reordered"])
+        "two masters", "two masters reversed", "header without master", "header reordered",
+        "master after the box"])
 def test_missing_or_garbled_pin_table_fails(tmp_path, text, words):
     path = tmp_path / "pins.csv"
     if text is not None:
