@@ -1,16 +1,17 @@
-# every shape of every signal pin of every placed cell and of every signal port of the block, and
-# the wire and via shapes along the routed paths of the signal nets, with its layer and box in um;
-# ombra/block/pinaccess.py decides which pins their net's wiring reaches
+# every shape of every signal pin of every placed cell, with the cell's master, and of every signal
+# port of the block, and the wire and via shapes along the routed paths of the signal nets, with
+# its layer and box in um; ombra/block/pinaccess.py decides which pins their net's wiring reaches
 read_db $::env(ODB)
 set block [ord::get_db_block]
 set scale [expr { double([$block getDbUnitsPerMicron]) }]
 set out [open $::env(PINS) w]
-puts $out "kind,instance,pin,net,layer,x0,y0,x1,y1"
+puts $out "kind,instance,master,pin,net,layer,x0,y0,x1,y1"
 
-proc row { kind instance pin net layer x0 y0 x1 y1 } {
+proc row { kind instance master pin net layer x0 y0 x1 y1 } {
   global out scale
-  puts $out [format "%s,%s,%s,%s,%s,%.3f,%.3f,%.3f,%.3f" $kind $instance $pin $net $layer \
-    [expr { $x0 / $scale }] [expr { $y0 / $scale }] [expr { $x1 / $scale }] [expr { $y1 / $scale }]]
+  puts $out [format "%s,%s,%s,%s,%s,%s,%.3f,%.3f,%.3f,%.3f" $kind $instance $master $pin $net \
+    $layer [expr { $x0 / $scale }] [expr { $y0 / $scale }] [expr { $x1 / $scale }] \
+    [expr { $y1 / $scale }]]
 }
 
 # pin shapes
@@ -27,8 +28,8 @@ foreach inst [$block getInsts] {
     }
     foreach shape $shapes {
       lassign $shape layer box
-      row pin [$inst getName] [[$iterm getMTerm] getName] [$net getName] [$layer getName] \
-        [$box xMin] [$box yMin] [$box xMax] [$box yMax]
+      row pin [$inst getName] [[$inst getMaster] getName] [[$iterm getMTerm] getName] \
+        [$net getName] [$layer getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]
     }
     incr pins
   }
@@ -44,7 +45,7 @@ foreach bterm [$block getBTerms] {
   set boxes 0
   foreach bpin [$bterm getBPins] {
     foreach box [$bpin getBoxes] {
-      row port "" [$bterm getName] [$net getName] [[$box getTechLayer] getName] \
+      row port "" "" [$bterm getName] [$net getName] [[$box getTechLayer] getName] \
         [$box xMin] [$box yMin] [$box xMax] [$box yMax]
       incr boxes
     }
@@ -73,7 +74,7 @@ foreach net [$block getNets] {
       set shape [$item cget -shape]
       incr shapes
       if { ![$shape isVia] } {
-        row wire "" "" [$net getName] [[$shape getTechLayer] getName] \
+        row wire "" "" "" [$net getName] [[$shape getTechLayer] getName] \
           [$shape xMin] [$shape yMin] [$shape xMax] [$shape yMax]
         continue
       }
@@ -83,7 +84,7 @@ foreach net [$block getNets] {
       }
       lassign [$shape getViaXY] x y
       foreach box [$via getBoxes] {
-        row via "" "" [$net getName] [[$box getTechLayer] getName] [expr { $x + [$box xMin] }] \
+        row via "" "" "" [$net getName] [[$box getTechLayer] getName] [expr { $x + [$box xMin] }] \
           [expr { $y + [$box yMin] }] [expr { $x + [$box xMax] }] [expr { $y + [$box yMax] }]
       }
     }

@@ -10,6 +10,8 @@ from ..char import datasheet
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
 NUMBER = r"\s*(-?\d+(?:\.\d+)?)\s*"
 COORDINATE = re.compile(r"-?\d+(?:\.\d+)?")
+MASTER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+COLUMNS = ["kind", "instance", "master", "pin", "net", "layer", "x0", "y0", "x1", "y1"]
 VIOLATION = re.compile(r"\s*violation type: (\S.*)")
 SOURCES = re.compile(r"\s+srcs:.*")
 MARKER = re.compile(rf"\s+bbox = \({NUMBER},{NUMBER}\) - \({NUMBER},{NUMBER}\) on Layer (\S+)")
@@ -57,29 +59,37 @@ def markers(report):
 
 
 def read_table(table):
-    """Pin shapes by instance and pin, port shapes by port, and wire and via shapes by net, from
-    the table that block/pins.tcl writes."""
+    """Pin shapes by instance and pin, port shapes by port, wire and via shapes by net, and the
+    master of each instance, from the table that block/pins.tcl writes."""
     path = Path(table)
     if not path.is_file():
         raise PinAccessError(f"the pin table {path} does not exist")
-    pins, ports, shapes = {}, {}, {}
+    pins, ports, shapes, masters = {}, {}, {}, {}
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise PinAccessError(f"{path}: header {reader.fieldnames} is not that of "
+                                 f"block/pins.tcl, {','.join(COLUMNS)}")
+        for row in reader:
             try:
-                kind, instance, pin, net, layer = (row[key] for key in
-                                                   ("kind", "instance", "pin", "net", "layer"))
-                corners = [row[key] for key in ("x0", "y0", "x1", "y1")]
-                if not all(COORDINATE.fullmatch(value) for value in corners):
+                kind, instance, master, pin, net, layer = (row[key] for key in COLUMNS[:6])
+                corners = [row[key] for key in COLUMNS[6:]]
+                if None in row or not all(COORDINATE.fullmatch(value) for value in corners):
                     raise ValueError(corners)
                 box = _nm(corners)
-                named = {"pin": bool(instance and pin), "port": bool(pin and not instance),
-                         "wire": not instance and not pin, "via": not instance and not pin}
+                bare = not instance and not master
+                named = {"pin": bool(instance and MASTER.fullmatch(master) and pin),
+                         "port": bool(pin and bare), "wire": bare and not pin,
+                         "via": bare and not pin}
                 if not named.get(kind) or not net or box[0] >= box[2] or box[1] >= box[3]:
                     raise ValueError(kind)
             except (KeyError, TypeError, ValueError):
                 raise PinAccessError(f"{path}: unreadable row {row}") from None
             if layer not in LAYERS:
                 raise PinAccessError(f"{path}: unknown layer {layer!r} in row {row}")
+            if kind == "pin" and masters.setdefault(instance, master) != master:
+                raise PinAccessError(f"{path}: instance {instance} is of two masters, "
+                                     f"{masters[instance]} and {master}")
             if kind in ("wire", "via"):
                 shapes.setdefault(net, []).append((layer, box))
                 continue
@@ -93,7 +103,7 @@ def read_table(table):
         raise PinAccessError(f"{path} lists no pin")
     if not shapes:
         raise PinAccessError(f"{path} lists no wire or via")
-    return pins, ports, shapes
+    return pins, ports, shapes, masters
 
 
 def _nm(values):
@@ -174,6 +184,22 @@ def share(pins, ports, shapes, found):
     return len(pins) - len(unreached) - len(violated), len(pins)
 
 
+def by_master(pins, masters, unreached, violated):
+    """Pins, unreached, violated and clean pins of each master, in order of name."""
+    unreached, violated, counts = set(unreached), set(violated), {}
+    for instance, pin in pins:
+        figures = counts.setdefault(masters[instance],
+                                    dict.fromkeys(("pins", "unreached", "violated", "clean"), 0))
+        figures["pins"] += 1
+        if (instance, pin) in unreached:
+            figures["unreached"] += 1
+        elif (instance, pin) in violated:
+            figures["violated"] += 1
+        else:
+            figures["clean"] += 1
+    return dict(sorted(counts.items()))
+
+
 def read_route_log(log):
     """First-pass and final violations, vias and wire length on each layer from the detailed
     router's log; the figures after its last pass are those of the routed block."""
@@ -221,8 +247,8 @@ def free_tracks(root="."):
 
 
 def measure(pins, report, log):
-    """Pin access and the router's figures of one routed block."""
-    table, ports, shapes = read_table(pins)
+    """Pin access of one routed block, in all and by master, and the router's figures."""
+    table, ports, shapes, masters = read_table(pins)
     found = markers(report)
     route = read_route_log(log)
     if len(found) != route["final"]:
@@ -230,7 +256,8 @@ def measure(pins, report, log):
                              f"{route['final']} in the router's log {log}")
     unreached, violated = access(table, ports, shapes, found)
     return dict(route, pins=len(table), unreached=unreached, violated=violated,
-                clean=len(table) - len(unreached) - len(violated))
+                clean=len(table) - len(unreached) - len(violated),
+                masters=by_master(table, masters, unreached, violated))
 
 
 def print_table(results, tracks):
@@ -248,6 +275,16 @@ def print_table(results, tracks):
         for label in ("unreached", "violated"):
             if result[label]:
                 print(f"{name} {label}: " + " ".join("/".join(key) for key in result[label]))
+    print("")
+
+    width = max(len("master"), *(len(master) for result in results.values()
+                                 for master in result["masters"]))
+    print(f"block     {'master':<{width}}   pins   unreached   violated   clean   share")
+    for name, result in results.items():
+        for master, figures in result["masters"].items():
+            print(f"{name:<9} {master:<{width}}   {figures['pins']:<6} {figures['unreached']:<11} "
+                  f"{figures['violated']:<10} {figures['clean']:<7} "
+                  f"{100 * figures['clean'] / figures['pins']:.1f}")
     print("")
     print("ombra cell  free Metal1 tracks")
     for name, found in tracks.items():
