@@ -13,21 +13,21 @@ Counting
 --------
 
 ``make pin-access`` runs ``block/pins.tcl`` on the 6_final.odb of each block. It writes
-every shape of every signal pin of every placed cell, every shape of every signal port of
-the block, and the wire and via shapes along the routed paths of the signal nets, each with
-its layer and box in um; a via gives its boxes on its lower metal, its cut and its upper
-metal. The router's patch rectangles (RECT in the routed DEF) are not written, because the
-path iterator of OpenDB does not return them; a missing patch can leave a net open in the
-count but cannot join one. ``python3 -m ombra.block.pinaccess table`` then joins the shapes
-of each net. Two shapes of one net join where they overlap with a positive area, either on
-one layer or on a cut layer and the metal directly below or above it in the stack (Via1
-between Metal1 and Metal2, and so on up to TopVia2 between TopMetal1 and TopMetal2); the
-shapes of one pin or one port count as joined. A port also joins a shape on its layer with
-which it shares an edge of positive length, because the detailed router ends a wire at the
-inner edge of a port with no extension: in the ombra block of ``make block`` at commit
-f983612, 16 of the 30 ports met their wire only along an edge. A net is joined when its wire
-and via shapes join all of its pins and ports into one piece. For each block the table
-counts:
+every shape of every signal pin of every placed cell with the cell's master, every shape of
+every signal port of the block, and the wire and via shapes along the routed paths of the
+signal nets, each with its layer and box in um; a via gives its boxes on its lower metal,
+its cut and its upper metal. The router's patch rectangles (RECT in the routed DEF) are not
+written, because the path iterator of OpenDB does not return them; a missing patch can leave
+a net open in the count but cannot join one. ``python3 -m ombra.block.pinaccess table`` then
+joins the shapes of each net. Two shapes of one net join where they overlap with a positive
+area, either on one layer or on a cut layer and the metal directly below or above it in the
+stack (Via1 between Metal1 and Metal2, and so on up to TopVia2 between TopMetal1 and
+TopMetal2); the shapes of one pin or one port count as joined. A port also joins a shape on
+its layer with which it shares an edge of positive length, because the detailed router ends
+a wire at the inner edge of a port with no extension: in the ombra block of ``make block``
+at commit f983612, 16 of the 30 ports met their wire only along an edge. A net is joined
+when its wire and via shapes join all of its pins and ports into one piece. For each block
+the table counts:
 
 .. list-table::
    :header-rows: 1
@@ -49,13 +49,20 @@ counts:
    * - vias, wire length
      - the router's totals after its last pass, from the same log
 
-The pin table's coordinates are read as plain decimals, the form in which
-``block/pins.tcl`` writes them; a value such as ``inf``, ``nan`` or ``1e3`` fails the table
-with the row named. The report (5_route_drc.rpt) is read in the detailed router's format:
-three lines to a violation, giving its type, its sources and its box and layer. An empty
-report is the router's word for no violation. Any other line fails the table, and so do a
-missing report or log, a log in which detailed routing did not complete, and a report that
-holds another number of violations than the router's last pass.
+A second table gives the same count for each master of each block, in order of the master's
+name: its signal pins, the unreached and violated ones among them, the reached pins with no
+violation on them, and their share.
+
+The pin table's coordinates are read as plain decimals, the form in which ``block/pins.tcl``
+writes them; a value such as ``inf``, ``nan`` or ``1e3`` fails the table with the row named.
+So do a header other than the one that ``block/pins.tcl`` writes, a row with a field past
+its box, a pin row whose master is missing or not a name of letters, digits and underscores,
+a master on a port, wire or via row, and an instance given two masters. The report
+(5_route_drc.rpt) is read in the detailed router's format: three lines to a violation,
+giving its type, its sources and its box and layer. An empty report is the router's word for
+no violation. Any other line fails the table, and so do a missing report or log, a log in
+which detailed routing did not complete, and a report that holds another number of
+violations than the router's last pass.
 
 tests/test_pinaccess.py holds the cases of the count, each worked out from the coordinates
 of small pin tables in tests/cases and in the tests: a net whose only wire is a Metal3
@@ -65,10 +72,11 @@ with one join or one cut left out, a Metal2 wire over a Metal1 pin, a pin alone 
 one violation on a pin that lies inside the bounding box of another, L-shaped pin but on
 none of its shapes, shapes overlapping by 5 nm and abutting, a wire that ends on a port's
 edge, 5 nm short of it or on another layer, a cut against the metals two layers apart, the
-same tables with their rows in reverse order, and tables and reports that are garbled,
-missing or empty. The same file runs ``block/pins.tcl`` in openroad on
-tests/cases/pin_access_tiny.def, three kit inverters with two ports, one net from each port
-and a net of three pins whose Via1 stubs nothing joins.
+same tables with their rows in reverse order, the counts of two masters that differ in every
+figure, in both orders of rows, and tables and reports that are garbled, missing or empty.
+The same file runs ``block/pins.tcl`` in openroad on tests/cases/pin_access_tiny.def, three
+kit inverters with two ports, one net from each port and a net of three pins whose Via1
+stubs nothing joins.
 
 Floorplan
 ---------
