@@ -15,7 +15,8 @@ from .place.sizes import SizeError, Sizes
 
 def _cell(args):
     try:
-        result = build.build_cell(args.name, args.root, magic=args.magic, mode=args.mode)
+        result = build.build_cell(args.name, args.root, magic=args.magic, mode=args.mode,
+                                  arrangement=args.arrangement)
     except (source.SourceError, cellgen.ChannelError, devices.ToolError, build.KitError,
             placer.PlaceError, SizeError) as error:
         print(f"ombra cell: {error}", file=sys.stderr)
@@ -196,6 +197,8 @@ def main(argv=None):
     cell.add_argument("--magic", default="magic")
     cell.add_argument("--mode", choices=placer.MODES,
                       help="placement mode; the source's own or WH by default")
+    cell.add_argument("--arrangement", choices=("split", "short", "compact"),
+                      help="draw this arrangement instead of the source's own")
     cell.add_argument("--bias", action="store_true",
                       help="extract the cell and print its delay and leakage at each bias point")
     cell.set_defaults(run=_cell)

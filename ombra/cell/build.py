@@ -1,7 +1,7 @@
 import os
 import re
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -47,6 +47,8 @@ class Result:
     free_tracks: list
     kit_area: float = None
     placement: object = None
+    arrangement: str = None
+    fit: dict = None
 
     @property
     def kit_ratio(self):
@@ -67,6 +69,13 @@ class Result:
                          f"{placed.width / 1000:.3f} um")
             lines.append(f"P row       {placed.diffusion('p')}")
             lines.append(f"N row       {placed.diffusion('n')}")
+        if self.arrangement is not None:
+            lines.append(f"arrangement {self.arrangement}")
+        if self.fit is not None:
+            verdict = "fits" if self.fit["needed"] <= self.fit["tracks"] else "does not fit"
+            lines.append(f"compact     {verdict}: m {self.fit['m']} + contact rows "
+                         f"{self.fit['contact rows']} = {self.fit['needed']} of "
+                         f"{self.fit['tracks']} channel tracks")
         tracks = " ".join(str(k) for k in self.free_tracks) or "none"
         lines.append(f"free Metal1 tracks  {len(self.free_tracks)} (k = {tracks})")
         return "\n".join(lines)
@@ -104,35 +113,41 @@ def place_cell(src, mode=None):
     return placer.place(netlist, Sizes.measured(), mode or src.mode or "WH", order=order)
 
 
-def build_cell(name, root=".", magic="magic", mode=None):
+def build_cell(name, root=".", magic="magic", mode=None, arrangement=None):
     """Build one cell; a refused cell leaves no file and no run folder behind."""
     root = Path(root)
     folders = [root / "build", root / "build" / "cells", root / "build" / "cells" / name]
     new = [f for f in folders if not f.exists()]
     try:
-        return _build_cell(name, root, magic, mode)
+        return _build_cell(name, root, magic, mode, arrangement)
     except Exception:
         for folder in reversed(new):
             shutil.rmtree(folder, ignore_errors=True)
         raise
 
 
-def _build_cell(name, root, magic, mode):
+def _build_cell(name, root, magic, mode, arrangement):
     src = source.load(name, root)
+    if arrangement is not None and src.kind == "gate":
+        src = replace(src, arrangement=arrangement)
     area = kit_area(src.kit_cell) if src.kit_cell else None
     folder = root / "build" / "cells" / name
     gds = root / "build" / "gds" / f"{name}.gds"
     placement = None
+    fit = None
     if src.kind in ("tap", "fill"):
         drawer = tap if src.kind == "tap" else fill
         shapes = drawer.draw(src)
         width = drawer.width(src)
         outputs, inputs = [], []
     else:
-        wanted = [("lv_nmos", src.legs["n"]), ("lv_pmos", src.legs["p"])]
+        wanted = [("lv_nmos", src.widths["n"]), ("lv_pmos", src.widths["p"])]
+        placement = place_cell(src, mode)
+        fit = cellgen.compact_fit(src, placement)
+        if src.arrangement == "compact":
+            cellgen.check_compact(src, placement)
         if not devices.available(magic):
             raise devices.ToolError(f"Magic ('{magic}') is not on PATH")
-        placement = place_cell(src, mode)
         made = devices.generate(wanted, folder, magic=magic)
         plan = cellgen.plan(src, made, placement)
         shapes = cellgen.draw(plan)
@@ -159,5 +174,6 @@ def _build_cell(name, root, magic, mode):
     for path, text in texts.items():
         _write(path, text)
     sites = int(round(width / t.SITE_WIDTH))
+    arrangement = src.arrangement if src.kind == "gate" else None
     return Result(name, sites, width, width * t.HEIGHT, src.kit_cell, src.kit_note, tracks, area,
-                  placement)
+                  placement, arrangement, fit)

@@ -23,11 +23,13 @@ class Plan:
     columns: dict
     stripes: dict
     tracks: dict
-    legs: dict
+    widths: dict
     devices: dict
     inputs: list
     output: str
     jogs: dict
+    arrangement: str = "split"
+    geometry: object = None
 
     @property
     def width(self):
@@ -58,27 +60,47 @@ class Channel:
     levels: dict
 
     @classmethod
-    def of(cls, legs, gate_length):
+    def of(cls, widths, gate_length, top=t.HALF):
         half = gate_length // 2
         pad_half = nm(t.CONT_SIZE / 2 + t.CONT_POLY_ENCLOSURE)
         pad = nm(t.track_y(t.CONTACT_TRACK))
         pitch = gate_length + nm(t.POLY_SPACE)
         space = nm(t.POLY_SPACE)
-        n_first = nm(t.NMOS_BOTTOM + legs["n"] + t.POLY_ENDCAP) + half
-        p_first = nm(t.PMOS_TOP - legs["p"] - t.POLY_ENDCAP) - half
+        n_first = nm(t.NMOS_BOTTOM + widths["n"] + t.POLY_ENDCAP) + half
+        p_first = nm(t.PMOS_TOP - widths["p"] - t.POLY_ENDCAP) - half
+
+        # a jog nearer its own pad than Gat.b would leave a notch, so it runs through the pad
+        if n_first + half + space > pad - pad_half:
+            n_first = pad
+        if p_first - half - space < pad + pad_half:
+            p_first = pad
         levels = {"n": [n_first], "p": [p_first]}
         if n_first + pitch + half + space <= pad - pad_half:
             levels["n"].append(n_first + pitch)
         if p_first - pitch - half - space >= pad + pad_half:
             levels["p"].append(p_first - pitch)
-        return cls(half, pad, pad_half, nm(t.NMOS_BOTTOM - t.POLY_ENDCAP), nm(t.HALF), levels)
+        return cls(half, pad, pad_half, nm(t.NMOS_BOTTOM - t.POLY_ENDCAP), nm(top), levels)
+
+    def clear(self, kind):
+        """True when the row's own jog level keeps Gat.b from every pad, so that jogs that
+        keep apart from each other keep apart from the pads too."""
+        space = nm(t.POLY_SPACE)
+        if kind == "n":
+            return self.levels["n"][0] + self.half + space <= self.pad - self.pad_half
+        return self.levels["p"][0] - self.half - space >= self.pad + self.pad_half
+
+    def jog_half(self, y):
+        """Half height of a jog: a jog through the pad is as tall as the pad, so that the pad,
+        the jog and the gate's own column leave no notch."""
+        return self.pad_half if y == self.pad else self.half
 
     def rects(self, kind, fixed, channel, level):
         h = self.half
         y = self.levels[kind][level]
         pad = (channel - self.pad_half, self.pad - self.pad_half,
                channel + self.pad_half, self.pad + self.pad_half)
-        jog = (min(fixed, channel) - h, y - h, max(fixed, channel) + h, y + h)
+        jog = (min(fixed, channel) - h, y - self.jog_half(y), max(fixed, channel) + h,
+               y + self.jog_half(y))
         if kind == "n":
             return [(fixed - h, self.n_bottom, fixed + h, y + h), jog,
                     (channel - h, y - h, channel + h, self.pad), pad]
@@ -125,7 +147,7 @@ def _best_shift(kind, relative, lowest, highest, channel, geometry):
         fixed = [x + shift for x in relative]
         candidates.append((sum(abs(a - b) for a, b in zip(fixed, channel)), shift, fixed))
     for cost, shift, fixed in sorted(candidates):
-        if _jog_cost(fixed, channel, poly_gap) is not None:
+        if geometry.clear(kind) and _jog_cost(fixed, channel, poly_gap) is not None:
             return cost, shift, [0] * len(fixed)
         levels = _levels(kind, fixed, channel, geometry)
         if levels is not None:
@@ -162,12 +184,74 @@ def _assign_tracks(nets, tracks, half_width, name, side):
     raise ChannelError(f"{name}: the {side} nets cannot be routed on the channel tracks")
 
 
+def _oriented(placement, kind, output):
+    nets = {placement.netlist.output: output}
+    oriented = []
+    for unit, flipped in placement.rows[kind]:
+        left, right = unit.nodes(flipped)
+        oriented.append((nets.get(left, left), unit.gate.upper(), nets.get(right, right)))
+    return oriented
+
+
+def contact_rows(source, placement):
+    """Gate contact rows of a compact cell: one where each input's pad can stand over its NMOS
+    or its PMOS gate, as placed with both rows from x = 0, a pad pitch from the pad before."""
+    sizes = placement.sizes
+    dims = Dimensions(sizes.lt1 // 2, (sizes.lds - nm(t.ACTIV_SPACE)) // 2,
+                      sizes.lt2 - sizes.lt1 - nm(t.POLY_SPACE))
+    net = source.net
+    gates = {}
+    for kind, devs in (("n", net.nmos), ("p", net.pmos)):
+        contacted = contacted_nets(devs, {net.output}, net.output)
+        row = lay(kind, _oriented(placement, kind, net.output), contacted, dims)
+        gates[kind] = dict(row.gates)
+    pitch = nm(t.CONT_SIZE + 2 * t.CONT_POLY_ENCLOSURE + t.POLY_SPACE)
+    reachable = {None}
+    for gate in [unit.gate.upper() for unit, _ in placement.rows["n"]]:
+        choices = {gates["n"][gate], gates["p"][gate]}
+        reachable = {x for x in choices if any(last is None or x - last >= pitch
+                                               for last in reachable)}
+        if not reachable:
+            return 2
+    return 1
+
+
+def compact_fit(source, placement):
+    """Channel tracks that a compact cell needs, m plus its contact rows, against those left."""
+    rows = contact_rows(source, placement)
+    return {"m": placement.m, "contact rows": rows, "needed": placement.m + rows,
+            "tracks": len(t.COMPACT_TRACKS)}
+
+
+def check_compact(source, placement):
+    fit = compact_fit(source, placement)
+    if fit["needed"] > fit["tracks"]:
+        raise ChannelError(
+            f"{source.name}: not compact: m = {fit['m']} and {fit['contact rows']} gate contact "
+            f"row{'s' if fit['contact rows'] > 1 else ''} need {fit['needed']} channel tracks, "
+            f"and a compact cell has {fit['tracks']} (k = "
+            f"{' and '.join(str(k) for k in t.COMPACT_TRACKS)})")
+    return fit
+
+
+def _stripe_columns(free, chosen, arrangement):
+    """Columns for the stripes of both-row nets; a short cell keeps the inputs off their sides."""
+    if arrangement != "short":
+        return list(free)
+    return [j for j in free if j - 1 not in chosen and j + 1 not in chosen]
+
+
 def plan(source, devices, placement):
     """Place one gate in the template in the placer's orders, or raise ChannelError
     before anything is drawn."""
     net = source.net
-    nmos = devices[("lv_nmos", source.legs["n"])]
-    pmos = devices[("lv_pmos", source.legs["p"])]
+    arrangement = source.arrangement
+    compact = arrangement == "compact"
+    if compact:
+        check_compact(source, placement)
+    widths = source.widths
+    nmos = devices[("lv_nmos", widths["n"])]
+    pmos = devices[("lv_pmos", widths["p"])]
     dims = {"n": Dimensions.of(nmos), "p": Dimensions.of(pmos)}
     order = [gate.upper() for gate in placement.gate_order("p")]
     if order != [gate.upper() for gate in placement.gate_order("n")] or len(set(order)) != len(order):
@@ -175,27 +259,25 @@ def plan(source, devices, placement):
                            "order for both rows")
     if any(unit.fingers > 1 for row in placement.rows.values() for unit, _ in row):
         raise ChannelError(f"{source.name}: the generator does not draw fingers yet")
-    nets = {placement.netlist.output: net.output}
     both = {net.output}
     rows = {}
     for kind, devs in (("n", net.nmos), ("p", net.pmos)):
         contacted = contacted_nets(devs, both, net.output)
-        oriented = []
-        for unit, flipped in placement.rows[kind]:
-            left, right = unit.nodes(flipped)
-            oriented.append((nets.get(left, left), unit.gate.upper(), nets.get(right, right)))
-        rows[kind] = lay(kind, oriented, contacted, dims[kind])
+        rows[kind] = lay(kind, _oriented(placement, kind, net.output), contacted, dims[kind])
 
     # a row keeps its inner spacing when shifted, so its tracks are known before the columns
     skip = {"VDD", "VSS"} | both
     half_width = nm(nmos.metal1[0][0].width()) // 2
+    nmos_tracks = t.COMPACT_NMOS_TRACKS if compact else t.NMOS_TRACKS
+    pmos_tracks = t.COMPACT_PMOS_TRACKS if compact else t.PMOS_TRACKS
     tracks = {}
-    tracks.update(_assign_tracks(_single_row_nets(rows["n"], skip), t.NMOS_TRACKS,
+    tracks.update(_assign_tracks(_single_row_nets(rows["n"], skip), nmos_tracks,
                                  half_width, source.name, "NMOS-side"))
-    tracks.update(_assign_tracks(_single_row_nets(rows["p"], skip), t.PMOS_TRACKS,
+    tracks.update(_assign_tracks(_single_row_nets(rows["p"], skip), pmos_tracks,
                                  half_width, source.name, "PMOS-side"))
 
-    geometry = Channel.of(source.legs, dims["n"].gate_length)
+    top = t.PMOS_TOP + t.POLY_ENDCAP if compact else t.HALF
+    geometry = Channel.of(widths, dims["n"].gate_length, top)
     margin = nm(t.ACTIV_MARGIN)
     span = max(r.right - r.left for r in rows.values())
     least = max(math.ceil((span + 2 * margin) / nm(t.SITE_WIDTH)), len(order) + len(both))
@@ -203,6 +285,10 @@ def plan(source, devices, placement):
         width = sites * nm(t.SITE_WIDTH)
         best = None
         for chosen in itertools.combinations(range(sites), len(order)):
+            free = [j for j in range(sites) if j not in chosen]
+            columns = _stripe_columns(free, chosen, arrangement)
+            if len(columns) < len(both):
+                continue
             channel = [_grid(j) for j in chosen]
             shifts, levels = {}, {}
             cost = 0
@@ -216,16 +302,16 @@ def plan(source, devices, placement):
                 shifts[kind], levels[kind] = found[1], found[2]
             else:
                 if best is None or cost < best[0]:
-                    best = (cost, chosen, shifts, levels)
+                    best = (cost, chosen, shifts, levels, columns)
         if best is not None:
             break
     else:
         raise ChannelError(f"{source.name}: no column assignment keeps the poly jogs apart")
 
-    _, chosen, shifts, levels = best
+    _, chosen, shifts, levels, free = best
+    free = list(free)
     placed = {kind: rows[kind].shifted(shifts[kind]) for kind in rows}
     columns = {g: _grid(j) for g, j in zip(order, chosen)}
-    free = [j for j in range(sites) if j not in chosen]
     stripes = {}
     for name in sorted(both):
         xs = [n.x for r in placed.values() for n in r.nodes if n.net == name]
@@ -236,8 +322,8 @@ def plan(source, devices, placement):
 
     jogs = {g: (geometry.levels["n"][levels["n"][i]], geometry.levels["p"][levels["p"][i]])
             for i, g in enumerate(order)}
-    return Plan(source.name, sites, placed, columns, stripes, tracks, dict(source.legs),
-                {"n": nmos, "p": pmos}, list(order), net.output, jogs)
+    return Plan(source.name, sites, placed, columns, stripes, tracks, widths,
+                {"n": nmos, "p": pmos}, list(order), net.output, jogs, arrangement, geometry)
 
 
 class Shapes:
@@ -290,15 +376,15 @@ def um(value):
     return value / 1000.0
 
 
-def _row_centre(kind, legs):
+def _row_centre(kind, widths):
     if kind == "n":
-        return t.NMOS_BOTTOM + legs["n"] / 2
-    return t.PMOS_TOP - legs["p"] / 2
+        return t.NMOS_BOTTOM + widths["n"] / 2
+    return t.PMOS_TOP - widths["p"] / 2
 
 
-def _device_shapes(shapes, device, row, legs):
+def _device_shapes(shapes, device, row, widths):
     """The devices of one row at their gates, shared contacts removed at uncontacted nodes."""
-    y = _row_centre(row.kind, legs)
+    y = _row_centre(row.kind, widths)
     activ = device.activ
     for left, right in row.segments:
         shapes.box(t.ACTIV, um(left), y + activ.bottom, um(right), y + activ.top)
@@ -329,28 +415,32 @@ def _strip(device, y):
 def draw_half(plan):
     """Lower half without the gate contacts; the upper half is its mirror image."""
     shapes = Shapes()
-    legs = plan.legs
+    widths = plan.widths
     for kind in ("n", "p"):
-        _device_shapes(shapes, plan.devices[kind], plan.rows[kind], legs)
+        _device_shapes(shapes, plan.devices[kind], plan.rows[kind], widths)
 
     # poly columns
     half = plan.devices["n"].length / 2
     n_bottom = t.NMOS_BOTTOM - t.POLY_ENDCAP
+    top = t.PMOS_TOP + t.POLY_ENDCAP if plan.arrangement == "compact" else t.HALF
     for gate in plan.inputs:
         n_jog, p_jog = (um(y) for y in plan.jogs[gate])
+        n_half, p_half = (um(plan.geometry.jog_half(y)) for y in plan.jogs[gate])
         xn = um(plan.rows["n"].gate_x(gate))
         xp = um(plan.rows["p"].gate_x(gate))
         xc = um(plan.columns[gate])
         shapes.box(t.GATPOLY, xn - half, n_bottom, xn + half, n_jog + half)
-        shapes.box(t.GATPOLY, min(xn, xc) - half, n_jog - half, max(xn, xc) + half, n_jog + half)
+        shapes.box(t.GATPOLY, min(xn, xc) - half, n_jog - n_half, max(xn, xc) + half,
+                   n_jog + n_half)
         shapes.box(t.GATPOLY, xc - half, n_jog - half, xc + half, p_jog + half)
-        shapes.box(t.GATPOLY, min(xc, xp) - half, p_jog - half, max(xc, xp) + half, p_jog + half)
-        shapes.box(t.GATPOLY, xp - half, p_jog - half, xp + half, t.HALF)
+        shapes.box(t.GATPOLY, min(xc, xp) - half, p_jog - p_half, max(xc, xp) + half,
+                   p_jog + p_half)
+        shapes.box(t.GATPOLY, xp - half, p_jog - half, xp + half, top)
 
     # supplies, vias of both-row nets, channel stubs
     for kind, supply in (("n", "VSS"), ("p", "VDD")):
         device = plan.devices[kind]
-        y = _row_centre(kind, legs)
+        y = _row_centre(kind, widths)
         left, bottom, right, top = _strip(device, y)
         for node in plan.rows[kind].nodes:
             if not node.contacted:
@@ -362,7 +452,7 @@ def draw_half(plan):
                 else:
                     shapes.box(t.METAL1, x + left, bottom, x + right, t.HALF)
             elif node.net in plan.stripes:
-                _via_stack(shapes, kind, x, y, left, bottom, right, top)
+                _via_stack(shapes, kind, x, y, left, bottom, right, top, um(plan.width))
             elif node.net in plan.tracks:
                 track = t.track_y(plan.tracks[node.net])
                 if kind == "n":
@@ -388,7 +478,7 @@ def draw_half(plan):
             xs = [um(n.x) for n in plan.rows[kind].nodes if n.net == name and n.contacted]
             if not xs:
                 continue
-            y = _row_centre(kind, legs)
+            y = _row_centre(kind, widths)
             reach = t.VIA_SIZE / 2 + t.METAL2_ENDCAP
             ends = [(x - reach, x + reach) for x in xs]
             ends.append((um(stripe) - t.METAL2_WIDTH / 2, um(stripe) + t.METAL2_WIDTH / 2))
@@ -397,14 +487,19 @@ def draw_half(plan):
     return shapes
 
 
-def _via_stack(shapes, kind, x, y, left, bottom, right, top):
+def _via_stack(shapes, kind, x, y, left, bottom, right, top, width):
     """Via1 on a diffusion contact, with a Metal1 pad that holds V1.c1 and M1.d."""
     reach = t.VIA_SIZE / 2 + t.VIA1_ENDCAP
     if kind == "n":
         low = min(bottom, t.RAIL_WIDTH / 2 + t.METAL1_SPACE)
         half_width = max(reach, t.METAL1_AREA / (top - low) / 2)
         half_width = math.ceil(half_width * 200) / 200
-        shapes.box(t.METAL1, x - half_width, low, x + half_width, top)
+
+        # a pad widened for M1.d keeps half of M1.b from the cell's sides, so that it clears
+        # the same pad of a neighbour flipped against it
+        edge = t.METAL1_SPACE / 2
+        pad_left = min(max(x - half_width, edge), width - edge - 2 * half_width)
+        shapes.box(t.METAL1, pad_left, low, pad_left + 2 * half_width, top)
     else:
         shapes.box(t.METAL1, x - reach, bottom, x + reach, top)
     shapes.centred(t.VIA1, x, y, t.VIA_SIZE, t.VIA_SIZE)
@@ -424,10 +519,24 @@ def draw_gate_contacts(plan):
 
 
 def input_pin_span(plan):
-    """Vertical extent of the input pin stripes: the channel, clear of the row bars."""
-    low = _row_centre("n", plan.legs) + t.METAL2_WIDTH / 2 + t.METAL2_SPACE + 0.025
-    high = _row_centre("p", plan.legs) - t.METAL2_WIDTH / 2 - t.METAL2_SPACE - 0.025
+    """Vertical extent of the input pin stripes: the channel, clear of the row bars, or in a
+    short or compact cell only the Metal3 tracks next to the gate contact."""
+    low = _row_centre("n", plan.widths) + t.METAL2_WIDTH / 2 + t.METAL2_SPACE + 0.025
+    high = _row_centre("p", plan.widths) - t.METAL2_WIDTH / 2 - t.METAL2_SPACE - 0.025
+    if plan.arrangement != "split":
+        first, last = (t.track_y(k) for k in t.PIN_TRACKS)
+        low = max(low, first - t.METAL2_WIDTH / 2)
+        high = min(high, last + t.METAL2_WIDTH / 2)
     return round(low, 3), round(high, 3)
+
+
+def output_span(plan):
+    """Vertical extent of a both-row net's stripe: from bar to bar, across the VDD rail
+    unless the cell is compact."""
+    low = _row_centre("n", plan.widths) - t.METAL2_WIDTH / 2
+    if plan.arrangement == "compact":
+        return low, _row_centre("p", plan.widths) + t.METAL2_WIDTH / 2
+    return low, t.mirror_y(low)
 
 
 def draw_frame(shapes, width, well_labels=True):
@@ -453,7 +562,8 @@ def draw(plan):
     shapes = Shapes()
     lower = draw_half(plan)
     shapes.add(lower)
-    shapes.add(lower.mirrored())
+    if plan.arrangement != "compact":
+        shapes.add(lower.mirrored())
     shapes.add(draw_gate_contacts(plan))
     width = um(plan.width)
     draw_frame(shapes, width)
@@ -468,9 +578,9 @@ def draw(plan):
         shapes.text(t.METAL2_TEXT, gate, x, t.track_y(t.CONTACT_TRACK))
     for name, stripe in plan.stripes.items():
         x = um(stripe)
-        low = _row_centre("n", plan.legs) - t.METAL2_WIDTH / 2
+        low, high = output_span(plan)
         for layer in (t.METAL2, t.METAL2_PIN):
-            shapes.box(layer, x - t.METAL2_WIDTH / 2, low, x + t.METAL2_WIDTH / 2, t.mirror_y(low))
+            shapes.box(layer, x - t.METAL2_WIDTH / 2, low, x + t.METAL2_WIDTH / 2, high)
         shapes.text(t.METAL2_TEXT, name, x, t.track_y(t.CONTACT_TRACK))
     return shapes
 

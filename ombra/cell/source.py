@@ -4,6 +4,7 @@ from pathlib import Path
 import yaml
 
 from ..place import network
+from .template import ARRANGEMENTS
 
 
 class SourceError(ValueError):
@@ -23,10 +24,17 @@ class CellSource:
     kit_note: str
     net: object = None
     sites: int = 0
+    arrangement: str = "split"
 
     @property
     def inputs(self):
         return self.net.inputs if self.net else []
+
+    @property
+    def widths(self):
+        """Drawn device widths: the legs, or twice the legs in a compact cell."""
+        scale = 2 if self.arrangement == "compact" else 1
+        return {row: round(scale * width, 3) for row, width in self.legs.items()}
 
 
 def cell_path(name, root="."):
@@ -56,7 +64,8 @@ def _require(data, key, kind, path):
 
 def parse(name, data, path="<source>"):
     kind = data.get("kind", "gate")
-    known = {"kind", "function", "ports", "legs", "order", "mode", "kit", "kit_note", "sites"}
+    known = {"kind", "function", "ports", "legs", "order", "mode", "kit", "kit_note", "sites",
+             "arrangement"}
     unknown = set(data) - known
     if unknown:
         raise SourceError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
@@ -88,10 +97,14 @@ def parse(name, data, path="<source>"):
     mode = data.get("mode")
     if mode is not None and mode not in ("W", "WH", "A"):
         raise SourceError(f"{path}: mode must be W, WH or A")
+    arrangement = data.get("arrangement", "split")
+    if arrangement not in ARRANGEMENTS:
+        raise SourceError(f"{path}: arrangement must be {', '.join(ARRANGEMENTS)}")
     expected = set(net.inputs) | {net.output, "VDD", "VSS", "VNW", "VPW"}
     if set(ports) != expected or len(ports) != len(expected):
         raise SourceError(f"{path}: ports must be {sorted(expected)}")
-    return CellSource(name, kind, function, ports, legs, order, mode, kit_cell, kit_note, net)
+    return CellSource(name, kind, function, ports, legs, order, mode, kit_cell, kit_note, net,
+                      arrangement=arrangement)
 
 
 def names(root="."):

@@ -39,7 +39,9 @@ PMOS_TOP = 3.34
 # wells and implants of the lower half; the upper half mirrors them about HALF
 NWELL_BOTTOM = 1.80
 NWELL_OVERHANG = 0.72
-PSD_BOTTOM = 2.20
+# one pSD edge for split and compact cells, so that every pair abuts in every flip: at least
+# pSD.j past the compact NMOS gates (1.02 + 0.30) and pSD.i short of its PMOS gates (2.22 - 0.30)
+PSD_BOTTOM = 1.80
 # pSD runs this far past the left and right edges so that PMOS Activ may come
 # within ACTIV_MARGIN of the edge; FILL_X1 between two cells still leaves 0.32 um (pSD.b)
 PSD_OVERHANG = 0.08
@@ -53,6 +55,20 @@ TRACKS = range(0, 19)
 NMOS_TRACKS = (2, 3)
 CONTACT_TRACK = 4
 PMOS_TRACKS = (6, 5)
+
+# arrangements: split and short draw each transistor as a leg in both halves, short with the
+# output joined across the VDD rail alone and short input pins; compact draws the network once
+# in the lower half at twice the leg width
+ARRANGEMENTS = ("split", "short", "compact")
+
+# compact channel: k = 2 lies over the wider NMOS Activ and k = 5 within M1.b of the PMOS
+# contacts, so only k = 3 and 4 are left, the gate contacts on k = 4
+COMPACT_TRACKS = (3, 4)
+COMPACT_NMOS_TRACKS = (3,)
+COMPACT_PMOS_TRACKS = ()
+
+# short input pins: Metal2 over the gate contact and the Metal3 tracks on either side of it
+PIN_TRACKS = (3, 5)
 
 # rules used by the generator (SG13G2 Layout Rules, Rev. 0.4)
 CONT_SIZE = 0.16            # Cnt.a

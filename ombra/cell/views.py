@@ -14,19 +14,23 @@ def banner(comment, source):
 
 
 def cdl(source):
-    """Netlist of the network, once per half at the leg width; inner nets per half."""
+    """Netlist of the network at the drawn widths: once for a compact cell, once per half for
+    a split one with the inner nets of each half apart. Written from the network, because
+    netgen never merges series stacks."""
     net = source.net
     lines = [banner("*", f"cells/{source.name}.yaml").rstrip(),
              f".SUBCKT {source.name} {' '.join(source.ports)}"]
-    for half in (1, 2):
+    halves = [None] if source.arrangement == "compact" else [1, 2]
+    for half in halves:
         for kind, devices, body, model in (("N", net.nmos, "VPW", "sg13_lv_nmos"),
                                            ("P", net.pmos, "VNW", "sg13_lv_pmos")):
-            width = source.legs[kind.lower()]
+            width = source.widths[kind.lower()]
             for index, d in enumerate(devices, 1):
                 def node(name):
-                    inner = name not in ("VDD", "VSS", net.output)
+                    inner = half is not None and name not in ("VDD", "VSS", net.output)
                     return f"{name}_{half}" if inner else name
-                lines.append(f"M{kind}{index}_{half} {node(d.left)} {d.gate} {node(d.right)} "
+                label = f"M{kind}{index}" if half is None else f"M{kind}{index}_{half}"
+                lines.append(f"{label} {node(d.left)} {d.gate} {node(d.right)} "
                              f"{body} {model} w={width:.3f}u l=0.130u ng=1 m=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
