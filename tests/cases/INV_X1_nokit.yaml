@@ -1,0 +1,4 @@
+function: "!(a)"
+ports: [A, Y, VDD, VSS, VNW, VPW]
+legs: {n: 0.37, p: 0.56}
+kit: nokit
