@@ -212,14 +212,13 @@ def test_output_capacitance_against_the_hand_calculation(inverter, tmp_path):
     bare = wiring.cycle(wiring.measure([cell], corner, tmp_path / "runs", [bench])[bench]["ours"])
     full = data["energy"][wiring.label(ENERGY_POINT)]["ours"]
 
-    # each capacitor from Y to a fixed node is charged from VDD through a full swing once a
-    # cycle, on the rising edge when it goes to ground and on the falling one when it goes to
-    # VDD or VNW: VDD^2 * C_Y. The A-Y capacitor swings by 2 * VDD on each edge; an input much
-    # faster than the output leaves it all to VDD on the rising edge, 2 * C_AY * VDD^2, and a
-    # much slower one makes half its swing while Y is still held, which the rails take and give
-    # back, C_AY * VDD^2. At 0.0966 ns into 23.4 fF the input ramp and the output edge are of a
-    # length, so the share is taken as the middle of that range and its half-width is the
-    # tolerance; the load dwarfs C_Y, so the edge rate and short-circuit charge barely move.
+    # every capacitor from Y to a fixed node costs VDD^2 * C_Y a cycle, since VDD charges it through
+    # a full swing on one edge, the rising one if it goes to ground and the falling one if it goes
+    # to VDD or VNW. The A-Y capacitor swings by 2 * VDD an edge and costs 2 * C_AY * VDD^2 when the
+    # input is much faster than the output, but C_AY * VDD^2 when it is much slower, because half
+    # of each swing then passes through the transistor that still holds Y, to that transistor's
+    # rail; at 0.0966 ns into 23.4 fF the input ramp and the output edge are of a length, so the
+    # middle of that range is taken, with its half-width as the tolerance.
     vdd = corner.vdd
     expected = vdd ** 2 * (grounded + 1.5 * coupled) * 1e15
     tolerance = vdd ** 2 * 0.5 * coupled * 1e15

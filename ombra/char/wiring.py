@@ -2,7 +2,6 @@ import argparse
 import concurrent.futures
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -485,10 +484,11 @@ def table(results):
                          f"{target}")
         lines.append("  input capacitance, fF  pin                  ours      kit   ratio  target")
         for pin, row in data["capacitance"]["pins"].items():
-            target = (f"{row['verdict']} (limit {CAPACITANCE_LIMIT:.2f})" if "verdict" in row
-                      else "no kit figure")
-            lines.append(f"  {label(CAPACITANCE_POINT):<21}  {pin:<3}  {'':<13} {row['ours']:>7.3f}  "
-                         f"{_figure(row.get('kit')):>7}  {_figure(row.get('ratio')):>6}  {target}")
+            target = (f"{row['verdict']} {row['ratio']:.3f} (limit {CAPACITANCE_LIMIT:.2f})"
+                      if "verdict" in row else "no kit figure")
+            lines.append(f"  {label(CAPACITANCE_POINT):<21}  {pin:<3}  {'':<13} "
+                         f"{row['ours']:>7.3f}  {_figure(row.get('kit')):>7}  "
+                         f"{_figure(row.get('ratio')):>6}  {target}")
         lines.append("  slowest arc, ns        edge pin  side state       delay  transition")
         for point, entry in data["timing"].items():
             for edge, row in entry.items():
@@ -510,8 +510,9 @@ def study(root=".", names=None, jobs=1, ngspice="ngspice"):
     results = []
     for cell in cells:
         ground, coupling = output_capacitance(cell.netlist, cell.name, cell.inputs)
+        coupling = {pin: value * 1e15 for pin, value in coupling.items()}
         results.append({**summary(cell, found), "output_ground_ff": ground * 1e15,
-                        "output_coupling_ff": {pin: value * 1e15 for pin, value in coupling.items()}})
+                        "output_coupling_ff": coupling})
     return results
 
 
