@@ -650,3 +650,50 @@ concerns; a case whose part is not built yet names the entry in signoff/pending 
        sections 2.2 and 2.3). The bench and the datasheet stay at ±0.3 V.
      - ``bias.sweep_points`` in ombra/char/bias.py and its test in tests/test_bias.py;
        doc/bias.rst gives the range and the sweep tables.
+
+Review of the output-wiring changes
+-----------------------------------
+
+A review of the plan as changed for the output's wiring read the cell template's arithmetic;
+nothing was simulated. The two cases that concern the cells are taken here; the step and tap
+cases went in with the characterisation and tap repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V-3
+     - At the kit's _1 widths the compact channel keeps tracks k = 3 and 4 only. AOI21
+       needs m = 2 and a contact row, OAI211 m = 2 and two contact rows, so a study of
+       INV and NAND2 alone would say nothing of them, and a CDL written once per half
+       would fail lvs on a compact NAND2, since netgen never merges series stacks.
+     - wrong result
+     - Fixed. ``cellgen.compact_fit`` counts m and the contact rows from the placement
+       before anything is drawn, and a compact cell that needs more than two tracks is
+       refused: INV 1, NAND2 2, AOI21 3 and OAI211 4. The CDL writer writes the network
+       once for a compact cell and once per half for a split one. Split and compact cells
+       share the NWell edge and the pSD edge at 1.80 um, and signoff's abutment check
+       passed with compact INV_X1 and NAND2_X1 beside split and short cells. The study
+       covers all four cells.
+     - tests/test_arrangement.py (the counts, NAND2 exactly fitting and AOI21 just past,
+       the refusal, the CDL of both arrangements); signoff drc, abutment and lvs;
+       doc/template.rst, sections Compact fit and Output wiring study.
+   * - V-4
+     - Short pin stripes alone leave the output of a split inverter running the height
+       of the cell, about 1.06 fF to fixed nodes, so it stays at 1.29 times the kit
+       schematic's energy or more.
+     - target unreachable
+     - Partly wrong, and the miss stands. The output of a split cell must join the NMOS
+       and PMOS rows in both halves as well as cross the rail, so its stripe stays
+       6.83 um however the halves are joined; short joins took the input off the
+       output's side and cut the coupling from 0.341 to 0.164 fF, but the longer row
+       bars raised C_Y from 1.064 to 1.259 fF, and split INV_X1 measured 1.45 and 1.59
+       times against its 1.30. INV_X1 and NAND2_X1 are therefore compact, at 1.18 to
+       1.26 times against their 1.15, still misses; AOI21_X1 and OAI211_X1 stay split.
+     - doc/template.rst, section Output wiring study, from ``python3 -m
+       ombra.char.wiring``; tests/test_wiring.py for the bench.

@@ -4,9 +4,37 @@ Cell template
 Every row cell is 7.56 um high and a whole number of 0.48 um ``ombra_dh`` sites wide. The
 lower half, from the VSS rail at y = 0 to the VDD rail at y = 3.78 um, holds one placement of
 the gate: the NMOS row beside VSS, the PMOS row beside VDD and the routing channel between
-them. The upper half is its mirror image about the VDD rail. Each transistor is drawn as two
-legs of half the kit's width, one in each half, and the schematic holds the network once per
-half in the same way.
+them. A cell is drawn in one of three arrangements, which its source names with the key
+``arrangement``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - devices
+     - output join
+     - cells
+   * - compact
+     - the network once, in the lower half, at twice the leg width (the kit's _1 widths,
+       0.74 um NMOS and 1.12 um PMOS); the upper half holds no Metal1, Activ or poly
+     - Metal2 from the NMOS row to the PMOS row of the lower half
+     - INV_X1, NAND2_X1
+   * - split
+     - each transistor as two legs of the leg width (0.37 um NMOS, 0.56 um PMOS), one in
+       each half; the upper half is the lower one's mirror image about the VDD rail
+     - Metal2 from the NMOS row of the lower half across the VDD rail to that of the upper
+     - AOI21_X1, OAI211_X1
+   * - short
+     - as split
+     - as split, on a pin column with no input on either side; input pins only as long as
+       the router's access needs
+     - none; drawn for the study below
+
+The CDL follows the arrangement and is written from the network, never from the layout: the
+network once at the compact widths, or once per half at the leg width with the inner nets of
+each half apart, because netgen never merges series stacks. ``ombra cell NAME`` prints the
+arrangement, whether the cell would fit the compact channel, and the free Metal1 tracks;
+``--arrangement`` draws another arrangement than the source's, for a study.
 
 The figures on this page were read off the layouts that ``make cells`` (``ombra cell`` for
 each cell) and ``ombra measure`` wrote at the commit that carries this page; CI builds the
@@ -16,39 +44,42 @@ differs from the rebuilt one. Rule names are those of the SG13G2 Layout Rules, R
 Vertical template
 -----------------
 
-Values are for the lower half, in um; the upper half mirrors them about y = 3.78. Activ
-edges are those of the X1 legs, 0.37 um NMOS and 0.56 um PMOS.
+Values are for the lower half, in um; the upper half of a split cell mirrors them about
+y = 3.78. Both arrangements share one NWell edge and one pSD edge, so that every pair of
+cells abuts in every flip.
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - from
-     - to
+     - split
+     - compact
      - reason
    * - VSS rail, Metal1
-     - -0.14
-     - 0.14
+     - -0.14 to 0.14
+     - -0.14 to 0.14
      - 0.28 um, centred on the edge; wider than 0.3 um would need 0.22 um space (M1.e)
    * - NMOS Activ
-     - 0.28
-     - 0.65
-     - track k = 2 clears the contact Metal1 by the 0.18 um of M1.b
+     - 0.28 to 0.65
+     - 0.28 to 1.02
+     - track k = 2 clears the split cell's contact Metal1 by the 0.18 um of M1.b
    * - NWell lower edge
      - 1.80
-     -
-     - 1.15 um from NMOS Activ (nmosi.c 0.39), 0.98 um below PMOS Activ (NW.c 0.31)
+     - 1.80
+     - at least 0.39 um from NMOS Activ (nmosi.c), up to 1.41 compact; at least 0.31 um
+       below PMOS Activ (NW.c), down to 1.91 compact
    * - pSD lower edge
-     - 2.20
-     -
-     - 1.55 um from the NMOS gates (pSD.j 0.30), 0.58 um below the PMOS gates (pSD.i 0.30)
+     - 1.80
+     - 1.80
+     - at least 0.30 um from the NMOS gates (pSD.j), up to 1.32 compact; at least 0.30 um
+       below the PMOS gates (pSD.i), down to 1.92 compact
    * - PMOS Activ
-     - 2.78
-     - 3.34
+     - 2.78 to 3.34
+     - 2.22 to 3.34
      -
    * - VDD rail, Metal1
-     - 3.64
-     - 3.92
+     - 3.64 to 3.92
+     - 3.64 to 3.92
      - shared by both halves
 
 Horizontal extents, relative to the cell outline from x = 0 to the cell width w:
@@ -63,7 +94,7 @@ Horizontal extents, relative to the cell outline from x = 0 to the cell width w:
      - -0.72 to w + 0.72, y 1.80 to 5.76
      - so that Magic does not take the PMOS for a PNP emitter (design review P-2)
    * - pSD
-     - -0.08 to w + 0.08, y 2.20 to 5.36
+     - -0.08 to w + 0.08, y 1.80 to 5.76
      - lets PMOS Activ come within 0.11 um of the edge (pSD.c 0.18); over one FILL_X1
        between two cells the pieces stay 0.32 um apart (pSD.b 0.31)
    * - nBuLay
@@ -74,24 +105,73 @@ Horizontal extents, relative to the cell outline from x = 0 to the cell width w:
      - half of Act.b, so that abutted cells keep 0.21 um
 
 Metal1 tracks lie at y = 0.42k for k = 0 to 18, with the rails on k = 0, 9 and 18. In the
-lower half, NMOS-side nets use k = 2 and 3, the gate contacts of all inputs sit in one row on
-k = 4, and PMOS-side nets use k = 6 and 5; nets with terminals in both rows, such as the
-output, are joined on Metal2. Tracks 1, 7 and 8 lie over or within M1.b of the diffusion
-contacts. The upper half carries no gate contact, so its channel tracks k = 12 to 16 stay
-free unless a PMOS-side or NMOS-side net of that half needs one. A track counts as free when
-a 0.16 um Metal1 wire across the whole cell on it keeps 0.18 um from every Metal1 shape of
-the cell.
+lower half of a split cell, NMOS-side nets use k = 2 and 3, the gate contacts of all inputs
+sit in one row on k = 4, and PMOS-side nets use k = 6 and 5; nets with terminals in both
+rows, such as the output, are joined on Metal2. Tracks 1, 7 and 8 lie over or within M1.b of
+the diffusion contacts. The upper half carries no gate contact, so its channel tracks k = 12
+to 16 stay free unless a PMOS-side or NMOS-side net of that half needs one. In a compact cell
+the wider rows leave k = 3 and 4 alone: k = 2 lies over the NMOS contacts and k = 5 comes
+within 0.11 um of the PMOS contacts. The gate contacts sit on k = 4, NMOS-side nets on k = 3,
+and the upper half's tracks k = 10 to 17 are free. A track counts as free when a 0.16 um
+Metal1 wire across the whole cell on it keeps 0.18 um from every Metal1 shape of the cell.
 
-Each input is one GatPoly column through all four diffusion rows. Where an input's NMOS and
+Each input is one GatPoly column through all diffusion rows. Where an input's NMOS and
 PMOS gates, or its gate contact, lie at different x positions, the column bends in the
 channel: once above the NMOS row and once below the PMOS row. Each bend lies on one of two
 levels, the first 0.18 um past Activ (Gat.c) and the second 0.31 um further into the
 channel; the second is taken only where neighbouring columns would otherwise come closer
-than the 0.18 um of Gat.b.
-The gate contact of each input sits on that input's Metal2 pin column, x = 0.24 + 0.48j,
-so that Cont, Metal1 pad, Via1 and the Metal2 pin are stacked. Input pins are Metal2
-stripes over the lower channel; the output's Metal2 stripe runs the height of the cell and
-joins both halves.
+than the 0.18 um of Gat.b. In a compact cell the PMOS bend would lie 0.08 um above the gate
+contact pad, which leaves a notch, so it runs through the pad at the pad's own height, and
+the poly ends 0.18 um past the PMOS Activ. The gate contact of each input sits on that
+input's Metal2 pin column, x = 0.24 + 0.48j, so that Cont, Metal1 pad, Via1 and the Metal2 pin
+are stacked. Input pins of a split cell are Metal2 stripes over the lower channel; those of
+short and compact cells cover the Metal3 tracks k = 3 to 5 only (1.16 to 2.20 um, 0.208 um²
+against the 0.144 um² of Mn.d). The output's Metal2 stripe runs from bar to bar as the table
+of arrangements says. A Metal1 pad under an output Via1 that is widened for M1.d keeps
+0.09 um, half of M1.b, from the cell's sides.
+
+Compact fit
+-----------
+
+A cell is drawn compact only where its routing tracks and gate contact rows fit the two
+channel tracks k = 3 and 4. The count is taken from the placement and the template before
+anything is drawn, and ``ombra cell`` refuses a compact cell that does not fit. The routing
+tracks are the placement's m. A gate contact pad is 0.30 um of GatPoly, so pads in one row
+stand 0.48 um apart with Gat.b; a pad may stand over its gate's NMOS or PMOS position, with
+both rows as placed from x = 0, and one row suffices where a choice of positions keeps every
+pair of inputs in gate order that far apart. Otherwise the cell needs two rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - gates, P row and N row, um
+     - m
+     - contact rows
+     - tracks needed of 2
+   * - INV_X1
+     - A 0.255; A 0.255
+     - 0
+     - 1
+     - 1, fits
+   * - NAND2_X1
+     - A 0.255, B 0.765; A 0.255, B 0.565
+     - 1
+     - 1, over the PMOS gates
+     - 2, fits exactly
+   * - AOI21_X1
+     - A1 0.255, A2 0.765, B 1.275; A1 0.255, A2 0.565, B 1.075
+     - 2
+     - 1, over the PMOS gates
+     - 3, just past
+   * - OAI211_X1
+     - A1 0.255, A2 0.565, B 1.075, C 1.585; A1 0.255, A2 0.765, B 1.275, C 1.585
+     - 2
+     - 2, B and C 0.31 apart wherever A2 leaves B
+     - 4
+
+tests/test_arrangement.py holds these counts, NOR2 with its pads over the NMOS gates, and a
+refused compact AOI21_X1 that leaves no file behind.
 
 Pins, wells and the tap
 -----------------------
@@ -157,13 +237,13 @@ Printed by ``ombra cell`` for each cell. Free tracks are counted on the drawn la
      - 10.89
      - sg13g2_inv_1, 5.44
      - 2.00
-     - 9 (k = 2, 3, 5, 6, 12 to 16)
+     - 9 (k = 3, 10 to 17)
    * - NAND2_X1
      - 4
      - 14.52
      - sg13g2_nand2_1, 7.26
      - 2.00
-     - 9 (k = 2, 3, 5, 6, 12 to 16)
+     - 9 (k = 3, 10 to 17)
    * - AOI21_X1
      - 5
      - 18.14
@@ -183,9 +263,247 @@ Printed by ``ombra cell`` for each cell. Free tracks are counted on the drawn la
      -
      - 10 (k = 2 to 6, 12 to 16)
 
-At X1 each cell is twice the kit's area, because the double-height template draws every
-transistor twice at half width. OAI211_X1 fits five sites only with the second bend level:
-its rows are 2.14 um of Activ each, which leaves 40 nm of play in five sites, and with all
-bends on one level no assignment of its four inputs to pin columns keeps the poly apart.
-The transistor orders of the four gates are chosen by the placer in mode WH; they are listed
-in doc/placement.rst.
+At X1 each cell is twice the kit's area. A split cell draws every transistor twice at half
+width; a compact cell draws the kit's widths in the kit's width and leaves the upper half to
+the router. OAI211_X1 fits five sites only with the second bend level: its rows are 2.14 um
+of Activ each, which leaves 40 nm of play in five sites, and with all bends on one level no
+assignment of its four inputs to pin columns keeps the poly apart. The transistor orders of
+the four gates are chosen by the placer in mode WH; they are listed in doc/placement.rst.
+
+Output wiring study
+-------------------
+
+Each first-release cell was drawn in every arrangement that fits, from the code of commit
+344d5ce with the arrangement set in a copy of the cell sources, and measured with
+``python3 -m ombra.char.wiring`` (commit 568bb0d, at typ_1p20V_25C). The bench puts the
+extracted cell and the kit's schematic of the same function in one ngspice deck on one input
+source, each with its own supplies and load, at a fixed 0.25 ps step, and books energy as
+``ombra char`` does: E_rise = VDD·(Q_VDD − C_L·ΔV_out) and E_fall = VDD·Q_VDD, Q_VDD the
+charge from VDD and VNW less leakage. It runs every input pin in every sensitising side
+state; a cell's energy figure is the largest ratio of ours to the kit's over them, with the
+pin that gives it, and its capacitance figure the largest ratio over its pins. The targets
+are an energy a cycle within 1.15 times the kit schematic's for a compact cell and 1.30 times
+for a split one, at both points, and an input capacitance within 1.05 times. The kit has no
+OAI211 cell, so OAI211_X1 has no ratio; its largest energy a cycle is given in fJ instead.
+
+.. list-table:: Energy a cycle and input capacitance against the kit's schematic
+   :header-rows: 1
+
+   * - cell
+     - arrangement
+     - sites
+     - energy, 0.0966 ns, 23.4 fF
+     - energy, 0.0186 ns, 1 fF
+     - input capacitance
+     - C_Y to fixed nodes, input to Y, fF
+   * - INV_X1
+     - split
+     - 3
+     - 1.484 (5.184 / 3.494 fJ), miss
+     - 1.619, miss
+     - 1.101, miss
+     - 1.064; A 0.341
+   * - INV_X1
+     - short
+     - 3
+     - 1.447, miss
+     - 1.593, miss
+     - 1.016
+     - 1.259; A 0.164
+   * - INV_X1
+     - compact
+     - 3
+     - 1.184 (4.136 / 3.494 fJ), miss
+     - 1.259, miss
+     - 0.901
+     - 0.611; A 0.193
+   * - NAND2_X1
+     - split
+     - 4
+     - 1.432 at A, miss
+     - 1.512 at A, miss
+     - 1.227 at A, miss
+     - 1.339; A 0.388, B 0.064
+   * - NAND2_X1
+     - short
+     - 4
+     - 1.359 at A, miss
+     - 1.443 at A, miss
+     - 1.068 at B, miss
+     - 1.505; A 0.100, B 0.122
+   * - NAND2_X1
+     - compact
+     - 4
+     - 1.177 at A (5.742 / 4.880 fJ), miss
+     - 1.224 at A, miss
+     - 0.969
+     - 0.849; A 0.211, B 0.037
+   * - AOI21_X1
+     - split
+     - 5
+     - 2.307 at B, miss
+     - 2.529 at B, miss
+     - 1.298 at A1, miss
+     - 1.743; A1 0.446, A2 0.062, B 0.059
+   * - AOI21_X1
+     - short
+     - 6
+     - 2.256 at B, miss
+     - 2.471 at B, miss
+     - 1.136 at A2, miss
+     - 1.894; A1 0.054, A2 0.053, B 0.116
+   * - OAI211_X1
+     - split
+     - 5
+     - 13.079 fJ at C
+     - 13.063 fJ at C
+     - 4.768 fF at A2
+     - 1.624; A1 0.087, A2 0.432, B 0.394, C 0.013
+   * - OAI211_X1
+     - short
+     - 7
+     - 12.823 fJ at C
+     - 12.813 fJ at C
+     - 4.041 fF at A2
+     - 2.037; A1 0.045, A2 0.051, B 0.055, C 0.118
+
+.. list-table:: Slowest arc, delay / transition in ns, at an input transition of 0.0966 ns
+   :header-rows: 1
+
+   * - cell
+     - arrangement
+     - rise, 5 fF
+     - fall, 5 fF
+     - rise, 23.4 fF
+     - fall, 23.4 fF
+   * - INV_X1
+     - split
+     - 0.0662 / 0.0429
+     - 0.0628 / 0.0372
+     - 0.1193 / 0.1036
+     - 0.1081 / 0.0824
+   * - INV_X1
+     - short
+     - 0.0656 / 0.0432
+     - 0.0623 / 0.0375
+     - 0.1187 / 0.1037
+     - 0.1075 / 0.0825
+   * - INV_X1
+     - compact
+     - 0.0625 / 0.0425
+     - 0.0591 / 0.0355
+     - 0.1169 / 0.1031
+     - 0.1042 / 0.0776
+   * - NAND2_X1
+     - split
+     - 0.0727 / 0.0472
+     - 0.0850 / 0.0545
+     - 0.1243 / 0.1105
+     - 0.1640 / 0.1556
+   * - NAND2_X1
+     - short
+     - 0.0727 / 0.0470
+     - 0.0851 / 0.0541
+     - 0.1243 / 0.1103
+     - 0.1641 / 0.1552
+   * - NAND2_X1
+     - compact
+     - 0.0694 / 0.0462
+     - 0.0790 / 0.0489
+     - 0.1220 / 0.1096
+     - 0.1547 / 0.1443
+   * - AOI21_X1
+     - split
+     - 0.1135 / 0.0823
+     - 0.0888 / 0.0583
+     - 0.2189 / 0.2265
+     - 0.1683 / 0.1601
+   * - AOI21_X1
+     - short
+     - 0.1128 / 0.0809
+     - 0.0879 / 0.0574
+     - 0.2182 / 0.2250
+     - 0.1670 / 0.1590
+   * - OAI211_X1
+     - split
+     - 0.1082 / 0.0842
+     - 0.1326 / 0.0935
+     - 0.2143 / 0.2274
+     - 0.2492 / 0.2458
+   * - OAI211_X1
+     - short
+     - 0.1038 / 0.0826
+     - 0.1301 / 0.0915
+     - 0.2094 / 0.2255
+     - 0.2462 / 0.2438
+
+Free Metal1 tracks are those of the area table: 9 for INV_X1 and NAND2_X1 in every
+arrangement (k = 2, 3, 5, 6, 12 to 16 split and short, k = 3, 10 to 17 compact) and 7 for
+AOI21_X1 and OAI211_X1 in both. Pin access was counted per master by ``make pin-access`` on
+``make block`` runs with each set of arrangements (NUM_CORES=2, the kit block from the same
+run of the split set); every pin of every master was reached with no violation on it in all
+four blocks: 88 of INV_X1, 261 of NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
+
+.. list-table:: The blocks of the study
+   :header-rows: 1
+
+   * - arrangements
+     - cell pins clean
+     - first-pass violations
+     - vias
+     - wire, um
+     - Metal1, um
+   * - all split
+     - 415 of 415
+     - 45
+     - 476
+     - 2,668
+     - 570
+   * - all short
+     - 415 of 415
+     - 54
+     - 578
+     - 2,744
+     - 704
+   * - INV_X1 and NAND2_X1 compact, AOI21_X1 and OAI211_X1 short
+     - 415 of 415
+     - 39
+     - 544
+     - 3,024
+     - 551
+   * - INV_X1 and NAND2_X1 compact, AOI21_X1 and OAI211_X1 split, as chosen
+     - 415 of 415
+     - 42
+     - 459
+     - 2,911
+     - 323
+
+INV_X1 and NAND2_X1 are compact: against split they take 20% and 18% less energy a cycle at
+23.4 fF, 22% and 19% less at 1 fF, 18% and 21% less input capacitance at their largest pin,
+and are faster on every edge, with the same free tracks and pin access. AOI21_X1 and
+OAI211_X1 stay split. Short joins took 1.9% to 2.3% less energy and 15% less input
+capacitance at the largest pin and were up to 4% faster, with the same free tracks and pin
+access, but the rule that no input stands beside the output's stripe widens AOI21_X1 from
+five sites to six and OAI211_X1 from five to seven. That area was judged too dear for the
+gain, so the choice departs from the rule of lower energy alone.
+
+Every cell with a kit cell misses its energy target, and AOI21_X1 misses its capacitance
+target; these are misses of the study, not of signoff. The compact cells come to 1.18 and
+1.26 times the kit schematic (INV_X1) and 1.18 and 1.22 times (NAND2_X1) against 1.15. Their
+output still joins the rows on Metal2 through two Via1 stacks and two row bars, 0.61 and
+0.85 fF to fixed nodes; a Metal1 strap from drain to drain, as the kit draws it, is not
+drawn yet. Keeping the input off the stripe's side in compact INV_X1 measured 4.230 fJ at
+23.4 fF, not 4.136, because the longer row bars added more to C_Y than was taken from the
+coupling, so compact cells take the nearest column. In a split cell the output runs from the
+NMOS row to the PMOS row in both halves as well as across the rail, 6.83 um of Metal2 in all,
+so short joins cannot bring it near the 2 um that design review V-4 supposed; split INV_X1
+stays at 1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.53 times, is a matter of stack
+order rather than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so with A1 = A2 = 0
+the node between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y.
+That order is chosen by the second wave's stack-order study.
+
+One figure was compared with a hand calculation, in tests/test_wiring.py: removing Y's
+capacitors from a copy of split INV_X1's extracted netlist lowered the energy a cycle at
+23.4 fF from 5.1841 to 2.8542 fJ, by 2.3299 fJ, against VDD²·(C_Y + 1.5·C_AY) = 2.2702 ±
+0.2458 fJ with C_Y = 1.0643 fF and C_AY = 0.3415 fF, the coupling costing between one and
+two times C_AY·VDD² as the input is slower or faster than the output.

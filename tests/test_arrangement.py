@@ -17,7 +17,7 @@ def _source(function, arrangement="compact", name="TEST_X1"):
 # pads are 0.30 um of GatPoly, so pads in one row stand 0.30 + 0.18 (Gat.b) = 0.48 um apart.
 # Gates across a contacted node are L_T(1) = 0.51 apart, across an uncontacted one 0.31.
 # NAND2: the P gates are 0.51 apart, the N gates 0.31, so one row over the P gates; NOR2 the
-# other way round. AOI21: 0.51 apart in both rows, one row, but m = 2. OAI211: P gates at
+# other way round. AOI21: the P gates are 0.51 apart, one row, but m = 2. OAI211: P gates at
 # 0.255, 0.565, 1.075, 1.585 and N gates at 0.255, 0.765, 1.275, 1.585; B and C sit 0.31
 # apart wherever A2 leaves B, so it takes two rows.
 @pytest.mark.parametrize("function, m, rows, fits", [

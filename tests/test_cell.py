@@ -1,20 +1,21 @@
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
 
-from ombra.cell import build, cellgen, template as t
+from ombra.cell import build, cellgen, source, template as t, views
 from conftest import ROOT, project_copy
 
-# INV_X1 as drawn, lower half (y in um), read off the GDS: Metal1 of the NMOS contacts
-# up to 0.58, the gate contact pad from 1.52 to 1.84, the PMOS contacts from 2.85.
-# A wire on track k spans 0.42k +- 0.08 and needs 0.18 to every shape:
-# k = 2 (0.76) and 3 clear the NMOS contacts, 4 holds the pad, 5 (2.02) clears the pad top,
-# 6 (2.60) clears the PMOS contacts, 1, 7 and 8 do not. The upper half has no gate contact,
-# so 12 to 16 are free and 10, 11 and 17 are not.
-INV_FREE_BY_HAND = [2, 3, 5, 6, 12, 13, 14, 15, 16]
+# INV_X1 as drawn, compact, read off the GDS (y in um): Metal1 of the NMOS contacts up to
+# 0.95, the gate contact pad from 1.52 to 1.84, the PMOS contacts from 2.29, the VDD rail to
+# 3.92 and the upper VSS rail from 7.42. A wire on track k spans 0.42k +- 0.08 and needs 0.18
+# to every shape: k = 3 (1.18 to 1.34) clears the contacts and the pad, 2 lies over the NMOS
+# contacts, 4 holds the pad, 5 (to 2.18) and 6 come within 0.18 of the PMOS contacts. The
+# upper half holds no Metal1, so 10 (from 4.12) to 17 (to 7.22) are free.
+INV_FREE_BY_HAND = [3, 10, 11, 12, 13, 14, 15, 16, 17]
 
 
 def test_inv_free_tracks_hand_count(central):
@@ -41,9 +42,9 @@ def _devices(cdl):
     return [line.split() for line in cdl.splitlines() if line.startswith("M")]
 
 
-def test_nand2_cdl_has_two_stacks(central):
-    root, _ = central
-    devices = _devices((root / "build" / "cdl" / "NAND2_X1.cdl").read_text())
+def test_split_nand2_cdl_has_two_stacks():
+    split = replace(source.load("NAND2_X1", ROOT), arrangement="split")
+    devices = _devices(views.cdl(split))
     nmos = [d for d in devices if d[5] == "sg13_lv_nmos"]
     assert len(nmos) == 4
     inner = {}
@@ -58,11 +59,13 @@ def test_nand2_cdl_has_two_stacks(central):
     assert all(d[4] == "VPW" and "w=0.370u" in d for d in nmos)
 
 
-def test_legs_are_half_the_kit_widths(central):
-    root, _ = central
+def test_compact_inv_is_drawn_at_the_kit_widths(central):
+    root, results = central
     devices = _devices((root / "build" / "cdl" / "INV_X1.cdl").read_text())
     widths = sorted((d[5], d[6]) for d in devices)
-    assert widths == [("sg13_lv_nmos", "w=0.370u")] * 2 + [("sg13_lv_pmos", "w=0.560u")] * 2
+    assert widths == [("sg13_lv_nmos", "w=0.740u"), ("sg13_lv_pmos", "w=1.120u")]
+    assert results["INV_X1"].arrangement == "compact"
+    assert "arrangement compact" in results["INV_X1"].report()
 
 
 def _outputs(root, name):
