@@ -250,6 +250,11 @@ def _ratios(libraries, gates, fanouts, schematic):
 
 # writing
 
+ARRANGEMENTS = {"compact": "compact, the network once in the lower half at the kit's _1 widths",
+                "split": "split, two legs of half width in the two halves",
+                "short": "split with short joins"}
+
+
 def _gate_section(libraries, name, src, fanout, corner_names, biased):
     kit_name = src.kit_cell
     area = characteriser._area(libraries.root, name)
@@ -257,7 +262,8 @@ def _gate_section(libraries, name, src, fanout, corner_names, biased):
              else "none (the kit has no such cell)")
     lines = [f"Function Y = {characteriser._function(src.net.pull_down)}. Inputs "
              f"{', '.join(src.net.inputs)}; output Y; supplies VDD and VSS; body bias VNW and VPW. "
-             f"Area {area:.2f} um², ratio to the kit's cell {ratio}.", ""]
+             f"Area {area:.2f} um², ratio to the kit's cell {ratio}. Arrangement "
+             f"{ARRANGEMENTS[src.arrangement]} (doc/template.rst).", ""]
     timing, capacitance, energy, leakage = [], [], [], []
     for corner in corner_names:
         ours = libraries.ours(corner, name)
