@@ -491,8 +491,7 @@ Every cell with a kit cell misses its energy target, and AOI21_X1 misses its cap
 target; these are misses of the study, not of signoff. The compact cells come to 1.18 and
 1.26 times the kit schematic (INV_X1) and 1.18 and 1.22 times (NAND2_X1) against 1.15. Their
 output still joins the rows on Metal2 through two Via1 stacks and two row bars, 0.61 and
-0.85 fF to fixed nodes; a Metal1 strap from drain to drain, as the kit draws it, is not
-drawn yet. Keeping the input off the stripe's side in compact INV_X1 measured 4.230 fJ at
+0.85 fF to fixed nodes. Keeping the input off the stripe's side in compact INV_X1 measured 4.230 fJ at
 23.4 fF, not 4.136, because the longer row bars added more to C_Y than was taken from the
 coupling, so compact cells take the nearest column. In a split cell the output runs from the
 NMOS row to the PMOS row in both halves as well as across the rail, 6.83 um of Metal2 in all,
@@ -502,8 +501,50 @@ order rather than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so wi
 the node between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y.
 That order is chosen by the second wave's stack-order study.
 
-One figure was compared with a hand calculation, in tests/test_wiring.py: removing Y's
-capacitors from a copy of split INV_X1's extracted netlist lowered the energy a cycle at
-23.4 fF from 5.1841 to 2.8542 fJ, by 2.3299 fJ, against VDD²·(C_Y + 1.5·C_AY) = 2.2702 ±
-0.2458 fJ with C_Y = 1.0643 fF and C_AY = 0.3415 fF, the coupling costing between one and
-two times C_AY·VDD² as the input is slower or faster than the output.
+The kit's schematic is not a layout without wiring. Its devices leave the models'
+``pre_layout`` switch at 1, which adds an estimate of the layout's overlap and fringe
+charge, where an extracted device carries ``pre_layout=0`` and the drawn wiring instead.
+``python3 -m ombra.char.wiring --kit-view layout`` runs the same benches against the kit's own
+layouts as ``signoff extract`` extracts them; on the chosen set (commit c47b490, the bench as
+in the commit that carries this page) it gave:
+
+.. list-table:: Against the kit's extracted layout
+   :header-rows: 1
+
+   * - cell
+     - kit layout against its schematic, 23.4 fF and 1 fF
+     - energy, 0.0966 ns, 23.4 fF
+     - energy, 0.0186 ns, 1 fF
+     - input capacitance
+   * - INV_X1, compact
+     - 3.544 and 3.224 fJ, 1.01 and 1.06 times
+     - 1.167
+     - 1.184
+     - 1.091
+   * - NAND2_X1, compact
+     - 4.801 and 4.494 fJ at A, 0.98 and 1.00 times
+     - 1.196 at A
+     - 1.225 at A
+     - 1.098 at A
+   * - AOI21_X1, split
+     - 4.502 and 4.184 fJ at B, 0.97 and 0.99 times
+     - 2.370 at B
+     - 2.552 at B
+     - 1.509 at A1
+
+The kit's layouts thus cost within 6% of their schematics in energy and have 12% to 17% less
+input capacitance than them, so the schematic targets sit close to the kit's layout. Our
+compact cells spend 0.59 to 1.01 fJ a cycle more than the kit's layouts; their output's
+C_Y is 0.611 and 0.849 fF against 0.392 fF for the kit's inv_1, most of it lateral coupling of
+the contact Metal1 and the Metal2 join to the rails. A Metal1 strap from drain to drain,
+as the kit draws it, was considered and not drawn: in a compact cell it would cross k = 3,
+the one channel track left free, and so lose a free track.
+
+One figure is compared with a hand calculation in tests/test_wiring.py, on the extracted
+INV_X1 as built: removing Y's capacitors from a copy of its netlist lowers the energy a cycle
+at 23.4 fF by VDD²·C_Y for the capacitors to fixed nodes and by one to two times C_AY·VDD² for
+the A–Y coupling, as the input is slower or faster than the output. For compact INV_X1 the
+run of that test at the commit that carries this page read C_Y = 0.6107 fF and C_AY =
+0.1931 fF, 4.1357 fJ full and 2.8087 fJ without Y's capacitors, a difference of 1.3270 fJ
+against the hand figure VDD²·(C_Y + 1.5·C_AY) = 1.2966 ± 0.1390 fJ. On split INV_X1 the same
+test had read 2.3299 fJ against 2.2702 ± 0.2458 fJ (commit 568bb0d).

@@ -1,14 +1,15 @@
 import klayout.db as db
 import pytest
 
-from ombra.cell import template as t
+from conftest import project_copy
 from ombra.block import wells
+from ombra.cell import build, template as t
 
 # the lowest isolated Activ, the P+ tie of BIASTAP and the NMOS, starts 0.28 um above the row
 ACTIV_BOTTOM = t.NMOS_BOTTOM
 
 
-def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.39,
+def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "AOI21_X1", "BIASTAP"), gap=0.39,
           width=0.62, nbulay_reach=None, opening=0.0, nbulay=True, frame_only=False,
           pin="tap"):
     layout = db.Layout()
@@ -64,9 +65,18 @@ def _tile(root, path, names=("BIASTAP", "INV_X1", "NAND2_X1", "BIASTAP"), gap=0.
     return path
 
 
+# compact INV_X1 and NAND2_X1 hold one and two NMOS in the lower band only, split AOI21_X1 three
+# in each band, so the tile has bodies in both bands
+BODIES = 1 + 2 + 6
+
+
 @pytest.fixture
 def root(central):
-    return central[0]
+    root = central[0]
+    if not (root / "build" / "gds" / "AOI21_X1.gds").exists():
+        project_copy(root, ["AOI21_X1"])
+        build.build_cell("AOI21_X1", root)
+    return root
 
 
 def _problems(root, tmp_path, **options):
@@ -75,7 +85,7 @@ def _problems(root, tmp_path, **options):
 
 
 def test_correct_tile_passes(root, tmp_path):
-    assert _problems(root, tmp_path) == ([], 6)
+    assert _problems(root, tmp_path) == ([], BODIES)
 
 
 @pytest.mark.parametrize("reach, rule", [(1.24, None), (1.235, "nmosi.b")])
@@ -102,7 +112,7 @@ def test_open_ring_fails(root, tmp_path):
 
 
 def test_ring_around_bare_substrate_fails(root, tmp_path):
-    assert _problems(root, tmp_path, frame_only=True) == ([], 6)
+    assert _problems(root, tmp_path, frame_only=True) == ([], BODIES)
     problems, _ = _problems(root, tmp_path, gap=3.0, frame_only=True)
     assert problems and "substrate without nBuLay" in problems[0]
 
@@ -113,9 +123,10 @@ def test_missing_buried_layer_fails(root, tmp_path):
 
 
 def test_untied_well_island_fails(root, tmp_path):
-    problems, bodies = _problems(root, tmp_path, names=("INV_X1", "NAND2_X1"), pin="loose")
-    assert bodies == 6
-    assert problems == ["6 NMOS bodies have no drawn path to the top-level VPW pin: on "
+    problems, bodies = _problems(root, tmp_path, names=("INV_X1", "NAND2_X1", "AOI21_X1"),
+                                 pin="loose")
+    assert bodies == BODIES
+    assert problems == [f"{BODIES} NMOS bodies have no drawn path to the top-level VPW pin: on "
                         + problems[0].split(": on ")[1]]
 
 

@@ -146,11 +146,36 @@ def test_missing_kit_subcircuit_fails(tmp_path, capsys):
 
 
 def test_arrangement_from_the_source(tmp_path):
-    assert wiring.source_keys(ROOT, "INV_X1")[0] == "split"
+    assert wiring.source_keys(ROOT, "INV_X1")[0] == "compact"
+    assert wiring.source_keys(ROOT, "AOI21_X1")[0] == "split"
     assert wiring.source_keys(_root(tmp_path / "compact", "INV_X1_compact.yaml"),
                               "INV_X1") == ("compact", "sg13g2_inv_1", "")
     with pytest.raises(wiring.WiringError, match="arrangement 'folded' is none of"):
         wiring.source_keys(_root(tmp_path / "folded", "INV_X1_folded.yaml"), "INV_X1")
+
+
+def test_unknown_kit_view_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="unknown kit view 'folded'"):
+        wiring.prepare(ROOT, ["INV_X1"], tmp_path, "folded")
+
+
+def test_kit_layout_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(wiring.WiringError, match="signoff is not on PATH"):
+        wiring.kit_layouts(ROOT, ["sg13g2_inv_1"], tmp_path)
+
+
+def test_kit_layout_of_a_cell_the_kit_lacks_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="signoff extract of the kit's cells failed"):
+        wiring.kit_layouts(ROOT, ["nokit_inv_1"], tmp_path)
+
+
+def test_kit_layout_is_extracted_with_its_own_ports(tmp_path):
+    found = wiring.kit_layouts(ROOT, ["sg13g2_inv_1"], tmp_path)
+    text = found["sg13g2_inv_1"].read_text()
+    assert sorted(char._netlist_ports(found["sg13g2_inv_1"], "sg13g2_inv_1")) == \
+        ["A", "VDD", "VSS", "Y"]
+    assert "pre_layout=0" in text
 
 
 def test_capacitors_read_and_garbled():
@@ -179,12 +204,12 @@ def inverter(extractable):
 
 def test_inverter_run(inverter):
     _, data = inverter
-    assert data["kit"] == "sg13g2_inv_1" and data["arrangement"] == "split"
+    assert data["kit"] == "sg13g2_inv_1" and data["arrangement"] == "compact"
     for point in wiring.ENERGY_POINTS:
         entry = data["energy"][wiring.label(point)]
         assert entry["ours"] > 0 and entry["kit"] > 0
         assert entry["ratio"] == pytest.approx(entry["ours"] / entry["kit"])
-        assert entry["verdict"] == ("meets" if entry["ratio"] <= 1.30 else "miss")
+        assert entry["verdict"] == ("meets" if entry["ratio"] <= 1.15 else "miss")
     assert data["capacitance"]["pins"]["A"]["ours"] > 0
     light, heavy = (data["timing"][wiring.label(point)] for point in wiring.TIMING_POINTS)
     for edge in wiring.EDGES:

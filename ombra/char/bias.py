@@ -290,24 +290,29 @@ def against_liberty(log, liberty, cell="INV_X1", tolerance=LIBERTY_TOLERANCE):
     if not log.is_file():
         raise BiasError(f"{log} is missing")
     text = log.read_text()
-    lines = []
+
+    # every line read before any is compared, so that a garbled log fails as garbled
+    bench = {}
     for edge in ("rise", "fall"):
         name = f"{cell.lower()}_{edge}_zero_ps"
         found = re.findall(rf"^{name} = (\S+)$", text, re.M)
         if len(found) != 1:
             raise BiasError(f"{log}: {len(found)} lines give {name}")
         try:
-            bench = float(found[0])
+            bench[edge] = float(found[0])
         except ValueError:
             raise BiasError(f"{log}: unreadable value '{name} = {found[0]}'") from None
+        if not (math.isfinite(bench[edge]) and bench[edge] > 0):
+            raise BiasError(f"{log}: '{name} = {found[0]}' is not a delay")
+
+    lines = []
+    for edge in ("rise", "fall"):
         try:
             table = liberty_lookup(liberty, cell, "A", edge, SLEWS[SLEW], LOADS[LOAD]) * 1e3
         except LibertyError as error:
             raise BiasError(str(error)) from None
-        if not (math.isfinite(bench) and bench > 0):
-            raise BiasError(f"{log}: '{name} = {found[0]}' is not a delay")
-        off = (bench - table) / table
-        lines.append(f"{cell} {edge}: bench {bench:.2f} ps, Liberty {table:.2f} ps, "
+        off = (bench[edge] - table) / table
+        lines.append(f"{cell} {edge}: bench {bench[edge]:.2f} ps, Liberty {table:.2f} ps, "
                      f"{off * 100:+.2f}%")
         if abs(off) > tolerance:
             raise BiasError(f"{lines[-1]}, past {tolerance * 100:g}%")

@@ -28,6 +28,7 @@ TIMING_POINTS = ((SLEWS[1], LIGHT_LOAD), (SLEWS[1], LOADS[1]))
 POINTS = tuple(dict.fromkeys(ENERGY_POINTS + TIMING_POINTS))
 
 ENERGY_LIMITS = {"compact": 1.15, "split": 1.30, "short": 1.30}
+KIT_VIEWS = ("schematic", "layout")
 CAPACITANCE_LIMIT = 1.05
 EDGES = ("rise", "fall")
 DUTS = ("ours", "kit")
@@ -90,8 +91,31 @@ def source_keys(root, name):
     return arrangement, data.get("kit", ""), data.get("kit_note", "")
 
 
-def prepare(root, names, folder):
-    """Extracted netlists of the cells and, where a source names one, the kit's subcircuit."""
+def kit_layouts(root, kits, folder, config="signoff/ombra.toml"):
+    """The kit's own layouts of the named cells, extracted by signoff as our cells are."""
+    if shutil.which("signoff") is None:
+        raise WiringError("signoff is not on PATH")
+    target = Path(folder) / "kit_extracted"
+    done = subprocess.run(["signoff", "extract", config, *kits, "--to", str(target.resolve()),
+                           "--out", str((Path(folder) / "kit_extract").resolve())],
+                          cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise WiringError(f"signoff extract of the kit's cells failed: "
+                          f"{done.stdout[-400:]}{done.stderr[-400:]}")
+    paths = {}
+    for kit in kits:
+        path = (target / f"{kit}.spice").resolve()
+        if not path.is_file():
+            raise WiringError(f"signoff extract wrote no {path}")
+        paths[kit] = path
+    return paths
+
+
+def prepare(root, names, folder, kit_view="schematic"):
+    """Extracted netlists of the cells and, where a source names one, the kit's subcircuit, or
+    the kit's layout as signoff extracts it."""
+    if kit_view not in KIT_VIEWS:
+        raise WiringError(f"unknown kit view '{kit_view}': use {' or '.join(KIT_VIEWS)}")
     root, folder = Path(root), Path(folder)
     cells = char.load_cells(root, names, area=False)
     others = [cell.name for cell in cells if cell.kind != "gate"]
@@ -100,14 +124,18 @@ def prepare(root, names, folder):
 
     # the kit's subcircuits first, so that a missing one fails before the extraction
     (folder / "netlists").mkdir(parents=True, exist_ok=True)
+    keys = {cell.name: source_keys(root, cell.name) for cell in cells}
+    layouts = {}
+    if kit_view == "layout":
+        layouts = kit_layouts(root, sorted({kit for _, kit, _ in keys.values() if kit}), folder)
     prepared = []
     for cell in cells:
-        arrangement, kit, note = source_keys(root, cell.name)
+        arrangement, kit, note = keys[cell.name]
         entry = Cell(cell.name, cell.inputs, {arc.pin: arc for arc in cell.arcs}, arrangement,
                      None, None, kit, note)
         if kit:
             path = folder / "netlists" / f"{kit}.spice"
-            path.write_text(subcircuit(kit))
+            path.write_text(layouts[kit].read_text() if kit in layouts else subcircuit(kit))
             entry.kit_netlist = path.resolve()
             entry.kit_ports = char._netlist_ports(path, kit)
             entry.kit_pins = kit_pins(cell.inputs, entry.kit_ports, KIT_PINS)
@@ -469,7 +497,8 @@ def table(results):
         kit = data["kit"] or f"none ({data['kit_note'] or 'no kit cell named'})"
         coupling = ", ".join(f"{pin}-Y {value:.3f} fF"
                              for pin, value in data["output_coupling_ff"].items())
-        lines += [f"{data['cell']}: arrangement {data['arrangement']}, kit schematic {kit}",
+        view = "kit layout, extracted," if data.get("kit_view") == "layout" else "kit schematic"
+        lines += [f"{data['cell']}: arrangement {data['arrangement']}, {view} {kit}",
                   f"  extracted Y to fixed nodes C_Y {data['output_ground_ff']:.3f} fF; {coupling}",
                   "  energy a cycle, fJ     pin  side state      ours      kit   ratio  target"]
         for point, entry in data["energy"].items():
@@ -498,21 +527,21 @@ def table(results):
     return "\n".join(lines)
 
 
-def study(root=".", names=None, jobs=1, ngspice="ngspice"):
+def study(root=".", names=None, jobs=1, ngspice="ngspice", kit_view="schematic"):
     root = Path(root)
     names = list(names or BENCH_CELLS)
     typical = [corner for corner in corners(root) if corner.name == TYPICAL]
     if not typical:
         raise WiringError(f"{root / 'signoff' / 'ombra.limits.toml'} has no corner {TYPICAL}")
     folder = root / "build" / "wiring"
-    cells = prepare(root, names, folder)
+    cells = prepare(root, names, folder, kit_view)
     found = measure(cells, typical[0], folder / "runs", jobs=jobs, ngspice=ngspice)
     results = []
     for cell in cells:
         ground, coupling = output_capacitance(cell.netlist, cell.name, cell.inputs)
         coupling = {pin: value * 1e15 for pin, value in coupling.items()}
-        results.append({**summary(cell, found), "output_ground_ff": ground * 1e15,
-                        "output_coupling_ff": coupling})
+        results.append({**summary(cell, found), "kit_view": kit_view,
+                        "output_ground_ff": ground * 1e15, "output_coupling_ff": coupling})
     return results
 
 
@@ -522,9 +551,11 @@ def main(argv=None):
     parser.add_argument("--root", default=".")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--json", type=Path)
+    parser.add_argument("--kit-view", choices=KIT_VIEWS, default="schematic",
+                        help="the kit's schematic netlist, or its layout as signoff extracts it")
     args = parser.parse_args(argv)
     try:
-        results = study(args.root, args.cells, args.jobs)
+        results = study(args.root, args.cells, args.jobs, kit_view=args.kit_view)
     except (WiringError, CharError, KitSchematicError, source.SourceError) as error:
         print(f"ombra.char.wiring: {error}", file=sys.stderr)
         return 1
