@@ -6,9 +6,10 @@ stage and the core count that ``nproc`` reports; ``ombra char`` prints the point
 transients it ran, its wall time and the core-seconds of its ngspice processes;
 OpenROAD-flow-scripts prints the elapsed seconds of each of its steps and their total. The
 figures below come from two runs of ``.ci/run`` side by side, on clean clones with an empty
-HOME, of the commit "Bias study page from a run on eight workers" (ba37750): one under
-``taskset -c 0,1``, where ``nproc`` reports two cores, and one under ``taskset -c 2-7``, where
-it reports six. Both used the machine's ``python3``, and both ended in SIGNOFF PASS.
+HOME, of the commit "Wiring bench against the kit's extracted layout..." (3812ed3), the first
+with INV_X1 and NAND2_X1 compact: one under ``taskset -c 0,1``, where ``nproc`` reports two
+cores, and one under ``taskset -c 2-7``, where it reports six. Both used the machine's
+``python3``, and both ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -20,51 +21,51 @@ it reports six. Both used the machine's ``python3``, and both ended in SIGNOFF P
      - plan, 2 cores
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
-     - 3
+     - 4
      - 3
      - 5 min
    * - tests
-     - ``make test`` (964 tests and two listed misses, with the enumeration fixture written
+     - ``make test`` (1,026 tests and two listed misses, with the enumeration fixture written
        again, the placer proof with its reorderings and sizes faults, INV_X1 characterised at
-       the typical corner, the energy hand check, the kit schematic bench, the tap deck and
-       the bias decks in ngspice, ``ombra ties`` on changed taps, ``ombra wells`` on tiles,
-       ``pins.tcl`` on a small routed block and two clones built one after the other)
-     - 221
-     - 188
+       the typical corner, the energy hand check, the kit schematic bench, the tap deck, the
+       bias decks and the wiring bench in ngspice, ``ombra ties`` on changed taps, ``ombra
+       wells`` on tiles, ``pins.tcl`` on a small routed block and two clones built one after
+       the other)
+     - 205
+     - 208
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 45
-     - 48
+     - 28
+     - 30
      - in the line above
    * - signoff
      - ``make signoff``: cells, tie trace, characterisation with its step check, block,
        ``ombra wells``, ``signoff run`` whole with thirteen faults, and the bias bench's
        INV_X1 delays against the Liberty
-     - 766
-     - 1,625
+     - 667
+     - 1,601
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - 195
-     - 134
+     - 118
+     - 213
      - in the block line
    * - whole run
      -
-     - 1,230
-     - 1,998
+     - 1,022
+     - 2,055
      - 57 min
 
-Within the signoff stage on two cores, ``ombra char`` took 1,084.4 s of wall time and
-2,037.7 core-seconds, and its step check ran 103 transients in 22.1 core-seconds. signoff's
+Within the signoff stage on two cores, ``ombra char`` took 929.5 s of wall time and
+1,826.4 core-seconds, and its step check ran 104 transients in 16.1 core-seconds. signoff's
 spec check, which runs the tap bench and the bias bench at both corners on freshly extracted
-cells, took 111 s on two cores and 48 s on six. Its faults check took 277 s on two cores and
-157 s on six; it rebuilds the block three times, once for each fault that touches it, the tap
+cells, took 98 s on two cores and 66 s on six. Its faults check took 433 s on two cores and
+167 s on six; it rebuilds the block three times, once for each fault that touches it, the tap
 four times, runs the energy test once, and runs the bias bench at both corners again for
-bias_points_swapped, which took 70 s of wall time on two cores and 91 s on six, beside the
-other faults. The install time is that of a machine on which the packages were already
-present. The two runs shared the machine, so their stage times are not a measure of scaling:
-the tests and pin-access stages took longer on six cores than on two.
+bias_points_swapped. The install time is that of a machine on which the packages were already
+present. The two runs shared the machine with the bias study and the wiring study on cores
+2 to 7 for part of their time, so their stage times are not a measure of scaling.
 
 Characterisation
 ----------------
@@ -83,42 +84,42 @@ transients. In the runs above ``ombra char`` cost, with each cell's leakage runs
      - core-seconds a transient, 2 cores
    * - INV_X1
      - 196
-     - 309
-     - 0.218
-     - 0.200
+     - 308
+     - 0.122
+     - 0.128
    * - NAND2_X1
      - 392
-     - 581
-     - 0.373
-     - 0.344
+     - 587
+     - 0.185
+     - 0.202
    * - AOI21_X1
      - 648
      - 926
-     - 0.634
-     - 0.568
+     - 0.550
+     - 0.555
    * - OAI211_X1
      - 1,100
      - 1,562
-     - 0.831
-     - 0.800
+     - 0.680
+     - 0.739
    * - whole library
      - 2,336
-     - 3,378
-     - 0.642
-     - 0.603
+     - 3,383
+     - 0.508
+     - 0.540
 
-The whole characterisation took 2,169.0 core-seconds and 449.3 s of wall time on six cores,
-and 2,037.7 core-seconds and 1,084.4 s on two, that is 0.87 core-seconds a table point on two
-cores, against 0.64 with the first release's step (1,484.7 core-seconds for the same 2,336
-points on two cores, in an earlier run). The plan's 0.33 core-seconds a transient is not met,
-by a factor of about 2.6 a point: the step study (doc/characterisation.rst) found a twentieth
-of each edge too coarse for the internal energy at the heaviest load, and a fortieth costs
-more steps on every point; after the fastest input ramp the step is 0.78 ps through the whole
-window.
+The whole characterisation took 1,718.2 core-seconds and 320.4 s of wall time on six cores,
+and 1,826.4 core-seconds and 929.5 s on two, that is 0.78 core-seconds a table point on two
+cores. Compact INV_X1 and NAND2_X1 cost 36% and 41% less a transient than their split
+forms did in the runs of ba37750 (0.200 and 0.344 core-seconds on two cores), since each has
+half the transistors to simulate. The plan's 0.33 core-seconds a transient is not met, by a
+factor of about 1.6: the step study (doc/characterisation.rst) found a twentieth of each edge
+too coarse for the internal energy at the heaviest load, and a fortieth costs more steps on
+every point; after the fastest input ramp the step is 0.78 ps through the whole window.
 
-At 0.87 core-seconds a point, the whole library's 5,900 points at two corners would take
-about 2,570 s of characterisation alone on two cores. With the other stages as measured above
-(914 s of the two-core run was spent outside characterisation, and that part grows with the
+At 0.78 core-seconds a point, the whole library's 5,900 points at two corners would take
+about 2,350 s of characterisation alone on two cores. With the other stages as measured above
+(1,126 s of the two-core run was spent outside characterisation, and that part grows with the
 cells too), the two-core estimate for the first release with its second wave is at least
 58 minutes, past the 55 minutes at which the plan calls for a budget repair.
 
@@ -146,7 +147,18 @@ ran 322 decks in 458.8 core-seconds and 66.5 s of wall time, both on the commit 
 loads its cells from the sources alone..." (28a28d1). ``python3 -m ombra.char.datasheet
 --jobs 6``, which now runs every logic cell at the three bias points as well (69.8
 core-seconds and 16.0 s of wall time of its 34.5 s), ran in the working copy before the commit
-"Bias study and ombra cell --bias..." (71038d8).
+"Bias study and ombra cell --bias..." (71038d8). With the compact cells,
+``python3 -m ombra.char.bias study --jobs 6`` on cores 2 to 7 ran the same 322 decks in 658.5
+core-seconds and 122.4 s, beside the two-core CI run above, in the working copy of 3812ed3.
+
+Wiring study
+------------
+
+``python3 -m ombra.char.wiring --jobs 6``, outside CI, ran 48 decks at a 0.25 ps step, the
+four logic cells beside the kit's schematics, in 61.8 s of wall time and 322 s of user time
+on cores 2 to 7 in the working copy of 3812ed3; ``--kit-view layout`` adds one ``signoff
+extract`` of the three kit cells. Its tests, tests/test_wiring.py, run INV_X1 through the
+bench and the hand calculation; its 27 tests took 15.4 s on their own.
 
 Placer proof
 ------------

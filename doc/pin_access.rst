@@ -597,3 +597,98 @@ that places.
 The flow times of each step, from the command to its route target, were 62 s to 79 s for
 the ombra block and 80 s to 128 s for the kit block; a step that failed to place took 26 s
 to 36 s. The whole ``make sweep`` took 1,654 s and the finer run 417 s.
+
+With compact INV_X1 and NAND2_X1
+--------------------------------
+
+The figures above were taken with every cell split. With INV_X1 and NAND2_X1 compact and
+AOI21_X1 and OAI211_X1 split (doc/template.rst), ``make block``, ``make block-kit``,
+``make pin-access`` and ``make sweep`` were run again with NUM_CORES=2 at commit c47b490. The
+block and the pin table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - cell pins
+     - reached, with no violation on them
+     - first-pass violations
+     - vias
+     - wire, um
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+   * - ombra cells
+     - 415
+     - 415
+     - 42
+     - 459
+     - 2,911
+     - 323
+     - 1,324
+     - 1,008
+     - 249
+     - 4
+   * - kit cells
+     - 359
+     - 359
+     - 43
+     - 580
+     - 1,852
+     - 22
+     - 1,121
+     - 694
+     - 13
+     - 0
+
+Counted per master, every pin was reached with no violation on it: 88 of INV_X1, 261 of
+NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1 in the ombra block, and 66 of sg13g2_inv_1,
+165 of sg13g2_nand2_1, 56 of sg13g2_a21oi_1 and 72 of sg13g2_o21ai_1 in the kit block. The
+ombra block needs 17 fewer vias than with split cells and lays 247 um less wire on Metal1.
+
+The sweep, in steps of 10% (report_design_area in brackets where it differs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - asked
+     - ombra: first-pass violations, vias, wire um, Metal1 um
+     - kit: first-pass violations, vias, wire um, Metal1 um
+   * - 10%
+     - 38, 509, 3,802, 448
+     - 62, 589, 2,608, 28
+   * - 20%
+     - 46, 515, 3,311, 535
+     - 56, 587, 2,162, 49
+   * - 30%
+     - 30, 488, 2,975, 494
+     - 52, 583, 2,003, 41
+   * - 40%
+     - 43, 563, 2,748, 573
+     - 30, 558, 1,870, 70
+   * - 50%
+     - 52, 524, 2,656, 447
+     - 65, 580, 1,831, 48
+   * - 60%
+     - 37, 503, 2,588, 364
+     - 45, 560, 1,791, 27
+   * - 70%
+     - 45, 511, 2,460, 379
+     - 34, 582, 1,743, 19 (69%)
+   * - 80%
+     - 65, 530, 2,544, 248
+     - 48, 591, 1,727, 17 (79%)
+   * - 90%
+     - 40, 524, 2,457, 258
+     - 39, 627, 1,856, 8 (89%)
+   * - 100%
+     - fails global placement, 102.3% of the core
+     - fails global placement, 102.0% of the core
+
+Both blocks routed at every step up to 90% with every pin reached and no violation on it, and
+both failed to place at 100%; the finer steps between 90% and 100% were not run with the
+compact cells. The ombra block needed fewer vias than the kit block at every step but 40%.
+The flow times were 49 s to 70 s a step for the ombra block and 79 s to 102 s for the kit
+block, 1,350 s in all.

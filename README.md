@@ -15,7 +15,7 @@ Each target installs the dependencies that `pyproject.toml` lists into the Pytho
 
 The placer is run on its own with `ombra place --expr '!(a1&a2 | b)' --mode WH`, which prints the P and N rows in the order it chose, their diffusion breaks, the number m of Metal1 tracks, the width, height and area, and the optima of the modes W, WH and A; `--reorder` places every netlist of the function, and `--json` prints the same as JSON. `make proof` compares the placer with the reference enumeration committed in `tests/cases/enumeration.json`, and `make fixture` writes that file again.
 
-One cell is built with `ombra cell NAME [--mode W|WH|A] [--arrangement split|short|compact]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and in the arrangement that its source names (compact: the network once in the lower half at the kit's _1 widths; split: two legs of half width, one in each half), and prints its width in sites, its area, its ratio to the kit's cell of the same function, its arrangement, whether it fits the compact channel, and the free Metal1 tracks counted on the drawn layout. A compact cell whose routing tracks and gate contact rows do not fit the channel is refused before anything is drawn. `python3 -m ombra.char.wiring [CELL ...] [--root DIR] [--jobs N]`, a study outside CI, runs each extracted logic cell beside the kit's schematic of the same function in one deck and prints its energy a cycle, input capacitance and slowest arcs against the targets that `doc/template.rst` gives. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/place/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` judges the built tap against its source: `ombra/cell/tap.py` lists every tie it draws, with its kind, Activ, contacts, Via1, Via2 and the Metal3 bar it must reach, and the rails. The command extracts the nets of the built tap with KLayout's LayoutToNetlist, from Activ through every contact, via and metal up to TopMetal2, names each net by the labels on its metal's drawing, pin and text layers, and joins no nets by label. It fails unless every listed tie is found with its Activ in its implant and well and with all its contacts and cuts on its own net, and that net holds the Metal3 pin shape of its own bar, named by the bar's text, and carries no other name; a text on a lower metal never stands in for a cut. It also fails on Activ that the source does not draw, on a rail that lacks its label or reaches a tie, on any text on a well (the tap's wells take their names through the ties alone, so that an untied well stays unnamed), and on any layer, shape or label it cannot place. `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell. signoff's tap bench, `benches/tap.sp`, steps VPW from 0 to −0.3 V and then VNW from VDD to VDD + 0.3 V on the extracted BIASTAP and prints the charge drawn through each port.
+One cell is built with `ombra cell NAME [--mode W|WH|A] [--arrangement split|short|compact]`, which places the gate in WH unless told otherwise, draws it in the placer's orders and in the arrangement that its source names (compact: the network once in the lower half at the kit's _1 widths; split: two legs of half width, one in each half), and prints its width in sites, its area, its ratio to the kit's cell of the same function, its arrangement, whether it fits the compact channel, and the free Metal1 tracks counted on the drawn layout. A compact cell whose routing tracks and gate contact rows do not fit the channel is refused before anything is drawn. `python3 -m ombra.char.wiring [CELL ...] [--root DIR] [--jobs N] [--kit-view schematic|layout]`, a study outside CI, runs each extracted logic cell beside the kit's cell of the same function in one deck, its schematic netlist or its layout as `signoff extract` extracts it, and prints its energy a cycle, input capacitance and slowest arcs against the targets that `doc/template.rst` gives. `ombra measure` prints the row dimensions L_T(1), L_T(2), L_T(3) and L_DS measured on layouts drawn by the generator, and `ombra measure --write` writes them to `ombra/place/measured.yaml`, from which the placer reads them. `ombra ties BIASTAP` judges the built tap against its source: `ombra/cell/tap.py` lists every tie it draws, with its kind, Activ, contacts, Via1, Via2 and the Metal3 bar it must reach, and the rails. The command extracts the nets of the built tap with KLayout's LayoutToNetlist, from Activ through every contact, via and metal up to TopMetal2, names each net by the labels on its metal's drawing, pin and text layers, and joins no nets by label. It fails unless every listed tie is found with its Activ in its implant and well and with all its contacts and cuts on its own net, and that net holds the Metal3 pin shape of its own bar, named by the bar's text, and carries no other name; a text on a lower metal never stands in for a cut. It also fails on Activ that the source does not draw, on a rail that lacks its label or reaches a tie, on any text on a well (the tap's wells take their names through the ties alone, so that an untied well stays unnamed), and on any layer, shape or label it cannot place. `make signoff` and CI run it, because signoff does not judge a tap's ties in its own cell. signoff's tap bench, `benches/tap.sp`, steps VPW from 0 to −0.3 V and then VNW from VDD to VDD + 0.3 V on the extracted BIASTAP and prints the charge drawn through each port.
 
 signoff extracts the tap as capacitors alone, with no well junction, so the charge is mostly that of the bars' own metal and is the same at both corners. The rows tap_vpw_charge and tap_vnw_charge in `signoff/ombra.toml` set the least charge between the figures below, which `signoff sim signoff/ombra.toml tap` printed on the tap as built at f647a93 and on copies of its GDS with the named cuts removed by klayout.db. The VPW row separates a tied p-well from one untied at its contacts, Via1 or Via2, and the VNW row a tied NWell from one untied at Via1 or Via2. An NWell untied at its contacts reads within the spread of tied NWells, and one open tie of two reads as much as a tied well or more; `ombra ties` catches both.
 
@@ -48,13 +48,13 @@ signoff extracts the tap as capacitors alone, with no well junction, so the char
 | BIASTAP | ties NWell to VNW and the p-well to VPW | none |
 | FILL_X1, FILL_X2, FILL_X4 | rails, NWell and nBuLay across a gap of 1, 2 or 4 sites | none |
 
-The template, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the characteriser's benches and conventions are in `doc/characterisation.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the pin-access study is `doc/pin_access.rst`; the bias points, the bench and the bias study are in `doc/bias.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
+The template, its arrangements (INV_X1 and NAND2_X1 compact, AOI21_X1 and OAI211_X1 split) with the output-wiring study, its measured dimensions and the area table are in `doc/template.rst`; the placer's model, its proof and the orders of the cells are in `doc/placement.rst`; the characteriser's benches and conventions are in `doc/characterisation.rst`; the datasheet, with delays beside the kit's, is `doc/datasheet.rst`; the pin-access study is `doc/pin_access.rst`; the bias points, the bench and the bias study are in `doc/bias.rst`; the design review findings and the tests that cover them are in `doc/design_review.rst`; the measured CI stage times are in `doc/budget.rst`.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| ombra/ | the Python package, one folder a flow step: place/ (networks, placer, sizes, reference enumeration, proof), cell/ (template, devices, rows, generator, sources, views, measurement, tap, fill, ties), char/ (grid and corners, characteriser, Liberty, timed Verilog, datasheet, bias bench and study), block/ (flow steps, taps, wells, pin access), and the command line on top |
+| ombra/ | the Python package, one folder a flow step: place/ (networks, placer, sizes, reference enumeration, proof), cell/ (template, devices, rows, generator, sources, views, measurement, tap, fill, ties), char/ (grid and corners, characteriser, Liberty, timed Verilog, datasheet, bias bench and study, wiring bench), block/ (flow steps, taps, wells, pin access), and the command line on top |
 | cells/ | one YAML source per cell, with its generated CDL and Verilog |
 | lef/ | the generated LEF abstracts and the `ombra_dh` site |
 | lib/ | the generated Liberty files, one for each corner |
