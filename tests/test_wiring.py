@@ -6,6 +6,7 @@ import shutil
 import pytest
 
 from conftest import ROOT
+from ombra.cell import source
 from ombra.char import characteriser as char
 from ombra.char import wiring
 from ombra.char.grid import LOADS, SLEWS, TYPICAL, corners
@@ -150,7 +151,7 @@ def test_arrangement_from_the_source(tmp_path):
     assert wiring.source_keys(ROOT, "AOI21_X1")[0] == "split"
     assert wiring.source_keys(_root(tmp_path / "compact", "INV_X1_compact.yaml"),
                               "INV_X1") == ("compact", "sg13g2_inv_1", "")
-    with pytest.raises(wiring.WiringError, match="arrangement 'folded' is none of"):
+    with pytest.raises(source.SourceError, match="arrangement must be split, short, compact"):
         wiring.source_keys(_root(tmp_path / "folded", "INV_X1_folded.yaml"), "INV_X1")
 
 

@@ -9,10 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from ..cell import source
-from . import characteriser as char
+from . import bias, characteriser as char
 from .datasheet import KIT_PINS
 from .grid import LOADS, SLEWS, TYPICAL, CharError, corners
 from .kit_schematic import KitSchematicError, kit_pins, subcircuit
@@ -74,21 +72,9 @@ def label(point):
 # the cell sources
 
 def source_keys(root, name):
-    """arrangement, kit and kit_note of a cell source, read as a plain mapping."""
-    path = source.cell_path(name, root)
-    if not path.is_file():
-        raise WiringError(f"{path} does not exist")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise WiringError(f"{path}: not valid YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise WiringError(f"{path}: expected a mapping of keys")
-    arrangement = data.get("arrangement", "split")
-    if arrangement not in ENERGY_LIMITS:
-        raise WiringError(f"{path}: arrangement '{arrangement}' is none of "
-                          f"{', '.join(ENERGY_LIMITS)}")
-    return arrangement, data.get("kit", ""), data.get("kit_note", "")
+    """arrangement, kit and kit_note of a cell source."""
+    src = source.load(name, root)
+    return src.arrangement, src.kit_cell, src.kit_note
 
 
 def kit_layouts(root, kits, folder, config="signoff/ombra.toml"):
@@ -308,19 +294,11 @@ def deck(cell, corner, bench):
 
 def simulate(text, folder, ngspice="ngspice"):
     """One deck in its own folder on one thread; returns ngspice's output."""
-    program = shutil.which(ngspice)
-    if program is None:
-        raise WiringError(f"ngspice ('{ngspice}') is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(char.spiceinit())
-    (folder / "bench.sp").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run([str(Path(program).resolve()), "-b", "bench.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise WiringError(f"ngspice failed on {folder / 'bench.sp'} (exit {done.returncode}); "
-                          "see its log")
-    return (folder / "ngspice.log").read_text()
+    try:
+        output, _ = bias.run_deck(text, folder, ngspice)
+    except bias.BiasError as error:
+        raise WiringError(str(error)) from None
+    return output
 
 
 # the figures
