@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .block import wells
 from .cell import build, cellgen, devices, measure, source, tap, ties
+from .cell.template import ARRANGEMENTS
 from .char import bias
 from .char import characteriser as char
 from .char import views
@@ -197,7 +198,7 @@ def main(argv=None):
     cell.add_argument("--magic", default="magic")
     cell.add_argument("--mode", choices=placer.MODES,
                       help="placement mode; the source's own or WH by default")
-    cell.add_argument("--arrangement", choices=("split", "short", "compact"),
+    cell.add_argument("--arrangement", choices=ARRANGEMENTS,
                       help="draw this arrangement instead of the source's own")
     cell.add_argument("--bias", action="store_true",
                       help="extract the cell and print its delay and leakage at each bias point")

@@ -56,8 +56,8 @@ NMOS_TRACKS = (2, 3)
 CONTACT_TRACK = 4
 PMOS_TRACKS = (6, 5)
 
-# arrangements: split and short draw each transistor as a leg in both halves, short with the
-# output joined across the VDD rail alone and short input pins; compact draws the network once
+# arrangements: split and short draw each transistor as a leg in both halves, short with no
+# input column beside the output's stripe and short input pins; compact draws the network once
 # in the lower half at twice the leg width
 ARRANGEMENTS = ("split", "short", "compact")
 
