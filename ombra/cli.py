@@ -55,14 +55,16 @@ def _char(args):
         return 1
     for path in written:
         print(f"wrote {path}")
-    transients = sum(worker.transients.values())
-    seconds = sum(worker.seconds.values())
-    print(f"{sum(worker.points.values())} points in {transients} transients in {wall:.1f} s on "
-          f"{worker.workers} workers, {seconds:.1f} core-seconds of ngspice")
+    points, transients = sum(worker.points.values()), sum(worker.transients.values())
+    seconds, repeated = sum(worker.seconds.values()), sum(worker.repeated.values())
+    print(f"{points} points in {transients} transients in {wall:.1f} s on {worker.workers} "
+          f"workers, {seconds:.1f} core-seconds of ngspice, {seconds / points:.3f} a point; "
+          f"{repeated} points ({repeated / points:.1%}) ran more than once")
     for cell in sorted(worker.transients):
-        share = worker.seconds[cell] / worker.transients[cell]
+        share = worker.seconds[cell] / worker.points[cell]
         print(f"  {cell:<10} {worker.points[cell]:>5} points, {worker.transients[cell]:>5} "
-              f"transients, {share:.3f} core-seconds each (leakage runs included)")
+              f"transients, {worker.repeated[cell]:>4} run more than once, {share:.3f} "
+              f"core-seconds a point (leakage runs included)")
     return 0
 
 

@@ -70,29 +70,31 @@ def test_missing_empty_or_garbled_output_fails(text, words):
         char.parse(text, 2 if "run 1" in words else 1, 3)
 
 
-def _job(points):
+def _job(points, supply=None):
     arc = char.Arc("A", "negative_unate", ((),))
-    return char.Job("INV_X1", TYPICAL, None, [], ["A"], {"A": arc}, points)
+    job = char.Job("INV_X1", TYPICAL, None, [], ["A"], {"A": arc}, points)
+    job.supply = supply if supply is not None else {(0,): 0.0, (1,): 0.0}
+    return job
 
 
-def test_crossing_after_the_window_fails():
+def test_crossing_after_the_window_is_no_figure():
     job = _job([char.Point("A", "rise", (), 0, 0)])
-    row = [1e-10, 2e-10, 1.5e-10, 3.5e-9, -1e-15, 0, -1e-15, 0, 0, 0, 0, 0, 1.2, 3e-9]
-    with pytest.raises(char.CharError, match="outside the window"):
-        char.measured(job, [row])
+    row = [1e-10, 2e-10, 1.5e-10, 0.0, -1e-15, 0, -1e-15, 0, 1.2, 2.9e-9, 1e-12, 3e-9]
+    assert char.measured(job, [row])[0]["complete"] is False
     row[3] = 2.9e-9
-    assert char.measured(job, [row])[0]["transition"] == pytest.approx(2.75)
+    figures = char.measured(job, [row])[0]
+    assert figures["complete"] and figures["transition"] == pytest.approx(2.75)
 
 
-# energy rows: charges in C, leakage currents in A, output levels in V
+# energy rows: charges in C, DC supply currents in A, output levels in V
 
-def _energy_row(q_dd, q_nw, leakage_before, leakage_after, levels, t_in=0.5e-9, stop=3e-9):
-    return [t_in, t_in + 1e-10, t_in + 0.5e-10, t_in + 1.5e-10, q_dd, q_nw, -5e-15,
-            *leakage_before, *leakage_after, *levels, stop]
+def _energy_row(q_dd, q_nw, levels, t_in=0.5e-9, booked=3e-9):
+    return [t_in, t_in + 1e-10, t_in + 0.5e-10, t_in + 1.5e-10, q_dd, q_nw, -5e-15, *levels,
+            booked, 1e-12, booked * 1.2]
 
 
-def _energy_fj(edge, row):
-    job = _job([char.Point("A", edge, (), 1, 1)])
+def _energy_fj(edge, row, supply=None):
+    job = _job([char.Point("A", edge, (), 1, 1)], supply)
     return char.measured(job, [row])[0]["energy"] * 1e3
 
 
@@ -101,37 +103,46 @@ def _energy_fj(edge, row):
     ("fall", (1.17, 0.03), 1.2 * 35.0),
 ], ids=["rise", "fall"])
 def test_rise_edge_takes_the_load_charge_of_the_measured_swing(edge, levels, expected):
-    row = _energy_row(-35e-15, 0.0, (0.0, 0.0), (0.0, 0.0), levels)
+    row = _energy_row(-35e-15, 0.0, levels)
     assert _energy_fj(edge, row) == pytest.approx(expected, abs=1e-6)
 
 
-def test_vnw_charge_and_leakage_count_as_vdd_does():
-    row = _energy_row(-30e-15, -2e-15, (-1e-6, -0.5e-6), (-1e-6, -0.5e-6), (1.2, 0.0))
-    leaked = 1.5e-6 * 3e-9 * 1e15
-    assert _energy_fj("fall", row) == pytest.approx(1.2 * (32.0 - leaked), abs=1e-6)
+def test_vnw_charge_counts_as_vdd_does():
+    row = _energy_row(-30e-15, -2e-15, (1.2, 0.0))
+    assert _energy_fj("fall", row) == pytest.approx(1.2 * 32.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_leakage_before_and_after_the_input_edge_in_either_order(order):
-    low, high = (-1e-6, -0.2e-6), (-4e-6, -0.6e-6)
-    before, after = (high, low) if order else (low, high)
-    row = _energy_row(-30e-15, 1e-15, before, after, (0.0, 1.2), t_in=0.5e-9, stop=3e-9)
-    leaked = (-sum(before) * 0.5e-9 + -sum(after) * 2.5e-9) * 1e15
-    expected = 1.2 * (29.0 - leaked - 23.4 * 1.2)
-    assert _energy_fj("rise", row) == pytest.approx(expected, abs=1e-6)
+def test_dc_supply_of_each_state_on_its_side_of_the_input_crossing_in_either_order(order):
+    # A rises for a falling output: state (0,) before the input's 50% crossing, (1,) after it
+    low, high = 1.0e-6, 4.0e-6
+    supply = {(0,): high, (1,): low} if order else {(0,): low, (1,): high}
+    row = _energy_row(-30e-15, 1e-15, (1.2, 0.0), t_in=0.5e-9, booked=3e-9)
+    leaked = (supply[0,] * (0.5e-9 - char.LEAD) + supply[1,] * 2.5e-9) * 1e15
+    assert _energy_fj("fall", row, supply) == pytest.approx(1.2 * (29.0 - leaked), abs=1e-6)
+
+
+def test_missing_dc_supply_fails():
+    row = _energy_row(-30e-15, 0.0, (1.2, 0.0))
+    with pytest.raises(char.CharError, match="no DC supply current for the input state"):
+        _energy_fj("fall", row, {(0,): 1e-9})
+    job = _job([char.Point("A", "fall", (), 1, 1)])
+    job.supply = None
+    with pytest.raises(char.CharError, match="no DC supply current"):
+        char.measured(job, [row])
 
 
 @pytest.mark.parametrize("levels", [(0.0, float("nan")), (float("inf"), 1.2), (0.0,)],
                          ids=["nan", "inf", "missing"])
 def test_missing_or_non_finite_swing_fails(levels):
-    row = _energy_row(-35e-15, 0.0, (0.0, 0.0), (0.0, 0.0), levels)
+    row = _energy_row(-35e-15, 0.0, levels)
     with pytest.raises(char.CharError, match="missing or not finite"):
         _energy_fj("rise", row)
 
 
 def test_missing_row_fails():
     job = _job([char.Point("A", edge, (), 1, 1) for edge in ("rise", "fall")])
-    row = _energy_row(-35e-15, 0.0, (0.0, 0.0), (0.0, 0.0), (0.0, 1.2))
+    row = _energy_row(-35e-15, 0.0, (0.0, 1.2))
     with pytest.raises(char.CharError, match="1 results for 2 runs"):
         char.measured(job, [row])
 
@@ -143,16 +154,51 @@ def inverter(extractable):
     return root, results[TYPICAL.name, "INV_X1"], worker
 
 
-def test_window_too_short_fails(inverter, monkeypatch):
-    root, _, _ = inverter
+def _inverter_cell(root):
     cells = char.load_cells(root, ["INV_X1"])
     cells[0].netlist = root / "build" / "char" / "extracted" / "INV_X1.spice"
     cells[0].ports = char._netlist_ports(cells[0].netlist, "INV_X1")
-    monkeypatch.setattr(char, "window", lambda corner, slew, load: (1e-10, 5e-11, 1.2e-10))
-    worker = char.Characteriser(cells, [TYPICAL], root / "build" / "short", workers=1)
-    job = worker._job(cells[0], TYPICAL, [char.Point("A", "rise", (), 6, 6)])
-    with pytest.raises(char.CharError, match="missing measurement"):
-        char.run(job, root / "build" / "short" / "run")
+    return cells[0]
+
+
+def test_window_too_short_reads_no_crossing(inverter):
+    root, _, _ = inverter
+    cell = _inverter_cell(root)
+    worker = char.Characteriser([cell], [TYPICAL], root / "build" / "short", workers=1)
+    job = worker._job(cell, TYPICAL, [char.Point("A", "rise", (), 6, 6)])
+    job.settings = [char.Setting(1e-11, 1.2e-10)]
+    rows, _ = char.run(job, root / "build" / "short" / "run")
+    assert char.measured(job, rows)[0]["complete"] is False
+
+
+def test_window_from_the_lighter_load_is_caught_and_run_again(inverter, monkeypatch):
+    # at the slow corner, INV_X1 at (0.0966 ns, 23.4 fF) given the window that the
+    # unscaled edge of its 1 fF neighbour sets books far too little energy unless it runs again
+    root, _, _ = inverter
+    cell = _inverter_cell(root)
+    slow = next(corner for corner in char.corners(root) if corner.name != TYPICAL.name)
+    worker = char.Characteriser([cell], [slow], root / "build" / "lighter", workers=2)
+    points = [char.Point("A", edge, (), 1, load) for edge in ("rise", "fall") for load in (0, 1)]
+    right = worker._job(cell, slow, points)
+    rows, = worker.run_transients([right])
+    figures = char.measured(right, rows)
+    lighter = {point.edge: values for point, values in zip(points, figures) if point.load == 0}
+
+    def unscaled(point, known, own, vdd, scale=1.0):
+        ramp = char.ramp_time(char.SLEWS[point.slew])
+        neighbour = lighter[point.edge]
+        return char.rule(ramp, neighbour["crossing"],
+                         char.output_edge(neighbour["transition"]), scale=scale)
+
+    monkeypatch.setattr(char, "estimate", unscaled)
+    heavy = [point for point in points if point.load == 1]
+    job = worker._job(cell, slow, heavy)
+    rows, = worker.run_transients([job])
+    assert job.runs == [2, 2]
+    for point, values in zip(heavy, char.measured(job, rows)):
+        reference = figures[points.index(point)]
+        assert values["energy"] == pytest.approx(reference["energy"], abs=0.05e-3)
+        assert values["delay"] == pytest.approx(reference["delay"], rel=0.005)
 
 
 def test_inverter_tables_and_leakage(inverter):
@@ -164,9 +210,10 @@ def test_inverter_tables_and_leakage(inverter):
         assert all(row[0] < row[-1] for row in delays)
     assert {entry["when"]["A"] for entry in result["leakage"]} == {0, 1}
     assert 0.001 < result["capacitance"]["A"]["rise"] < 0.02
-    # every point once, and again where a light load gives an edge shorter than a slow ramp
+    # every point once, and again after a probe or where its step or window was wrong
     assert worker.points["INV_X1"] == 98
-    assert 98 < worker.transients["INV_X1"] <= 98 * char.RUNS
+    assert 98 <= worker.transients["INV_X1"] <= 98 * char.RUNS
+    assert worker.transients["INV_X1"] >= 98 + worker.repeated["INV_X1"]
 
 
 def test_missing_ngspice_fails(tmp_path):
@@ -183,6 +230,7 @@ def test_capacitance_of_the_largest_state_not_the_slowest():
     cell.arcs = [char.Arc("A", "negative_unate", (slow, fast))]
     worker = char.Characteriser([cell], [TYPICAL], "unused", workers=1)
     job = worker._job(cell, TYPICAL)
+    job.supply = {state: 0.0 for state in ((0, 0), (0, 1), (1, 0), (1, 1))}
     rows = []
     for edge in ("rise", "fall"):
         for state, delay, charge in ((slow, 2e-10, -4.1e-15 * 1.2), (fast, 1e-10, -4.3e-15 * 1.2)):
@@ -190,9 +238,9 @@ def test_capacitance_of_the_largest_state_not_the_slowest():
                 for l in range(7):
                     job.points.append(char.Point("A", edge, state, s, l))
                     rows.append([1e-10, 1e-10 + delay, 1.1e-10, 1.2e-10, 0.0, 0.0, charge,
-                                 0.0, 0.0, 0.0, 0.0, 1.2, 0.0, 5e-9])
+                                 1.2, 0.0, 1e-9, 1e-12, 5e-9])
     leakage = worker._job(cell, TYPICAL, leakage=True)
-    result = worker._result(cell, TYPICAL, [(job, rows), (leakage, [[1e-11]] * 4)])
+    result = worker._result(cell, TYPICAL, [(job, rows), (leakage, [[1e-11, 1e-11]] * 4)])
     assert result["capacitance"]["A"] == {"rise": pytest.approx(0.0043), "fall": pytest.approx(0.0043)}
     assert result["arcs"][0]["rise"]["delay"][1][1] == pytest.approx(0.2)
 

@@ -104,18 +104,32 @@ def crossing(wave, key, level, span):
     pytest.fail(f"v({key}) does not cross {level} V between {span[0]} and {span[1]} ns")
 
 
-def hand_energy(wave, edge, vdd, load):
-    """One edge's energy in fJ by the design's convention, from the sampled VDD and VNW currents
-    and the settled levels before and after the edge."""
-    start, stop = (bound * 1e-9 for bound in WINDOWS[edge])
+def hand_energy(wave, edge, vdd, load, slew):
+    """One edge's energy in fJ by the design's convention, from the sampled VDD and VNW currents:
+    booked from the ramp's start to the later of its end and the output's 50% crossing plus
+    EDGES_AFTER edges, less the settled current of each side of the input's crossing."""
+    ramp = slew / 0.6 * 1e-9
+    start = (RISE_AT if edge == "fall" else FALL_AT) * 1e-9
+    span = WINDOWS[edge]
+    t_in = crossing(wave, "a", vdd / 2, span)
+    t_out = crossing(wave, "y", vdd / 2, span)
+    low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+    output_edge = abs(crossing(wave, "y", high * vdd, span) - crossing(wave, "y", low * vdd, span)) / 0.6
+    stop = max(start + ramp, t_out + char.EDGES_AFTER * output_edge)
     before, after = SETTLED[edge]
-    t_in = crossing(wave, "a", vdd / 2, WINDOWS[edge])
     delivered = -sum(integral(wave, key, start, stop) for key in ("vdd", "vnw"))
     leaked = -sum(mean(wave, key, before) * (t_in - start) + mean(wave, key, after) * (stop - t_in)
                   for key in ("vdd", "vnw"))
-    swing = mean(wave, "y", after) - mean(wave, "y", before)
+    swing = value_at(wave, "y", stop) - value_at(wave, "y", start)
     charged = load * swing if edge == "rise" else 0.0
     return vdd * (delivered - leaked - charged) * 1e15
+
+
+def value_at(wave, key, moment):
+    times, values = wave["time"], wave[key]
+    k = min(max(bisect.bisect_right(times, moment) - 1, 0), len(times) - 2)
+    slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
+    return values[k] + slope * (moment - times[k])
 
 
 @pytest.fixture(scope="module")
@@ -123,7 +137,7 @@ def energies(extracted):
     root, cell, corner = extracted
     slew, load = SLEWS[POINT[0]], LOADS[POINT[1]]
     wave = simulate(pulse_deck(cell, corner, slew, load), root / "build" / "energy" / "pulse")
-    hand = {edge: hand_energy(wave, edge, corner.vdd, load * 1e-12) for edge in ("rise", "fall")}
+    hand = {edge: hand_energy(wave, edge, corner.vdd, load * 1e-12, slew) for edge in ("rise", "fall")}
 
     # ombra char's own path at the same point, both edges in one job as the kit schematic runs them
     worker = char.Characteriser([cell], [corner], root / "build" / "energy" / "char", workers=2)

@@ -92,20 +92,18 @@ def test_cell_without_a_kit_cell_has_no_ratio():
         **data, "output_ground_ff": 1.0, "output_coupling_ff": {"A": 0.3}}])
 
 
-def test_figures_follow_the_characteriser():
+def test_figures_by_hand():
+    # the wiring bench books energy less the settled currents before and after the input's
+    # crossing, over its whole fixed window
     row = [0.5e-9, 0.6e-9, 0.55e-9, 0.65e-9, -35e-15, -1e-15, -5e-15, -1e-6, -0.5e-6,
            -2e-6, -0.4e-6, 0.03, 1.17, 3e-9]
-    arc = char.Arc("A", "negative_unate", ((),))
-    assert (SLEWS[1], LOADS[1]) == ENERGY_POINT
-    for edge in wiring.EDGES:
-        job = char.Job("INV_X1", TYPICAL_CORNER, None, [], ["A"], {"A": arc},
-                       [char.Point("A", edge, (), 1, 1)])
-        theirs = char.measured(job, [row])[0]
+    leaked = (1.5e-6 * 0.5e-9 + 2.4e-6 * 2.5e-9) * 1e15
+    for edge, charged in (("rise", 23.4 * 1.14), ("fall", 0.0)):
         ours = wiring.figures(row, edge, ENERGY_POINT[1], 1.2, "test")
-        assert ours["energy"] == pytest.approx(theirs["energy"] * 1e3, rel=1e-12)
-        assert ours["capacitance"] == pytest.approx(theirs["capacitance"] * 1e3, rel=1e-12)
-        assert ours["delay"] == pytest.approx(theirs["delay"], rel=1e-12)
-        assert ours["transition"] == pytest.approx(theirs["transition"], rel=1e-12)
+        assert ours["energy"] == pytest.approx(1.2 * (36.0 - leaked - charged), rel=1e-12)
+        assert ours["capacitance"] == pytest.approx(5.0 / 1.2, rel=1e-12)
+        assert ours["delay"] == pytest.approx(0.1, rel=1e-12)
+        assert ours["transition"] == pytest.approx(0.1, rel=1e-12)
 
 
 # missing and garbled inputs

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,13 +18,19 @@ from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
 CAPACITANCE_POINT = (1, 1)
 
-# each point's largest time step is a fortieth of the shorter of its input ramp and output
-# edge, from the step study in doc/characterisation.rst; a run whose step is longer than its
-# measured output edge over 39 is run again
+# the step rule of doc/characterisation.rst: a fortieth of the ramp between the input's
+# breakpoints and a fortieth of the output edge as the largest step, the window to the later of
+# the ramp's end and the output's crossing plus EDGES_AFTER edges, and one edge more as margin
 STEPS_AN_EDGE = 40
+EDGES_AFTER = 5
 RUNS = 3
+LEAD = 0.05e-9
+PROBE_STEPS = 200
+CLOSE = 3
 CHUNK = 25
-MEASUREMENTS = 14
+CHUNK_LEAST = 6
+MEASUREMENTS = 12
+LEAKAGE_MEASUREMENTS = 2
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
@@ -112,6 +119,12 @@ class Point:
     load: int
 
 
+@dataclass(frozen=True)
+class Setting:
+    step: float
+    stop: float
+
+
 @dataclass
 class Job:
     cell: str
@@ -123,7 +136,11 @@ class Job:
     points: list = field(default_factory=list)
     leakage: bool = False
     step_scale: float = 1.0
-    steps: list = None
+    settings: list = None
+    supply: dict = None
+    fixed_step: float = None
+    window_scale: float = 1.0
+    runs: list = None
 
 
 def _netlist_ports(path, cell):
@@ -142,40 +159,38 @@ def model_libraries(corner):
             ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{process}")]
 
 
+def _breakpoints(name):
+    """A ramp from {name_0} to {name_1} as STEPS_AN_EDGE straight pieces, so that ngspice takes
+    a time point at every fortieth of the ramp whatever the largest step."""
+    pairs = [f"0 {{{name}_0}}", f"{{tedge}} {{{name}_0}}"]
+    for k in range(1, STEPS_AN_EDGE + 1):
+        pairs.append(f"{{tedge+ramp*{k}/{STEPS_AN_EDGE}}} "
+                     f"{{{name}_0+({name}_1-{name}_0)*{k}/{STEPS_AN_EDGE}}}")
+    return " ".join(pairs)
+
+
 def header(job):
     models = kit_models() / "models"
     lines = [f"* ombra char {job.cell} at {job.corner.name}"]
     lines += [f".lib {models / name} {section}" for name, section in model_libraries(job.corner)]
     levels = " ".join(f"{pin.lower()}_0=0 {pin.lower()}_1=0" for pin in job.inputs)
     lines += [f".temp {job.corner.temp:g}",
-              f".param vdd={job.corner.vdd:g} ramp=1e-10 tedge=1e-10 tsettled=1e-9 cload=1e-15 "
-              f"{levels}",
+              f".param vdd={job.corner.vdd:g} ramp=1e-10 tedge={LEAD:g} cload=1e-15 {levels}",
               f".include \"{job.netlist}\"",
               f"xdut {' '.join(port.lower() for port in job.ports)} {job.cell}",
               "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvnw vnw 0 {vdd}", "vvpw vpw 0 0"]
     for pin in job.inputs:
         name = pin.lower()
-        lines.append(f"v{name} {name} 0 pwl(0 {{{name}_0}} {{tedge}} {{{name}_0}} "
-                     f"{{tedge+ramp}} {{{name}_1}})")
-    # the marker's corner is a breakpoint, so that the settled window after the edge always
-    # holds time points, however long the step
-    lines += ["cload y 0 {cload}", "vsettled settled 0 pwl(0 0 {tsettled} 0)",
-              ".option method=trap reltol=1e-4 abstol=1e-13"]
+        lines.append(f"v{name} {name} 0 pwl({_breakpoints(name)})")
+    lines += ["cload y 0 {cload}", ".option method=trap reltol=1e-4 abstol=1e-13"]
     return lines
 
 
-def window(corner, slew, load):
-    """Edge start and stop time in s; the stop leaves room for the slowest output edge."""
-    ramp = slew / 0.6 * 1e-9
-    start = 0.05e-9
-    stop = start + ramp + (1.5 + 60 * load * 1.2 / corner.vdd) * 1e-9
-    return ramp, start, stop
+# the step rule
 
-
-def first_step(job, point):
-    """The point's input ramp over STEPS_AN_EDGE, in s."""
-    ramp, _, _ = window(job.corner, SLEWS[point.slew], LOADS[point.load])
-    return ramp / STEPS_AN_EDGE * job.step_scale
+def ramp_time(slew):
+    """The input ramp from rail to rail in s, from its 20% to 80% transition in ns."""
+    return slew / 0.6 * 1e-9
 
 
 def output_edge(transition):
@@ -183,9 +198,80 @@ def output_edge(transition):
     return transition / 0.6 * 1e-9
 
 
-def too_long(step, transition, scale=1.0):
-    """True when a run's step is longer than its own output edge over one step fewer, scaled."""
-    return step > output_edge(transition) * scale / (STEPS_AN_EDGE - 1)
+def booked_until(ramp, crossing, edge):
+    """End of the interval that energy is booked over: the later of the ramp's end and the
+    output's 50% crossing plus EDGES_AFTER edges, all in s."""
+    return max(LEAD + ramp, crossing + EDGES_AFTER * edge)
+
+
+def rule(ramp, crossing, edge, least_edge=None, scale=1.0):
+    """The setting of one transient from its output's crossing and edge in s, measured or
+    estimated; the step comes from least_edge where an estimate gives one that errs short."""
+    step = (least_edge or edge) / STEPS_AN_EDGE * scale
+    return Setting(step, booked_until(ramp, crossing, edge) + edge)
+
+
+def judge(setting, ramp, figures, scale=1.0, fixed=False):
+    """None when a run's step and window suit its measured edge, else the setting to run it
+    again with. A missing crossing means that the window ended too soon; a fixed step is
+    judged by its window alone."""
+    if not figures["complete"]:
+        return Setting(setting.step, setting.stop * 4)
+    edge = output_edge(figures["transition"])
+    step_wrong = not fixed and setting.step > edge * scale / (STEPS_AN_EDGE - 1)
+    window_wrong = setting.stop < booked_until(ramp, figures["crossing"], edge)
+    if not (step_wrong or window_wrong):
+        return None
+    again = rule(ramp, figures["crossing"], edge, scale=scale)
+    return Setting(setting.step if fixed else again.step, again.stop)
+
+
+def probe(ramp, load, vdd, stop=None, scale=1.0):
+    """A first run for a point with no close estimate, at PROBE_STEPS steps of a window long
+    enough for the slowest output edge of an X1 cell, or of the given window where that is
+    shorter; its measured edge sets the next run."""
+    longest = LEAD + ramp + (1.5 + 60 * load * 1.2 / vdd) * 1e-9
+    stop = longest if stop is None else min(stop, longest)
+    return Setting(stop / PROBE_STEPS * scale, stop)
+
+
+def estimate(point, known, own_capacitance, vdd, scale=1.0):
+    """The setting of a point from the measured points of its chain: the same arc, edge and
+    side state, at {(slew, load): figures}.
+
+    The lighter neighbour's edge is scaled by the ratio of the loads, with the cell's own output
+    capacitance added to both; where the faster neighbour and the point beside both are known,
+    the table's shape from them is taken where it gives less. Both err long, which the window
+    needs; the step comes from the longest neighbour edge, which errs short. Where that step is
+    more than CLOSE times too short for the estimated edge, a probe is cheaper."""
+    ramp = ramp_time(SLEWS[point.slew])
+    middle = LEAD + ramp / 2
+    lighter = max((l for s, l in known if s == point.slew and l < point.load), default=None)
+    faster = max((s for s, l in known if l == point.load and s < point.slew), default=None)
+    if lighter is None and faster is None:
+        return probe(ramp, LOADS[point.load], vdd, scale=scale)
+
+    def edge_of(key):
+        return output_edge(known[key]["transition"])
+
+    neighbours = [key for key in ((point.slew, lighter), (faster, point.load)) if None not in key]
+    if lighter is not None:
+        ratio = (LOADS[point.load] + own_capacitance) / (LOADS[lighter] + own_capacitance)
+        edge = edge_of((point.slew, lighter)) * ratio
+        if faster is not None and (faster, lighter) in known:
+            shape = (edge_of((point.slew, lighter)) * edge_of((faster, point.load))
+                     / edge_of((faster, lighter)))
+            edge = min(edge, shape)
+    else:
+        # at one load the output edge grows no faster than the input ramp
+        edge = edge_of((faster, point.load)) * SLEWS[point.slew] / SLEWS[faster]
+    least = max(edge_of(key) for key in neighbours)
+    edge = max(edge, least)
+    delay = max(0.0, *(known[key]["delay"] * 1e-9 for key in neighbours)) + edge - least
+    setting = rule(ramp, middle + delay, edge, least, scale)
+    if edge > CLOSE * least:
+        return probe(ramp, LOADS[point.load], vdd, setting.stop, scale)
+    return setting
 
 
 def _levels(job, point):
@@ -201,14 +287,19 @@ def _levels(job, point):
     return levels
 
 
+def _setting(job, index):
+    setting = job.settings[index]
+    if job.fixed_step:
+        setting = Setting(job.fixed_step, setting.stop)
+    return Setting(setting.step, setting.stop * job.window_scale)
+
+
 def transient_lines(job, index, point):
     vdd = job.corner.vdd
     slew, load = SLEWS[point.slew], LOADS[point.load]
-    ramp, start, stop = window(job.corner, slew, load)
-    step = job.steps[index] if job.steps else first_step(job, point)
-    settled = stop * 0.95
-    lines = [f"alterparam ramp={ramp:.6e}", f"alterparam tedge={start:.6e}",
-             f"alterparam tsettled={settled:.6e}", f"alterparam cload={load * 1e-12:.6e}"]
+    ramp = ramp_time(slew)
+    setting = _setting(job, index)
+    lines = [f"alterparam ramp={ramp:.6e}", f"alterparam cload={load * 1e-12:.6e}"]
     for pin, (before, after) in _levels(job, point).items():
         lines.append(f"alterparam {pin.lower()}_0={before * vdd:g}")
         lines.append(f"alterparam {pin.lower()}_1={after * vdd:g}")
@@ -217,28 +308,33 @@ def transient_lines(job, index, point):
     edge = point.edge
     name = point.pin.lower()
     low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
-    lines += ["reset", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    ramp_end = LEAD + ramp
+
+    # a crossing that the window misses reads 0, which the step rule takes as a short window
+    lines += ["reset", f"tran {setting.step:.3e} {setting.stop:.6e} 0 {setting.step:.3e}",
+              "let tin = 0", "let tout = 0", "let tfirst = 0", "let tlast = 0",
               f"meas tran tin when v({name})={vdd / 2:g} {sense_in}=1",
               f"meas tran tout when v(y)={vdd / 2:g} {edge}=1",
               f"meas tran tfirst when v(y)={low * vdd:g} {edge}=1",
               f"meas tran tlast when v(y)={high * vdd:g} {edge}=1",
-              f"meas tran qdd integ i(vvdd) from=0 to={stop:.6e}",
-              f"meas tran qnw integ i(vvnw) from=0 to={stop:.6e}",
-              f"meas tran qin integ i(v{name}) from=0 to={stop:.6e}",
-              f"meas tran ddbefore avg i(vvdd) from=0 to={start * 0.9:.6e}",
-              f"meas tran nwbefore avg i(vvnw) from=0 to={start * 0.9:.6e}",
-              f"meas tran ddafter avg i(vvdd) from={settled:.6e} to={stop:.6e}",
-              f"meas tran nwafter avg i(vvnw) from={settled:.6e} to={stop:.6e}",
-              f"meas tran ystart avg v(y) from=0 to={start * 0.9:.6e}",
-              f"meas tran yend avg v(y) from={settled:.6e} to={stop:.6e}",
+              f"let tbook = tout + {EDGES_AFTER} * abs(tlast - tfirst) / 0.6",
+              f"if tbook < {ramp_end:.6e}", f"let tbook = {ramp_end:.6e}", "end",
+              f"if tbook > {setting.stop * 0.9999:.6e}", f"let tbook = {setting.stop * 0.9999:.6e}",
+              "end",
+              f"meas tran qdd integ i(vvdd) from={LEAD:g} to=$&tbook",
+              f"meas tran qnw integ i(vvnw) from={LEAD:g} to=$&tbook",
+              f"meas tran qin integ i(v{name}) from={LEAD:g} to=$&tbook",
+              f"meas tran ystart find v(y) at={LEAD:g}",
+              "meas tran yend find v(y) at=$&tbook",
               f"echo \"ombra {index} $&tin $&tout $&tfirst $&tlast $&qdd $&qnw $&qin "
-              f"$&ddbefore $&nwbefore $&ddafter $&nwafter $&ystart $&yend {stop:.6e}\""]
+              f"$&ystart $&yend $&tbook {setting.step:.6e} {setting.stop:.6e}\""]
     return lines
 
 
 def leakage_lines(job):
     """Static power in every input state, from every source, so that gate leakage drawn
-    through a high input counts as the kit's Liberty counts it."""
+    through a high input counts as the kit's Liberty counts it, and the current that VDD and VNW
+    deliver, which the energy booking takes off."""
     lines = []
     for index, values in enumerate(itertools.product((0, 1), repeat=len(job.inputs))):
         terms = [f"i(vvdd) * {job.corner.vdd:g}", f"i(vvnw) * {job.corner.vdd:g}"]
@@ -249,7 +345,8 @@ def leakage_lines(job):
                 terms.append(f"i(v{pin.lower()}) * {level:g}")
         lines += ["reset", "op",
                   f"let leak = -({' + '.join(terms)})",
-                  f"echo \"ombra {index} $&leak\""]
+                  "let supply = -(i(vvdd) + i(vvnw))",
+                  f"echo \"ombra {index} $&leak $&supply\""]
     return lines
 
 
@@ -290,8 +387,14 @@ def parse(text, expected, width, source="ngspice output"):
     return [rows[i] for i in range(expected)]
 
 
+def state_values(job, point, moment):
+    """The input values before (0) or after (1) a point's edge, in the order of job.inputs."""
+    return tuple(levels[moment] for levels in _levels(job, point).values())
+
+
 def measured(job, values):
-    """Delay, transition (ns), internal energy (pJ) and input capacitance (pF) of each run."""
+    """Delay, transition (ns), internal energy (pJ) and input capacitance (pF) of each run, with
+    the output's crossing (s) and whether every crossing fell inside the window."""
     vdd = job.corner.vdd
     if len(values) != len(job.points):
         raise CharError(f"{job.cell}: {len(values)} results for {len(job.points)} runs")
@@ -300,32 +403,43 @@ def measured(job, values):
         if len(row) != MEASUREMENTS or not all(math.isfinite(value) for value in row):
             raise CharError(f"{job.cell} {point.pin} {point.edge}: a measurement is missing "
                             f"or not finite in {row}")
-        (t_in, t_out, first, last, q_dd, q_nw, q_in, dd_before, nw_before, dd_after, nw_after,
-         y_start, y_end, stop) = row
-        if not (0 < t_in < stop and 0 < t_out <= stop and 0 < first <= last <= stop):
-            raise CharError(f"{job.cell} {point.pin} {point.edge}: a crossing lies outside "
-                            f"the window of {stop * 1e9:.2f} ns")
+        (t_in, t_out, first, last, q_dd, q_nw, q_in, y_start, y_end, booked, step, stop) = row
+        complete = 0 < t_in < stop and 0 < t_out <= stop and 0 < first <= last <= stop
+        if not complete:
+            results.append({"complete": False, "step": step, "stop": stop})
+            continue
+        if job.supply is None:
+            raise CharError(f"{job.cell}: no DC supply current to book the energy against")
+        try:
+            before = job.supply[state_values(job, point, 0)]
+            after = job.supply[state_values(job, point, 1)]
+        except KeyError as error:
+            raise CharError(f"{job.cell}: no DC supply current for the input state "
+                            f"{error.args[0]}") from None
 
         # E_rise = VDD*(Q_VDD - C_L*dV_out), E_fall = VDD*Q_VDD, Q_VDD the charge that VDD and VNW
-        # deliver less leakage, switched from the settled level before to the one after at t_in
+        # deliver from the ramp's start to the booked end, less each state's DC current on its
+        # side of the input's 50% crossing
         load = LOADS[point.load] * 1e-12
         delivered = -(q_dd + q_nw)
-        leaked = -((dd_before + nw_before) * t_in + (dd_after + nw_after) * (stop - t_in))
+        leaked = before * (t_in - LEAD) + after * (booked - t_in)
         charged = load * (y_end - y_start) if point.edge == "rise" else 0.0
-        results.append({"delay": (t_out - t_in) * 1e9, "transition": (last - first) * 1e9,
+        results.append({"complete": True, "delay": (t_out - t_in) * 1e9,
+                        "transition": (last - first) * 1e9,
                         "energy": vdd * (delivered - leaked - charged) * 1e12,
-                        "capacitance": abs(q_in) / vdd * 1e12})
+                        "capacitance": abs(q_in) / vdd * 1e12, "crossing": t_out,
+                        "booked": booked, "step": step, "stop": stop})
     return results
 
 
 def run(job, folder, ngspice="ngspice"):
     """Run one job's deck in its own folder; returns its parsed rows and core-seconds."""
+    if shutil.which(ngspice) is None:
+        raise CharError(f"ngspice ('{ngspice}') is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     path = folder / "bench.sp"
     path.write_text(deck(job))
-    if shutil.which(ngspice) is None:
-        raise CharError(f"ngspice ('{ngspice}') is not on PATH")
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen([ngspice, "-b", path.name], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
@@ -335,7 +449,8 @@ def run(job, folder, ngspice="ngspice"):
     if process.returncode != 0:
         raise CharError(f"ngspice failed on {path} (exit {process.returncode}); see its log")
     count = 2 ** len(job.inputs) if job.leakage else len(job.points)
-    rows = parse(text, count, 1 if job.leakage else MEASUREMENTS, str(folder / "ngspice.log"))
+    width = LEAKAGE_MEASUREMENTS if job.leakage else MEASUREMENTS
+    rows = parse(text, count, width, str(folder / "ngspice.log"))
     return rows, usage.ru_utime + usage.ru_stime
 
 
@@ -343,50 +458,153 @@ def _significant(value):
     return float(f"{value:.7g}")
 
 
-def settle(jobs, launch):
-    """Rows of each job, every transient run at STEPS_AN_EDGE steps of its input ramp and again
-    at as many of its output edge while its step is longer than that edge over one step fewer;
-    leakage jobs run once.
+def own_capacitance(netlist):
+    """The capacitance in pF of the extracted wiring on Y; the devices' own is left out, so that
+    load ratios built on it err long."""
+    total = 0.0
+    if netlist is None or not Path(netlist).is_file():
+        return total
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][:1].upper() == "C" and "Y" in (words[1], words[2]):
+            try:
+                total += float(words[3])
+            except ValueError:
+                raise CharError(f"{netlist}: unreadable capacitor '{line}'") from None
+    return total * 1e12
 
-    launch runs a list of jobs and returns their rows. The steps used end in each job's steps.
-    """
+
+def _circuit(job):
+    return (job.cell, job.corner.name, str(job.netlist))
+
+
+def supplies(jobs, launch):
+    """Each circuit's DC supply current in every input state, from a leakage run; the rows of
+    the leakage jobs among jobs, in order."""
+    wanted, circuits = [], {}
     for job in jobs:
-        if not job.leakage:
-            job.steps = job.steps or [first_step(job, point) for point in job.points]
-    outcome = [list(rows) for rows in launch(jobs)]
-    runs = 1
-    while True:
-        again = []
-        for number, (job, rows) in enumerate(zip(jobs, outcome)):
-            if job.leakage:
-                continue
-            for index, figures in enumerate(measured(job, rows)):
-                if too_long(job.steps[index], figures["transition"], job.step_scale):
-                    step = output_edge(figures["transition"]) * job.step_scale / STEPS_AN_EDGE
-                    again.append((number, index, step))
-        if not again:
-            return outcome
-        if runs == RUNS:
-            number, index, _ = again[0]
-            point = jobs[number].points[index]
-            raise CharError(f"{jobs[number].cell} {point.pin} {point.edge} at "
-                            f"({point.slew}, {point.load}): the step is still longer than the "
-                            f"output edge over {STEPS_AN_EDGE - 1} after {RUNS} runs")
+        if job.leakage and _circuit(job) not in circuits:
+            circuits[_circuit(job)] = job
+    for job in jobs:
+        if not job.leakage and job.supply is None and _circuit(job) not in circuits:
+            circuits[_circuit(job)] = dataclasses.replace(job, points=[], leakage=True)
+    order = list(circuits.values())
+    extra = [job for job in order if job not in jobs]
+    given = [job for job in jobs if job.leakage]
+    outcome = dict(zip([id(job) for job in given + extra], launch(given + extra))) if order else {}
+    currents = {}
+    for key, job in circuits.items():
+        rows = outcome[id(job)]
+        states = itertools.product((0, 1), repeat=len(job.inputs))
+        currents[key] = {state: row[1] for state, row in zip(states, rows)}
+    for job in jobs:
+        if not job.leakage and job.supply is None:
+            job.supply = currents[_circuit(job)]
+    return {id(job): outcome[id(job)] for job in given}
 
-        reruns = []
-        for number, group in itertools.groupby(again, key=lambda item: item[0]):
-            group = list(group)
-            for start in range(0, len(group), CHUNK):
-                part = group[start:start + CHUNK]
-                job = dataclasses.replace(jobs[number],
-                                          points=[jobs[number].points[i] for _, i, _ in part],
-                                          steps=[step for _, _, step in part])
-                reruns.append((number, [i for _, i, _ in part], job))
-        for (number, indexes, job), rows in zip(reruns, launch([job for *_, job in reruns])):
-            for index, row, step in zip(indexes, rows, job.steps):
-                outcome[number][index] = row
-                jobs[number].steps[index] = step
-        runs += 1
+
+def _chain(job, point):
+    return (*_circuit(job), point.pin, point.edge, point.state)
+
+
+def _ranks(entries):
+    """Wave of each point: after its lighter and its faster neighbours in the same chain."""
+    by_chain = {}
+    for entry in entries:
+        by_chain.setdefault(entry[0], {}).setdefault(entry[1], []).append(entry)
+    ranks = {}
+    for chain, points in by_chain.items():
+        for key in sorted(points, key=lambda key: (key[0] + key[1], key)):
+            slew, load = key
+            lighter = max((l for s, l in points if s == slew and l < load), default=None)
+            faster = max((s for s, l in points if l == load and s < slew), default=None)
+            before = [ranks[chain, k] for k in ((slew, lighter), (faster, load)) if (chain, k) in ranks]
+            ranks[chain, key] = 1 + max(before) if before else 0
+    return ranks
+
+
+def settle(jobs, launch, capacitances=None, workers=1):
+    """Rows of each job, every transient run to the step rule: the points of a chain from the
+    fastest ramp and the lightest load on, each set from its measured neighbours and run again
+    while its measured edge finds the step or the window wrong, at most RUNS times.
+
+    launch runs a list of jobs and returns their rows, workers at a time. The settings used end
+    in each job's settings; capacitances caches each netlist's own output capacitance in pF."""
+    leaked = supplies(jobs, launch)
+    outcome = [leaked.get(id(job)) if job.leakage else [None] * len(job.points) for job in jobs]
+    capacitances = {} if capacitances is None else capacitances
+    entries, where = [], {}
+    for number, job in enumerate(jobs):
+        if job.leakage:
+            continue
+        job.settings = [None] * len(job.points)
+        job.runs = [0] * len(job.points)
+        for index, point in enumerate(job.points):
+            key = (_chain(job, point), (point.slew, point.load))
+            entries.append(key)
+            where.setdefault(key, []).append((number, index))
+    ranks = _ranks(entries)
+    known = {}
+
+    for rank in sorted(set(ranks.values())):
+        wave = [place for key, value in ranks.items() if value == rank for place in where[key]]
+        for number, index in wave:
+            job, point = jobs[number], jobs[number].points[index]
+            if str(job.netlist) not in capacitances:
+                capacitances[str(job.netlist)] = own_capacitance(job.netlist)
+            job.settings[index] = estimate(point, known.get(_chain(job, point), {}),
+                                           capacitances[str(job.netlist)], job.corner.vdd,
+                                           job.step_scale)
+
+        for runs in range(1, RUNS + 1):
+            parts = _parts(jobs, wave, workers)
+            again = []
+            for (places, part), rows in zip(parts, launch([part for _, part in parts])):
+                for position, ((number, index), row, figures) in enumerate(
+                        zip(places, rows, measured(part, rows))):
+                    outcome[number][index] = row
+                    job, point = jobs[number], jobs[number].points[index]
+                    job.runs[index] += 1
+                    used = _setting(part, position)
+                    better = judge(used, ramp_time(SLEWS[point.slew]), figures, job.step_scale,
+                                   fixed=bool(job.fixed_step))
+                    if better is None:
+                        known.setdefault(_chain(job, point), {})[point.slew, point.load] = figures
+                        continue
+                    job.settings[index] = Setting(better.step, better.stop / job.window_scale)
+                    again.append((number, index))
+            wave = again
+            if not wave:
+                break
+        if wave:
+            number, index = wave[0]
+            point = jobs[number].points[index]
+            raise CharError(f"{jobs[number].cell} {point.pin} {point.edge} at ({point.slew}, "
+                            f"{point.load}), {jobs[number].corner.name}: the step or the window "
+                            f"still does not suit the measured output edge after {RUNS} runs")
+    return outcome
+
+
+def _parts(jobs, wave, workers=1):
+    """The wave's points as jobs of one circuit and one way of running each, at most CHUNK
+    points and, where the wave is small, about two jobs a worker; returns (places, job) pairs."""
+    groups = {}
+    for number, index in wave:
+        job = jobs[number]
+        key = (_circuit(job), job.step_scale, job.fixed_step, job.window_scale)
+        groups.setdefault(key, []).append((number, index))
+    size = max(CHUNK_LEAST, min(CHUNK, math.ceil(len(wave) / (2 * workers))))
+    parts = []
+    for places in groups.values():
+        for start in range(0, len(places), size):
+            chosen = places[start:start + size]
+            first = jobs[chosen[0][0]]
+            part = dataclasses.replace(
+                first, points=[jobs[n].points[i] for n, i in chosen],
+                settings=[jobs[n].settings[i] for n, i in chosen],
+                arcs={**first.arcs, **{k: v for n, _ in chosen for k, v in jobs[n].arcs.items()}})
+            parts.append((chosen, part))
+    return parts
 
 
 # one library
@@ -414,8 +632,11 @@ class Characteriser:
         self.seconds = {}
         self.transients = {}
         self.points = {}
+        self.repeated = {}
         self.capacitance = {}
+        self.capacitances = {}
         self.count = 0
+        self._lock = threading.Lock()
 
     def _run_all(self, jobs):
         results = [None] * len(jobs)
@@ -429,9 +650,10 @@ class Characteriser:
                 index = futures[future]
                 rows, seconds = future.result()
                 job = jobs[index]
-                self.seconds[job.cell] = self.seconds.get(job.cell, 0.0) + seconds
-                if not job.leakage:
-                    self.transients[job.cell] = self.transients.get(job.cell, 0) + len(job.points)
+                with self._lock:
+                    self.seconds[job.cell] = self.seconds.get(job.cell, 0.0) + seconds
+                    if not job.leakage:
+                        self.transients[job.cell] = self.transients.get(job.cell, 0) + len(job.points)
                 results[index] = rows
         return results
 
@@ -439,7 +661,12 @@ class Characteriser:
         for job in jobs:
             if not job.leakage:
                 self.points[job.cell] = self.points.get(job.cell, 0) + len(job.points)
-        return settle(jobs, self._run_all)
+        outcome = settle(jobs, self._run_all, self.capacitances, self.workers)
+        for job in jobs:
+            if not job.leakage:
+                self.repeated[job.cell] = (self.repeated.get(job.cell, 0)
+                                           + sum(1 for runs in job.runs if runs > 1))
+        return outcome
 
     def _job(self, cell, corner, points=(), leakage=False):
         return Job(cell.name, corner, cell.netlist, cell.ports, cell.inputs,
@@ -449,12 +676,24 @@ class Characteriser:
         return [self._job(cell, corner, points[i:i + CHUNK]) for i in range(0, len(points), CHUNK)]
 
     def characterise(self):
-        results = {}
-        for corner in self.corners:
-            gates = [cell for cell in self.cells if cell.kind == "gate"]
+        gates = [cell for cell in self.cells if cell.kind == "gate"]
 
-            # side states at the grid corners
-            trial = []
+        # leakage and the DC supply currents, every cell at every corner
+        leakage = [(cell, corner, self._job(cell, corner, leakage=True))
+                   for corner in self.corners for cell in gates]
+        supply, leaked = {}, self.run_transients([job for *_, job in leakage])
+        for (cell, corner, job), rows in zip(leakage, leaked):
+            states = itertools.product((0, 1), repeat=len(cell.inputs))
+            supply[cell.name, corner.name] = {state: row[1] for state, row in zip(states, rows)}
+
+        def job_of(cell, corner, points):
+            job = self._job(cell, corner, points)
+            job.supply = supply[cell.name, corner.name]
+            return job
+
+        # side states at the grid corners
+        trial = []
+        for corner in self.corners:
             for cell in gates:
                 for arc in cell.arcs:
                     if len(arc.states) < 2:
@@ -462,34 +701,41 @@ class Characteriser:
                     for edge in ("rise", "fall"):
                         points = [Point(arc.pin, edge, state, s, l) for state in arc.states
                                   for s, l in GRID_CORNERS + (CAPACITANCE_POINT,)]
-                        trial.append((cell, arc, edge, self._job(cell, corner, points)))
-            chosen = {}
-            for (cell, arc, edge, job), rows in zip(trial, self.run_transients([t[3] for t in trial])):
-                delays = {}
-                for point, values in zip(job.points, measured(job, rows)):
-                    if (point.slew, point.load) == CAPACITANCE_POINT:
-                        self.capacitance.setdefault((corner.name, cell.name, arc.pin, edge), {})[
-                            point.state] = values["capacitance"]
-                    if (point.slew, point.load) in GRID_CORNERS:
-                        delays.setdefault(point.state, []).append(values["delay"])
-                chosen[cell.name, arc.pin, edge] = slowest(delays)
+                        trial.append((cell, corner, arc, edge, job_of(cell, corner, points)))
+        chosen = {}
+        for (cell, corner, arc, edge, job), rows in zip(
+                trial, self.run_transients([t[-1] for t in trial])):
+            delays = {}
+            for point, values in zip(job.points, measured(job, rows)):
+                if (point.slew, point.load) == CAPACITANCE_POINT:
+                    self.capacitance.setdefault((corner.name, cell.name, arc.pin, edge), {})[
+                        point.state] = values["capacitance"]
+                if (point.slew, point.load) in GRID_CORNERS:
+                    delays.setdefault(point.state, []).append(values["delay"])
+            chosen[corner.name, cell.name, arc.pin, edge] = slowest(delays)
 
-            # full tables of the slowest states, and leakage
-            planned = []
+        # full tables of the slowest states
+        planned = []
+        for corner in self.corners:
             for cell in gates:
                 for arc in cell.arcs:
                     for edge in ("rise", "fall"):
-                        states = chosen.get((cell.name, arc.pin, edge), list(arc.states))
+                        states = chosen.get((corner.name, cell.name, arc.pin, edge),
+                                            list(arc.states))
                         points = [Point(arc.pin, edge, state, s, l) for state in states
                                   for s in range(len(SLEWS)) for l in range(len(LOADS))]
-                        for job in self._chunks(cell, corner, points):
-                            planned.append((cell, job))
-                planned.append((cell, self._job(cell, corner, leakage=True)))
-            outcome = self.run_transients([job for _, job in planned])
+                        for start in range(0, len(points), CHUNK):
+                            planned.append((cell, corner, job_of(cell, corner,
+                                                                 points[start:start + CHUNK])))
+        outcome = self.run_transients([job for *_, job in planned])
 
+        results = {}
+        for corner in self.corners:
             for cell in self.cells:
-                rows = [(job, rows) for (owner, job), rows in zip(planned, outcome)
-                        if owner is cell]
+                rows = [(job, rows) for (owner, place, job), rows in zip(planned, outcome)
+                        if owner is cell and place is corner]
+                rows += [(job, rows) for (owner, place, job), rows in zip(leakage, leaked)
+                         if owner is cell and place is corner]
                 results[corner.name, cell.name] = self._result(cell, corner, rows)
         return results
 

@@ -18,6 +18,12 @@ REFERENCE_CELL = "INV_X1"
 REFERENCE_POINTS = ((1, 0), (1, 1))
 REFERENCE_STEP = 0.25e-12
 
+# the grid corners where energy is booked over the longest ramp or the slowest edge, against a
+# tenth of the step and ten times the window
+LONG_POINTS = ((6, 6), (0, 6), (6, 0))
+LONG_STEP = 0.1
+LONG_WINDOW = 10
+
 # halving the step may move a delay or transition by this much, and an energy by the floor
 RELATIVE = 0.005
 ABSOLUTE_NS = 0.0005
@@ -103,20 +109,17 @@ def _slowest(job, rows, points):
     return found
 
 
-def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None):
+def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None, window=1.0):
     """Figures of the slowest state at each point, run to the step rule at a scale of its
-    steps, or at one fixed step in s."""
+    steps, or at one fixed step in s, with the window stretched by a factor."""
     planned = []
     for cell in cells:
         every = _plan(cell, stored[cell.name], points)
         for start in range(0, len(every), len(points)):
             job = worker._job(cell, corner, every[start:start + len(points)])
-            job.step_scale = scale
-            if fixed:
-                job.steps = [fixed] * len(job.points)
+            job.step_scale, job.fixed_step, job.window_scale = scale, fixed, window
             planned.append((cell, job))
-    jobs = [job for _, job in planned]
-    outcome = worker._run_all(jobs) if fixed else worker.run_transients(jobs)
+    outcome = worker.run_transients([job for _, job in planned])
 
     # the chunks of each cell as one job again, so that every state meets at each point
     found = {}
@@ -125,6 +128,7 @@ def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None):
         for (owner, job), values in zip(planned, outcome):
             if owner is cell:
                 whole.points += job.points
+                whole.supply = job.supply
                 rows += values
         found.update({(cell.name, *key): figures
                       for key, figures in _slowest(whole, rows, points).items()})
@@ -138,9 +142,10 @@ def _tables(cells, stored, points):
 
 def check(root=".", corner_names=None, workers=None, study=False, shares=None):
     """Rows of each comparison at each corner: the built tables against a rerun at half the step,
-    at INV_X1's light-load points; with study, at the study points of the studied cells and at the
-    reference points against a fixed fine step; with shares, given as steps an edge, the study
-    points run fresh at each share against twice as many steps."""
+    at INV_X1's light-load points; with study, at the study points of the studied cells, at the
+    reference points against a fixed fine step, and at the long points against a tenth of the
+    step and ten times the window; with shares, given as steps an edge, the study points run
+    fresh at each share against twice as many steps."""
     root = Path(root)
     chosen = [c for c in corners(root) if not corner_names or c.name in corner_names]
     if corner_names and len(chosen) != len(set(corner_names)):
@@ -171,6 +176,11 @@ def check(root=".", corner_names=None, workers=None, study=False, shares=None):
             found[corner.name, f"the built tables against a fixed step of "
                   f"{REFERENCE_STEP * 1e12:g} ps", True] = compare(
                 _tables(reference, stored, REFERENCE_POINTS), fine)
+            long = run_points(worker, cells, corner, stored, LONG_POINTS, LONG_STEP,
+                              window=LONG_WINDOW)
+            found[corner.name, f"the built tables against {LONG_STEP:g} of the step and "
+                  f"{LONG_WINDOW:g} times the window", True] = compare(
+                _tables(cells, stored, LONG_POINTS), long)
     return found, worker
 
 
@@ -189,8 +199,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--study", action="store_true",
                         help=f"the study: {', '.join(STUDIED)} at every input transition of the "
-                        "two lightest loads and at the grid corners, and two points against a "
-                        f"{REFERENCE_STEP * 1e12:g} ps step")
+                        "two lightest loads and at the grid corners, two points against a "
+                        f"{REFERENCE_STEP * 1e12:g} ps step, and three grid corners against "
+                        f"{LONG_STEP:g} of the step and {LONG_WINDOW:g} times the window")
     parser.add_argument("--shares", help="steps an edge to try, as 20,30,40, each run fresh at "
                         "the study points against twice as many")
     args = parser.parse_args(argv)
@@ -219,7 +230,8 @@ def main(argv=None):
                 print(f"  {_describe(row)}")
     points, transients = sum(worker.points.values()), sum(worker.transients.values())
     print(f"{points} points to the step rule in {transients} transients, "
-          f"{sum(worker.seconds.values()):.1f} core-seconds of ngspice")
+          f"{sum(worker.seconds.values()):.1f} core-seconds of ngspice, "
+          f"{sum(worker.repeated.values())} points run more than once")
     return 1 if failed else 0
 
 

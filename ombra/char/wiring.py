@@ -30,6 +30,7 @@ KIT_VIEWS = ("schematic", "layout")
 CAPACITANCE_LIMIT = 1.05
 EDGES = ("rise", "fall")
 DUTS = ("ours", "kit")
+MEASUREMENTS = 14
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -255,11 +256,19 @@ def _measure_lines(dut, index, edge, vdd, start, settled, stop, well):
     return lines + [f"echo \"ombra {index} {values}\""]
 
 
+def window(corner, slew, load):
+    """Edge start and stop time in s, with room for the slowest output edge of an X1 cell."""
+    ramp = slew / 0.6 * 1e-9
+    start = 0.05e-9
+    stop = start + ramp + (1.5 + 60 * load * 1.2 / corner.vdd) * 1e-9
+    return ramp, start, stop
+
+
 def deck(cell, corner, bench):
     """Our extracted cell and the kit's schematic on one input source, each with its own
     supply and load, for both output edges."""
     models = char.kit_models() / "models"
-    ramp, start, stop = char.window(corner, bench.slew, bench.load)
+    ramp, start, stop = window(corner, bench.slew, bench.load)
     settled = stop * 0.95
     lines = [f"* ombra.char.wiring {cell.name} {bench.pin}, side state {state_text(bench.state)}, "
              f"at {label((bench.slew, bench.load))}"]
@@ -306,7 +315,7 @@ def simulate(text, folder, ngspice="ngspice"):
 def figures(row, edge, load, vdd, where):
     """Delay, transition (ns), internal energy (fJ) and input capacitance (fF) of one run, by
     the characteriser's conventions; load in pF."""
-    if len(row) != char.MEASUREMENTS or not all(math.isfinite(value) for value in row):
+    if len(row) != MEASUREMENTS or not all(math.isfinite(value) for value in row):
         raise WiringError(f"{where}: a measurement is missing or not finite in {row}")
     (t_in, t_out, first, last, q_dd, q_nw, q_in, dd_before, nw_before, dd_after, nw_after,
      y_start, y_end, stop) = row
@@ -324,7 +333,7 @@ def read(text, bench, vdd, where):
     """{dut: {edge: figures}} from one deck's output."""
     duts = DUTS if bench.kit else DUTS[:1]
     try:
-        rows = char.parse(text, len(duts) * len(EDGES), char.MEASUREMENTS, where)
+        rows = char.parse(text, len(duts) * len(EDGES), MEASUREMENTS, where)
     except CharError as error:
         raise WiringError(str(error)) from None
     found = {}
