@@ -331,4 +331,5 @@ def test_deck_runs_each_point_at_its_own_setting_with_ramp_breakpoints():
     assert [line.split()[1:3] for line in lines if line.startswith("tran ")] == [
         ["1.500e-12", "1.000000e-09"], ["7.000e-11", "9.000000e-09"]]
     source = next(line for line in char.header(job) if line.startswith("va "))
-    assert source.count("{tedge+ramp*") == SHARE
+    assert source.count("{tedge+ramp*") == char.RAMP_PIECES
+    assert source.count("{tedge+ramp+ramp*") == char.AFTER_RAMP

@@ -19,13 +19,15 @@ from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 CAPACITANCE_POINT = (1, 1)
 
 # the step rule of doc/characterisation.rst: a fortieth of the ramp between the input's
-# breakpoints and a fortieth of the output edge as the largest step, the window to the later of
+# breakpoints and a fiftieth of the output edge as the largest step, the window to the later of
 # the ramp's end and the output's crossing plus EDGES_AFTER edges, and one edge more as margin
-STEPS_AN_EDGE = 40
+RAMP_PIECES = 40
+STEPS_AN_EDGE = 50
 EDGES_AFTER = 5
 RUNS = 3
 LEAD = 0.05e-9
 PROBE_STEPS = 200
+AFTER_RAMP = 12
 CLOSE = 3
 CHUNK = 25
 CHUNK_LEAST = 6
@@ -160,12 +162,18 @@ def model_libraries(corner):
 
 
 def _breakpoints(name):
-    """A ramp from {name_0} to {name_1} as STEPS_AN_EDGE straight pieces, so that ngspice takes
-    a time point at every fortieth of the ramp whatever the largest step."""
+    """A ramp from {name_0} to {name_1} as RAMP_PIECES straight pieces, so that ngspice takes a
+    time point at every fortieth of the ramp whatever the largest step, and after the ramp's end
+    breakpoints at doubling spaces from that fortieth on."""
     pairs = [f"0 {{{name}_0}}", f"{{tedge}} {{{name}_0}}"]
-    for k in range(1, STEPS_AN_EDGE + 1):
-        pairs.append(f"{{tedge+ramp*{k}/{STEPS_AN_EDGE}}} "
-                     f"{{{name}_0+({name}_1-{name}_0)*{k}/{STEPS_AN_EDGE}}}")
+    for k in range(1, RAMP_PIECES + 1):
+        pairs.append(f"{{tedge+ramp*{k}/{RAMP_PIECES}}} "
+                     f"{{{name}_0+({name}_1-{name}_0)*{k}/{RAMP_PIECES}}}")
+
+    # without these the step leaps from the ramp's to the largest within a few points, and the
+    # stack nodes' settling after a fast ramp goes unresolved (0.1 fJ of OAI211_X1's energy)
+    for k in range(1, AFTER_RAMP + 1):
+        pairs.append(f"{{tedge+ramp+ramp*{2 ** k - 1}/{RAMP_PIECES}}} {{{name}_1}}")
     return " ".join(pairs)
 
 
