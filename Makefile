@@ -26,7 +26,7 @@ cells: install
 ties: install cells
 	$(PYTHON) -m ombra ties BIASTAP
 
-# the tables, then the step check: the study points of the built tables again at half the step
+# the tables, then the step check: INV_X1's light-load points again at half the step
 char: install
 	$(PYTHON) -m ombra char
 	$(PYTHON) -m ombra.char.step

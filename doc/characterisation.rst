@@ -3,25 +3,24 @@ Characterisation
 
 ``ombra char`` characterises the netlists that ``signoff extract`` writes for the logic
 cells, so that its tables describe the very netlists that signoff simulates again. Each table
-point is an ngspice transient with the kit's models, run again at a shorter step where its
-output edge asks for one (see Time step), in batches of 25 in one ngspice process, one thread,
-on as many workers as there are cores. The tables are NLDM on the kit's
-own 7 × 7 grid, which ``ombra/char/grid.py`` holds for the whole package: input transition
-0.0186 to 2.5074 ns, load 1 to 300 fF. The corners are those of the locked limits file,
-typ_1p20V_25C (tt, 1.2 V, 25 °C) and slow_1p08V_125C (ss, 1.08 V, 125 °C), at zero bias
-(VNW at VDD, VPW at 0 V).
+point is an ngspice transient with the kit's models, run to the step rule below, in batches of
+up to 40 in one ngspice process, one thread, on as many workers as there are cores. The tables
+are NLDM on the kit's own 7 × 7 grid, which ``ombra/char/grid.py`` holds for the whole package:
+input transition 0.0186 to 2.5074 ns, load 1 to 300 fF. The corners are those of the locked
+limits file, typ_1p20V_25C (tt, 1.2 V, 25 °C) and slow_1p08V_125C (ss, 1.08 V, 125 °C), at
+zero bias (VNW at VDD, VPW at 0 V).
 
 Benches
 -------
 
 The switching input is a straight ramp from rail to rail whose 20% to 80% time is the grid's
-input transition, so the ramp lasts that transition over 0.6. The side inputs sit at the
-levels of their side state, and the load is a capacitor from Y to ground. The window runs
-from 0.05 ns before the ramp to long enough after it for the slowest output edge of the
-heaviest load; a crossing outside it is an error. The transient integrates by the trapezoidal
-rule. The settled supply currents and output levels before and after the edge are averaged
-over the first 90% of the time before the ramp and over the last 5% of the window; a
-breakpoint at the start of the last 5% keeps time points in it however long the step.
+input transition, so the ramp lasts that transition over 0.6. It starts 0.05 ns into the run
+and is drawn as 40 straight pieces, so that its source carries a breakpoint at every fortieth
+of the ramp. After the ramp's end the source carries twelve more breakpoints at doubling
+spaces, a fortieth of the ramp, two, four and so on. The side inputs sit at the levels of
+their side state, and the load is a capacitor from Y to ground. The window ends where the
+step rule sets it. The transient integrates by the trapezoidal rule, reltol 1e-4, abstol
+1e-13.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +35,9 @@ breakpoint at the start of the last 5% keeps time points in it however long the 
      - output from 20% to 80% of VDD, or 80% to 20%
      - ns
    * - pin capacitance
-     - the charge that the input source delivers over the window, over VDD, at 0.0966 ns
-       and 23.4 fF; the largest over the arc's side states, for each input edge
+     - the charge that the input source delivers over the booked interval (below), over
+       VDD, at 0.0966 ns and 23.4 fF; the largest over the arc's side states, for each
+       input edge
      - pF
    * - leakage
      - the static power of every source in each input state, the gate leakage drawn
@@ -60,15 +60,27 @@ capacitance point, whether or not its delay was the slowest.
 Internal energy
 ---------------
 
-Each output edge is booked with what the supplies deliver during it, less leakage; the
-rising edge also less the charge that the load takes::
+Each output edge is booked with what the supplies deliver over a stated interval, less the
+DC supply current of the input states; the rising edge also less the charge that the load
+takes::
 
     E_rise = VDD · (Q_VDD − C_L · ΔV_out)
     E_fall = VDD · Q_VDD
 
-Q_VDD is the charge that the VDD and VNW sources deliver over the window, less the settled
-current of both before the input's 50% crossing and after it, and ΔV_out is the output's
-measured swing in the same transient. signoff judges only the sum of the two edges.
+The interval runs from the ramp's start to the booked end, the later of the ramp's end and the
+output's 50% crossing plus five output edges, an edge being the measured 20% to 80%
+transition over 0.6. Q_VDD is the charge that the VDD and VNW sources deliver over the
+interval, less the DC current of VDD and VNW in the state before the edge up to the input's
+50% crossing and in the state after it from there on. The DC currents come from the leakage
+runs, one operating point for every input state. ΔV_out is the output's change over the
+interval in the same transient. signoff judges only the sum of the two edges.
+
+A stacked cell does not settle within any window: after the ramp its stack nodes creep up
+through NMOS in subthreshold, and OAI211_X1 at slow_1p08V_125C, (2.5074 ns, 1 fF), draws
+88 nA 0.5 ns after the ramp and 1.7 nA at 64 ns against 0.091 nA at DC. Booking less an
+average of the window's tail, as the characteriser did before, made the figure move with the
+window and counted the creep as leakage; the booked end keeps the figure a property of the
+cell and the point.
 
 The falling output edge of INV_X1 reads below zero at fast inputs, because as A rises the
 PMOS gate and the A wiring return charge to VDD and VNW, and the output's rise above VDD by
@@ -79,10 +91,10 @@ the edges and not edge by edge; a tool that clips negative energies is not suite
 
 The convention is held by ``tests/test_energy.py``. It runs a deck of its own on the
 extracted INV_X1 at typ_1p20V_25C: one input pulse at 0.0966 ns into 23.4 fF with a 0.1 ps
-step, the supply currents written out and integrated by the trapezoid rule in the test. It
-requires ``ombra char``'s figures at the same grid point to lie within 0.15 fJ of that hand
-calculation on each edge and in the sum. On the commit "Step study prints every row of the
-fixed-step comparison" (5ef5a44), ``pytest -s tests/test_energy.py`` printed:
+step, the supply currents written out and integrated by the trapezoid rule in the test over
+the same interval, less the settled currents of the pulse's flat parts. It requires
+``ombra char``'s figures at the same grid point to lie within 0.15 fJ of that hand
+calculation on each edge and in the sum. ENERGY_RUN
 
 .. list-table::
    :header-rows: 1
@@ -91,140 +103,161 @@ fixed-step comparison" (5ef5a44), ``pytest -s tests/test_energy.py`` printed:
      - rise, fJ
      - fall, fJ
      - sum, fJ
-   * - hand calculation, 0.1 ps step, 65,053 points
-     - 5.6351
-     - −0.4509
-     - 5.1842
-   * - ``ombra char`` at its own step
-     - 5.6298
-     - −0.4508
-     - 5.1790
+   * - hand calculation, 0.1 ps step, HAND_POINTS points
+     - HAND_RISE
+     - HAND_FALL
+     - HAND_SUM
+   * - ``ombra char`` to its step rule
+     - CHAR_RISE
+     - CHAR_FALL
+     - CHAR_SUM
 
-The step study's run of the same point at a fixed 0.25 ps step (below) gave 5.6351 and
-−0.4509 fJ, the hand figures. The [[fault]] energy_edges_swapped books the load's charge on
-the falling edge, which leaves the sum and so signoff unmoved. On a copy of 5ef5a44 with the
-patch applied, the test failed on both edges: char 39.3258 fJ on the rising edge and
-−34.1468 fJ on the falling one, 33.6907 and −33.6958 fJ from the hand calculation.
+The [[fault]] energy_edges_swapped books the load's charge on the falling edge, which leaves
+the sum and so signoff unmoved. FAULT_RUN
+
+tests/test_booking.py holds two more such comparisons, each against a long run of a deck of its
+own with the DC currents from its own operating points. OAI211_X1 at slow_1p08V_125C,
+(2.5074 ns, 1 fF), arc C with A1, A2 and B high, is the stacked case above. The kit's
+sg13g2_buf_2 and sg13g2_inv_2 schematics at typ_1p20V_25C, (2.5074 ns, 1 fF), are a slow ramp
+into a fast output, where the output's crossing plus five edges comes before the ramp's end
+and the booked end is the ramp's. BOOKING_RUN
 
 Time step
 ---------
 
-Each point takes its largest time step from its own edges. It is first run at a fortieth of
-its input ramp. Where its output edge, rail to rail (the measured 20% to 80% transition over
-0.6), is shorter than 39 of those steps, the point is run again at a fortieth of that edge,
-and once more if the edge of the second run is still that short; a point whose step is still
-too long after three runs is an error. There is no cap, so slow points take long steps: at
-2.5074 ns the first run's step is 104 ps. ``STEPS_AN_EDGE`` in
-``ombra/char/characteriser.py`` holds the share.
+The rule
+~~~~~~~~
 
-The limit for a characterised figure is that halving the step moves no delay or transition by
-more than 0.5% or 0.5 ps, whichever is larger, and no internal energy by more than 0.05 fJ.
-Energy takes an absolute floor because it is a small remainder of the charge that the
-supplies deliver.
-
-The study points are every input transition at the two lightest loads, 1 and 23.4 fF, and the
-four grid corners: a long ramp before a fast output edge is where the step matters most. They
-are run for every arc and edge of INV_X1 and OAI211_X1, in every state that their full tables
-were run in; AOI221_X1, the widest cell of the plan, is not drawn yet.
-``python3 -m ombra.char.step --shares 20,30,40 --jobs 6``, on the commit "Merge branch
-'tapbench' into step" (ef50753), ran each share of an edge and twice as many steps at those
-points, 4,036 transients and 2,771.6 core-seconds of ngspice in all, and printed for 480
-figures a corner:
+Each point runs at a largest step of a fiftieth of its output edge, with the input's
+breakpoints holding a fortieth of the ramp while it lasts, and a window to the booked end
+plus half an edge. As the output edge and crossing are not known before the run, the point
+is first set from an estimate and then judged by what it measured: it runs again when its
+step was longer than its measured edge over 49, or its window ended before its booked end,
+or a crossing fell outside the window, which runs it again at four times the window. After
+three runs a point fails with a message that names it. ``rule``, ``judge`` and ``estimate``
+in ``ombra/char/characteriser.py`` are the rule; the characteriser, the step check and the
+kit-schematic bench all run through them.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - steps an edge
-     - largest delay change, ps (limit)
-     - largest transition change, ps (limit)
-     - largest energy change, fJ
-     - figures past their limit
-     - largest share of a limit
-   * - typ_1p20V_25C
-     - 20
-     - −0.37 (1.40), OAI211_X1 C rise at (6, 0)
-     - +1.32 (1.95), OAI211_X1 A2 rise at (5, 1)
-     - −0.162, OAI211_X1 B rise at (6, 6)
+   * - name
+     - value
+     - meaning
+   * - RAMP_PIECES
+     - 40
+     - breakpoints of the input ramp
+   * - AFTER_RAMP
+     - 12
+     - breakpoints after the ramp, at doubling spaces from a fortieth of the ramp
+   * - STEPS_AN_EDGE
+     - 50
+     - largest step, as a share of the output edge
+   * - EDGES_AFTER
      - 5
-     - 3.24
-   * - typ_1p20V_25C
-     - 30
-     - −0.16 (1.40), OAI211_X1 C rise at (6, 0)
-     - +0.16 (0.54), OAI211_X1 A2 fall at (3, 0)
-     - −0.068, OAI211_X1 A1 rise at (6, 6)
-     - 4
-     - 1.36
-   * - typ_1p20V_25C
-     - 40
-     - −0.09 (1.27), OAI211_X1 B rise at (6, 0)
-     - +0.09 (0.54), OAI211_X1 A2 fall at (3, 0)
-     - −0.039, OAI211_X1 C rise at (6, 6)
-     - 0
-     - 0.78
-   * - slow_1p08V_125C
-     - 20
-     - −0.51 (2.13), OAI211_X1 C rise at (6, 0)
-     - +2.16 (3.50), OAI211_X1 A2 rise at (6, 1)
-     - −0.160, OAI211_X1 B rise at (6, 6)
-     - 4
-     - 3.19
-   * - slow_1p08V_125C
-     - 30
-     - −0.21 (2.13), OAI211_X1 C rise at (6, 0)
-     - +0.60 (2.09), OAI211_X1 B rise at (5, 1)
-     - −0.068, INV_X1 A rise at (6, 6)
+     - output edges after the output's crossing to the booked end
+   * - MARGIN
+     - 0.5
+     - output edges of window after the booked end
+   * - RUNS
      - 3
-     - 1.35
-   * - slow_1p08V_125C
-     - 40
-     - −0.13 (4.21), OAI211_X1 B rise at (6, 1)
-     - +0.12 (0.67), OAI211_X1 A1 fall at (3, 0)
-     - −0.042, OAI211_X1 C rise at (6, 6)
-     - 0
-     - 0.83
+     - runs of one point at most
+   * - CLOSE
+     - 3
+     - an estimated edge more than this many times the nearest measured one is not used
+   * - PROBE_STEPS
+     - 200
+     - steps of a probe run's window
 
-Every figure past its limit at 20 and 30 steps an edge is the rising edge's energy at the
-heaviest load after the slowest input, (2.5074 ns, 300 fF); delays and transitions met their
-limits at 20 already. The share is therefore 40. The transients integrate by the
-trapezoidal rule because its steps conserve the charge that the trapezoid sum of the supply
-current counts, which Gear's method, used before, does not.
+Estimates
+~~~~~~~~~
 
-``python3 -m ombra.char.step --study --jobs 6``, on the commit "Design review: R-8 to R-16,
-and R-1, R-3 and R-7 without the figures that no run printed" (50ba708), compared the
-committed tables with half the step at the study points, 0 of 480 figures past their limit at
-either corner (largest share 0.78 at typ_1p20V_25C and 0.83 at slow_1p08V_125C), and INV_X1 at
-(0.0966 ns, 1 fF) and (0.0966 ns, 23.4 fF) with a fixed step of 0.25 ps:
+Points of one arc, output edge and side state run as a chain: a point runs after its lighter
+neighbour at the same input transition and its faster neighbour at the same load, so the full
+tables run in thirteen waves from (0, 0). A point with a lighter neighbour estimates its edge
+as that neighbour's scaled by the ratio of the loads, with the cell's own output capacitance
+added to both; the own capacitance is the extracted wiring on Y alone, so the ratio errs long.
+Where the faster neighbour and the point beside both are measured, the table's shape from
+them, the lighter edge times the ratio of the faster neighbour's edges, is taken where it gives
+less. A point with only a faster neighbour, at the lightest load, takes that neighbour's edge
+times the ratio of the input transitions, since at a light load the output edge grows no
+faster than the ramp. The estimate is never less than the longest neighbour edge, and the step
+comes from that longest neighbour edge, which errs short. The crossing is estimated as the
+longest neighbour delay plus the growth of the edge.
+
+A point with no neighbour, or one whose estimated edge is more than three times the longest
+neighbour edge, is first run as a probe: the estimated window or, if shorter, one long enough
+for the slowest edge of an X1 cell (1.5 ns plus 60 ns a picofarad after the ramp, at 1.2 V),
+at 200 steps. The probe's measured edge and crossing set its second run. In the full tables
+that is (0, 0), (1, 0) and (0, 1) of each chain, and each point of the side-state trial at
+the grid corners.
+
+Share of an edge
+~~~~~~~~~~~~~~~~
+
+SHARE_TEXT
+
+Study
+~~~~~
+
+STUDY_TEXT
+
+Check in CI
+~~~~~~~~~~~
+
+CHECK_TEXT
+
+Against the earlier tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables at the rule above, written by ``ombra char --jobs 2`` under ``taskset -c 0,1`` in the
+working copy of the commit that carries this page, were compared point by point with the tables
+committed at 3019e61, the last at the earlier rule, at both corners and for every arc and edge.
+No delay or transition moved by more than 0.84 of its limit (0.5% or 0.5 ps, whichever is
+larger; the largest, OAI211_X1 C rise at (6, 5) at typ_1p20V_25C, 1,116.75 to 1,121.43 ps),
+and no pin capacitance by more than 0.32%. Every energy of INV_X1 stayed within 0.05 fJ, and
+every energy of NAND2_X1 at typ_1p20V_25C. Energies that moved by more than 0.05 fJ:
 
 .. list-table::
    :header-rows: 1
 
-   * - INV_X1, typ_1p20V_25C
-     - first release's tables
-     - committed tables
-     - 0.25 ps step
-   * - rise transition at (0.0966 ns, 1 fF), ps
-     - 33.543
-     - 31.997
-     - 31.972
-   * - fall transition at (0.0966 ns, 1 fF), ps
-     - 29.400
-     - 28.154
-     - 28.135
-   * - rise delay at (0.0966 ns, 23.4 fF), ps
-     - 119.127
-     - 119.327
-     - 119.336
-   * - rise energy at (0.0966 ns, 23.4 fF), fJ
-     - 5.5460
-     - 5.6298
-     - 5.6351
+   * - cell, edge
+     - typ_1p20V_25C, points past 0.05 fJ
+     - largest move, fJ
+     - slow_1p08V_125C, points past 0.05 fJ
+     - largest move, fJ
+   * - NAND2_X1 rise
+     - 0 of 98
+     - +0.050, B at (6, 1)
+     - 3 of 98
+     - +0.060, B at (6, 1)
+   * - AOI21_X1 rise
+     - 4 of 147
+     - +0.061, A2 at (6, 1)
+     - 73 of 147
+     - +0.087, B at (0, 6)
+   * - AOI21_X1 fall
+     - 3 of 147
+     - +0.057, B at (6, 1)
+     - 6 of 147
+     - +0.075, B at (6, 0)
+   * - OAI211_X1 rise
+     - 45 of 196
+     - +0.832, C at (6, 5)
+     - 85 of 196
+     - +0.209, C at (6, 1)
 
-No figure of the two points moved by more than 0.061 ps or 0.0053 fJ at either corner. The
-study ran 646 transients for 384 points, 793.5 core-seconds of ngspice.
-
-``make char`` ends with ``python3 -m ombra.char.step``, which runs INV_X1's light-load points
-(every input transition at 1 and 23.4 fF, both edges) again at half the step and compares them
-with the built tables. It fails on any figure past its limit, and on any point, arc or state
-that it cannot find. On 4344fd1 it ran 103 transients in 15.8 core-seconds and found no figure
-past its limit, the largest share 0.15 at typ_1p20V_25C and 0.13 at slow_1p08V_125C.
+Every one of them is a stacked cell, and all but one grew. The cause is the booking of
+X-4. Four of the largest moves were run again outside the characteriser, each once at a 0.5 ps
+step in a deck of its own, and booked both ways from the one waveform: the difference between
+the two bookings was +0.2090 fJ at OAI211_X1 C rise (6, 1), slow, against a table move of
++0.2090 fJ; +0.0878 against +0.0875 at AOI21_X1 B rise (0, 6), slow; +0.0602 against +0.0597
+at NAND2_X1 B rise (6, 1), slow; and +0.0621 against +0.0612 at AOI21_X1 A2 rise (6, 1),
+typ. Nearly all of it is the leakage term: the earlier booking took the average supply
+current over the last 5% of its window for leakage, 31.7 nA where the DC current is 0.087 nA
+at the first of these points, and charged it over the whole window. The one move of more than
+0.21 fJ, OAI211_X1 C rise at (6, 5) at typ_1p20V_25C, is a change of side state and not of
+booking: the states A1 = 0 and A1 = 1 (A2 and B high) differ there by 0.02 to 0.09 ps of
+delay and by 0.75 fJ of energy, the earlier tables took A1 = 1 and these take A1 = 0, and the
+booking moved each state's figure by +0.09 fJ. The figures of this paragraph come from that
+separate run, whose decks and scripts were kept outside the repository.

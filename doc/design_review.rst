@@ -697,3 +697,71 @@ cases went in with the characterisation and tap repairs.
        1.26 times against their 1.15, still misses; AOI21_X1 and OAI211_X1 stay split.
      - doc/template.rst, section Output wiring study, from ``python3 -m
        ombra.char.wiring``; tests/test_wiring.py for the bench.
+
+Review of the characterisation plan
+-----------------------------------
+
+A review of the plan for characterisation at a breakpoint step ran single transients on the
+extracted cells of 3019e61 and read the plan for the ways in which an estimated step or
+window can go wrong. Each case is a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - X-1
+     - A window sized from the lighter load's unscaled edge ends while the load still
+       charges, and the tail average, taken as leakage, is subtracted: INV_X1 at
+       slow_1p08V_125C, (0.0966 ns, 23.4 fF), booked −5.343 fJ where 3.604 fJ is right,
+       and OAI211_X1 missed the 0.05 fJ floor at 42 of 49 points, while its delays and
+       transitions stayed right.
+     - wrong result
+     - Fixed. The measured edge judges every run after the fact: a window that ends
+       before the ramp's end or the output's crossing plus five measured edges, or a step
+       longer than the measured edge over 49, runs the point again from its own measured
+       figures, at most three runs. Energy is no longer booked against a tail average.
+     - tests/test_char.py::test_window_from_the_lighter_load_is_caught_and_run_again (the
+       point at ngspice, run twice and within the floor of the right figure);
+       tests/test_step.py::test_deliberately_short_estimate_is_run_again and the window
+       and step tests beside it.
+   * - X-2
+     - A slow ramp into a fast output: with the window at the output's crossing plus five
+       edges, the kit's sg13g2_buf_2 schematic at (2.5074 ns, 1 fF) loses part of its fall
+       energy, since the ramp goes on after the window; signoff's 5% on the sum does not
+       see it.
+     - wrong result
+     - Fixed. The booked interval and the window end at the later of the ramp's end and
+       the crossing plus five edges. The loss found here was 3.75% of the fall energy,
+       not the 7.6% of the review; the booked ends of buf_2 and inv_2 at that point come
+       before the ramp's end by 0.32 to 1.12 ns without the rule's later-of.
+     - tests/test_booking.py (buf_2 and inv_2 at the slowest ramp and lightest load, the
+       booked end against the ramp's end and the energy against a long run);
+       tests/test_step.py::test_booking_ends_at_the_later_of_ramp_and_edges.
+   * - X-3
+     - With a perfect estimate and no second run, INV_X1 costs 0.049, AOI21_X1 0.236
+       and OAI211_X1 0.275 to 0.334 core-seconds a point; an estimate that costs a second
+       run a point puts the library near 63 minutes on two cores.
+     - costs time
+     - Handled: an estimate errs long for the window and short for the step, and where it
+       would be more than three times the nearest measured edge a cheap probe run is made
+       instead. The share of points that ran more than once is printed by ``ombra char``
+       and recorded in doc/budget.rst.
+     - doc/budget.rst, section Characterisation.
+   * - X-4
+     - A stacked cell does not settle within any window: OAI211_X1 at slow_1p08V_125C,
+       (2.5074 ns, 1 fF), draws 88 nA 0.5 ns after the ramp and 1.7 nA at 64 ns against
+       0.091 nA at DC, so energy booked less a tail average moves with the window.
+     - wrong result
+     - Fixed. Energy is booked from the ramp's start to the booked end, less each input
+       state's DC supply current from the leakage runs. OAI211_X1 C rise at that point,
+       the arc with the most charge above DC after the booked end, read 10.7205 fJ on
+       3019e61 and 10.9264 fJ now, against 10.9263 fJ from a long run of a deck of its
+       own booked over the same interval.
+     - tests/test_booking.py::test_stacked_energy_against_a_long_run; the long comparison
+       of ``python3 -m ombra.char.step --study`` (doc/characterisation.rst).
+

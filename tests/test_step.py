@@ -98,7 +98,7 @@ def _figures_at(crossing, edge, complete=True):
 def test_booking_ends_at_the_later_of_ramp_and_edges(crossing, edge, end):
     ramp = _ramp(6) if edge < 0.1e-9 else _ramp(0)
     assert char.booked_until(ramp, crossing, edge) == pytest.approx(end, rel=1e-12)
-    assert char.rule(ramp, crossing, edge).stop == pytest.approx(end + edge, rel=1e-12)
+    assert char.rule(ramp, crossing, edge).stop == pytest.approx(end + char.MARGIN * edge, rel=1e-12)
 
 
 @pytest.mark.parametrize("ratio, again", [(0.999, False), (1.001, True)])
@@ -121,7 +121,7 @@ def test_window_just_inside_and_just_past_the_booked_end(ratio, again):
     better = char.judge(char.Setting(edge / SHARE, end * ratio), ramp, _figures_at(crossing, edge))
     assert (better is not None) == again
     if again:
-        assert better.stop == pytest.approx(end + edge)
+        assert better.stop == pytest.approx(end + char.MARGIN * edge)
 
 
 def test_missing_crossing_stretches_the_window():
@@ -153,7 +153,7 @@ def test_estimate_from_the_lighter_load_by_the_load_ratio():
     edge = 300e-12 * (0.0648 + 0.002) / (0.039 + 0.002)
     crossing = char.LEAD + _ramp(0) / 2 + 150e-12 + edge - 300e-12
     assert setting.step == pytest.approx(300e-12 / SHARE)
-    assert setting.stop == pytest.approx(char.booked_until(_ramp(0), crossing, edge) + edge)
+    assert setting.stop == pytest.approx(char.booked_until(_ramp(0), crossing, edge) + char.MARGIN * edge)
 
 
 def test_estimate_far_from_its_neighbour_is_a_probe():
@@ -173,7 +173,7 @@ def test_estimate_close_to_its_neighbours():
     edge, least = 110e-12 * 150 / 100, 150e-12
     crossing = char.LEAD + _ramp(3) / 2 + 120e-12 + edge - least
     assert setting.step == pytest.approx(least / SHARE)
-    assert setting.stop == pytest.approx(char.booked_until(_ramp(3), crossing, edge) + edge)
+    assert setting.stop == pytest.approx(char.booked_until(_ramp(3), crossing, edge) + char.MARGIN * edge)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -333,3 +333,20 @@ def test_deck_runs_each_point_at_its_own_setting_with_ramp_breakpoints():
     source = next(line for line in char.header(job) if line.startswith("va "))
     assert source.count("{tedge+ramp*") == char.RAMP_PIECES
     assert source.count("{tedge+ramp+ramp*") == char.AFTER_RAMP
+
+
+def test_stretched_window_stays_stretched_when_run_again():
+    job = _job([(0, 0)])
+    job.window_scale = 10
+    used = []
+
+    class Recording(Bench):
+        def row(self, point, setting):
+            used.append(setting)
+            return super().row(point, setting)
+
+    char.settle([job], Recording(_edge))
+    assert len(used) == 2
+    ramp = _ramp(0)
+    crossing = char.LEAD + ramp / 2 + 50e-12
+    assert used[-1].stop == pytest.approx(10 * char.rule(ramp, crossing, _edge(job.points[0])).stop)

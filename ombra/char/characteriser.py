@@ -20,16 +20,17 @@ CAPACITANCE_POINT = (1, 1)
 
 # the step rule of doc/characterisation.rst: a fortieth of the ramp between the input's
 # breakpoints and a fiftieth of the output edge as the largest step, the window to the later of
-# the ramp's end and the output's crossing plus EDGES_AFTER edges, and one edge more as margin
+# the ramp's end and the output's crossing plus EDGES_AFTER edges, and MARGIN edges more
 RAMP_PIECES = 40
 STEPS_AN_EDGE = 50
 EDGES_AFTER = 5
+MARGIN = 0.5
 RUNS = 3
 LEAD = 0.05e-9
 PROBE_STEPS = 200
 AFTER_RAMP = 12
 CLOSE = 3
-CHUNK = 25
+CHUNK = 40
 CHUNK_LEAST = 6
 MEASUREMENTS = 12
 LEAKAGE_MEASUREMENTS = 2
@@ -216,18 +217,18 @@ def rule(ramp, crossing, edge, least_edge=None, scale=1.0):
     """The setting of one transient from its output's crossing and edge in s, measured or
     estimated; the step comes from least_edge where an estimate gives one that errs short."""
     step = (least_edge or edge) / STEPS_AN_EDGE * scale
-    return Setting(step, booked_until(ramp, crossing, edge) + edge)
+    return Setting(step, booked_until(ramp, crossing, edge) + MARGIN * edge)
 
 
-def judge(setting, ramp, figures, scale=1.0, fixed=False):
+def judge(setting, ramp, figures, scale=1.0, fixed=False, window=1.0):
     """None when a run's step and window suit its measured edge, else the setting to run it
-    again with. A missing crossing means that the window ended too soon; a fixed step is
-    judged by its window alone."""
+    again with. A missing crossing means that the window ended too soon; a fixed step is judged
+    by its window alone, and window stretches the setting's window as the run stretched it."""
     if not figures["complete"]:
         return Setting(setting.step, setting.stop * 4)
     edge = output_edge(figures["transition"])
     step_wrong = not fixed and setting.step > edge * scale / (STEPS_AN_EDGE - 1)
-    window_wrong = setting.stop < booked_until(ramp, figures["crossing"], edge)
+    window_wrong = setting.stop * window < booked_until(ramp, figures["crossing"], edge)
     if not (step_wrong or window_wrong):
         return None
     again = rule(ramp, figures["crossing"], edge, scale=scale)
@@ -573,13 +574,12 @@ def settle(jobs, launch, capacitances=None, workers=1):
                     outcome[number][index] = row
                     job, point = jobs[number], jobs[number].points[index]
                     job.runs[index] += 1
-                    used = _setting(part, position)
-                    better = judge(used, ramp_time(SLEWS[point.slew]), figures, job.step_scale,
-                                   fixed=bool(job.fixed_step))
+                    better = judge(part.settings[position], ramp_time(SLEWS[point.slew]),
+                                   figures, job.step_scale, bool(job.fixed_step), job.window_scale)
                     if better is None:
                         known.setdefault(_chain(job, point), {})[point.slew, point.load] = figures
                         continue
-                    job.settings[index] = Setting(better.step, better.stop / job.window_scale)
+                    job.settings[index] = better
                     again.append((number, index))
             wave = again
             if not wave:

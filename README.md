@@ -33,7 +33,7 @@ signoff extracts the tap as capacitors alone, with no well junction, so the char
 
 `make signoff` builds every cell that has a source under `cells/` (`make cells`), traces the tap's ties, characterises the library (`make char`), routes the block (`make block`), checks its wells (`make wells`) and runs signoff. The builds write their views under `build/`: CDL in `build/cdl`, LEF in `build/lef`, Verilog in `build/verilog` and Liberty in `build/lib`. `make views` copies them to `cells/`, `lef/` and `lib/` for a commit, and signoff's rebuilt check fails when a committed view differs from the one just built.
 
-`ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance (the largest over the side states), leakage in every input state (from every source, the gate leakage of high inputs included) and the internal energy of each edge are written too; `doc/characterisation.rst` gives their definitions, the energy convention and the time-step study. Each point's time step is a fortieth of its input ramp, or of its output edge where that is shorter, with no cap. `make char` ends with `python3 -m ombra.char.step`, which runs INV_X1 again at half the time step at every input transition of the two lightest loads and fails when a figure of the built tables moves past its limit; `python3 -m ombra.char.step --study`, outside CI, does the same for INV_X1 and OAI211_X1 at those points and the grid corners, and compares two points with a 0.25 ps step. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.char.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's, at the grid load nearest a fan-out of four and at 1 fF, and runs the same benches on the kit's schematic netlists, so that the page can say how the kit's Liberty compares with its own schematic.
+`ombra char [CELL ...] [--jobs N] [--corner NAME]` runs `signoff extract` on the cells, so that it characterises the very netlists that signoff simulates, and runs one ngspice process, with one thread, for each batch of transients, in a folder of its own under `build/char/runs`, on as many workers as there are cores. The tables are NLDM on the kit's 7 × 7 grid (input transition 0.0186 to 2.5074 ns, load 1 to 300 fF), with delay at 50% and transition from 20% to 80%. Every side-input state of an arc is first run at the four corners of the grid, and full tables are run for the slowest one (for each point, the slowest of the states that were slowest at any corner). Pin capacitance (the largest over the side states), leakage in every input state (from every source, the gate leakage of high inputs included) and the internal energy of each edge are written too; `doc/characterisation.rst` gives their definitions, the energy convention and the time-step study. Each point runs at a largest step of a fiftieth of its output edge, with breakpoints at every fortieth of its input ramp; the edge is estimated from the point's measured neighbours, the run is judged by the edge it measured, and a point whose step or window was wrong runs again, three runs at most. Energy is booked over a stated interval less the DC supply current of each input state. `ombra char` prints the core-seconds a point and the points that ran more than once. `make char` ends with `python3 -m ombra.char.step`, which runs INV_X1 again at half the time step at every input transition of the two lightest loads and fails when a figure of the built tables moves past its limit; `python3 -m ombra.char.step --study`, outside CI, does the same for INV_X1 and OAI211_X1 at those points and the grid corners, compares two points with a 0.25 ps step, and three grid corners with a tenth of the step and ten times the window. The Verilog views take their specify delays from the typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF; `python3 -m ombra.char.datasheet` writes `doc/datasheet.rst` from the Liberty files and the kit's, at the grid load nearest a fan-out of four and at 1 fF, and runs the same benches on the kit's schematic netlists, so that the page can say how the kit's Liberty compares with its own schematic.
 
 `make block` places and routes a small block, `block/src/ombra_block.v` (an 8-bit comparator and a bitwise function), with every row cell and no kit cell. Yosys maps it to the library's typical Liberty with `block/synth.ys`; OpenROAD-flow-scripts then runs on a copy of the kit's ihp-sg13g2 platform made in `build/block`, with the configuration in `block/`: a core sized by `python3 -m ombra.block.flow floorplan` so that the cells and the tap columns together fill BLOCK_UTILIZATION (35%) of it, since ORFS would size CORE_UTILIZATION from the netlist before the taps go in, ombra_dh rows over the kit's row grid, the project's tracks (0.48 um in x from 0.24, 0.42 um in y), BIASTAP columns placed by `block/tapcell.tcl` to the rule of `ombra/block/taps.py`, a power grid of 0.28 um Metal1 rails and Metal3 bias straps that rise to a Metal4 and Metal5 ring outside the rows (`block/pdn.tcl`), FILL_X1, FILL_X2 and FILL_X4 in every gap, Metal1 open to the router and a fixed OR_SEED. The library has no buffer, so port buffering, design repair and the clock tree are left out (`block/no_buffers.tcl`). The step fails on any master outside the library, and draws the NWell-over-nBuLay ring around the rows in the top cell of the final GDS. `make wells` runs `ombra wells` on it, and signoff's routed check runs DRC and LVS on it. `make block-kit` routes the same design in the kit's cells of the same functions, in a core sized the same way from its cells alone (the kit's cells carry their own well ties, and the platform places no tap). `make pin-access` writes every signal pin shape and every wire and via shape of both blocks with `block/pins.tcl`, and prints, for both, the share of cell pins that a wire or via of their own net overlaps on the pin's layer and that no violation of the detailed router's report lies on, with the first-pass violations, vias and wire length on each layer from the router's log, beside the free Metal1 tracks of each ombra cell (`doc/pin_access.rst`). It fails on a missing report or log, on a report that is not in the detailed router's format, and when the report and the log count different violations. `make sweep`, a study outside CI, routes both blocks at 10%, 20% and so on, each in its own WORK_HOME under `build/sweep`, until the first step at which either fails to place or route.
 
