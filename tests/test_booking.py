@@ -41,10 +41,10 @@ TAIL_AT = 64e-9
 # before the ramp's end
 BUFFER = "sg13g2_buf_2"
 SLOW_RAMP_POINT = (6, 0)
-BUFFER_STEP = 0.3e-12
+BUFFER_STEP = 0.25e-12
 BUFFER_WINDOW = 50e-9
 INVERTER = "sg13g2_inv_2"
-INVERTER_STEP = 0.8e-12
+INVERTER_STEP = 0.6e-12
 INVERTER_WINDOW = 50e-9
 
 NODES = {"VDD": "supply", "VSS": "ground", "VNW": "nwell", "VPW": "pwell"}
