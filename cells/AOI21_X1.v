@@ -6,8 +6,8 @@ module AOI21_X1 (A1, A2, B, Y);
   assign Y = ~((A1 & A2) | B);
   // delays from ombra_tile_typ_1p20V_25C.lib at slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.206447, 0.168261);
-    (A2 => Y) = (0.208701, 0.167939);
-    (B => Y) = (0.21892, 0.117107);
+    (A1 => Y) = (0.20644, 0.168264);
+    (A2 => Y) = (0.208697, 0.167941);
+    (B => Y) = (0.218911, 0.117108);
   endspecify
 endmodule

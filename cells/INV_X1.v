@@ -6,6 +6,6 @@ module INV_X1 (A, Y);
   assign Y = ~A;
   // delays from ombra_tile_typ_1p20V_25C.lib at slew 0.0966 ns, load 0.0234 pF
   specify
-    (A => Y) = (0.116863, 0.104163);
+    (A => Y) = (0.116856, 0.104165);
   endspecify
 endmodule

@@ -6,7 +6,7 @@ module NAND2_X1 (A, B, Y);
   assign Y = ~(A & B);
   // delays from ombra_tile_typ_1p20V_25C.lib at slew 0.0966 ns, load 0.0234 pF
   specify
-    (A => Y) = (0.120083, 0.154256);
-    (B => Y) = (0.121997, 0.1547);
+    (A => Y) = (0.120073, 0.154257);
+    (B => Y) = (0.12199, 0.154703);
   endspecify
 endmodule

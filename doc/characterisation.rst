@@ -76,8 +76,9 @@ runs, one operating point for every input state. ΔV_out is the output's change 
 interval in the same transient. signoff judges only the sum of the two edges.
 
 A stacked cell does not settle within any window: after the ramp its stack nodes creep up
-through NMOS in subthreshold, and OAI211_X1 at slow_1p08V_125C, (2.5074 ns, 1 fF), draws
-88 nA 0.5 ns after the ramp and 1.7 nA at 64 ns against 0.091 nA at DC. Booking less an
+through NMOS in subthreshold. OAI211_X1 at slow_1p08V_125C, (2.5074 ns, 1 fF), arc C with A1,
+A2 and B high, drew 87.9 nA 0.5 ns after the ramp and 1.90 nA at 64 ns against 0.087 nA at DC
+in the long run of tests/test_booking.py. Booking less an
 average of the window's tail, as the characteriser did before, made the figure move with the
 window and counted the creep as leakage; the booked end keeps the figure a property of the
 cell and the point.
@@ -94,7 +95,8 @@ extracted INV_X1 at typ_1p20V_25C: one input pulse at 0.0966 ns into 23.4 fF wit
 step, the supply currents written out and integrated by the trapezoid rule in the test over
 the same interval, less the settled currents of the pulse's flat parts. It requires
 ``ombra char``'s figures at the same grid point to lie within 0.15 fJ of that hand
-calculation on each edge and in the sum. ENERGY_RUN
+calculation on each edge and in the sum. On the commit "Booking tests' long runs at a tenth
+of the fiftieth-of-an-edge step" (c44cbb3), ``pytest -s tests/test_energy.py`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -103,24 +105,75 @@ calculation on each edge and in the sum. ENERGY_RUN
      - rise, fJ
      - fall, fJ
      - sum, fJ
-   * - hand calculation, 0.1 ps step, HAND_POINTS points
-     - HAND_RISE
-     - HAND_FALL
-     - HAND_SUM
+   * - hand calculation, 0.1 ps step, 65,050 points
+     - 4.4444
+     - −0.3087
+     - 4.1357
    * - ``ombra char`` to its step rule
-     - CHAR_RISE
-     - CHAR_FALL
-     - CHAR_SUM
+     - 4.4413
+     - −0.3091
+     - 4.1322
 
 The [[fault]] energy_edges_swapped books the load's charge on the falling edge, which leaves
-the sum and so signoff unmoved. FAULT_RUN
+the sum and so signoff unmoved. On a copy of c44cbb3 with the patch applied, the test failed
+on both edges, by +33.6929 fJ on the rising edge and −33.6964 fJ on the falling one, and
+passed on the sum.
 
-tests/test_booking.py holds two more such comparisons, each against a long run of a deck of its
-own with the DC currents from its own operating points. OAI211_X1 at slow_1p08V_125C,
+tests/test_booking.py holds two more such comparisons, each against a run of a deck of its own
+at a tenth of the characteriser's step, with the DC currents from its own operating points; the
+stacked case runs ten times the characteriser's window, the slow-ramp cases twice it. OAI211_X1 at slow_1p08V_125C,
 (2.5074 ns, 1 fF), arc C with A1, A2 and B high, is the stacked case above. The kit's
 sg13g2_buf_2 and sg13g2_inv_2 schematics at typ_1p20V_25C, (2.5074 ns, 1 fF), are a slow ramp
 into a fast output, where the output's crossing plus five edges comes before the ramp's end
-and the booked end is the ramp's. BOOKING_RUN
+and the booked end is the ramp's. In the working copy of the commit that carries this page, ``pytest -s tests/test_booking.py``
+printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - edge
+     - ``ombra char``, fJ
+     - long run, fJ
+     - long run's step and window
+   * - OAI211_X1, C, slow_1p08V_125C
+     - rise
+     - 10.9265
+     - 10.9263
+     - 1 ps, 80 ns
+   * -
+     - fall
+     - 1.6060
+     - 1.6059
+     - 1 ps, 80 ns
+   * - sg13g2_buf_2, typ_1p20V_25C
+     - rise
+     - 16.3673
+     - 16.3672
+     - 0.25 ps, 10 ns
+   * -
+     - fall
+     - 20.9422
+     - 20.9422
+     - 0.25 ps, 10 ns
+   * - sg13g2_inv_2, typ_1p20V_25C
+     - rise
+     - 27.9393
+     - 27.9391
+     - 0.6 ps, 10 ns
+   * -
+     - fall
+     - 17.5102
+     - 17.5099
+     - 0.6 ps, 10 ns
+
+Booked instead to the crossing plus five edges, the long runs gave buf_2 16.5695 fJ on the
+rise (+1.24%) and 20.1571 fJ on the fall (−3.75%), and inv_2 27.4720 fJ (−1.67%) and
+17.6460 fJ (+0.78%). The same file run on 3019e61 failed the stacked rise on its figure,
+10.7205 fJ against 10.9263 fJ, and passed the stacked fall and the four slow-ramp energies, as
+the earlier window ran 1.5 ns past the ramp; its other tests failed there on figures that the
+earlier characteriser did not report. With the ramp's end taken out of the booked end, a copy
+of the new code failed all eight slow-ramp tests.
 
 Time step
 ---------
@@ -195,12 +248,156 @@ the grid corners.
 Share of an edge
 ~~~~~~~~~~~~~~~~
 
-SHARE_TEXT
+The limit for a characterised figure is that a finer step moves no delay or transition by more
+than 0.5% or 0.5 ps, whichever is larger, and no internal energy by more than 0.05 fJ. Energy
+takes an absolute floor because it is a small remainder of the charge that the supplies
+deliver.
+
+The share was first set at the earlier rule, which ran each point at a fortieth of its input
+ramp, and again at a fortieth of its output edge where that was shorter, with that step held
+through the whole window. The study points are every input transition at the two lightest
+loads, 1 and 23.4 fF, and the four grid corners, run for every arc and edge of INV_X1 and
+OAI211_X1 in every state that their full tables were run in; AOI221_X1, the widest cell of
+the plan, is not drawn yet. ``python3 -m ombra.char.step --shares 20,30,40 --jobs 6``, on the
+commit "Merge branch 'tapbench' into step" (ef50753), ran each share and twice as many steps
+at those points and printed for 480 figures a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - steps an edge
+     - largest delay change, ps (limit)
+     - largest transition change, ps (limit)
+     - largest energy change, fJ
+     - figures past their limit
+     - largest share of a limit
+   * - typ_1p20V_25C
+     - 20
+     - −0.37 (1.40), OAI211_X1 C rise at (6, 0)
+     - +1.32 (1.95), OAI211_X1 A2 rise at (5, 1)
+     - −0.162, OAI211_X1 B rise at (6, 6)
+     - 5
+     - 3.24
+   * - typ_1p20V_25C
+     - 30
+     - −0.16 (1.40), OAI211_X1 C rise at (6, 0)
+     - +0.16 (0.54), OAI211_X1 A2 fall at (3, 0)
+     - −0.068, OAI211_X1 A1 rise at (6, 6)
+     - 4
+     - 1.36
+   * - typ_1p20V_25C
+     - 40
+     - −0.09 (1.27), OAI211_X1 B rise at (6, 0)
+     - +0.09 (0.54), OAI211_X1 A2 fall at (3, 0)
+     - −0.039, OAI211_X1 C rise at (6, 6)
+     - 0
+     - 0.78
+   * - slow_1p08V_125C
+     - 20
+     - −0.51 (2.13), OAI211_X1 C rise at (6, 0)
+     - +2.16 (3.50), OAI211_X1 A2 rise at (6, 1)
+     - −0.160, OAI211_X1 B rise at (6, 6)
+     - 4
+     - 3.19
+   * - slow_1p08V_125C
+     - 30
+     - −0.21 (2.13), OAI211_X1 C rise at (6, 0)
+     - +0.60 (2.09), OAI211_X1 B rise at (5, 1)
+     - −0.068, INV_X1 A rise at (6, 6)
+     - 3
+     - 1.35
+   * - slow_1p08V_125C
+     - 40
+     - −0.13 (4.21), OAI211_X1 B rise at (6, 1)
+     - +0.12 (0.67), OAI211_X1 A1 fall at (3, 0)
+     - −0.042, OAI211_X1 C rise at (6, 6)
+     - 0
+     - 0.83
+
+Every figure past its limit at 20 and 30 steps an edge was the rising edge's energy at the
+heaviest load after the slowest input, (2.5074 ns, 300 fF). The transients integrate by the
+trapezoidal rule because its steps conserve the charge that the trapezoid sum of the supply
+current counts, which Gear's method does not.
+
+At the breakpoint rule a fortieth of the edge was not enough once the study also compared each
+table with a tenth of its step. ``python3 -m ombra.char.step --study --jobs 3`` on the commit
+"Characteriser at the breakpoint step..." (b0b00e4), with a fortieth of the edge and the ramp's
+breakpoints alone, found 3 figures past their limit at typ_1p20V_25C and 6 at
+slow_1p08V_125C, every one an energy at 300 fF: at (2.5074 ns, 300 fF) the rising edges of
+INV_X1 and of OAI211_X1 B and C, each 0.050 fJ below the tenth-step figure, and at
+(0.0186 ns, 300 fF) OAI211_X1 energies up to 0.088 fJ from half the step and 0.093 fJ from a
+tenth of it. Single points run at several steps in decks of the characteriser's own showed two
+causes. After a fast ramp the step grew to its largest within a few points and left the
+settling of OAI211_X1's stack nodes unresolved: B fall at (0.0186 ns, 300 fF),
+slow_1p08V_125C, read 1.1510 fJ at the rule's 108.6 ps and 1.2483 fJ at a tenth of it, and
+1.2481 fJ at the rule's step with the twelve breakpoints after the ramp. After a slow ramp into
+the heaviest load the energy converges as the square of the step: INV_X1 A rise at
+(2.5074 ns, 300 fF), typ_1p20V_25C, read 6.1499, 6.1810, 6.1906 and 6.1918 fJ at 1, 1/2,
+1/10 and 1/33 of a fortieth of its edge, and 6.1678 fJ at a fiftieth, where the breakpoints
+after the ramp moved it by no more than 0.006 fJ. The rule therefore has the breakpoints after
+the ramp and a fiftieth of the edge as its largest step.
 
 Study
 ~~~~~
 
-STUDY_TEXT
+``python3 -m ombra.char.step --study --jobs 6``, in the working copy of the commit "Window
+stretch kept on reruns..." (b391059), compared the tables of the two-core run in the next
+section but one with three reruns: every study point at half the step, INV_X1 at
+(0.0966 ns, 1 fF) and (0.0966 ns, 23.4 fF) at a fixed step of 0.25 ps, and the three grid
+corners (0.0186 ns, 300 fF), (2.5074 ns, 1 fF) and (2.5074 ns, 300 fF) at a tenth of the step
+and ten times the window, for INV_X1 and OAI211_X1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - comparison
+     - figures
+     - past their limit
+     - largest share of a limit
+     - largest energy change, fJ
+   * - typ_1p20V_25C
+     - half the step
+     - 480
+     - 0
+     - 0.50
+     - −0.0250, OAI211_X1 A2 rise at (6, 6)
+   * - typ_1p20V_25C
+     - 0.25 ps
+     - 12
+     - 0
+     - 0.06
+     - −0.0031, INV_X1 A rise at (1, 1)
+   * - typ_1p20V_25C
+     - a tenth of the step, ten times the window
+     - 90
+     - 0
+     - 0.69
+     - −0.0346, OAI211_X1 A2 rise at (6, 6)
+   * - slow_1p08V_125C
+     - half the step
+     - 480
+     - 0
+     - 0.45
+     - −0.0226, OAI211_X1 C rise at (6, 6)
+   * - slow_1p08V_125C
+     - 0.25 ps
+     - 12
+     - 0
+     - 0.04
+     - −0.0020, INV_X1 A rise at (1, 1)
+   * - slow_1p08V_125C
+     - a tenth of the step, ten times the window
+     - 90
+     - 0
+     - 0.61
+     - −0.0303, OAI211_X1 C rise at (6, 6)
+
+The largest delay change was 0.24 ps (OAI211_X1 A2 fall at (6, 6) against a tenth of the
+step, limit 14.2 ps) and the largest transition change 1.17 ps (OAI211_X1 A1 rise at (6, 6),
+limit 18.8 ps). The study ran 634 transients for 464 points, 1,627.6 core-seconds of ngspice,
+on cores shared with other work.
 
 Check in CI
 ~~~~~~~~~~~

@@ -19,9 +19,10 @@ RAMP_START = 0.05e-9
 EDGES_AFTER = 5
 TOLERANCE_FJ = 0.05
 
-# the hand calculation's run against the characteriser's: at least this many times the window,
-# at most this share of the step
+# the hand calculation's run against the characteriser's: at most this share of the step, and at
+# least this many times the window; the slow-ramp cases need the ramp's end, not a long tail
 LONGER = 10
+WINDOWS = {"stacked": 10, "buffer": 2, "inverter": 2}
 
 EDGES = ("rise", "fall")
 
@@ -42,10 +43,10 @@ TAIL_AT = 64e-9
 BUFFER = "sg13g2_buf_2"
 SLOW_RAMP_POINT = (6, 0)
 BUFFER_STEP = 0.25e-12
-BUFFER_WINDOW = 50e-9
+BUFFER_WINDOW = 10e-9
 INVERTER = "sg13g2_inv_2"
 INVERTER_STEP = 0.6e-12
-INVERTER_WINDOW = 50e-9
+INVERTER_WINDOW = 10e-9
 
 NODES = {"VDD": "supply", "VSS": "ground", "VNW": "nwell", "VPW": "pwell"}
 
@@ -421,9 +422,9 @@ def test_long_runs_outlast_the_characteriser(request, case, edge):
     print(f"\n{case} {edge}: ombra char's step {ours['step'] * 1e12:.3f} ps and window "
           f"{ours['stop'] * 1e9:.3f} ns, the long run's {hand['step'] * 1e12:g} ps and "
           f"{hand['window'] * 1e9:g} ns")
-    assert hand["window"] >= LONGER * ours["stop"], (
+    assert hand["window"] >= WINDOWS[case] * ours["stop"], (
         f"{case} {edge}: the long run's window of {hand['window'] * 1e9:g} ns is shorter than "
-        f"{LONGER} times ombra char's {ours['stop'] * 1e9:.3f} ns")
+        f"{WINDOWS[case]} times ombra char's {ours['stop'] * 1e9:.3f} ns")
     assert hand["step"] <= ours["step"] / LONGER, (
         f"{case} {edge}: the long run's step of {hand['step'] * 1e12:g} ps is longer than a "
         f"{LONGER}th of ombra char's {ours['step'] * 1e12:.3f} ps")
