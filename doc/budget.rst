@@ -3,13 +3,13 @@ Budget
 
 CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seconds of every
 stage and the core count that ``nproc`` reports; ``ombra char`` prints the points and
-transients it ran, its wall time and the core-seconds of its ngspice processes;
-OpenROAD-flow-scripts prints the elapsed seconds of each of its steps and their total. The
-figures below come from two runs of ``.ci/run`` side by side, on clean clones with an empty
-HOME, of the commit "Wiring bench against the kit's extracted layout..." (3812ed3), the first
-with INV_X1 and NAND2_X1 compact: one under ``taskset -c 0,1``, where ``nproc`` reports two
-cores, and one under ``taskset -c 2-7``, where it reports six. Both used the machine's
-``python3``, and both ended in SIGNOFF PASS.
+transients it ran, the points that ran more than once, its wall time, the core-seconds of its
+ngspice processes and their share a point; OpenROAD-flow-scripts prints the elapsed seconds of
+each of its steps. The figures below come from two runs of ``.ci/run`` side by side, on clean
+clones with an empty HOME, of the commit "Liberty, Verilog and datasheet from the tables at a
+fiftieth of the edge..." (e43c7ca), the first with the breakpoint step: one under
+``taskset -c 0,1``, where ``nproc`` reports two cores, and one under ``taskset -c 2-7``, where
+it reports six. Both used the machine's ``python3``, and both ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -22,57 +22,58 @@ cores, and one under ``taskset -c 2-7``, where it reports six. Both used the mac
    * - install
      - apt packages and the tool check (pip runs inside the make targets)
      - 4
-     - 3
+     - 4
      - 5 min
    * - tests
-     - ``make test`` (1,026 tests and two listed misses, with the enumeration fixture written
+     - ``make test`` (1,062 tests and two listed misses, with the enumeration fixture written
        again, the placer proof with its reorderings and sizes faults, INV_X1 characterised at
-       the typical corner, the energy hand check, the kit schematic bench, the tap deck, the
-       bias decks and the wiring bench in ngspice, ``ombra ties`` on changed taps, ``ombra
-       wells`` on tiles, ``pins.tcl`` on a small routed block and two clones built one after
-       the other)
-     - 205
-     - 208
+       the typical corner, the step check at a coarse share, the energy hand check, the
+       booking checks against long runs, the kit schematic bench, the tap deck, the bias decks
+       and the wiring bench in ngspice, ``ombra ties`` on changed taps, ``ombra wells`` on
+       tiles, ``pins.tcl`` on a small routed block and two clones built one after the other)
+     - 403
+     - 371
      - 5 min, with the survey to come
    * - proof
      - ``make proof``: the placer proof again, printing the search-effort benchmark
-     - 28
-     - 30
+     - 41
+     - 51
      - in the line above
    * - signoff
      - ``make signoff``: cells, tie trace, characterisation with its step check, block,
        ``ombra wells``, ``signoff run`` whole with thirteen faults, and the bias bench's
        INV_X1 delays against the Liberty
-     - 667
-     - 1,601
+     - 571
+     - 1,092
      - 3 min cells, 16 min characterisation, 10 min block, 18 min signoff
    * - pin access
      - ``make block-kit pin-access``: the block in the kit's cells and the table
-     - 118
-     - 213
+     - 142
+     - 205
      - in the block line
    * - whole run
      -
-     - 1,022
-     - 2,055
+     - 1,161
+     - 1,723
      - 57 min
 
-Within the signoff stage on two cores, ``ombra char`` took 929.5 s of wall time and
-1,826.4 core-seconds, and its step check ran 104 transients in 16.1 core-seconds. signoff's
-spec check, which runs the tap bench and the bias bench at both corners on freshly extracted
-cells, took 98 s on two cores and 66 s on six. Its faults check took 433 s on two cores and
-167 s on six; it rebuilds the block three times, once for each fault that touches it, the tap
-four times, runs the energy test once, and runs the bias bench at both corners again for
-bias_points_swapped. The install time is that of a machine on which the packages were already
-present. The two runs shared the machine with the bias study and the wiring study on cores
-2 to 7 for part of their time, so their stage times are not a measure of scaling.
+Within the signoff stage on two cores, ``ombra char`` took 436.5 s of wall time and 765.2
+core-seconds, and its step check ran 68 transients in 15.1 core-seconds. signoff's spec check,
+which runs the tap bench and the bias bench at both corners on freshly extracted cells, took
+101 s on two cores and 68 s on six; its faults check took 395 s on two cores and 184 s on six.
+The install time is that of a machine on which the packages were already present. The proof
+stage, whose code did not change, took 51 s on two cores here against 30 s in the runs of
+3812ed3 recorded before, and the tests stage's placer and fixture tests are as slow in
+proportion, so this machine ran the pure-Python stages about 1.5 times slower than the one
+of those runs; the two runs here also shared the machine with each other. The whole run on
+two cores took 1,723 s, 28.7 minutes, against 2,055 s at 3812ed3.
 
 Characterisation
 ----------------
 
-Each table point is run at a fortieth of its input ramp and again at a fortieth of its
-output edge where that is shorter (doc/characterisation.rst), so a point costs one to three
-transients. In the runs above ``ombra char`` cost, with each cell's leakage runs included:
+Each table point runs to the step rule of doc/characterisation.rst, so a point costs one
+transient, or two or three where a probe or a wrong estimate runs it again. In the runs above
+``ombra char`` cost, with each cell's leakage runs included:
 
 .. list-table::
    :header-rows: 1
@@ -80,55 +81,75 @@ transients. In the runs above ``ombra char`` cost, with each cell's leakage runs
    * - cell
      - points
      - transients
-     - core-seconds a transient, 6 cores
-     - core-seconds a transient, 2 cores
+     - points run more than once
+     - core-seconds a point, 6 cores
+     - core-seconds a point, 2 cores
    * - INV_X1
      - 196
-     - 308
-     - 0.122
-     - 0.128
+     - 209
+     - 12
+     - 0.134
+     - 0.133
    * - NAND2_X1
      - 392
-     - 587
-     - 0.185
-     - 0.202
+     - 416
+     - 24
+     - 0.171
+     - 0.145
    * - AOI21_X1
      - 648
-     - 926
-     - 0.550
-     - 0.555
+     - 744
+     - 96
+     - 0.361
+     - 0.334
    * - OAI211_X1
      - 1,100
-     - 1,562
-     - 0.680
-     - 0.739
+     - 1,280
+     - 180
+     - 0.464
+     - 0.424
    * - whole library
      - 2,336
-     - 3,383
-     - 0.508
-     - 0.540
+     - 2,649
+     - 312 (13.4%)
+     - 0.358
+     - 0.328
 
-The whole characterisation took 1,718.2 core-seconds and 320.4 s of wall time on six cores,
-and 1,826.4 core-seconds and 929.5 s on two, that is 0.78 core-seconds a table point on two
-cores. Compact INV_X1 and NAND2_X1 cost 36% and 41% less a transient than their split
-forms did in the runs of ba37750 (0.200 and 0.344 core-seconds on two cores), since each has
-half the transistors to simulate. The plan's 0.33 core-seconds a transient is not met, by a
-factor of about 1.6: the step study (doc/characterisation.rst) found a twentieth of each edge
-too coarse for the internal energy at the heaviest load, and a fortieth costs more steps on
-every point; after the fastest input ramp the step is 0.78 ps through the whole window.
+The whole characterisation took 765.2 core-seconds and 436.5 s of wall time on two cores, that
+is 0.328 core-seconds a table point, reruns included, against 0.78 at 3812ed3 and within the
+0.35 of the plan. On six cores it took 837.4 core-seconds and 186.2 s, 0.358 a point, while the
+two-core run shared the machine. Of the 312 points that ran more than once, every one was a
+probe: (0, 0), (1, 0) and (0, 1) of each chain of the full tables and each point of the
+side-state trial. No estimate in these runs set a step or a window that its measured edge
+judged wrong.
 
-At 0.78 core-seconds a point, the whole library's 5,900 points at two corners would take
-about 2,350 s of characterisation alone on two cores. With the other stages as measured above
-(1,126 s of the two-core run was spent outside characterisation, and that part grows with the
-cells too), the two-core estimate for the first release with its second wave is at least
-58 minutes, past the 55 minutes at which the plan calls for a budget repair.
+A first two-core run of the same library with a fortieth of the edge as the largest step
+cost 0.314 core-seconds a point (733.1 core-seconds in 396.0 s, in the working copy of
+b0b00e4); the fiftieth of the edge that the study needs (doc/characterisation.rst) costs about
+5% more.
 
-Outside CI, on eight cores shared with other work: ``python3 -m ombra.char.step --study
---jobs 6`` ran 646 transients in 793.5 core-seconds, and ``python3 -m ombra.char.step
---shares 20,30,40 --jobs 6`` 4,036 transients in 2,771.6 core-seconds. ``python3 -m
-ombra.char.datasheet --jobs 2``, which runs the kit's schematic netlists, took 48.5 s of wall
-time on the commit "Liberty, timed Verilog and datasheet from the tables at the point-by-point
-step" (0b39915).
+The projection for the sixteen first-release cells counts the points that the side-state trial
+and one full table an arc and edge need, at two corners. The second wave adds NOR2_X1 (392
+points), AOI22_X1 and OAI22_X1 (1,024 each, with three side states on each arc), AOI221_X1
+(1,400, with nine side states on C), INV_X4 and BUF_X2 (196 each), 4,232 points in all; TIEHI,
+TIELO, BIASTAP and the fill cells have no arcs. At the cost a point of the measured cell of the
+nearest size (NAND2_X1's 0.145 for NOR2_X1, OAI211_X1's 0.424 for AOI22_X1 and OAI22_X1, that
+times ten transistors over eight, 0.53, for AOI221_X1, and twice INV_X1's for INV_X4 and
+BUF_X2) the second wave costs about 1,770 core-seconds and the library about 2,530, some 1,400 s
+of wall time on two cores at the 88% use of both cores measured here, where the present cells
+take 437 s. Taking the rest of the run, 1,286 s outside characterisation here, to grow by half
+with the cells built, signed off and placed, the two-core estimate for the first release is
+about 3,330 s, 56 minutes; a state trial that keeps more than one state, a slower machine, or split cells where
+the compact channel of the next issue fits would move it either way. The estimate is past the
+55 minutes at which the plan calls for a budget repair, mostly through the tests and signoff
+stages, which this issue did not touch.
+
+Outside CI, on cores shared with other work: ``python3 -m ombra.char.step --study --jobs 6``
+ran 634 transients for 464 points in 1,627.6 core-seconds in the working copy of b391059, and
+the same study at a fortieth of the edge without the breakpoints after the ramp, ``--jobs 3``
+on b0b00e4, 626 transients in 840.3 core-seconds. ``python3 -m ombra.char.datasheet --jobs
+2``, which runs the kit's schematic netlists to the same rule, took 83.3 s of wall time under
+``taskset -c 0,1``.
 
 Bias bench and study
 --------------------

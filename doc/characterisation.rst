@@ -230,9 +230,9 @@ neighbour at the same input transition and its faster neighbour at the same load
 tables run in thirteen waves from (0, 0). A point with a lighter neighbour estimates its edge
 as that neighbour's scaled by the ratio of the loads, with the cell's own output capacitance
 added to both; the own capacitance is the extracted wiring on Y alone, so the ratio errs long.
-Where the faster neighbour and the point beside both are measured, the table's shape from
-them, the lighter edge times the ratio of the faster neighbour's edges, is taken where it gives
-less. A point with only a faster neighbour, at the lightest load, takes that neighbour's edge
+Where the faster neighbour and the point at the faster transition and the lighter load are both
+measured, the table's shape from them, the lighter neighbour's edge times the ratio of the
+faster neighbour's edge to that point's, is taken where it gives less. A point with only a faster neighbour, at the lightest load, takes that neighbour's edge
 times the ratio of the input transitions, since at a light load the output edge grows no
 faster than the ramp. The estimate is never less than the longest neighbour edge, and the step
 comes from that longest neighbour edge, which errs short. The crossing is estimated as the
@@ -342,8 +342,8 @@ Study
 ~~~~~
 
 ``python3 -m ombra.char.step --study --jobs 6``, in the working copy of the commit "Window
-stretch kept on reruns..." (b391059), compared the tables of the two-core run in the next
-section but one with three reruns: every study point at half the step, INV_X1 at
+stretch kept on reruns..." (b391059), compared the tables that e43c7ca commits with three
+reruns: every study point at half the step, INV_X1 at
 (0.0966 ns, 1 fF) and (0.0966 ns, 23.4 fF) at a fixed step of 0.25 ps, and the three grid
 corners (0.0186 ns, 300 fF), (2.5074 ns, 1 fF) and (2.5074 ns, 300 fF) at a tenth of the step
 and ten times the window, for INV_X1 and OAI211_X1:
@@ -402,14 +402,26 @@ on cores shared with other work.
 Check in CI
 ~~~~~~~~~~~
 
-CHECK_TEXT
+``make char`` ends with ``python3 -m ombra.char.step``, which runs INV_X1's light-load points
+(every input transition at 1 and 23.4 fF, both edges) again to the rule at half the step and
+compares them with the built tables. It fails on any figure past its limit, and on any point,
+arc or state that it cannot find. In the two-core CI run of e43c7ca (doc/budget.rst) it ran 68
+transients for 56 points in 15.1 core-seconds and found no figure past its limit, the largest
+share 0.05 at typ_1p20V_25C and 0.06 at slow_1p08V_125C.
+
+The check is itself tested in tests/test_step_check.py. Tables built under a rule of four steps
+an edge must fail it: 29 of 84 figures passed their limit when it was written. A copy of
+the code whose check reran the points at the full step instead of half, and so compared a
+table with itself, passed those tables and failed the test; so did a copy whose count of
+figures past their limit was overwritten by the next corner, given a breach at the first
+corner alone. A table built at twice the rule's step was not tried as that test's case.
 
 Against the earlier tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tables at the rule above, written by ``ombra char --jobs 2`` under ``taskset -c 0,1`` in the
-working copy of the commit that carries this page, were compared point by point with the tables
-committed at 3019e61, the last at the earlier rule, at both corners and for every arc and edge.
+The tables committed with e43c7ca, which signoff's rebuilt check found equal to those that CI
+built again, were compared point by point with the tables committed at 3019e61, the last at the
+earlier rule, at both corners and for every arc and edge.
 No delay or transition moved by more than 0.84 of its limit (0.5% or 0.5 ps, whichever is
 larger; the largest, OAI211_X1 C rise at (6, 5) at typ_1p20V_25C, 1,116.75 to 1,121.43 ps),
 and no pin capacitance by more than 0.32%. Every energy of INV_X1 stayed within 0.05 fJ, and

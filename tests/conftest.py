@@ -1,3 +1,4 @@
+import bisect
 import shutil
 from pathlib import Path
 
@@ -34,3 +35,17 @@ def extractable(central):
     shutil.copy(root / "build" / "lef" / "INV_X1.lef", root / "lef")
     return root
 
+
+def integral(samples, key, start, stop):
+    """Trapezoid rule from start to stop (s), with the values at both ends interpolated."""
+    times, values = samples["time"], samples[key]
+    first = max(bisect.bisect_right(times, start) - 1, 0)
+    last = min(bisect.bisect_left(times, stop), len(times) - 1)
+    total = 0.0
+    for k in range(first, last):
+        low, high = max(times[k], start), min(times[k + 1], stop)
+        if high <= low:
+            continue
+        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
+        total += (values[k] + slope * ((low + high) / 2 - times[k])) * (high - low)
+    return total

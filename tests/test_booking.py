@@ -6,7 +6,7 @@ import time
 
 import pytest
 
-from conftest import ROOT, project_copy
+from conftest import ROOT, integral, project_copy
 from ombra.cell import build, source
 from ombra.char import characteriser as char
 from ombra.char import kit_schematic
@@ -145,21 +145,7 @@ def wave(text, folder, stop):
     return dict(zip(("time", "in", "out", "vdd", "vnw"), columns))
 
 
-# trapezoid integration and crossings on the written samples
-
-def integral(samples, key, start, stop):
-    times, values = samples["time"], samples[key]
-    first = max(bisect.bisect_right(times, start) - 1, 0)
-    last = min(bisect.bisect_left(times, stop), len(times) - 1)
-    total = 0.0
-    for k in range(first, last):
-        low, high = max(times[k], start), min(times[k + 1], stop)
-        if high <= low:
-            continue
-        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
-        total += (values[k] + slope * ((low + high) / 2 - times[k])) * (high - low)
-    return total
-
+# crossings on the written samples
 
 def crossing(samples, key, level):
     times, values = samples["time"], samples[key]

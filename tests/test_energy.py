@@ -3,6 +3,7 @@ import subprocess
 
 import pytest
 
+from conftest import integral
 from ombra.char import characteriser as char
 from ombra.char.grid import LOADS, SLEWS, TYPICAL, corners
 
@@ -71,21 +72,6 @@ def simulate(text, folder):
     if not columns or columns[0][-1] < STOP * 1e-9 * (1 - 1e-9):
         pytest.fail(f"{folder / 'wave.txt'} ends before {STOP} ns")
     return dict(zip(("time", "a", "y", "vdd", "vnw"), columns))
-
-
-def integral(wave, key, start, stop):
-    """Trapezoid rule from start to stop (s), with the values at both ends interpolated."""
-    times, values = wave["time"], wave[key]
-    first = max(bisect.bisect_right(times, start) - 1, 0)
-    last = min(bisect.bisect_left(times, stop), len(times) - 1)
-    total = 0.0
-    for k in range(first, last):
-        low, high = max(times[k], start), min(times[k + 1], stop)
-        if high <= low:
-            continue
-        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
-        total += (values[k] + slope * ((low + high) / 2 - times[k])) * (high - low)
-    return total
 
 
 def mean(wave, key, span):

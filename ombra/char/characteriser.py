@@ -249,8 +249,8 @@ def estimate(point, known, own_capacitance, vdd, scale=1.0):
     side state, at {(slew, load): figures}.
 
     The lighter neighbour's edge is scaled by the ratio of the loads, with the cell's own output
-    capacitance added to both; where the faster neighbour and the point beside both are known,
-    the table's shape from them is taken where it gives less. Both err long, which the window
+    capacitance added to both; where the faster neighbour and the point at the faster transition
+    and the lighter load are known too, the table's shape from them is taken where it gives less. Both err long, which the window
     needs; the step comes from the longest neighbour edge, which errs short. Where that step is
     more than CLOSE times too short for the estimated edge, a probe is cheaper."""
     ramp = ramp_time(SLEWS[point.slew])
@@ -489,23 +489,20 @@ def _circuit(job):
 
 def supplies(jobs, launch):
     """Each circuit's DC supply current in every input state, from a leakage run; the rows of
-    the leakage jobs among jobs, in order."""
-    wanted, circuits = [], {}
-    for job in jobs:
-        if job.leakage and _circuit(job) not in circuits:
-            circuits[_circuit(job)] = job
+    the leakage jobs among jobs, by id."""
+    given = [job for job in jobs if job.leakage]
+    circuits = {_circuit(job): job for job in reversed(given)}
+    extra = []
     for job in jobs:
         if not job.leakage and job.supply is None and _circuit(job) not in circuits:
             circuits[_circuit(job)] = dataclasses.replace(job, points=[], leakage=True)
-    order = list(circuits.values())
-    extra = [job for job in order if job not in jobs]
-    given = [job for job in jobs if job.leakage]
-    outcome = dict(zip([id(job) for job in given + extra], launch(given + extra))) if order else {}
+            extra.append(circuits[_circuit(job)])
+    launched = given + extra
+    outcome = dict(zip(map(id, launched), launch(launched))) if launched else {}
     currents = {}
     for key, job in circuits.items():
-        rows = outcome[id(job)]
         states = itertools.product((0, 1), repeat=len(job.inputs))
-        currents[key] = {state: row[1] for state, row in zip(states, rows)}
+        currents[key] = {state: row[1] for state, row in zip(states, outcome[id(job)])}
     for job in jobs:
         if not job.leakage and job.supply is None:
             job.supply = currents[_circuit(job)]
