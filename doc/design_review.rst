@@ -760,7 +760,7 @@ window can go wrong. Each case is a test.
      - Fixed. Energy is booked from the ramp's start to the booked end, less each input
        state's DC supply current from the leakage runs. OAI211_X1 C rise at that point,
        the arc with the most charge above DC after the booked end, read 10.7205 fJ on
-       3019e61 and 10.9264 fJ now, against 10.9263 fJ from a long run of a deck of its
+       3019e61 and 10.9265 fJ on e43c7ca, against 10.9263 fJ from a long run of a deck of its
        own booked over the same interval.
      - tests/test_booking.py::test_stacked_energy_against_a_long_run; the long comparison
        of ``python3 -m ombra.char.step --study`` (doc/characterisation.rst).
