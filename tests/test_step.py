@@ -98,7 +98,8 @@ def _figures_at(crossing, edge, complete=True):
 def test_booking_ends_at_the_later_of_ramp_and_edges(crossing, edge, end):
     ramp = _ramp(6) if edge < 0.1e-9 else _ramp(0)
     assert char.booked_until(ramp, crossing, edge) == pytest.approx(end, rel=1e-12)
-    assert char.rule(ramp, crossing, edge).stop == pytest.approx(end + char.MARGIN * edge, rel=1e-12)
+    stop = char.rule(ramp, crossing, edge).stop
+    assert stop == pytest.approx(end + char.MARGIN * edge, rel=1e-12)
 
 
 @pytest.mark.parametrize("ratio, again", [(0.999, False), (1.001, True)])
@@ -147,13 +148,15 @@ def _known(**points):
 
 
 def test_estimate_from_the_lighter_load_by_the_load_ratio():
-    # (0, 3) from (0, 2): the edge scaled by (64.8 + 2) / (39 + 2) fF, the step from the lighter edge
+    # (0, 3) from (0, 2): the edge scaled by (64.8 + 2) / (39 + 2) fF, the step from the lighter
+    # edge
     known = _known(p02=(300e-12, 150e-12))
     setting = char.estimate(char.Point("A", "rise", (), 0, 3), known, 0.002, 1.2)
     edge = 300e-12 * (0.0648 + 0.002) / (0.039 + 0.002)
     crossing = char.LEAD + _ramp(0) / 2 + 150e-12 + edge - 300e-12
     assert setting.step == pytest.approx(300e-12 / SHARE)
-    assert setting.stop == pytest.approx(char.booked_until(_ramp(0), crossing, edge) + char.MARGIN * edge)
+    end = char.booked_until(_ramp(0), crossing, edge)
+    assert setting.stop == pytest.approx(end + char.MARGIN * edge)
 
 
 def test_estimate_far_from_its_neighbour_is_a_probe():
@@ -173,7 +176,8 @@ def test_estimate_close_to_its_neighbours():
     edge, least = 110e-12 * 150 / 100, 150e-12
     crossing = char.LEAD + _ramp(3) / 2 + 120e-12 + edge - least
     assert setting.step == pytest.approx(least / SHARE)
-    assert setting.stop == pytest.approx(char.booked_until(_ramp(3), crossing, edge) + char.MARGIN * edge)
+    end = char.booked_until(_ramp(3), crossing, edge)
+    assert setting.stop == pytest.approx(end + char.MARGIN * edge)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -318,8 +322,9 @@ def test_missing_measurement_fails():
     job = _job([(0, 0)])
 
     def launch(jobs):
-        return [[[1e-11, 1e-11]] * 2 if job.leakage else [Bench(_edge).row(p, char.Setting(1e-12, 1e-9))[:-1]
-                for p in job.points] for job in jobs]
+        setting = char.Setting(1e-12, 1e-9)
+        return [[[1e-11, 1e-11]] * 2 if job.leakage else
+                [Bench(_edge).row(point, setting)[:-1] for point in job.points] for job in jobs]
     with pytest.raises(char.CharError, match="missing or not finite"):
         char.settle([job], launch)
 
@@ -327,7 +332,8 @@ def test_missing_measurement_fails():
 def test_deck_runs_each_point_at_its_own_setting_with_ramp_breakpoints():
     job = _job([(0, 0), (6, 0)])
     job.settings = [char.Setting(1.5e-12, 1e-9), char.Setting(7e-11, 9e-9)]
-    lines = char.transient_lines(job, 0, job.points[0]) + char.transient_lines(job, 1, job.points[1])
+    lines = (char.transient_lines(job, 0, job.points[0])
+             + char.transient_lines(job, 1, job.points[1]))
     assert [line.split()[1:3] for line in lines if line.startswith("tran ")] == [
         ["1.500e-12", "1.000000e-09"], ["7.000e-11", "9.000000e-09"]]
     source = next(line for line in char.header(job) if line.startswith("va "))
@@ -350,3 +356,19 @@ def test_stretched_window_stays_stretched_when_run_again():
     ramp = _ramp(0)
     crossing = char.LEAD + ramp / 2 + 50e-12
     assert used[-1].stop == pytest.approx(10 * char.rule(ramp, crossing, _edge(job.points[0])).stop)
+
+
+def test_own_capacitance_sums_the_wiring_on_y(tmp_path):
+    netlist = tmp_path / "X.spice"
+    netlist.write_text(".subckt X A Y VDD VSS\nCw0 A Y 1.5e-16\nCw1 Y VSS 2.5e-16\n"
+                       "Cw2 A VSS 9e-16\n.ends X\n")
+    assert char.own_capacitance(netlist) == pytest.approx(0.0004)
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    with pytest.raises(char.CharError, match="is missing"):
+        char.own_capacitance(tmp_path / "none.spice")
+    netlist = tmp_path / "X.spice"
+    netlist.write_text("Cw0 A Y 1.5x\n")
+    with pytest.raises(char.CharError, match="unreadable capacitor"):
+        char.own_capacitance(netlist)

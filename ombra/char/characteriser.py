@@ -250,9 +250,10 @@ def estimate(point, known, own_capacitance, vdd, scale=1.0):
 
     The lighter neighbour's edge is scaled by the ratio of the loads, with the cell's own output
     capacitance added to both; where the faster neighbour and the point at the faster transition
-    and the lighter load are known too, the table's shape from them is taken where it gives less. Both err long, which the window
-    needs; the step comes from the longest neighbour edge, which errs short. Where that step is
-    more than CLOSE times too short for the estimated edge, a probe is cheaper."""
+    and the lighter load are known too, the table's shape from them is taken where it gives
+    less. Both err long, which the window needs; the step comes from the longest neighbour edge,
+    which errs short. Where that step is more than CLOSE times too short for the estimated
+    edge, a probe is cheaper."""
     ramp = ramp_time(SLEWS[point.slew])
     middle = LEAD + ramp / 2
     lighter = max((l for s, l in known if s == point.slew and l < point.load), default=None)
@@ -469,10 +470,12 @@ def _significant(value):
 
 def own_capacitance(netlist):
     """The capacitance in pF of the extracted wiring on Y; the devices' own is left out, so that
-    load ratios built on it err long."""
+    load ratios built on it err long. A job with no netlist, a stand-in's, has none."""
     total = 0.0
-    if netlist is None or not Path(netlist).is_file():
+    if netlist is None:
         return total
+    if not Path(netlist).is_file():
+        raise CharError(f"{netlist} is missing; its own output capacitance cannot be read")
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if len(words) >= 4 and words[0][:1].upper() == "C" and "Y" in (words[1], words[2]):
@@ -516,15 +519,16 @@ def _chain(job, point):
 def _ranks(entries):
     """Wave of each point: after its lighter and its faster neighbours in the same chain."""
     by_chain = {}
-    for entry in entries:
-        by_chain.setdefault(entry[0], {}).setdefault(entry[1], []).append(entry)
+    for chain, key in entries:
+        by_chain.setdefault(chain, set()).add(key)
     ranks = {}
     for chain, points in by_chain.items():
         for key in sorted(points, key=lambda key: (key[0] + key[1], key)):
             slew, load = key
             lighter = max((l for s, l in points if s == slew and l < load), default=None)
             faster = max((s for s, l in points if l == load and s < slew), default=None)
-            before = [ranks[chain, k] for k in ((slew, lighter), (faster, load)) if (chain, k) in ranks]
+            before = [ranks[chain, near] for near in ((slew, lighter), (faster, load))
+                      if (chain, near) in ranks]
             ranks[chain, key] = 1 + max(before) if before else 0
     return ranks
 
@@ -639,7 +643,7 @@ class Characteriser:
         self.points = {}
         self.repeated = {}
         self.capacitance = {}
-        self.capacitances = {}
+        self.own_capacitances = {}
         self.count = 0
         self._lock = threading.Lock()
 
@@ -666,7 +670,7 @@ class Characteriser:
         for job in jobs:
             if not job.leakage:
                 self.points[job.cell] = self.points.get(job.cell, 0) + len(job.points)
-        outcome = settle(jobs, self._run_all, self.capacitances, self.workers)
+        outcome = settle(jobs, self._run_all, self.own_capacitances, self.workers)
         for job in jobs:
             if not job.leakage:
                 self.repeated[job.cell] = (self.repeated.get(job.cell, 0)
