@@ -76,6 +76,50 @@ def test_slowest_picks_the_greatest_zero_bias_delay(order):
     assert bias.slowest(dict(arcs[::order])) == ("A", (("B", 1),))
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["slowest first", "slowest last"])
+def test_worst_delay_takes_the_slowest_arc_and_state(order):
+    arcs = [(("A", (("B", 1),)), ps(120, 100, 130)), (("B", (("A", 1),)), ps(110, 108, 140))]
+    by_arc = dict(arcs[::order])
+    assert bias.worst_delay(by_arc, "zero") == pytest.approx(120e-12)
+    assert bias.worst_delay(by_arc, "forward") == pytest.approx(108e-12)
+    assert bias.worst_delay(by_arc, "reverse") == pytest.approx(140e-12)
+
+
+def sweep(values):
+    return {round(-0.1 * index, 2): value for index, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["deepest last", "deepest first"])
+@pytest.mark.parametrize("values, vpw, place", [
+    ([9.0, 7.0, 5.0, 6.0, 8.0], -0.2, "inside"),
+    ([9.0, 7.0, 6.0, 5.5, 5.0], -0.4, "deepest end"),
+    ([5.0, 7.0, 6.0, 8.0, 9.0], 0.0, "forward end"),
+    ([9.0, 5.0, 5.0, 6.0, 8.0], -0.2, "inside"),
+], ids=["inside", "deepest end", "forward end", "a tie takes the deeper"])
+def test_least_bias_is_found_and_placed(values, vpw, place, order):
+    by_vpw = dict(list(sweep(values).items())[::order])
+    assert bias.least_bias(by_vpw) == (vpw, 5.0, place)
+
+
+def test_least_bias_of_a_short_sweep_fails():
+    with pytest.raises(bias.BiasError, match="a sweep of 2 points has no inside"):
+        bias.least_bias({0.0: 1.0, -0.1: 0.5})
+
+
+def static(power, vdd=0.0, vnw=0.0, vpw=0.0, gate=0.0):
+    return bias.Static(power, vdd, vnw, vpw, gate)
+
+
+def test_mean_static_takes_each_figure_apart():
+    found = bias.mean_static({"0": static(10, 1, 2, 3, 4), "1": static(30, 3, -6, 5, 0)})
+    assert found == bias.Static(20, 2, -2, 4, 2)
+
+
+def test_mean_static_of_no_state_fails():
+    with pytest.raises(bias.BiasError, match="no input state"):
+        bias.mean_static({})
+
+
 def test_least_of_nothing_fails():
     with pytest.raises(bias.BiasError, match="nothing to take the least of"):
         bias.least({})
@@ -372,7 +416,8 @@ def echoes(inverter, leaving):
     lines = [f"echo '{run.tag} = 1.1e-10'" for run in bias.runs(inverter) if run.tag != leaving]
     if leaving:
         lines += [f"echo '{kind}_{point.name}_s{bits}_{unit} = 1.0'" for point in bias.POINTS
-                  for bits in "01" for kind, unit in (("leakage", "pw"), ("vnw", "pa"), ("vpw", "pa"))]
+                  for bits in "01" for kind, unit in (("leakage", "pw"), ("vdd", "pa"), ("vnw", "pa"),
+                                                      ("vpw", "pa"), ("gate", "pw"))]
     return "\n".join(lines)
 
 
@@ -410,3 +455,42 @@ def test_ngspice_named_relative_to_the_caller_runs(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     output, _ = bias.run_deck("* deck\n.end\n", tmp_path / "run", ngspice="./ngspice")
     assert "delay_x = 1e-10" in output
+
+
+# guidance from a hand-built sweep
+
+POINTS = (bias.Point("m200", -0.2, 0.2), bias.Point("m100", -0.1, 0.1), bias.Point("zero", 0, 0),
+          bias.Point("p100", 0.1, -0.1))
+
+
+def cell_measured(corner, cell, leakage, forward):
+    by_point = {name: {"0": static(value, vdd=10.0)} for name, value in leakage.items()}
+    by_point["forward"] = {"0": forward}
+    return bias.Measured(cell, corner.name, {}, by_point)
+
+
+@pytest.fixture
+def hot():
+    return next(corner for corner in corners(ROOT) if corner.name != TYPICAL)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["inside first", "inside last"])
+def test_guidance_tells_a_minimum_from_the_sweep_end(hot, order):
+    cells = [cell_measured(hot, "INSIDE", {"m200": 8.0, "m100": 4.0, "zero": 5.0, "p100": 9.0},
+                           static(20.0, vdd=100.0, vnw=-50.0)),
+             cell_measured(hot, "END", {"m200": 2.0, "m100": 3.0, "zero": 5.0, "p100": 9.0},
+                           static(10.0, vdd=30.0, vnw=-20.0))][::order]
+    text = " ".join(bias.guidance(hot, cells, POINTS, cells))
+    assert "INSIDE is least inside the sweep, at VPW -0.10 V" in text
+    assert "to 1.60 times zero bias at -0.20 V" in text
+    assert "END is least at the sweep's deepest end, -0.20 V (0.40 times zero bias there)" in text
+    assert "raises the VDD current 3.0 to 10.0 times and the net static power 2.0 to 4.0 times" \
+        in text
+    assert "VNW takes up to 50 pA a cell out of the cells" in text
+
+
+def test_guidance_without_a_cell_at_the_corner_fails(hot):
+    cell = cell_measured(hot, "INSIDE", {"m200": 8.0, "m100": 4.0, "zero": 5.0, "p100": 9.0},
+                         static(20.0, vdd=100.0, vnw=-50.0))
+    with pytest.raises(bias.BiasError, match="no cell was measured at"):
+        bias.guidance(hot, [cell], POINTS, [dataclasses.replace(cell, corner="nokit")])

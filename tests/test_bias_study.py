@@ -14,9 +14,6 @@ from ombra.char.liberty import parse_liberty
 LIBERTY = ROOT / "lib" / f"ombra_tile_{TYPICAL}.lib"
 FORWARD = bias.POINTS[1]
 
-# saturation current at |VGS| = |VDS| = 1.2 V, uA/um, least and greatest (Process Specification,
-# sections 2.1 and 2.2, IDSN013 and IDSP013)
-SATURATION = {"nmos": (380, 600), "pmos": (170, 270)}
 
 
 @pytest.fixture(scope="module")
@@ -32,6 +29,17 @@ def inverter(extractable, typical, tmp_path_factory):
     return cells[0], found[0], currents[TYPICAL], folder
 
 
+@pytest.fixture(scope="module")
+def hot_inverter(extractable, tmp_path_factory):
+    """INV_X1 at the slow corner, where the p-well junctions leak enough that the VPW term of the
+    static power lies well past the tolerance of the hand sum."""
+    slow = next(corner for corner in corners(ROOT) if corner.name != TYPICAL)
+    folder = tmp_path_factory.mktemp("bias_hot")
+    cells = bias.prepared(extractable, ["INV_X1"], folder / "extract")
+    found, _ = bias.measure(cells, [slow], folder / "runs", workers=2)
+    return cells[0], found[0], slow, folder
+
+
 def liberty_leakage(cell):
     library = parse_liberty(LIBERTY.read_text())
     group = library.get_groups("cell", cell)[0]
@@ -45,51 +53,73 @@ def liberty_leakage(cell):
 def test_zero_bias_leakage_matches_the_liberty(inverter):
     _, measured, _, _ = inverter
     tables = liberty_leakage("INV_X1")
-    ours = {"!A" if bits == "0" else "A": figures[0]
+    ours = {"!A" if bits == "0" else "A": figures.power
             for bits, figures in measured.leakage["zero"].items()}
     assert set(ours) == set(tables)
     for when, power in tables.items():
         assert ours[when] == pytest.approx(power, rel=0.02), when
 
 
-def test_port_currents_match_a_deck_of_their_own(inverter, typical):
-    cell, measured, _, folder = inverter
+def second_deck(cell, corner, point, level, folder):
+    """INV_X1 with its input at one level and one point, every source's current printed by
+    ngspice."""
     models = char.kit_models() / "models"
     nodes = {"A": "a", "Y": "y", "VDD": "supply", "VSS": "0", "VNW": "nwell", "VPW": "pwell"}
     deck = "\n".join([
-        "* INV_X1 at forward bias with its input low, port currents",
-        *[f".lib {models / name} {section}" for name, section in char.model_libraries(typical)],
-        f".temp {typical.temp:g}",
+        f"* INV_X1 at {point.name} bias with its input at {level:g} V, source currents",
+        *[f".lib {models / name} {section}" for name, section in char.model_libraries(corner)],
+        f".temp {corner.temp:g}",
         f".include \"{cell.netlist}\"",
         f"xcell {' '.join(nodes[port] for port in cell.ports)} INV_X1",
-        f"vsupply supply 0 {typical.vdd:g}",
-        f"vnwell nwell 0 {FORWARD.vnw(typical.vdd):g}",
-        f"vpwell pwell 0 {FORWARD.vpw:g}",
-        "va a 0 0",
-        ".control", "op", "print i(vnwell) i(vpwell)", ".endc", ".end", ""])
-    run = folder / "ports"
-    run.mkdir()
-    (run / ".spiceinit").write_text(char.spiceinit())
-    (run / "ports.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=run, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-400:]
-    printed = dict(re.findall(r"^i\((\w+)\)\s*=\s*(\S+)", done.stdout, re.M))
-    _, vnw, vpw = measured.leakage["forward"]["0"]
-    assert vnw == pytest.approx(-float(printed["vnwell"]) * 1e12, rel=0.01)
-    assert vpw == pytest.approx(-float(printed["vpwell"]) * 1e12, rel=0.01)
+        f"vsupply supply 0 {corner.vdd:g}",
+        f"vnwell nwell 0 {point.vnw(corner.vdd):g}",
+        f"vpwell pwell 0 {point.vpw:g}",
+        f"va a 0 {level:g}",
+        ".control", "op", "print i(vsupply) i(vnwell) i(vpwell) i(va)", ".endc", ".end", ""])
+    output, _ = bias.run_deck(deck, folder / f"second_{point.name}")
+    printed = dict(re.findall(r"^i\((\w+)\)\s*=\s*(\S+)", output, re.M))
+    return {name: float(printed[name]) for name in ("vsupply", "vnwell", "vpwell", "va")}
+
+
+@pytest.mark.parametrize("point, bits", [(bias.POINTS[1], "1"), (bias.POINTS[2], "0")],
+                         ids=["forward, input high", "reverse, input low"])
+def test_static_figures_match_a_hand_sum_from_a_second_deck(hot_inverter, point, bits):
+    cell, measured, corner, folder = hot_inverter
+    level = corner.vdd * int(bits)
+    current = second_deck(cell, corner, point, level, folder)
+    volts = {"vsupply": corner.vdd, "vnwell": point.vnw(corner.vdd), "vpwell": point.vpw,
+             "va": level}
+    terms = {name: -volts[name] * current[name] * 1e12 for name in volts}
+    found = measured.leakage[point.name][bits]
+    print(f"{point.name}, A={bits}: V*I in pW {terms}, bench {found}")
+
+    # the VPW term alone must lie well past the tolerance, or leaving it out would pass
+    assert abs(terms["vpwell"]) > 20 * 1e-4 * abs(found.power)
+    assert found.power == pytest.approx(sum(terms.values()), rel=1e-4)
+    assert found.vdd == pytest.approx(-current["vsupply"] * 1e12, rel=1e-4)
+    assert found.vnw == pytest.approx(-current["vnwell"] * 1e12, rel=1e-4)
+    assert found.vpw == pytest.approx(-current["vpwell"] * 1e12, rel=1e-4)
+    assert found.gate == pytest.approx(terms["va"], rel=1e-4, abs=1e-9)
 
 
 def test_lone_devices_lie_in_the_process_specification(inverter):
     _, _, currents, _ = inverter
-    for device, (least, greatest) in SATURATION.items():
-        assert least <= currents[device]["zero"] <= greatest, device
+    assert len(bias.device_check(currents)) == 2
 
 
-def test_saturation_range_tells_a_factor_of_two():
-    for device, (least, greatest) in SATURATION.items():
-        middle = (least + greatest) / 2
-        assert not least <= middle * 2 <= greatest
-        assert not least <= middle / 2 <= greatest
+@pytest.mark.parametrize("factor", [2.0, 0.5], ids=["twice", "half"])
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_lone_device_off_by_a_factor_of_two_fails(inverter, device, factor):
+    _, _, currents, _ = inverter
+    changed = {**currents, device: {**currents[device], "zero": currents[device]["zero"] * factor}}
+    with pytest.raises(bias.BiasError, match=f"sg13_lv_{device}: .* outside the Process"):
+        bias.device_check(changed)
+
+
+def test_lone_device_missing_fails(inverter):
+    _, _, currents, _ = inverter
+    with pytest.raises(bias.BiasError, match="no zero-bias current of the lone sg13_lv_pmos"):
+        bias.device_check({"nmos": currents["nmos"]})
 
 
 def test_bias_option_refuses_a_cell_without_logic(extractable):

@@ -10,6 +10,7 @@ import sys
 import time
 import tomllib
 from dataclasses import dataclass
+from typing import NamedTuple
 from pathlib import Path
 
 from ..cell import source
@@ -31,7 +32,11 @@ SWEEP_STEP = 0.05
 LIBERTY_TOLERANCE = 0.02
 FIGURES = ("fbb_speedup_pct", "rbb_slowdown_pct", "nmos_fbb_gain_pct", "pmos_fbb_gain_pct",
            "nmos_rbb_loss_pct", "pmos_rbb_loss_pct")
-LINE = re.compile(r"^\s*((?:delay|current|leakage|vnw|vpw)_\w+)\s*=\s*(\S+)", re.M)
+LINE = re.compile(r"^\s*((?:delay|current|leakage|vdd|vnw|vpw|gate)_\w+)\s*=\s*(\S+)", re.M)
+
+# saturation current at |VGS| = |VDS| = 1.2 V, uA/um, least and greatest (Process Specification,
+# sections 2.1 and 2.2, IDSN013 and IDSP013); it holds at the typical corner only
+SATURATION = {"nmos": (380, 600), "pmos": (170, 270)}
 
 
 class BiasError(RuntimeError):
@@ -49,6 +54,16 @@ class Point:
 
 
 POINTS = (Point("zero", 0.0, 0.0), Point("forward", SHIFT, -SHIFT), Point("reverse", -SHIFT, SHIFT))
+
+
+class Static(NamedTuple):
+    """One input state at one point: net power and gate power in pW, port currents into the cell
+    in pA."""
+    power: float
+    vdd: float
+    vnw: float
+    vpw: float
+    gate: float
 
 
 @dataclass(frozen=True)
@@ -138,7 +153,7 @@ def _device_control(points):
 
 
 def _control_lines(cells, points, devices):
-    lines = [".control"] + (_device_control(points) if devices else [])
+    lines = [".control", "set num_threads=1"] + (_device_control(points) if devices else [])
     lines += [f"tran {STEP_PS}p {STOP_NS:g}n 0 {STEP_PS}p", "let half = v(vdd)[0] / 2"]
     arcs = {(cell.name, arc.pin): arc for cell in cells for arc in cell.arcs}
     for run in runs(cells, points):
@@ -348,7 +363,8 @@ def run_deck(text, folder, ngspice="ngspice"):
 
 
 def leakage_deck(cell, corner, points):
-    """Static power of every input state at each point, with the VNW and VPW port currents."""
+    """Static power of every input state at each point, with the VDD, VNW and VPW port currents
+    and the power that the high inputs deliver through their gates."""
     levels = " ".join(f"{pin.lower()}_level=0" for pin in cell.inputs)
     lines = [f"* {cell.name} leakage at each bias point", *header(corner, [cell.netlist], levels),
              "vvss vss 0 0"]
@@ -369,32 +385,38 @@ def leakage_deck(cell, corner, points):
         lines += ["reset", "op"]
         for point in points:
             # every source of the point delivers power, a high input's gate current too
+            gate = [f"i(v{pin.lower()}_{point.name}) * {corner.vdd:g}"
+                    for pin, value in zip(cell.inputs, values) if value] or ["0"]
             terms = [f"i(vdd_{point.name}) * {corner.vdd:g}",
                      f"i(vnw_{point.name}) * {point.vnw(corner.vdd):g}",
-                     f"i(vpw_{point.name}) * {point.vpw:g}"]
-            terms += [f"i(v{pin.lower()}_{point.name}) * {corner.vdd:g}"
-                      for pin, value in zip(cell.inputs, values) if value]
-            names = (f"leakage_{point.name}_s{bits}_pw", f"vnw_{point.name}_s{bits}_pa",
-                     f"vpw_{point.name}_s{bits}_pa")
+                     f"i(vpw_{point.name}) * {point.vpw:g}", *gate]
+            names = _static_names(point, bits)
             lines += [f"let {names[0]} = -({' + '.join(terms)}) * 1e12",
-                      f"let {names[1]} = -i(vnw_{point.name}) * 1e12",
-                      f"let {names[2]} = -i(vpw_{point.name}) * 1e12"]
+                      f"let {names[1]} = -i(vdd_{point.name}) * 1e12",
+                      f"let {names[2]} = -i(vnw_{point.name}) * 1e12",
+                      f"let {names[3]} = -i(vpw_{point.name}) * 1e12",
+                      f"let {names[4]} = -({' + '.join(gate)}) * 1e12"]
             lines += [f"echo \"{name} = $&{name}\"" for name in names]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def _static_names(point, bits):
+    return (f"leakage_{point.name}_s{bits}_pw", f"vdd_{point.name}_s{bits}_pa",
+            f"vnw_{point.name}_s{bits}_pa", f"vpw_{point.name}_s{bits}_pa",
+            f"gate_{point.name}_s{bits}_pw")
+
+
 def leakage(values, cell, points, where):
-    """{point: {state bits: (power pW, VNW current pA, VPW current pA)}}."""
+    """{point: {state bits: Static}} from the printed values."""
     found = {}
     for point in points:
         for values_in in itertools.product((0, 1), repeat=len(cell.inputs)):
             bits = "".join(str(value) for value in values_in)
-            names = (f"leakage_{point.name}_s{bits}_pw", f"vnw_{point.name}_s{bits}_pa",
-                     f"vpw_{point.name}_s{bits}_pa")
+            names = _static_names(point, bits)
             for name in names:
                 if name not in values:
                     raise BiasError(f"{where}: no {name}")
-            found.setdefault(point.name, {})[bits] = tuple(values[name] for name in names)
+            found.setdefault(point.name, {})[bits] = Static(*(values[name] for name in names))
     return found
 
 
@@ -494,7 +516,41 @@ def worst_delay(by_arc, point):
 
 
 def mean_leakage(by_state):
-    return sum(power for power, _, _ in by_state.values()) / len(by_state)
+    return mean_static(by_state).power
+
+
+def mean_static(by_state):
+    """The mean over input states of each static figure."""
+    if not by_state:
+        raise BiasError("no input state to take the mean of")
+    return Static(*(sum(values) / len(by_state) for values in zip(*by_state.values())))
+
+
+def least_bias(leakage_by_vpw):
+    """(VPW, leakage, place) of least leakage over a sweep, from {VPW: leakage}. The place says
+    whether the least lies inside the sweep or at its deepest or its forward end, where it is only
+    the least of the points run and not a minimum."""
+    if len(leakage_by_vpw) < 3:
+        raise BiasError(f"a sweep of {len(leakage_by_vpw)} points has no inside to find a least in")
+    vpw, value = least(leakage_by_vpw)
+    ordered = sorted(leakage_by_vpw)
+    place = "deepest end" if vpw == ordered[0] else "forward end" if vpw == ordered[-1] \
+        else "inside"
+    return vpw, value, place
+
+
+def device_check(device_currents):
+    """The lone devices' zero-bias drain currents against the Process Specification's range, which
+    holds at the typical corner."""
+    lines = []
+    for device, (low, high) in SATURATION.items():
+        if device not in device_currents or "zero" not in device_currents[device]:
+            raise BiasError(f"no zero-bias current of the lone sg13_lv_{device}")
+        current = device_currents[device]["zero"]
+        lines.append(f"sg13_lv_{device}: {current:.1f} uA/um, specified {low} to {high}")
+        if not low <= current <= high:
+            raise BiasError(f"{lines[-1]}: outside the Process Specification's range")
+    return lines
 
 
 def cell_report(found, supplies, points=POINTS):
@@ -573,8 +629,8 @@ def _leakage_rows(found, gates):
             state = " ".join(f"{pin}={bit}" for pin, bit in zip(inputs, bits))
             row = [measured.cell, state]
             for point in POINTS:
-                power, vnw, vpw = measured.leakage[point.name][bits]
-                row += [f"{power:.1f}", f"{vnw:.1f}", f"{vpw:.1f}"]
+                static = measured.leakage[point.name][bits]
+                row += [f"{static.power:.1f}", f"{static.vnw:.1f}", f"{static.vpw:.1f}"]
             rows.append(row)
     return rows
 
@@ -597,13 +653,97 @@ def _deepest(corner_list):
                      for corner in corner_list)
 
 
-def _least_leakage(swept, points):
-    parts = []
+def least_of_sweep(measured, points):
+    """(VPW, mean leakage, place, the point) of least mean leakage of one cell over a sweep."""
+    by_vpw = {point.vpw: mean_leakage(measured.leakage[point.name]) for point in points}
+    vpw, value, place = least_bias(by_vpw)
+    return vpw, value, place, next(point for point in points if point.vpw == vpw)
+
+
+def _static_rows(here):
+    rows = []
+    for measured in here:
+        zero = mean_static(measured.leakage["zero"])
+        for point in POINTS:
+            static = mean_static(measured.leakage[point.name])
+            rows.append([measured.cell, point.name,
+                         f"{static.power:.1f} (x{static.power / zero.power:.2f})",
+                         f"{static.vdd:.1f} (x{static.vdd / zero.vdd:.2f})",
+                         f"{static.vnw:.1f}", f"{static.vpw:.1f}", f"{static.gate:.1f}"])
+    return rows
+
+
+def _span(values):
+    return f"{min(values):.1f} to {max(values):.1f}"
+
+
+def _generator_rows(here, swept, deepest):
+    rows = []
+    for measured in here:
+        sweep = next(item for item in swept if item.cell == measured.cell)
+        row = [measured.cell]
+        for port in ("vnw", "vpw"):
+            for by_state in (measured.leakage["forward"], measured.leakage["reverse"],
+                             sweep.leakage[deepest.name]):
+                row.append(_span([getattr(static, port) for static in by_state.values()]))
+        rows.append(row)
+    return rows
+
+
+def _least_rows(swept, points):
+    rows = []
     for measured in swept:
-        point = min(points, key=lambda point: (mean_leakage(measured.leakage[point.name]),
-                                               point.vpw))
-        parts.append(f"{measured.cell} {point.vpw:+.2f} V")
-    return ", ".join(parts)
+        vpw, value, place, point = least_of_sweep(measured, points)
+        zero = mean_leakage(measured.leakage[next(p.name for p in points if p.vpw == 0)])
+        gate = mean_static(measured.leakage[point.name]).gate
+        rows.append([measured.cell, f"{vpw:+.2f}", place, f"{value:.1f}",
+                     f"{value / zero:.2f}", f"{gate / value * 100:.0f}%"])
+    return rows
+
+
+def _between(values, form):
+    low, high = form.format(min(values)), form.format(max(values))
+    return low if low == high else f"{low} to {high}"
+
+
+def guidance(corner, swept, points, found):
+    """What the runs at one corner say about choosing a bias, as sentences for the pages."""
+    zero_point = next(point for point in points if point.vpw == 0)
+    deepest = points[0]
+    inside, at_end = [], []
+    for measured in swept:
+        vpw, _, place, _ = least_of_sweep(measured, points)
+        ratio = (mean_leakage(measured.leakage[deepest.name])
+                 / mean_leakage(measured.leakage[zero_point.name]))
+        (inside if place == "inside" else at_end).append((measured.cell, vpw, place, ratio))
+    sentences = []
+    if inside:
+        volts = [vpw for _, vpw, _, _ in inside]
+        ratios = [ratio for _, _, _, ratio in inside]
+        sentences.append(
+            f"At {corner.name} the mean leakage of {', '.join(cell for cell, *_ in inside)} is "
+            f"least inside the sweep, at VPW {_between(volts, '{:+.2f}')} V, and rises at deeper "
+            f"reverse bias, to {_between(ratios, '{:.2f}')} times zero bias at "
+            f"{deepest.vpw:+.2f} V.")
+    for cell, vpw, place, ratio in at_end:
+        sentences.append(
+            f"At {corner.name} the mean leakage of {cell} is least at the sweep's {place}, "
+            f"{vpw:+.2f} V ({ratio:.2f} times zero bias there), which is the end of the range "
+            "run and not a minimum.")
+    here = [measured for measured in found if measured.corner == corner.name]
+    if not here:
+        raise BiasError(f"no cell was measured at {corner.name}")
+    vdd_rise = [mean_static(m.leakage["forward"]).vdd / mean_static(m.leakage["zero"]).vdd
+                for m in here]
+    power_rise = [mean_leakage(m.leakage["forward"]) / mean_leakage(m.leakage["zero"])
+                  for m in here]
+    vnw = [static.vnw for m in here for static in m.leakage["forward"].values()]
+    flow = (f"VNW takes up to {-min(vnw):.0f} pA a cell out of the cells" if min(vnw) < 0
+            else f"VNW delivers up to {max(vnw):.0f} pA a cell")
+    sentences.append(
+        f"At {corner.name} forward bias raises the VDD current {_between(vdd_rise, '{:.1f}')} "
+        f"times and the net static power {_between(power_rise, '{:.1f}')} times, and {flow}.")
+    return sentences
 
 
 def study_text(corner_list, gates, found, device_currents, sweeps, usage):
@@ -649,13 +789,21 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
               "Study", "-----", "",
               f"The tables below cover every logic cell ({names}) at both corners, at the bench's "
               "input transition and load. A delay is that of the slowest side state at each "
-              "point, as in the Liberty files. Leakage is the power that every source of the cell "
-              "delivers in one input state, VPW and VNW included; the port currents flow into the "
-              "cell. The sweep moves VPW in steps of "
+              "point, as in the Liberty files. Leakage is the net power that every source of the "
+              "cell delivers in one input state, VPW and VNW included; a port current is positive "
+              "into the cell, so that a negative VNW or VPW current is one that the bias generator "
+              "sinks. The gate power is the part that the high inputs deliver through their gate "
+              "oxide; no body bias reaches it, and its share of the least leakage is given as the "
+              "gate share. The sweep moves VPW in steps of "
               f"{SWEEP_STEP * 1000:g} mV from the deepest reverse bias allowed above to "
               f"+{SHIFT:g} V, with VNW moving the other way; each cell's figure is its slowest "
-              "edge and its mean leakage over the input states. The same command writes "
-              "build/bias/sweep.png, which is not committed.", ""]
+              "edge and its mean leakage over the input states. The least of the sweep is a "
+              "minimum only where it lies inside the sweep; at either end it is the least of the "
+              "points run. The same command writes build/bias/sweep.png, which is not committed.",
+              "",
+              "The extracted netlists hold no NWell-to-substrate and no p-well-to-nBuLay junction, "
+              "so neither junction's leakage is in these figures, nor in the bias generator's "
+              "load below; both scale with the block's well area, not with its cells.", ""]
     for corner in corner_list:
         here = [measured for measured in found if measured.corner == corner.name]
         title = f"{corner.name}"
@@ -671,6 +819,10 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
                                 f"({(by_point[device]['reverse'] - zero) / zero * 100:+.1f}%)"])
         lines += _table(f"Drain current of a lone device at {corner.name}, uA",
                         ["device", "zero", "forward", "reverse"], device_rows)
+        if corner.name == TYPICAL:
+            lines += ["At zero bias both lie within the saturation current that the Process "
+                      "Specification gives at this corner (sections 2.1 and 2.2): "
+                      f"{'; '.join(device_check(by_point))}.", ""]
         benched = [measured for measured in here if measured.cell in BENCH_CELLS]
         table = _merge({}, {key: value for measured in benched
                             for key, value in measured.delays.items()})
@@ -684,18 +836,29 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
         lines += _table(f"Leakage at {corner.name}: power in pW, VNW and VPW port currents in pA",
                         ["cell", "inputs", "zero, pW", "VNW", "VPW", "forward, pW", "VNW", "VPW",
                          "reverse, pW", "VNW", "VPW"], _leakage_rows(here, gates))
+        lines += _table(f"Mean static figures at {corner.name}, with the change against zero bias",
+                        ["cell", "point", "net power, pW", "VDD, pA", "VNW, pA", "VPW, pA",
+                         "gate, pW"], _static_rows(here))
         swept = sweeps[corner.name]
+        points = sweep_points(corner.vdd)
+        lines += _table(f"Bias generator load at {corner.name}: port current of one cell over its "
+                        "input states, pA, positive into the cell",
+                        ["cell", "VNW forward", "VNW reverse", f"VNW at {points[0].vpw:+.2f} V",
+                         "VPW forward", "VPW reverse", f"VPW at {points[0].vpw:+.2f} V"],
+                        _generator_rows(here, swept, points[0]))
         header = ["VPW, V", "VNW, V"]
         for measured in swept:
             header += [f"{measured.cell}, ps", f"{measured.cell}, pW"]
         lines += _table(f"Sweep at {corner.name}: slowest delay and mean leakage", header,
-                        _sweep_rows(swept, sweep_points(corner.vdd), corner.vdd))
-        lines += [f"Over the sweep at {corner.name}, each cell's mean leakage is least at this "
-                  f"VPW: {_least_leakage(swept, sweep_points(corner.vdd))}.", ""]
+                        _sweep_rows(swept, points, corner.vdd))
+        lines += _table(f"Least mean leakage over the sweep at {corner.name}",
+                        ["cell", "VPW, V", "found", "leakage, pW", "against zero bias",
+                         "gate share"], _least_rows(swept, points))
+        lines += [" ".join(guidance(corner, swept, points, found)), ""]
     lines += ["Run", "---", "",
               f"``python3 -m ombra.char.bias study`` ran {usage['decks']} ngspice decks, one "
               f"thread each, in {usage['seconds']:.0f} core-seconds and {usage['wall']:.0f} s on "
-              f"{usage['workers']} workers, at the commit that carries this page.", ""]
+              f"{usage['workers']} workers, on the code of commit {usage['commit']}.", ""]
     return "\n".join(lines)
 
 
@@ -730,8 +893,25 @@ def plot(path, corner_list, sweeps):
     figure.savefig(path, dpi=120)
 
 
+def _commit(root):
+    """The commit that the study runs on; a tree with changes to the package is refused, since the
+    page could then name no commit that made it."""
+    try:
+        done = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--", "ombra",
+                               "cells", "signoff"], capture_output=True, text=True, check=True)
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BiasError(f"the study names the commit it ran on, and git failed: {error}") from None
+    if done.stdout.strip():
+        raise BiasError("the study names the commit it ran on; commit or stash the changes to "
+                        f"ombra/, cells/ and signoff/ first:\n{done.stdout.rstrip()}")
+    return head
+
+
 def study(root=".", workers=None, out="doc/bias.rst", picture="build/bias/sweep.png"):
     root = Path(root)
+    commit = _commit(root)
     folder = root / "build" / "bias" / "study"
     if folder.exists():
         shutil.rmtree(folder)
@@ -752,7 +932,7 @@ def study(root=".", workers=None, out="doc/bias.rst", picture="build/bias/sweep.
         seconds += used
         decks += 2 * len(cells) * len(points)
     usage = {"decks": decks, "seconds": seconds, "wall": time.monotonic() - start,
-             "workers": workers}
+             "workers": workers, "commit": commit}
     text = study_text(corner_list, gates, found, device_currents, sweeps, usage)
     plot(root / picture, corner_list, sweeps)
     (root / out).write_text(text)

@@ -394,6 +394,16 @@ def _introduction(fanouts, delay, leakage):
               "made for reverse bias, and the extracted netlists hold no element between VPW and "
               f"VNW. Reverse bias may go to {bias.GATE_LIMIT:g} V − VDD, which keeps VNW within "
               "the thin-oxide gate limit and the isolated NMOS drains clear of their breakdown.",
+              "",
+              "Deeper reverse bias does not always leak less. In the study of doc/bias.rst the "
+              "cells' mean leakage falls all the way to that limit at typ_1p20V_25C, but at "
+              "slow_1p08V_125C it is least at a shallow reverse bias of its own for each cell and "
+              "rises past it, as the current drawn through VNW grows. The gate current of high "
+              "inputs is beyond any bias. Forward bias at the slow corner raises the VDD current "
+              "far more than the net power, since VNW then carries current out of the cells. "
+              "doc/bias.rst gives, for each corner and cell, the bias of least leakage, the VDD, "
+              "VNW and VPW currents and the currents that a bias generator must source and sink; "
+              "the NWell-to-substrate and p-well-to-nBuLay junctions are not in those figures.",
               ""]
     lines += ["Internal energy is booked differently. Ours is, for each edge, what the supplies "
               "deliver during it less leakage, and for the rising output edge also less the "
