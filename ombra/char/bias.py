@@ -701,6 +701,10 @@ def _least_rows(swept, points):
     return rows
 
 
+def _listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def _between(values, form):
     low, high = form.format(min(values)), form.format(max(values))
     return low if low == high else f"{low} to {high}"
@@ -721,7 +725,7 @@ def guidance(corner, swept, points, found):
         volts = [vpw for _, vpw, _, _ in inside]
         ratios = [ratio for _, _, _, ratio in inside]
         sentences.append(
-            f"At {corner.name} the mean leakage of {', '.join(cell for cell, *_ in inside)} is "
+            f"At {corner.name} the mean leakage of {_listed([cell for cell, *_ in inside])} is "
             f"least inside the sweep, at VPW {_between(volts, '{:+.2f}')} V, and rises at deeper "
             f"reverse bias, to {_between(ratios, '{:.2f}')} times zero bias at "
             f"{deepest.vpw:+.2f} V.")
