@@ -483,7 +483,8 @@ def test_guidance_tells_a_minimum_from_the_sweep_end(hot, order):
     text = " ".join(bias.guidance(hot, cells, POINTS, cells))
     assert "INSIDE is least inside the sweep, at VPW -0.10 V" in text
     assert "to 1.60 times zero bias at -0.20 V" in text
-    assert "END is least at the sweep's deepest end, -0.20 V (0.40 times zero bias there)" in text
+    assert "END is least at the sweep's deepest end, -0.20 V, 0.40 times zero bias; that is the " \
+        "end of the range run and not a minimum" in text
     assert "raises the VDD current 3.0 to 10.0 times and the net static power 2.0 to 4.0 times" \
         in text
     assert "VNW takes up to 50 pA a cell out of the cells" in text
@@ -494,3 +495,9 @@ def test_guidance_without_a_cell_at_the_corner_fails(hot):
                          static(20.0, vdd=100.0, vnw=-50.0))
     with pytest.raises(bias.BiasError, match="no cell was measured at"):
         bias.guidance(hot, [cell], POINTS, [dataclasses.replace(cell, corner="nokit")])
+
+
+@pytest.mark.parametrize("value, text", [(6140.9, "6141"), (-2.44, "-2.4"), (-0.0023, "-0.0023"),
+                                         (-0.00001, "-1e-05"), (0.0, "0"), (-0.0, "0")])
+def test_picoamps_keep_small_currents_apart_from_zero(value, text):
+    assert bias.picoamps(value) == text

@@ -667,14 +667,30 @@ def _static_rows(here):
         for point in POINTS:
             static = mean_static(measured.leakage[point.name])
             rows.append([measured.cell, point.name,
-                         f"{static.power:.1f} (x{static.power / zero.power:.2f})",
-                         f"{static.vdd:.1f} (x{static.vdd / zero.vdd:.2f})",
-                         f"{static.vnw:.1f}", f"{static.vpw:.1f}", f"{static.gate:.1f}"])
+                         f"{static.power:.1f} ({_times(static.power, zero.power)})",
+                         f"{picoamps(static.vdd)} ({_times(static.vdd, zero.vdd)})",
+                         picoamps(static.vnw), picoamps(static.vpw), f"{static.gate:.1f}"])
     return rows
 
 
+def picoamps(value):
+    """A current in pA as the study's tables give it: three figures at most, and no minus zero."""
+    if abs(value) >= 10:
+        text = f"{value:.0f}"
+    elif abs(value) >= 1:
+        text = f"{value:.1f}"
+    else:
+        text = f"{value:.2g}"
+    return "0" if float(text) == 0 else text
+
+
 def _span(values):
-    return f"{min(values):.1f} to {max(values):.1f}"
+    return f"{picoamps(min(values))} to {picoamps(max(values))}"
+
+
+def _times(value, zero):
+    """A figure against its zero-bias value, or the word that it flows the other way."""
+    return f"x{value / zero:.2f}" if value * zero > 0 else "flows the other way"
 
 
 def _generator_rows(here, swept, deepest):
@@ -729,11 +745,17 @@ def guidance(corner, swept, points, found):
             f"least inside the sweep, at VPW {_between(volts, '{:+.2f}')} V, and rises at deeper "
             f"reverse bias, to {_between(ratios, '{:.2f}')} times zero bias at "
             f"{deepest.vpw:+.2f} V.")
-    for cell, vpw, place, ratio in at_end:
+    for place in ("deepest end", "forward end"):
+        ended = [item for item in at_end if item[2] == place]
+        if not ended:
+            continue
+        volts = [vpw for _, vpw, _, _ in ended]
+        ratios = [ratio for _, _, _, ratio in ended]
         sentences.append(
-            f"At {corner.name} the mean leakage of {cell} is least at the sweep's {place}, "
-            f"{vpw:+.2f} V ({ratio:.2f} times zero bias there), which is the end of the range "
-            "run and not a minimum.")
+            f"At {corner.name} the mean leakage of {_listed([cell for cell, *_ in ended])} is "
+            f"least at the sweep's {place}, {_between(volts, '{:+.2f}')} V, "
+            f"{_between(ratios, '{:.2f}')} times zero bias; that is the end of the range run and "
+            "not a minimum.")
     here = [measured for measured in found if measured.corner == corner.name]
     if not here:
         raise BiasError(f"no cell was measured at {corner.name}")
@@ -742,8 +764,8 @@ def guidance(corner, swept, points, found):
     power_rise = [mean_leakage(m.leakage["forward"]) / mean_leakage(m.leakage["zero"])
                   for m in here]
     vnw = [static.vnw for m in here for static in m.leakage["forward"].values()]
-    flow = (f"VNW takes up to {-min(vnw):.0f} pA a cell out of the cells" if min(vnw) < 0
-            else f"VNW delivers up to {max(vnw):.0f} pA a cell")
+    flow = (f"VNW takes up to {picoamps(-min(vnw))} pA a cell out of the cells" if min(vnw) < 0
+            else f"VNW delivers up to {picoamps(max(vnw))} pA a cell")
     sentences.append(
         f"At {corner.name} forward bias raises the VDD current {_between(vdd_rise, '{:.1f}')} "
         f"times and the net static power {_between(power_rise, '{:.1f}')} times, and {flow}.")
@@ -771,7 +793,9 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
               f"Reverse bias may go deeper, but never past {GATE_LIMIT:g} V − VDD "
               f"({_deepest(corner_list)}): VNW then faces a PMOS gate at 0 V within the thin-oxide "
               f"limit of VGS ≤ {GATE_LIMIT:g} V, and the drains of the isolated NMOS keep their "
-              "margin to the 2.0 V breakdown (Process Specification, sections 2.2 and 2.3).", "",
+              "margin to the 2.0 V breakdown (Process Specification, sections 2.2 and 2.3). "
+              "Within that range a deeper reverse bias does not always leak less; the study below "
+              "gives, for each corner, where each cell's leakage is least.", "",
               "Bench", "-----", "",
               "benches/bias.sp is the bench that signoff runs at both corners against the locked "
               "rows fbb_speedup, rbb_slowdown, nmos_fbb_gain, pmos_fbb_gain, nmos_rbb_loss and "
@@ -782,8 +806,8 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
               f"{STEP_PS} ps. Its post script takes each cell and output edge's slowest arc and "
               "side state at zero bias, and prints the least speed-up at forward bias and the "
               "least slow-down at reverse bias over those cells and edges. A lone sg13_lv_nmos "
-              "and sg13_lv_pmos, 1 um by 0.13 um with |VGS| = |VDS| = VDD, give the drain current "
-              "shifts. The bench's zero-bias INV_X1 delays, as signoff's run printed them, must "
+              "and sg13_lv_pmos, 1 um by 0.13 um with the magnitudes of VGS and VDS at VDD, give "
+              "the drain current shifts. The bench's zero-bias INV_X1 delays, as signoff's run printed them, must "
               f"lie within {LIBERTY_TOLERANCE * 100:g}% of the typical Liberty at the same point "
               "(``python3 -m ombra.char.bias liberty`` at the end of ``make signoff``), and the "
               "[[fault]] "
