@@ -487,3 +487,28 @@ def test_ties_command_on_a_gate_fails(central, capsys):
 def test_ties_command_without_a_source_fails(tmp_path, capsys):
     assert cli.main(["ties", "BIASTAP", "--root", str(tmp_path)]) == 2
     assert "unknown cell 'BIASTAP'" in capsys.readouterr().err
+
+
+def _cut_lower_vpw_bar(gap):
+    """The lower VPW bar, drawing and pin shape, less a box of the given x span in um."""
+    def change(layout, cell):
+        bar = _labelled(layout, cell, t.METAL3, t.METAL3_TEXT, "VPW", 0).bbox()
+        left, right = (round(x / layout.dbu) for x in gap)
+        cut = db.Region(db.Box(left, bar.bottom, right, bar.top))
+        for layer in (t.METAL3, t.METAL3_PIN):
+            kept = _region(layout, cell, layer).interacting(db.Region(bar)) - cut
+            _erase(layout, cell, layer, db.Region(bar))
+            cell.shapes(layout.layer(*layer)).insert(kept)
+    return change
+
+
+@pytest.mark.parametrize("gap", [(1.439, 1.44), (1.0, 1.1)], ids=["one unit short", "cut in two"])
+def test_tie_on_a_bar_short_of_the_tap_fails(central, tmp_path, gap):
+    # the tie still reaches VPW through all its cuts, but its piece of the bar no longer runs
+    # across the tap as the source draws it
+    path = _copy(central, tmp_path, _cut_lower_vpw_bar(gap))
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert str(caught.value) == f"BIASTAP: P+ tie at {where} does not reach its VPW bar at y = 0.84"
+
