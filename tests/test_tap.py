@@ -512,3 +512,88 @@ def test_tie_on_a_bar_short_of_the_tap_fails(central, tmp_path, gap):
         ties.check(path, "BIASTAP")
     assert str(caught.value) == f"BIASTAP: P+ tie at {where} does not reach its VPW bar at y = 0.84"
 
+
+def _drop_lower_vpw_pin(layout, cell):
+    bar = _labelled(layout, cell, t.METAL3, t.METAL3_TEXT, "VPW", 0)
+    _erase(layout, cell, t.METAL3_PIN, bar)
+
+
+def test_bar_without_its_pin_shape_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _drop_lower_vpw_pin)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert str(caught.value) == (f"BIASTAP: P+ tie at {where} reaches the Metal3 of its VPW bar "
+                                 f"at y = 0.84, but the bar's Metal3 pin shape is missing")
+
+
+def _nbulay(box):
+    """nBuLay replaced by one box in um, or removed."""
+    def change(layout, cell):
+        cell.shapes(layout.layer(*t.NBULAY)).clear()
+        if box is not None:
+            cell.shapes(layout.layer(*t.NBULAY)).insert(
+                db.Box(*(round(value / layout.dbu) for value in box)))
+    return change
+
+
+NBULAY = (-1.24, -1.24, 2.68, 8.8)
+OFF_NBULAY = "is not over nBuLay reaching 1.24 um beyond its Activ (nmosi.b)"
+
+
+def test_tap_without_nbulay_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _nbulay(None))
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    for index in (0, 1):
+        assert f"P+ tie at {_where(central, 'P+', index)} {OFF_NBULAY}" in str(caught.value)
+
+
+def test_nbulay_only_above_the_lower_band_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _nbulay((NBULAY[0], 1.0, NBULAY[2], NBULAY[3])))
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    assert f"P+ tie at {_where(central, 'P+', 0)} {OFF_NBULAY}" in str(caught.value)
+    assert f"P+ tie at {_where(central, 'P+', 1)} {OFF_NBULAY}" not in str(caught.value)
+
+
+def _p_activ(central, index):
+    layout = db.Layout()
+    layout.read(str(_built(central)))
+    box = _ties(layout, layout.cell("BIASTAP"), "P+")[index].bbox()
+    return [value * layout.dbu for value in (box.left, box.bottom, box.right, box.top)]
+
+
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+@pytest.mark.parametrize("short", [0, 0.001], ids=["at the rule", "one grid step short"])
+def test_nbulay_reach_at_the_rule(central, tmp_path, side, short):
+    # each side in turn ends 1.24 um beyond the P+ ties' Activ, or a grid step less; both ties
+    # share their left and right edges, and the lower is judged at the bottom, the upper at the top
+    judged = {"left": (0, 1), "bottom": (0,), "right": (0, 1), "top": (1,)}[side]
+    edge = ("left", "bottom", "right", "top").index(side)
+    outward = -1 if side in ("left", "bottom") else 1
+    box = list(NBULAY)
+    box[edge] = round(_p_activ(central, judged[-1])[edge] + outward * (1.24 - short), 3)
+    path = _copy(central, tmp_path, _nbulay(box))
+    if not short:
+        ties.check(path, "BIASTAP")
+        return
+    with pytest.raises(ties.TieError) as caught:
+        ties.check(path, "BIASTAP")
+    said = [f"P+ tie at {_where(central, 'P+', index)} {OFF_NBULAY}, so it ties VPW to the "
+            f"substrate wherever no neighbour's nBuLay covers it" for index in judged]
+    assert str(caught.value) == "BIASTAP: " + "; ".join(said)
+
+
+def _nwell_around_lower_p_tie(layout, cell):
+    tie = _ties(layout, cell, "P+")[0]
+    ring = db.Region(tie.bbox().enlarged(300)) - db.Region(tie.bbox().enlarged(100))
+    cell.shapes(layout.layer(*t.NWELL)).insert(ring)
+
+
+def test_p_tie_in_a_pocket_apart_from_the_nmos_band_fails(central, tmp_path):
+    path = _copy(central, tmp_path, _nwell_around_lower_p_tie)
+    where = _where(central, "P+", 0)
+    with pytest.raises(ties.TieError, match=re.escape(
+            f"P+ tie at {where} is not in a p-well band with the rows' NMOS")):
+        ties.check(path, "BIASTAP")

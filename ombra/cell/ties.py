@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..block.wells import NBULAY_ENCLOSURE
 from . import tap
 from . import template as t
 from .layers import KIT
@@ -283,17 +284,48 @@ def _judge_tie(tie, found, layers, dbu):
     own = [pin for pin in _bars(layers, tie.pin).interacting(net.shapes["Metal3"]).each()
            if _covers(db.Region(pin), bar)]
     names = net.names
-    if pins.is_empty():
+    bar_y = _um(bar.bbox().center().y, dbu)
+    if pins.is_empty() and _covers(net.shapes["Metal3"], bar):
+        problems.append(f"{where} reaches the Metal3 of its {tie.pin} bar at y = {bar_y}, "
+                        f"but the bar's Metal3 pin shape is missing")
+    elif pins.is_empty():
         lower = [f"{name} on {', '.join(sorted(net.labels[name]))}" for name in names]
         said = f"{where} reaches no Metal3 pin"
         if lower:
-            said += f" (its net is named only by text on lower metal: {'; '.join(lower)})"
+            said += f" (its net is named only by text with no pin shape: {'; '.join(lower)})"
         problems.append(said)
     elif not own:
-        problems.append(f"{where} does not reach its {tie.pin} bar at y = "
-                        f"{_um(bar.bbox().center().y, dbu)}")
+        problems.append(f"{where} does not reach its {tie.pin} bar at y = {bar_y}")
     if names and names != [tie.pin]:
         problems.append(f"{where} reaches {', '.join(names)}")
+    return problems
+
+
+def _bands(layers, dbu):
+    """The p-well bands of the tap that hold the rows' NMOS: pieces of the tap outside NWell
+    that run across its whole width at the edge where every cell's NMOS Activ starts."""
+    width = tap.width()
+    pwell = _box((0, 0, width, t.HEIGHT), dbu) - layers.region(t.NWELL)
+    step = t.DBU
+    rows = [_box((0, t.NMOS_BOTTOM, width, t.NMOS_BOTTOM + step), dbu),
+            _box((0, t.mirror_y(t.NMOS_BOTTOM) - step, width, t.mirror_y(t.NMOS_BOTTOM)), dbu)]
+    return [db.Region(piece) for piece in pwell.merged().each()
+            if any(_covers(db.Region(piece), row) for row in rows)]
+
+
+def _judge_p_well(piece, layers, bands, dbu):
+    """A P+ tie ties the isolated p-well only over nBuLay and in the band of the rows' NMOS."""
+    where = f"P+ tie at {_at(piece.centre, dbu)}"
+    problems = []
+    nbulay = layers.region(t.NBULAY)
+    reach = round(NBULAY_ENCLOSURE / dbu)
+    if not _covers(nbulay, piece.activ) or nbulay.enclosing_check(piece.activ, reach).count():
+        problems.append(f"{where} is not over nBuLay reaching {NBULAY_ENCLOSURE} um beyond its "
+                        f"Activ (nmosi.b), so it ties VPW to the substrate wherever no "
+                        f"neighbour's nBuLay covers it")
+    if not any(_covers(band, piece.activ) for band in bands):
+        problems.append(f"{where} is not in a p-well band with the rows' NMOS: NWell parts it "
+                        f"from the band at y = {t.NMOS_BOTTOM} or {t.mirror_y(t.NMOS_BOTTOM)}")
     return problems
 
 
@@ -324,7 +356,9 @@ def trace(gds, name):
 def check(gds, name, drawn_ties=None, drawn_rails=None):
     """Fail unless the GDS holds every tie the tap's source draws, each with its Activ, implant,
     contacts and cuts on its own net, reaching its own Metal3 bar and no other name, and no
-    Activ beyond them; and unless each rail carries its own label and no tie."""
+    Activ beyond them; unless every P+ tie lies over nBuLay reaching NBULAY_ENCLOSURE beyond it
+    and in one p-well band with the rows' NMOS; and unless each rail carries its own label and
+    no tie."""
     drawn_ties = tap.ties() if drawn_ties is None else drawn_ties
     drawn_rails = tap.rails() if drawn_rails is None else drawn_rails
     if not drawn_ties:
@@ -337,6 +371,10 @@ def check(gds, name, drawn_ties=None, drawn_rails=None):
             problems.append(f"Activ at {_at(piece.centre, dbu)} is no tie the source draws")
     for tie in drawn_ties:
         problems += _judge_tie(tie, found, layers, dbu)
+    bands = _bands(layers, dbu)
+    for piece in found:
+        if piece.kind == "P+":
+            problems += _judge_p_well(piece, layers, bands, dbu)
     for rail in drawn_rails:
         problems += _judge_rail(rail, found, nets, dbu)
     if problems:
