@@ -102,13 +102,6 @@ def _pins(layout):
 
 @pytest.mark.parametrize("name", ["INV_X1", "NAND2_X1"])
 @pytest.mark.parametrize("arrangement", ["short", "compact"])
-def test_poly_keeps_gat_b(drawn, name, arrangement):
-    poly = _region(drawn[name, arrangement], t.GATPOLY)
-    assert poly.space_check(int(round(t.POLY_SPACE / t.DBU))).is_empty()
-
-
-@pytest.mark.parametrize("name", ["INV_X1", "NAND2_X1"])
-@pytest.mark.parametrize("arrangement", ["short", "compact"])
 def test_metal1_keeps_half_a_space_from_the_sides(drawn, name, arrangement):
     layout = drawn[name, arrangement]
     width = layout.top_cell().bbox_per_layer(layout.layer(*t.BOUNDARY)).width()

@@ -1,4 +1,3 @@
-import math
 import re
 import shutil
 import subprocess
@@ -6,41 +5,10 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from ombra.cell import tap_bench
+from ombra.cell.tap_bench import FIGURES, TapBenchError
 
-DECK = ROOT / "benches" / "tap.sp"
-FIGURES = ("vpw_charge_fc", "vnw_charge_fc")
 STEP_V = 0.3
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figures_of(text):
-    """The tap deck's figures, from what ngspice printed."""
-    printed = dict(re.findall(r"^(\w+) = (.*)$", text, re.M))
-    figures = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise BenchError(f"the deck printed no {name}")
-        try:
-            figures[name] = float(printed[name])
-        except ValueError:
-            figures[name] = math.nan
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"unreadable figure '{name} = {printed[name]}'")
-    return figures
-
-
-def run_deck(netlist, folder, vdd=1.2):
-    """benches/tap.sp in ngspice on one netlist of BIASTAP, fed as signoff feeds it."""
-    title, _, body = DECK.read_text().partition("\n")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tap.sp").write_text(f"{title}\n.param vdd={vdd}\n.include \"{netlist}\"\n{body}")
-    done = subprocess.run(["ngspice", "-b", "tap.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed on the tap deck: {(done.stdout + done.stderr)[-300:]}")
-    return figures_of(done.stdout)
 
 
 def capacitors(to_vpw_ff, to_vnw_ff, between_ff):
@@ -62,8 +30,7 @@ def port_capacitance(netlist, port):
         if port in ends.split():
             total += float(value)
             found += 1
-    if not found:
-        raise BenchError(f"{netlist}: no capacitor on {port}")
+    assert found, f"{netlist}: no capacitor on {port}"
     return total
 
 
@@ -96,7 +63,7 @@ def extracted_tap(central, ngspice):
 def test_deck_reads_the_charge_of_each_port(ngspice, tmp_path, to_vpw_ff, to_vnw_ff):
     netlist = tmp_path / "BIASTAP.spice"
     netlist.write_text(capacitors(to_vpw_ff, to_vnw_ff, 0.2))
-    figures = run_deck(netlist, tmp_path / "run")
+    figures = tap_bench.run(netlist, tmp_path / "run", root=ROOT)
     assert figures["vpw_charge_fc"] == pytest.approx(STEP_V * (to_vpw_ff + 0.2), rel=1e-3)
     assert figures["vnw_charge_fc"] == pytest.approx(STEP_V * (to_vnw_ff + 0.2), rel=1e-3)
 
@@ -105,14 +72,14 @@ def test_deck_steps_vnw_from_each_supply(ngspice, tmp_path):
     netlist = tmp_path / "BIASTAP.spice"
     netlist.write_text(capacitors(1.0, 0.5, 0.2))
     for vdd in (1.08, 1.2):
-        figures = run_deck(netlist, tmp_path / f"run_{vdd}", vdd)
+        figures = tap_bench.run(netlist, tmp_path / f"run_{vdd}", vdd, ROOT)
         assert figures["vnw_charge_fc"] == pytest.approx(STEP_V * 0.7, rel=1e-3)
 
 
 # the deck on the extracted tap
 
 def test_deck_on_the_extracted_tap(extracted_tap, tmp_path):
-    figures = run_deck(extracted_tap, tmp_path)
+    figures = tap_bench.run(extracted_tap, tmp_path, root=ROOT)
     print(f"tap deck on {extracted_tap}: {figures}")
     for name, port in zip(FIGURES, ("VPW", "VNW")):
         expected = STEP_V * port_capacitance(extracted_tap, port) * 1e15
@@ -121,9 +88,9 @@ def test_deck_on_the_extracted_tap(extracted_tap, tmp_path):
 
 # missing and garbled inputs
 
-def test_missing_netlist_fails(ngspice, tmp_path):
-    with pytest.raises(BenchError, match="Could not find include file"):
-        run_deck(tmp_path / "BIASTAP.spice", tmp_path / "run")
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(TapBenchError, match="BIASTAP.spice does not exist"):
+        tap_bench.run(tmp_path / "BIASTAP.spice", tmp_path / "run", root=ROOT)
 
 
 @pytest.mark.parametrize("garble", [
@@ -133,8 +100,8 @@ def test_missing_netlist_fails(ngspice, tmp_path):
 def test_garbled_netlist_fails(ngspice, tmp_path, garble):
     netlist = tmp_path / "BIASTAP.spice"
     netlist.write_text(garble(capacitors(1.0, 0.5, 0.2)))
-    with pytest.raises(BenchError, match="ngspice failed"):
-        run_deck(netlist, tmp_path / "run")
+    with pytest.raises(TapBenchError, match="ngspice failed on .*bench.sp; see its log"):
+        tap_bench.run(netlist, tmp_path / "run", root=ROOT)
 
 
 @pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
@@ -148,8 +115,8 @@ def test_garbled_netlist_fails(ngspice, tmp_path, garble):
 def test_capacitor_line_without_one_value_fails(ngspice, tmp_path, garble):
     netlist = tmp_path / "BIASTAP.spice"
     netlist.write_text(garble(capacitors(1.0, 0.5, 0.2)))
-    with pytest.raises(BenchError):
-        run_deck(netlist, tmp_path / "run")
+    with pytest.raises(TapBenchError):
+        tap_bench.run(netlist, tmp_path / "run", root=ROOT)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -158,7 +125,36 @@ def test_capacitor_line_without_one_value_fails(ngspice, tmp_path, garble):
     ("vpw_charge_fc = 0.24\nvnw_charge_fc = nan\n", "unreadable figure 'vnw_charge_fc = nan'"),
     ("vpw_charge_fc = $&vpw_fc\nvnw_charge_fc = 0.13\n", "unreadable figure 'vpw_charge_fc = $&vpw_fc'"),
     ("vpw_charge_fc = 0.24 fC\nvnw_charge_fc = 0.13\n", "unreadable figure"),
+    ("vpw_charge_fc = 0.24\nvnw_charge_fc = 0.13\nvpw_charge_fc = 0.24\n",
+     "printed vpw_charge_fc 2 times"),
 ])
 def test_missing_or_garbled_figure_fails(text, words):
-    with pytest.raises(BenchError, match=re.escape(words)):
-        figures_of(text)
+    with pytest.raises(TapBenchError, match=re.escape(words)):
+        tap_bench.figures(text)
+
+
+def test_missing_deck_fails(tmp_path):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(capacitors(1.0, 0.5, 0.2))
+    missing = re.escape(f"{tmp_path / 'benches' / 'tap.sp'} does not exist")
+    with pytest.raises(TapBenchError, match=missing):
+        tap_bench.run(netlist, tmp_path / "run", root=tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(capacitors(1.0, 0.5, 0.2))
+    with pytest.raises(TapBenchError, match="'nongspice'.* not on PATH"):
+        tap_bench.run(netlist, tmp_path / "run", root=ROOT, ngspice="nongspice")
+
+
+# one thread in every run
+
+def test_every_run_sets_one_thread(ngspice, tmp_path):
+    netlist = tmp_path / "BIASTAP.spice"
+    netlist.write_text(capacitors(1.0, 0.5, 0.2))
+    tap_bench.run(netlist, tmp_path / "run", root=ROOT)
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    # the deck sets it too, for the runs that signoff makes of it
+    control = (ROOT / tap_bench.DECK).read_text().partition(".control\n")[2]
+    assert control.splitlines()[0] == "set num_threads=1"
