@@ -2,9 +2,8 @@ Budget
 ======
 
 CI must end within 60 minutes on a two-core machine. ``.ci/run`` prints the seconds of every
-stage and the core count that ``nproc`` reports; ``ombra char`` prints the points and
-transients it ran, the points that ran more than once, its wall time, the core-seconds of its
-ngspice processes and their share a point; OpenROAD-flow-scripts prints the elapsed seconds of
+stage and the core count that ``nproc`` reports, ``ombra char`` its points, transients, wall
+time and core-seconds (doc/commands.rst), and OpenROAD-flow-scripts the elapsed seconds of
 each of its steps. The figures below come from two runs of ``.ci/run`` side by side, on clean
 clones with an empty HOME, of the commit "Liberty, Verilog and datasheet from the tables at a
 fiftieth of the edge..." (e43c7ca), the first with the breakpoint step: one under

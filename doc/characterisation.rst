@@ -57,6 +57,13 @@ slowest at one or more grid corners, and each table point takes the slowest of t
 at that point. Pin capacitance is the largest over every state that was run at the
 capacitance point, whether or not its delay was the slowest.
 
+Views
+-----
+
+The Liberty files, one for each corner, are written with liberty-parser's ``liberty.types``
+groups and read back with its parser. The Verilog views take their specify delays from the
+typical Liberty at an input transition of 0.0966 ns and a load of 23.4 fF.
+
 Internal energy
 ---------------
 

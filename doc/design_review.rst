@@ -444,9 +444,9 @@ reason; it is no pending row, because nothing fails under it.
      - tap_vpw_charge asks at least 0.227 fC and tap_vnw_charge 0.106 fC,
        each midway between the highest reading of a well untied at one level
        and the lowest of a tied well, the other well's faults included. The
-       figures are in the README, from ``signoff sim signoff/ombra.toml tap``
-       at f647a93 on copies of the built tap with the named cuts removed; both
-       corners read the same. The [[fault]] tap_vpw_contacts_open draws the
+       figures are in doc/template.rst, section Tap bench, from ``signoff sim
+       signoff/ombra.toml tap`` at f647a93 on copies of the built tap with the
+       named cuts removed; both corners read the same. The [[fault]] tap_vpw_contacts_open draws the
        tap without its P+ contacts; it met the old least and misses the new
        one. Listed misses of this page: an NWell untied at its contacts
        (0.1337 fC, within the 0.1307 to 0.1399 fC of tied NWells) and one

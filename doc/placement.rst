@@ -161,17 +161,8 @@ merge only when identical.
 ``ombra place``
 ---------------
 
-    ombra place --expr EXPR [--expr EXPR ...] --mode W|WH|A [--reorder] [--style relaxed|tgm]
-                [--fingers COUNT|NAME=COUNT,...] [--json]
-
-It prints the dimensions, both rows with their breaks and widths, m, width, height and area
-of the chosen mode, the number of complete and partial layouts the search visited, with
-``--reorder`` the number of netlist classes placed, and the optima of all three modes. A
-row is printed from left to right as nets and gates, ``-a-`` for a gate and ``|`` for a
-break. ``--style tgm`` aligns every P gate above its N gate on a grid of L_T(1), so that a
-break in either row widens both; it is for the survey's comparison with the paper.
-
-For AOI221, ``ombra place --expr '!(a&b | c&d | e)' --mode WH`` printed:
+doc/commands.rst gives the command's options and what it prints. For AOI221,
+``ombra place --expr '!(a&b | c&d | e)' --mode WH`` printed:
 
 .. list-table::
    :header-rows: 1

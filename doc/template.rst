@@ -32,14 +32,13 @@ them. A cell is drawn in one of three arrangements, which its source names with 
 
 The CDL follows the arrangement and is written from the network, never from the layout: the
 network once at the compact widths, or once per half at the leg width with the inner nets of
-each half apart, because netgen never merges series stacks. ``ombra cell NAME`` prints the
-arrangement, whether the cell would fit the compact channel, and the free Metal1 tracks;
-``--arrangement`` draws another arrangement than the source's, for a study.
+each half apart, because netgen never merges series stacks. ``ombra cell NAME
+--arrangement`` draws another arrangement than the source's, for a study.
 
 The figures on this page were read off the layouts that ``make cells`` (``ombra cell`` for
 each cell) and ``ombra measure`` wrote at the commit that carries this page; CI builds the
-cells again, and signoff's rebuilt check fails when a committed CDL, LEF or Verilog view
-differs from the rebuilt one. Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
+cells again, and signoff's rebuilt check holds the committed views to them (doc/commands.rst).
+Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
 
 Vertical template
 -----------------
@@ -173,12 +172,15 @@ pair of inputs in gate order that far apart. Otherwise the cell needs two rows.
 tests/test_arrangement.py holds these counts, NOR2 with its pads over the NMOS gates, and a
 refused compact AOI21_X1 that leaves no file behind.
 
-Pins, wells and the tap
------------------------
+Pins and wells
+--------------
 
 Signal pins are on Metal2 (10/2 with text on 10/25), and the rails on Metal1 (8/2, 8/25). The
 NWell carries a VNW label on 31/2 and each p-well band a VPW text on 40/25; both are ports
 joined at the level above, as the two VSS rails are.
+
+Bias tap
+--------
 
 BIASTAP is three sites wide. It holds a row of three P+ contacts in each p-well band and a row
 of three N+ contacts in the NWell beside each PMOS row. The P+ ties reach two Metal3 VPW bars
@@ -192,6 +194,58 @@ through the ties, so that a well that no tie reaches stays unnamed. Tap columns
 are placed by ``block/tapcell.tcl``, at most 72 sites (34.56 um) apart, with the first at
 each row start and the last within 19 um of its end. signoff's drc judges each row cell
 placed between taps.
+
+Tie check
+~~~~~~~~~
+
+``ombra ties BIASTAP`` judges the built tap against its source: ``ombra/cell/tap.py`` lists
+every tie that it draws, with its kind, Activ, contacts, Via1, Via2 and the Metal3 bar that it
+must reach, and the rails. The command extracts the nets of the built tap with KLayout's
+LayoutToNetlist, from Activ through every contact, via and metal up to TopMetal2, names each
+net by the labels on its metal's drawing, pin and text layers, and joins no nets by label. It
+fails unless every listed tie is found with its Activ in its implant and well and with all
+its contacts and cuts on its own net, and that net holds the Metal3 pin shape of its own bar,
+named by the bar's text, and carries no other name; a text on a lower metal never stands in
+for a cut. It also fails on Activ that the source does not draw, on a rail that lacks its
+label or reaches a tie, on any text on a well, and on any layer, shape or label that it
+cannot place. ``make signoff`` and CI run it, because signoff does not judge a tap's ties in
+its own cell.
+
+Tap bench
+~~~~~~~~~
+
+signoff's tap bench, ``benches/tap.sp``, steps VPW from 0 to −0.3 V and then VNW from VDD to
+VDD + 0.3 V on the extracted BIASTAP and prints the charge drawn through each port. signoff
+extracts the tap as capacitors alone, with no well junction, so the charge is mostly that of
+the bars' own metal and is the same at both corners. The rows tap_vpw_charge and
+tap_vnw_charge in ``signoff/ombra.toml`` set the least charge between the figures below, which
+``signoff sim signoff/ombra.toml tap`` printed on the tap as built at f647a93 and on copies of
+its GDS with the named cuts removed by klayout.db. The VPW row separates a tied p-well from
+one untied at its contacts, Via1 or Via2, and the VNW row a tied NWell from one untied at Via1
+or Via2. An NWell untied at its contacts reads within the spread of tied NWells, and one open
+tie of two reads as much as a tied well or more; ``ombra ties`` catches both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap
+     - VPW charge, fC
+     - VNW charge, fC
+   * - as drawn
+     - 0.2415
+     - 0.1348
+   * - every P+ tie open at its contacts, Via1, Via2
+     - 0.2189, 0.1076, 0.0696
+     - 0.1330, 0.1317, 0.1307
+   * - every N+ tie open at its contacts, Via1, Via2
+     - 0.2405, 0.2370, 0.2347
+     - 0.1337, 0.0817, 0.0479
+   * - one P+ tie of two open at any of these levels
+     - 0.2428 to 0.2449
+     - 0.1346 to 0.1348
+   * - one N+ tie of two open at any of these levels
+     - 0.2414 to 0.2415
+     - 0.1366 to 0.1399
 
 Row dimensions
 --------------
