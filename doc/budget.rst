@@ -127,18 +127,44 @@ cost 0.314 core-seconds a point (733.1 core-seconds in 396.0 s, in the working c
 b0b00e4); the fiftieth of the edge that the study needs (doc/characterisation.rst) costs about
 5% more.
 
-The projection for the sixteen first-release cells counts the points that the side-state trial
-and one full table an arc and edge need, at two corners. The second wave adds NOR2_X1 (392
-points), AOI22_X1 and OAI22_X1 (1,024 each, with three side states on each arc), AOI221_X1
-(1,400, with nine side states on C), INV_X4 and BUF_X2 (196 each), 4,232 points in all; TIEHI,
-TIELO, BIASTAP and the fill cells have no arcs. At the cost a point of the measured cell of the
-nearest size (NAND2_X1's 0.145 for NOR2_X1, OAI211_X1's 0.424 for AOI22_X1 and OAI22_X1, that
-times ten transistors over eight, 0.53, for AOI221_X1, and twice INV_X1's for INV_X4 and
-BUF_X2) the second wave costs about 1,770 core-seconds and the library about 2,530, some 1,400 s
-of wall time on two cores at the 88% use of both cores measured here, where the present cells
-take 437 s. Taking the rest of the run, 1,286 s outside characterisation here, to grow by half
-with the cells built, signed off and placed, the two-core estimate for the first release is
-about 3,330 s, 56 minutes; a state trial that keeps more than one state, a slower machine, or split cells where
+The projection for the sixteen first-release cells counts points as the characteriser runs
+them (doc/characterisation.rst, section Side states). For each arc, output edge and corner,
+an arc with one side state runs its full 7 × 7 table, 49 points; an arc with s side states
+runs each of them at the four grid corners and the capacitance point, 5s points, and the full
+table of the slowest, 49 points, where one state is slowest at every grid corner. Two edges
+and two corners make four such counts an arc. The measured cells keep to this count but for
+OAI211_X1, whose 1,100 points are 904 by the count and four more full tables, 196 points, each
+for a second state that was slowest at one grid corner or more. The second wave adds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs and side states
+     - points
+   * - NOR2_X1
+     - 2 arcs of 1 state
+     - 4 × 2 × 49 = 392
+   * - AOI22_X1, OAI22_X1
+     - 4 arcs of 3 states
+     - 4 × 4 × (15 + 49) = 1,024 each
+   * - AOI221_X1
+     - A1, A2, B1 and B2 of 3 states, C of 9
+     - 4 × (4 × (15 + 49) + 45 + 49) = 1,400
+   * - INV_X4, BUF_X2
+     - 1 arc of 1 state
+     - 4 × 49 = 196 each
+
+That is 4,232 points in all; TIEHI, TIELO, BIASTAP and the fill cells have no arcs. At the cost
+a point of the measured cell of the nearest size (NAND2_X1's 0.145 for NOR2_X1, OAI211_X1's
+0.424 for AOI22_X1 and OAI22_X1, that times ten transistors over eight, 0.53, for AOI221_X1,
+and twice INV_X1's 0.133 for INV_X4 and BUF_X2), the second wave costs 56.8 + 868.4 + 742.0 +
+104.3 = 1,771 core-seconds, and the library with the present 765.2 about 2,537. At the 88% use
+of both cores measured here (765.2 core-seconds in 436.5 s on two cores) that is about 1,450 s
+of wall time on two cores, where the present cells take 437 s. Taking the rest of the run,
+1,286 s outside characterisation here, to grow by half, to 1,929 s, with the cells built,
+signed off and placed, the two-core estimate for the first release is about 3,380 s, 56
+minutes; a state trial that keeps more than one state, a slower machine, or split cells where
 the compact channel of the next issue fits would move it either way. The estimate is past the
 55 minutes at which the plan calls for a budget repair, mostly through the tests and signoff
 stages, which this issue did not touch.

@@ -233,8 +233,7 @@ Probe findings
 Second review
 -------------
 
-A second review raised two more cases, both about the bias path and the
-macro boundary.
+Two more cases concern the bias path and the macro boundary.
 
 .. list-table::
    :header-rows: 1
@@ -278,14 +277,14 @@ macro boundary.
 Review of the first release
 ---------------------------
 
-A review of the first release as landed looked for own checks that cannot show the fault they
-are named for, and for figures that no run printed (R-1 to R-7). A later review of the two
-repairs ran the project's own checks on faulty inputs made for the purpose (R-8 to R-16). For
-each finding the failing case was first written as a test and run against the unmended code,
-where it failed as the row says; the fix followed. A case that still fails after the fix stays
-in the suite as a listed miss (an expected failure with a strict marker). A case that only
-signoff's own bench can show is a listed miss of this page instead, named in its row with the
-reason; it is no pending row, because nothing fails under it.
+R-1 to R-7 are own checks of the first release, as landed, that cannot show the fault they are
+named for, and figures that no run printed. R-8 to R-16 are the project's own checks, after the
+two repairs, run on faulty inputs made for the purpose. For each finding the failing case was
+first written as a test and run against the unmended code, where it failed as the row says; the
+fix followed. A case that still fails after the fix stays in the suite as a listed miss (an
+expected failure with a strict marker). A case that only signoff's own bench can show is a
+listed miss of this page instead, named in its row with the reason; it is no pending row,
+because nothing fails under it.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +297,7 @@ reason; it is no pending row, because nothing fails under it.
      - covered by
    * - R-1
      - ``signoff extract`` of BIASTAP left the VNW and VPW ports joined to
-       nothing: the wells were the floating nodes vnw_ and vpw_, so the DC
+       nothing: the wells were the floating nodes ``vnw_`` and ``vpw_``, so the DC
        bench printed 0 pA whatever the ties did. Magic joins each bar to its
        well (equiv lines in the .ext), but signoff leaves the port of a cell
        without devices unjoined when its first label lies on a well, and the
@@ -351,7 +350,7 @@ reason; it is no pending row, because nothing fails under it.
        violations, vias and wire length on each layer, and a utilisation
        sweep of both libraries. With the taps counted, the kit block failed
        detailed placement at 92% and the ombra block at 94%, so the
-       84% limit that the review expected did not show.
+       84% limit of the finding did not show.
      - tests/test_pinaccess.py::test_wired_but_open_net_reaches_no_pin,
        ::test_garbled_report_fails, ::test_missing_report_fails,
        ::test_one_violation_on_one_pin, ::test_report_and_log_must_agree;
@@ -441,17 +440,17 @@ reason; it is no pending row, because nothing fails under it.
        least of 0.15 fC; an NWell untied at its contacts read 0.1337 fC
        against 0.1348 fC.
      - wrong result
-     - tap_vpw_charge asks at least 0.227 fC and tap_vnw_charge 0.106 fC,
-       each midway between the highest reading of a well untied at one level
-       and the lowest of a tied well, the other well's faults included. The
+     - tap_vpw_charge asks at least 0.227 fC and tap_vnw_charge 0.106 fC, each
+       midway between the highest reading of a well untied at one level and
+       the lowest of a tied well, the other well's faults included. The
        figures are in doc/template.rst, section Tap bench, from ``signoff sim
        signoff/ombra.toml tap`` at f647a93 on copies of the built tap with the
-       named cuts removed; both corners read the same. The [[fault]] tap_vpw_contacts_open draws the
-       tap without its P+ contacts; it met the old least and misses the new
-       one. Listed misses of this page: an NWell untied at its contacts
-       (0.1337 fC, within the 0.1307 to 0.1399 fC of tied NWells) and one
-       open tie of two at any level (at or above the tap as drawn), both
-       left to ``ombra ties`` (R-8).
+       named cuts removed; both corners read the same. The [[fault]]
+       tap_vpw_contacts_open draws the tap without its P+ contacts; it met the
+       old least and misses the new one. Listed misses of this page: an NWell
+       untied at its contacts (0.1337 fC, within the 0.1307 to 0.1399 fC of
+       tied NWells) and one open tie of two at any level (at or above the tap
+       as drawn), both left to ``ombra ties`` (R-8).
      - the [[fault]] entries tap_vpw_contacts_open, tap_vpw_untied and
        tap_vnw_untied, caught by spec; ``ombra ties`` for the two listed
        misses.
@@ -569,8 +568,10 @@ reason; it is no pending row, because nothing fails under it.
      - none
      - One table, ombra/cell/layers.py, names the kit's layers as its layer
        properties file does, and the template, the tie trace and the well
-       check read it. Every cell's GDS, rebuilt, was identical under
-       KLayout's LayoutDiff.
+       check read it. Every cell built by ``ombra cell`` from a copy of
+       d5eb5e5, which brought in the table, is identical under KLayout's
+       LayoutDiff (``klayout.db.LayoutDiff.compare``, texts included) to
+       the same cell built from a copy of its parent 94d30ec.
      - tests/test_layers.py::test_table_matches_the_kit,
        ::test_changed_number_fails, ::test_template_reads_the_table,
        ::test_trace_and_well_check_read_the_table and the cases of a missing
@@ -579,9 +580,10 @@ reason; it is no pending row, because nothing fails under it.
 Review of the second-wave plan
 ------------------------------
 
-A review of the plan as changed for the second wave read the requirements and the plan for
-faults between the parts, by reading and arithmetic. Each case is taken with the part that it
-concerns; a case whose part is not built yet names the entry in signoff/pending that holds it.
+W-1 to W-5 are faults between the parts of the plan as changed for the second wave, derived from
+the requirements and the plan by arithmetic and not from a run. Each case is taken with the part
+that it concerns; a case whose part is not built yet names the entry in signoff/pending that
+holds it.
 
 .. list-table::
    :header-rows: 1
@@ -654,9 +656,9 @@ concerns; a case whose part is not built yet names the entry in signoff/pending 
 Review of the output-wiring changes
 -----------------------------------
 
-A review of the plan as changed for the output's wiring read the cell template's arithmetic;
-nothing was simulated. The two cases that concern the cells are taken here; the step and tap
-cases went in with the characterisation and tap repairs.
+V-3 and V-4 concern the cells in the plan as changed for the output's wiring. Both rest on the
+cell template's arithmetic, with no simulation behind them; the cases of that plan that concern
+the step and the tap went in with the characterisation and tap repairs.
 
 .. list-table::
    :header-rows: 1
@@ -677,9 +679,12 @@ cases went in with the characterisation and tap repairs.
        before anything is drawn, and a compact cell that needs more than two tracks is
        refused: INV 1, NAND2 2, AOI21 3 and OAI211 4. The CDL writer writes the network
        once for a compact cell and once per half for a split one. Split and compact cells
-       share the NWell edge and the pSD edge at 1.80 um, and signoff's abutment check
-       passed with compact INV_X1 and NAND2_X1 beside split and short cells. The study
-       covers all four cells.
+       share the NWell edge and the pSD edge at 1.80 um. ``signoff run
+       signoff/ombra.toml --only abutment`` after ``make cells`` at 14d3419 (compact INV_X1
+       and NAND2_X1, split AOI21_X1 and OAI211_X1, BIASTAP and the fill cells) found no
+       violation on 136 side-by-side junctions in 16 rows, and so did the same run on a copy
+       of 14d3419 with AOI21_X1 and OAI211_X1 set short in their sources and their LEF
+       copied from the build. The study covers all four cells.
      - tests/test_arrangement.py (the counts, NAND2 exactly fitting and AOI21 just past,
        the refusal, the CDL of both arrangements); signoff drc, abutment and lvs;
        doc/template.rst, sections Compact fit and Output wiring study.
@@ -688,22 +693,22 @@ cases went in with the characterisation and tap repairs.
        of the cell, about 1.06 fF to fixed nodes, so it stays at 1.29 times the kit
        schematic's energy or more.
      - target unreachable
-     - Partly wrong, and the miss stands. The output of a split cell must join the NMOS
-       and PMOS rows in both halves as well as cross the rail, so its stripe stays
-       6.83 um however the halves are joined; short joins took the input off the
-       output's side and cut the coupling from 0.341 to 0.164 fF, but the longer row
-       bars raised C_Y from 1.064 to 1.259 fF, and split INV_X1 measured 1.45 and 1.59
-       times against its 1.30. INV_X1 and NAND2_X1 are therefore compact, at 1.18 to
-       1.26 times against their 1.15, still misses; AOI21_X1 and OAI211_X1 stay split.
+     - Partly wrong, and the miss stands. The output of a split cell must join the NMOS and
+       PMOS rows in both halves as well as cross the rail, so its stripe keeps the length
+       that doc/template.rst gives however the halves are joined; short joins took the
+       input off the output's side and cut the coupling from 0.341 to 0.164 fF, but the
+       longer row bars raised C_Y from 1.064 to 1.259 fF, and split INV_X1 measured 1.45
+       and 1.59 times against its 1.30. INV_X1 and NAND2_X1 are therefore compact, at 1.18
+       to 1.26 times against their 1.15, still misses; AOI21_X1 and OAI211_X1 stay split.
      - doc/template.rst, section Output wiring study, from ``python3 -m
        ombra.char.wiring``; tests/test_wiring.py for the bench.
 
 Review of the characterisation plan
 -----------------------------------
 
-A review of the plan for characterisation at a breakpoint step ran single transients on the
-extracted cells of 3019e61 and read the plan for the ways in which an estimated step or
-window can go wrong. Each case is a test.
+X-1 to X-4 are the ways in which an estimated step or window of the plan for characterisation
+at a breakpoint step goes wrong; their figures come from single transients on the extracted
+cells of 3019e61. Each case is a test.
 
 .. list-table::
    :header-rows: 1
@@ -737,7 +742,7 @@ window can go wrong. Each case is a test.
      - wrong result
      - Fixed. The booked interval and the window end at the later of the ramp's end and
        the crossing plus five edges. The loss found here was 3.75% of the fall energy,
-       not the 7.6% of the review; the booked ends of buf_2 and inv_2 at that point come
+       not the 7.6% of the finding; the booked ends of buf_2 and inv_2 at that point come
        before the ramp's end by 0.32 to 1.12 ns without the rule's later-of.
      - tests/test_booking.py (buf_2 and inv_2 at the slowest ramp and lightest load, the
        booked end against the ramp's end and the energy against a long run);

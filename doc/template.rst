@@ -494,9 +494,11 @@ OAI211 cell, so OAI211_X1 has no ratio; its largest energy a cycle is given in f
 Free Metal1 tracks are those of the area table: 9 for INV_X1 and NAND2_X1 in every
 arrangement (k = 2, 3, 5, 6, 12 to 16 split and short, k = 3, 10 to 17 compact) and 7 for
 AOI21_X1 and OAI211_X1 in both. Pin access was counted per master by ``make pin-access`` on
-``make block`` runs with each set of arrangements (NUM_CORES=2, the kit block from the same
-run of the split set); every pin of every master was reached with no violation on it in all
-four blocks: 88 of INV_X1, 261 of NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
+a ``make block`` run of each set of arrangements. The set as chosen is the run with
+NUM_CORES=2 at c47b490 that doc/pin_access.rst gives; the runs of the other three sets, on
+copies of the cell sources with the arrangement set, are not recorded by commit. Every pin of
+every master was reached with no violation on it in all four blocks: 88 of INV_X1, 261 of
+NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
 
 .. list-table:: The blocks of the study
    :header-rows: 1
@@ -535,25 +537,27 @@ four blocks: 88 of INV_X1, 261 of NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
 INV_X1 and NAND2_X1 are compact: against split they take 20% and 18% less energy a cycle at
 23.4 fF, 22% and 19% less at 1 fF, 18% and 21% less input capacitance at their largest pin,
 and are faster on every edge, with the same free tracks and pin access. AOI21_X1 and
-OAI211_X1 stay split. Short joins took 1.9% to 2.3% less energy and 15% less input
-capacitance at the largest pin and were up to 4% faster, with the same free tracks and pin
-access, but the rule that no input stands beside the output's stripe widens AOI21_X1 from
-five sites to six and OAI211_X1 from five to seven. That area was judged too dear for the
-gain, so the choice departs from the rule of lower energy alone.
+OAI211_X1 are split, in five sites. Drawn short, they take 1.9% to 2.3% less energy, 12.5%
+(AOI21_X1) and 15.2% (OAI211_X1) less input capacitance at the largest pin, and are up to 4%
+faster, with the same free tracks and pin access, but the rule that no input stands beside
+the output's stripe widens AOI21_X1 to six sites and OAI211_X1 to seven, 20% and 40% more
+area.
 
 Every cell with a kit cell misses its energy target, and AOI21_X1 misses its capacitance
-target; these are misses of the study, not of signoff. The compact cells come to 1.18 and
-1.26 times the kit schematic (INV_X1) and 1.18 and 1.22 times (NAND2_X1) against 1.15. Their
-output still joins the rows on Metal2 through two Via1 stacks and two row bars, 0.61 and
-0.85 fF to fixed nodes. Keeping the input off the stripe's side in compact INV_X1 measured 4.230 fJ at
-23.4 fF, not 4.136, because the longer row bars added more to C_Y than was taken from the
-coupling, so compact cells take the nearest column. In a split cell the output runs from the
-NMOS row to the PMOS row in both halves as well as across the rail, 6.83 um of Metal2 in all,
-so short joins cannot bring it near the 2 um that design review V-4 supposed; split INV_X1
-stays at 1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.53 times, is a matter of stack
-order rather than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so with A1 = A2 = 0
-the node between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y.
-That order is chosen by the second wave's stack-order study.
+target; these are misses of the study, not of signoff. The compact cells come to 1.18 and 1.26
+times the kit schematic (INV_X1) and 1.18 and 1.22 times (NAND2_X1) against 1.15. Their output
+still joins the rows on Metal2 through two Via1 stacks and two row bars, 0.61 and 0.85 fF to
+fixed nodes. The output's stripe of a compact cell takes the free pin column nearest its
+contacts, whatever stands beside it; the rule that keeps inputs off the stripe's sides belongs
+to short cells alone, and no committed code draws a compact cell to it. In a split cell the
+output runs from the NMOS row to the PMOS row in both halves as well as across the rail: the
+Metal2 pin of Y in INV_X1 drawn by ``ombra cell INV_X1 --arrangement split`` at 14d3419 runs
+from y = 0.365 to 7.195 um, 6.83 um, and a short cell's stripe has the same ends. Short joins
+therefore cannot bring it near the 2 um that design review V-4 supposed; split INV_X1 stays at
+1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.53 times, is a matter of stack order rather
+than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so with A1 = A2 = 0 the node
+between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y. That order is
+chosen by the second wave's stack-order study.
 
 The kit's schematic is not a layout without wiring. Its devices leave the models'
 ``pre_layout`` switch at 1, which adds an estimate of the layout's overlap and fringe
@@ -589,10 +593,10 @@ in the commit that carries this page) it gave:
 The kit's layouts thus cost within 6% of their schematics in energy and have 12% to 17% less
 input capacitance than them, so the schematic targets sit close to the kit's layout. Our
 compact cells spend 0.59 to 1.01 fJ a cycle more than the kit's layouts; their output's
-C_Y is 0.611 and 0.849 fF against 0.392 fF for the kit's inv_1, most of it lateral coupling of
-the contact Metal1 and the Metal2 join to the rails. A Metal1 strap from drain to drain,
-as the kit draws it, was considered and not drawn: in a compact cell it would cross k = 3,
-the one channel track left free, and so lose a free track.
+C_Y is 0.611 and 0.849 fF, most of it lateral coupling of the contact Metal1 and the Metal2
+join to the rails. The output joins its rows on Metal2 and not by a Metal1 strap from drain to
+drain, as the kit draws it, because in a compact cell such a strap would cross k = 3, the one
+channel track left free.
 
 One figure is compared with a hand calculation in tests/test_wiring.py, on the extracted
 INV_X1 as built: removing Y's capacitors from a copy of its netlist lowers the energy a cycle
