@@ -32,14 +32,13 @@ them. A cell is drawn in one of three arrangements, which its source names with 
 
 The CDL follows the arrangement and is written from the network, never from the layout: the
 network once at the compact widths, or once per half at the leg width with the inner nets of
-each half apart, because netgen never merges series stacks. ``ombra cell NAME`` prints the
-arrangement, whether the cell would fit the compact channel, and the free Metal1 tracks;
-``--arrangement`` draws another arrangement than the source's, for a study.
+each half apart, because netgen never merges series stacks. ``ombra cell NAME
+--arrangement`` draws another arrangement than the source's, for a study.
 
 The figures on this page were read off the layouts that ``make cells`` (``ombra cell`` for
 each cell) and ``ombra measure`` wrote at the commit that carries this page; CI builds the
-cells again, and signoff's rebuilt check fails when a committed CDL, LEF or Verilog view
-differs from the rebuilt one. Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
+cells again, and signoff's rebuilt check holds the committed views to them (doc/commands.rst).
+Rule names are those of the SG13G2 Layout Rules, Rev. 0.4.
 
 Vertical template
 -----------------
@@ -173,12 +172,15 @@ pair of inputs in gate order that far apart. Otherwise the cell needs two rows.
 tests/test_arrangement.py holds these counts, NOR2 with its pads over the NMOS gates, and a
 refused compact AOI21_X1 that leaves no file behind.
 
-Pins, wells and the tap
------------------------
+Pins and wells
+--------------
 
 Signal pins are on Metal2 (10/2 with text on 10/25), and the rails on Metal1 (8/2, 8/25). The
 NWell carries a VNW label on 31/2 and each p-well band a VPW text on 40/25; both are ports
 joined at the level above, as the two VSS rails are.
+
+Bias tap
+--------
 
 BIASTAP is three sites wide. It holds a row of three P+ contacts in each p-well band and a row
 of three N+ contacts in the NWell beside each PMOS row. The P+ ties reach two Metal3 VPW bars
@@ -192,6 +194,58 @@ through the ties, so that a well that no tie reaches stays unnamed. Tap columns
 are placed by ``block/tapcell.tcl``, at most 72 sites (34.56 um) apart, with the first at
 each row start and the last within 19 um of its end. signoff's drc judges each row cell
 placed between taps.
+
+Tie check
+~~~~~~~~~
+
+``ombra ties BIASTAP`` judges the built tap against its source: ``ombra/cell/tap.py`` lists
+every tie that it draws, with its kind, Activ, contacts, Via1, Via2 and the Metal3 bar that it
+must reach, and the rails. The command extracts the nets of the built tap with KLayout's
+LayoutToNetlist, from Activ through every contact, via and metal up to TopMetal2, names each
+net by the labels on its metal's drawing, pin and text layers, and joins no nets by label. It
+fails unless every listed tie is found with its Activ in its implant and well and with all
+its contacts and cuts on its own net, and that net holds the Metal3 pin shape of its own bar,
+named by the bar's text, and carries no other name; a text on a lower metal never stands in
+for a cut. It also fails on Activ that the source does not draw, on a rail that lacks its
+label or reaches a tie, on any text on a well, and on any layer, shape or label that it
+cannot place. ``make signoff`` and CI run it, because signoff does not judge a tap's ties in
+its own cell.
+
+Tap bench
+~~~~~~~~~
+
+signoff's tap bench, ``benches/tap.sp``, steps VPW from 0 to −0.3 V and then VNW from VDD to
+VDD + 0.3 V on the extracted BIASTAP and prints the charge drawn through each port. signoff
+extracts the tap as capacitors alone, with no well junction, so the charge is mostly that of
+the bars' own metal and is the same at both corners. The rows tap_vpw_charge and
+tap_vnw_charge in ``signoff/ombra.toml`` set the least charge between the figures below, which
+``signoff sim signoff/ombra.toml tap`` printed on the tap as built at f647a93 and on copies of
+its GDS with the named cuts removed by klayout.db. The VPW row separates a tied p-well from
+one untied at its contacts, Via1 or Via2, and the VNW row a tied NWell from one untied at Via1
+or Via2. An NWell untied at its contacts reads within the spread of tied NWells, and one open
+tie of two reads as much as a tied well or more; ``ombra ties`` catches both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap
+     - VPW charge, fC
+     - VNW charge, fC
+   * - as drawn
+     - 0.2415
+     - 0.1348
+   * - every P+ tie open at its contacts, Via1, Via2
+     - 0.2189, 0.1076, 0.0696
+     - 0.1330, 0.1317, 0.1307
+   * - every N+ tie open at its contacts, Via1, Via2
+     - 0.2405, 0.2370, 0.2347
+     - 0.1337, 0.0817, 0.0479
+   * - one P+ tie of two open at any of these levels
+     - 0.2428 to 0.2449
+     - 0.1346 to 0.1348
+   * - one N+ tie of two open at any of these levels
+     - 0.2414 to 0.2415
+     - 0.1366 to 0.1399
 
 Row dimensions
 --------------
@@ -440,9 +494,11 @@ OAI211 cell, so OAI211_X1 has no ratio; its largest energy a cycle is given in f
 Free Metal1 tracks are those of the area table: 9 for INV_X1 and NAND2_X1 in every
 arrangement (k = 2, 3, 5, 6, 12 to 16 split and short, k = 3, 10 to 17 compact) and 7 for
 AOI21_X1 and OAI211_X1 in both. Pin access was counted per master by ``make pin-access`` on
-``make block`` runs with each set of arrangements (NUM_CORES=2, the kit block from the same
-run of the split set); every pin of every master was reached with no violation on it in all
-four blocks: 88 of INV_X1, 261 of NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
+a ``make block`` run of each set of arrangements. The set as chosen is the run with
+NUM_CORES=2 at c47b490 that doc/pin_access.rst gives; the runs of the other three sets, on
+copies of the cell sources with the arrangement set, are not recorded by commit. Every pin of
+every master was reached with no violation on it in all four blocks: 88 of INV_X1, 261 of
+NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
 
 .. list-table:: The blocks of the study
    :header-rows: 1
@@ -481,25 +537,27 @@ four blocks: 88 of INV_X1, 261 of NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
 INV_X1 and NAND2_X1 are compact: against split they take 20% and 18% less energy a cycle at
 23.4 fF, 22% and 19% less at 1 fF, 18% and 21% less input capacitance at their largest pin,
 and are faster on every edge, with the same free tracks and pin access. AOI21_X1 and
-OAI211_X1 stay split. Short joins took 1.9% to 2.3% less energy and 15% less input
-capacitance at the largest pin and were up to 4% faster, with the same free tracks and pin
-access, but the rule that no input stands beside the output's stripe widens AOI21_X1 from
-five sites to six and OAI211_X1 from five to seven. That area was judged too dear for the
-gain, so the choice departs from the rule of lower energy alone.
+OAI211_X1 are split, in five sites. Drawn short, they take 1.9% to 2.3% less energy, 12.5%
+(AOI21_X1) and 15.2% (OAI211_X1) less input capacitance at the largest pin, and are up to 4%
+faster, with the same free tracks and pin access, but the rule that no input stands beside
+the output's stripe widens AOI21_X1 to six sites and OAI211_X1 to seven, 20% and 40% more
+area.
 
 Every cell with a kit cell misses its energy target, and AOI21_X1 misses its capacitance
-target; these are misses of the study, not of signoff. The compact cells come to 1.18 and
-1.26 times the kit schematic (INV_X1) and 1.18 and 1.22 times (NAND2_X1) against 1.15. Their
-output still joins the rows on Metal2 through two Via1 stacks and two row bars, 0.61 and
-0.85 fF to fixed nodes. Keeping the input off the stripe's side in compact INV_X1 measured 4.230 fJ at
-23.4 fF, not 4.136, because the longer row bars added more to C_Y than was taken from the
-coupling, so compact cells take the nearest column. In a split cell the output runs from the
-NMOS row to the PMOS row in both halves as well as across the rail, 6.83 um of Metal2 in all,
-so short joins cannot bring it near the 2 um that design review V-4 supposed; split INV_X1
-stays at 1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.53 times, is a matter of stack
-order rather than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so with A1 = A2 = 0
-the node between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y.
-That order is chosen by the second wave's stack-order study.
+target; these are misses of the study, not of signoff. The compact cells come to 1.18 and 1.26
+times the kit schematic (INV_X1) and 1.18 and 1.22 times (NAND2_X1) against 1.15. Their output
+still joins the rows on Metal2 through two Via1 stacks and two row bars, 0.61 and 0.85 fF to
+fixed nodes. The output's stripe of a compact cell takes the free pin column nearest its
+contacts, whatever stands beside it; the rule that keeps inputs off the stripe's sides belongs
+to short cells alone, and no committed code draws a compact cell to it. In a split cell the
+output runs from the NMOS row to the PMOS row in both halves as well as across the rail: the
+Metal2 pin of Y in INV_X1 drawn by ``ombra cell INV_X1 --arrangement split`` at 14d3419 runs
+from y = 0.365 to 7.195 um, 6.83 um, and a short cell's stripe has the same ends. Short joins
+therefore cannot bring it near the 2 um that design review V-4 supposed; split INV_X1 stays at
+1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.53 times, is a matter of stack order rather
+than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so with A1 = A2 = 0 the node
+between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y. That order is
+chosen by the second wave's stack-order study.
 
 The kit's schematic is not a layout without wiring. Its devices leave the models'
 ``pre_layout`` switch at 1, which adds an estimate of the layout's overlap and fringe
@@ -535,10 +593,10 @@ in the commit that carries this page) it gave:
 The kit's layouts thus cost within 6% of their schematics in energy and have 12% to 17% less
 input capacitance than them, so the schematic targets sit close to the kit's layout. Our
 compact cells spend 0.59 to 1.01 fJ a cycle more than the kit's layouts; their output's
-C_Y is 0.611 and 0.849 fF against 0.392 fF for the kit's inv_1, most of it lateral coupling of
-the contact Metal1 and the Metal2 join to the rails. A Metal1 strap from drain to drain,
-as the kit draws it, was considered and not drawn: in a compact cell it would cross k = 3,
-the one channel track left free, and so lose a free track.
+C_Y is 0.611 and 0.849 fF, most of it lateral coupling of the contact Metal1 and the Metal2
+join to the rails. The output joins its rows on Metal2 and not by a Metal1 strap from drain to
+drain, as the kit draws it, because in a compact cell such a strap would cross k = 3, the one
+channel track left free.
 
 One figure is compared with a hand calculation in tests/test_wiring.py, on the extracted
 INV_X1 as built: removing Y's capacitors from a copy of its netlist lowers the energy a cycle
