@@ -80,12 +80,11 @@ wells: install
 
 # the same block in the kit's cells, and the pin-access table of both
 KIT_RESULTS := $(BLOCK_BUILD)/results/ihp-sg13g2/ombra_block_kit/base
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 block-kit: install
 	mkdir -p $(BLOCK_BUILD)
 	test -d $(BLOCK_BUILD)/platform || cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_BUILD)/platform
-	$(PYTHON) -m ombra.block.pinaccess subset $(KIT_LIB) $(BLOCK_BUILD)/kit_cells.lib
+	$(PYTHON) -m ombra.block.pinaccess subset $(BLOCK_BUILD)/kit_cells.lib
 	yosys -q -l $(BLOCK_BUILD)/synth_kit.log -s block/synth_kit.ys
 	$(PYTHON) -m ombra.block.flow floorplan $(BLOCK_BUILD)/ombra_block_kit.v $(BLOCK_UTILIZATION) \
 		$(BLOCK_BUILD)/platform/lef/sg13g2_stdcell.lef > $(BLOCK_BUILD)/floorplan_kit.mk

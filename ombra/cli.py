@@ -10,6 +10,7 @@ from .char import bias
 from .char import characteriser as char
 from .char import views
 from .char.grid import CharError
+from .kit import KitRootError
 from .place import network, placer
 from .place.sizes import SizeError, Sizes
 
@@ -237,7 +238,11 @@ def main(argv=None):
     trace.add_argument("--root", default=".")
     trace.set_defaults(run=_ties)
     args = parser.parse_args(argv)
-    return args.run(args)
+    try:
+        return args.run(args)
+    except KitRootError as error:
+        print(f"ombra {args.command}: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
 import os
+import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from ombra.block import pinaccess
+from ombra.kit import kit_folder
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -397,8 +398,7 @@ def test_pins_tcl_on_a_tiny_routed_block(tmp_path):
     # its own Via1 stub and nothing joins them
     if not shutil.which("openroad"):
         pytest.fail("block/pins.tcl runs in openroad, which is not on PATH")
-    lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
-        "sg13g2_stdcell" / "lef"
+    lef = kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lef"
     script = tmp_path / "odb.tcl"
     script.write_text(f"read_lef {lef / 'sg13g2_tech.lef'}\n"
                       f"read_lef {lef / 'sg13g2_stdcell.lef'}\n"
@@ -423,3 +423,9 @@ def test_pins_tcl_on_a_tiny_routed_block(tmp_path):
     unreached, violated = pinaccess.access(pins, ports, shapes, [])
     assert unreached == [("u1", "Y"), ("u2", "A"), ("u3", "A")]
     assert pinaccess.share(pins, ports, shapes, []) == (2, 5)
+
+
+def test_kit_subset_holds_the_compared_cells(tmp_path):
+    pinaccess.kit_subset(tmp_path / "kit_cells.lib")
+    text = (tmp_path / "kit_cells.lib").read_text()
+    assert re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", text, re.M) == list(pinaccess.KIT_CELLS)

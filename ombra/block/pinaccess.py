@@ -6,6 +6,8 @@ from decimal import Decimal
 from pathlib import Path
 
 from ..char import datasheet
+from ..char.grid import TYPICAL
+from ..kit import KitRootError
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_o21ai_1")
 NUMBER = r"\s*(-?\d+(?:\.\d+)?)\s*"
@@ -23,9 +25,9 @@ class PinAccessError(RuntimeError):
     pass
 
 
-def kit_subset(kit_lib, out, cells=KIT_CELLS):
-    """The kit's Liberty cut down to the cells of the comparison, written at run time."""
-    path = Path(kit_lib)
+def kit_subset(out, kit_lib=None, cells=KIT_CELLS):
+    """The kit's typical Liberty cut down to the cells of the comparison, written at run time."""
+    path = Path(kit_lib or datasheet.kit_library(TYPICAL))
     if not path.is_file():
         raise PinAccessError(f"the kit's Liberty {path} does not exist")
     text = path.read_text()
@@ -294,8 +296,8 @@ def print_table(results, tracks):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ombra.block.pinaccess")
     commands = parser.add_subparsers(dest="command", required=True)
-    subset = commands.add_parser("subset", help="cut the kit's Liberty down to the compared cells")
-    subset.add_argument("kit_lib")
+    subset = commands.add_parser("subset", help="cut the kit's typical Liberty down to the "
+                                 "compared cells")
     subset.add_argument("out")
     table = commands.add_parser("table", help="print the pin-access table of both blocks")
     table.add_argument("--block", nargs=4, action="append", required=True,
@@ -304,11 +306,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "subset":
-            kit_subset(args.kit_lib, args.out)
+            kit_subset(args.out)
             return 0
         results = {name: measure(pins, report, log) for name, pins, report, log in args.block}
         print_table(results, free_tracks(args.root))
-    except (PinAccessError, datasheet.DatasheetError, ValueError) as error:
+    except (PinAccessError, datasheet.DatasheetError, KitRootError, ValueError) as error:
         print(f"ombra.block.pinaccess: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 from dataclasses import dataclass, replace
@@ -6,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..kit import kit_folder
 from ..place import network, placer
 from ..place.sizes import Sizes
 from . import cellgen, devices, fill, source, tap, views
@@ -17,8 +17,7 @@ class KitError(RuntimeError):
 
 
 def kit_lef():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    return kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 
 
 def kit_area(name, path=None):

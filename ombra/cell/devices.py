@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -6,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..kit import kit_folder
 from . import template as t
 
 
@@ -28,8 +28,7 @@ quit -noprompt
 
 
 def magic_rc():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return kit_folder() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
 def device_name(kind, width):

@@ -1,7 +1,8 @@
-import os
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from ..kit import kit_folder
 
 # the kit's layers that the project draws or reads, by their names in the kit's layer
 # properties file, as (layer, datatype)
@@ -54,8 +55,7 @@ class LayerError(RuntimeError):
 
 
 def kit_properties():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    return kit_folder() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
 def read_properties(path):

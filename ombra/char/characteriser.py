@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cell import source
+from ..kit import kit_folder
 from ..place import network
 from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
@@ -38,7 +39,7 @@ OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 def kit_models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return kit_folder() / "libs.tech" / "ngspice"
 
 
 # arcs and side states

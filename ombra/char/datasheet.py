@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..cell import build, source
+from ..kit import KitRootError, kit_folder
 from . import bias, characteriser, kit_schematic
 from .grid import LOADS, SLEWS, TYPICAL, VERILOG_POINT, CharError, corners, library_name
 
@@ -26,9 +26,7 @@ class DatasheetError(RuntimeError):
 
 
 def kit_library(corner):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return (root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-            / f"sg13g2_stdcell_{corner}.lib")
+    return kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 def cell_text(text, name, path):
@@ -457,7 +455,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         written = text(args.root, args.jobs)
-    except (DatasheetError, CharError, build.KitError, source.SourceError,
+    except (DatasheetError, CharError, build.KitError, KitRootError, source.SourceError,
             kit_schematic.KitSchematicError, bias.BiasError) as error:
         print(f"ombra.char.datasheet: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..kit import kit_folder
 from ..place import network
 from . import characteriser
 from .characteriser import (CHUNK, Job, Point, arcs_of, measured, run, settle, slowest,
@@ -26,8 +27,7 @@ class Request:
 
 
 def netlist_file():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    return kit_folder() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
 def subcircuit(cell, path=None):

@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+from ..kit import KitRootError
 from . import characteriser as char
 from .grid import GRID_CORNERS, SLEWS, CharError, corners
 
@@ -210,7 +211,7 @@ def main(argv=None):
         if shares and not all(share >= 1 for share in shares):
             raise ValueError("a share is at least one step an edge")
         found, worker = check(args.root, args.corner, args.jobs, args.study, shares)
-    except (CharError, ValueError) as error:
+    except (CharError, KitRootError, ValueError) as error:
         print(f"ombra.char.step: {error}", file=sys.stderr)
         return 1
 
