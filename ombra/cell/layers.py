@@ -4,8 +4,7 @@ from pathlib import Path
 
 from ..kit import kit_folder
 
-# the kit's layers that the project draws or reads, by their names in the kit's layer
-# properties file, as (layer, datatype)
+# kit layers by name
 KIT = {
     "Activ.drawing": (1, 0),
     "GatPoly.drawing": (5, 0),
@@ -46,7 +45,7 @@ KIT = {
     "prBoundary.boundary": (189, 4),
 }
 
-# every text layer of the kit is on this datatype, whatever its layer
+# the kit's one text datatype
 TEXT = KIT["Metal1.text"][1]
 
 

@@ -7,7 +7,7 @@ HALF = 3.78
 PITCH = 0.42
 DBU = 0.001
 
-# layers, from the kit's table
+# kit layers
 ACTIV = KIT["Activ.drawing"]
 GATPOLY = KIT["GatPoly.drawing"]
 CONT = KIT["Cont.drawing"]
@@ -32,45 +32,45 @@ BOUNDARY = KIT["prBoundary.boundary"]
 # rails
 RAIL_WIDTH = 0.28
 
-# diffusion rows of the lower half
+# lower-half diffusion rows
 NMOS_BOTTOM = 0.28
 PMOS_TOP = 3.34
 
-# wells and implants of the lower half; the upper half mirrors them about HALF
+# lower-half wells and implants
 NWELL_BOTTOM = 1.80
 NWELL_OVERHANG = 0.72
-# one pSD edge for split and compact cells, so that every pair abuts in every flip: at least
-# pSD.j past the compact NMOS gates (1.02 + 0.30) and pSD.i short of its PMOS gates (2.22 - 0.30)
+# split and compact cells share one pSD edge so that any pair abuts in every flip; it lies at
+# least pSD.j above the compact NMOS gates (1.02 + 0.30) and pSD.i below the compact PMOS gates
+# (2.22 - 0.30)
 PSD_BOTTOM = 1.80
-# pSD runs this far past the left and right edges so that PMOS Activ may come
-# within ACTIV_MARGIN of the edge; FILL_X1 between two cells still leaves 0.32 um (pSD.b)
+# pSD reaches past the left and right cell edges so that PMOS Activ may come within
+# ACTIV_MARGIN of the edge; two cells with FILL_X1 between them still keep 0.32 um of pSD apart
+# (pSD.b)
 PSD_OVERHANG = 0.08
 NBULAY_GROWTH = 1.24
 
-# Activ edge to cell edge: half of Act.b, so that abutted cells keep 0.21 um
-ACTIV_MARGIN = 0.11
+# Activ to cell edge
+ACTIV_MARGIN = 0.11  # abutted cells keep Act.b
 
-# channel of the lower half: routing tracks and the gate contact row
+# lower-half channel tracks
 TRACKS = range(0, 19)
 NMOS_TRACKS = (2, 3)
 CONTACT_TRACK = 4
 PMOS_TRACKS = (6, 5)
 
-# arrangements: split and short draw each transistor as a leg in both halves, short with no
-# input column beside the output's stripe and short input pins; compact draws the network once
-# in the lower half at twice the leg width
+# cell arrangements
 ARRANGEMENTS = ("split", "short", "compact")
 
-# compact channel: k = 2 lies over the wider NMOS Activ and k = 5 within M1.b of the PMOS
-# contacts, so only k = 3 and 4 are left, the gate contacts on k = 4
+# a compact cell keeps only tracks 3 and 4 for its channel, the gate contacts on 4, since track 2
+# lies over the wider NMOS Activ and track 5 comes within M1.b of the PMOS contacts
 COMPACT_TRACKS = (3, 4)
 COMPACT_NMOS_TRACKS = (3,)
 COMPACT_PMOS_TRACKS = ()
 
-# short input pins: Metal2 over the gate contact and the Metal3 tracks on either side of it
+# short input pin tracks
 PIN_TRACKS = (3, 5)
 
-# rules used by the generator (SG13G2 Layout Rules, Rev. 0.4)
+# SG13G2 layout rules, Rev. 0.4
 CONT_SIZE = 0.16            # Cnt.a
 CONT_ACTIV_ENCLOSURE = 0.07  # Cnt.c
 CONT_POLY_ENCLOSURE = 0.07   # Cnt.d

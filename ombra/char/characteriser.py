@@ -19,9 +19,7 @@ from .grid import GRID_CORNERS, LOADS, SLEWS, CharError, Corner, corners
 
 CAPACITANCE_POINT = (1, 1)
 
-# the step rule of doc/characterisation.rst: a fortieth of the ramp between the input's
-# breakpoints and a fiftieth of the output edge as the largest step, the window to the later of
-# the ramp's end and the output's crossing plus EDGES_AFTER edges, and MARGIN edges more
+# step rule, doc/characterisation.rst
 RAMP_PIECES = 40
 STEPS_AN_EDGE = 50
 EDGES_AFTER = 5
@@ -688,7 +686,7 @@ class Characteriser:
     def characterise(self):
         gates = [cell for cell in self.cells if cell.kind == "gate"]
 
-        # leakage and the DC supply currents, every cell at every corner
+        # leakage and DC supply currents
         leakage = [(cell, corner, self._job(cell, corner, leakage=True))
                    for corner in self.corners for cell in gates]
         supply, leaked = {}, self.run_transients([job for *_, job in leakage])
@@ -701,7 +699,7 @@ class Characteriser:
             job.supply = supply[cell.name, corner.name]
             return job
 
-        # side states at the grid corners
+        # side states at grid corners
         trial = []
         for corner in self.corners:
             for cell in gates:
@@ -724,7 +722,7 @@ class Characteriser:
                     delays.setdefault(point.state, []).append(values["delay"])
             chosen[corner.name, cell.name, arc.pin, edge] = slowest(delays)
 
-        # full tables of the slowest states
+        # slowest states' full tables
         planned = []
         for corner in self.corners:
             for cell in gates:
@@ -785,7 +783,7 @@ class Characteriser:
                         grid[key].append(rows_out[key])
                 entry[edge] = grid
 
-                # every side state run at the capacitance point, in the trial or in full tables
+                # every side state's capacitance
                 figures = dict(self.capacitance.get((corner.name, cell.name, arc.pin, edge), {}))
                 figures.update({state: by_state[state][CAPACITANCE_POINT]["capacitance"]
                                 for state in by_state})

@@ -15,7 +15,7 @@ from .grid import LOADS, SLEWS, TYPICAL, VERILOG_POINT, CharError, corners, libr
 KIT_PINS = {"B": "B1"}
 FANOUT = 4
 
-# grid indices of the datasheet's input transition and light load
+# datasheet grid indices
 SLEW = 1
 LIGHT_LOAD = 0
 EDGES = ("rise", "fall")
@@ -412,7 +412,7 @@ def text(root=".", workers=None, log=sys.stdout):
     libraries = Libraries(root)
     fanouts = _fanouts(libraries, gates)
 
-    # every logic cell at the bias points
+    # logic cells at bias points
     start = time.monotonic()
     folder = root / "build" / "datasheet" / "bias"
     if folder.exists():
@@ -425,7 +425,7 @@ def text(root=".", workers=None, log=sys.stdout):
     for name, src in sources.items():
         sections += cell_section(libraries, name, src, fanouts, corner_names, biased)
 
-    # the kit's schematic on char's bench
+    # kit schematic on char's bench
     compared = {name: src for name, src in gates.items() if src.kit_cell}
     requests = [kit_schematic.Request(name, src.kit_cell, list(src.net.inputs), src.net.pull_down,
                                       _points(fanouts[name][2])) for name, src in compared.items()]

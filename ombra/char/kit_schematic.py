@@ -123,7 +123,7 @@ def characterise(requests, corner_list, folder, renames, workers=None, ngspice="
         shutil.rmtree(folder / "runs")
     (folder / "netlists").mkdir(parents=True, exist_ok=True)
 
-    # the kit's subcircuits, each on its own
+    # kit subcircuits, one a file
     prepared = []
     for request in requests:
         path = folder / "netlists" / f"{request.kit}.spice"

@@ -7,25 +7,24 @@ from ..kit import KitRootError
 from . import characteriser as char
 from .grid import GRID_CORNERS, SLEWS, CharError, corners
 
-# every input transition at the two lightest loads, where a long ramp meets a fast output edge
+# light-load points
 LIGHT_LOADS = tuple((slew, load) for load in (0, 1) for slew in range(len(SLEWS)))
 CHECKED = ("INV_X1",)
 STUDIED = ("INV_X1", "OAI211_X1")
 STUDY_POINTS = LIGHT_LOADS + tuple(point for point in GRID_CORNERS if point not in LIGHT_LOADS)
 
-# points of the study against a fixed fine step: the fastest light-load edge after a middle
-# ramp, and the point of the energy hand calculation in tests/test_energy.py
+# the fixed-step reference takes the fastest light-load edge after a middle ramp, and the point
+# of the energy hand calculation in tests/test_energy.py
 REFERENCE_CELL = "INV_X1"
 REFERENCE_POINTS = ((1, 0), (1, 1))
 REFERENCE_STEP = 0.25e-12
 
-# the grid corners where energy is booked over the longest ramp or the slowest edge, against a
-# tenth of the step and ten times the window
+# long-ramp and slow-edge corners
 LONG_POINTS = ((6, 6), (0, 6), (6, 0))
 LONG_STEP = 0.1
 LONG_WINDOW = 10
 
-# halving the step may move a delay or transition by this much, and an energy by the floor
+# step-halving limits
 RELATIVE = 0.005
 ABSOLUTE_NS = 0.0005
 ENERGY_FLOOR_PJ = 0.00005
@@ -38,7 +37,8 @@ def limit(figure, value):
 
 
 def compare(coarse, fine):
-    """Rows of (point, figure, coarse, fine, limit), from {point: figures} at a step and its half."""
+    """Rows of (point, figure, coarse, fine, limit), from {point: figures} at a step and at its
+    half."""
     if not coarse or set(coarse) != set(fine):
         missing = sorted(set(coarse) ^ set(fine)) or ["every point"]
         raise CharError(f"the two steps were not run at the same points: {missing[0]} differs")
@@ -86,15 +86,16 @@ def _plan(cell, stored, points):
             for state in states:
                 key = tuple(sorted((pin, int(value)) for pin, value in state.items()))
                 if key not in arc.states:
-                    raise CharError(f"{cell.name} {arc.pin}: stored state {state} is not a side state")
-                planned += [char.Point(arc.pin, edge, key, s, l) for s, l in points]
+                    raise CharError(f"{cell.name} {arc.pin}: stored state {state} is not a "
+                                    "side state")
+                planned += [char.Point(arc.pin, edge, key, slew, load) for slew, load in points]
     return planned
 
 
 def _table_values(stored, pin, edge, point):
     arc = next(arc for arc in stored["arcs"] if arc["pin"] == pin)
-    s, l = point
-    return {figure: arc[edge][figure][s][l] for figure in ("delay", "transition", "energy")}
+    slew, load = point
+    return {figure: arc[edge][figure][slew][load] for figure in ("delay", "transition", "energy")}
 
 
 def _slowest(job, rows, points):
@@ -122,7 +123,7 @@ def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None, win
             planned.append((cell, job))
     outcome = worker.run_transients([job for _, job in planned])
 
-    # the chunks of each cell as one job again, so that every state meets at each point
+    # chunks rejoined by cell
     found = {}
     for cell in cells:
         whole, rows = worker._job(cell, corner), []
@@ -138,7 +139,8 @@ def run_points(worker, cells, corner, stored, points, scale=1.0, fixed=None, win
 
 def _tables(cells, stored, points):
     return {(cell.name, arc.pin, edge, point):
-            _table_values(stored[cell.name], arc.pin, edge, point) for cell in cells for arc in cell.arcs for edge in ("rise", "fall") for point in points}
+            _table_values(stored[cell.name], arc.pin, edge, point)
+            for cell in cells for arc in cell.arcs for edge in ("rise", "fall") for point in points}
 
 
 def check(root=".", corner_names=None, workers=None, study=False, shares=None):
