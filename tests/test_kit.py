@@ -58,7 +58,8 @@ def test_unknown_kit_name_fails():
     root = _right_root()
     with pytest.raises(KitRootError) as error:
         kit_folder("nokit")
-    assert str(error.value) == f"PDK_ROOT={root} holds no kit nokit: {root / 'nokit'} is not a folder"
+    assert str(error.value) == (f"PDK_ROOT={root} holds no kit nokit: {root / 'nokit'} is not "
+                                "a folder")
 
 
 def test_right_root_reaches_every_kit_file():
