@@ -1,10 +1,10 @@
-import os
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-# the kit's layers that the project draws or reads, by their names in the kit's layer
-# properties file, as (layer, datatype)
+from ..kit import kit_folder
+
+# kit layers by name
 KIT = {
     "Activ.drawing": (1, 0),
     "GatPoly.drawing": (5, 0),
@@ -45,7 +45,7 @@ KIT = {
     "prBoundary.boundary": (189, 4),
 }
 
-# every text layer of the kit is on this datatype, whatever its layer
+# the kit's one text datatype
 TEXT = KIT["Metal1.text"][1]
 
 
@@ -54,8 +54,7 @@ class LayerError(RuntimeError):
 
 
 def kit_properties():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    return kit_folder() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
 def read_properties(path):

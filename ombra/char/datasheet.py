@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -9,13 +8,14 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..cell import build, source
+from ..kit import KitRootError, kit_folder
 from . import bias, characteriser, kit_schematic
 from .grid import LOADS, SLEWS, TYPICAL, VERILOG_POINT, CharError, corners, library_name
 
 KIT_PINS = {"B": "B1"}
 FANOUT = 4
 
-# grid indices of the datasheet's input transition and light load
+# datasheet grid indices
 SLEW = 1
 LIGHT_LOAD = 0
 EDGES = ("rise", "fall")
@@ -26,9 +26,7 @@ class DatasheetError(RuntimeError):
 
 
 def kit_library(corner):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return (root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-            / f"sg13g2_stdcell_{corner}.lib")
+    return kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 def cell_text(text, name, path):
@@ -424,7 +422,7 @@ def text(root=".", workers=None, log=sys.stdout):
     libraries = Libraries(root)
     fanouts = _fanouts(libraries, gates)
 
-    # every logic cell at the bias points
+    # logic cells at bias points
     start = time.monotonic()
     folder = root / "build" / "datasheet" / "bias"
     if folder.exists():
@@ -437,7 +435,7 @@ def text(root=".", workers=None, log=sys.stdout):
     for name, src in sources.items():
         sections += cell_section(libraries, name, src, fanouts, corner_names, biased)
 
-    # the kit's schematic on char's bench
+    # kit schematic on char's bench
     compared = {name: src for name, src in gates.items() if src.kit_cell}
     requests = [kit_schematic.Request(name, src.kit_cell, list(src.net.inputs), src.net.pull_down,
                                       _points(fanouts[name][2])) for name, src in compared.items()]
@@ -467,7 +465,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         written = text(args.root, args.jobs)
-    except (DatasheetError, CharError, build.KitError, source.SourceError,
+    except (DatasheetError, CharError, build.KitError, KitRootError, source.SourceError,
             kit_schematic.KitSchematicError, bias.BiasError) as error:
         print(f"ombra.char.datasheet: {error}", file=sys.stderr)
         return 1
