@@ -10,10 +10,11 @@ import sys
 import time
 import tomllib
 from dataclasses import dataclass
-from typing import NamedTuple
 from pathlib import Path
+from typing import NamedTuple
 
 from ..cell import source
+from ..kit import KitRootError
 from . import characteriser as char
 from .grid import LOADS, SLEWS, TYPICAL, CharError, corners
 from .liberty import LibertyError
@@ -996,7 +997,7 @@ def main(argv=None):
             print(f"wrote doc/bias.rst and build/bias/sweep.png: {usage['decks']} decks, "
                   f"{usage['seconds']:.1f} core-seconds, {usage['wall']:.1f} s on "
                   f"{usage['workers']} workers")
-    except (BiasError, CharError, source.SourceError) as error:
+    except (BiasError, CharError, KitRootError, source.SourceError) as error:
         print(f"ombra.char.bias: {error}", file=sys.stderr)
         return 1
     return 0
