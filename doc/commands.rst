@@ -258,9 +258,12 @@ and every logic cell at the bias points for the page's comparisons.
        (``lib/ombra_tile_typ_1p20V_25C.lib``), and fails outside the bound of doc/bias.rst
    * - ``study``
      - every logic cell at both corners: each arc's delay and each input state's leakage with
-       the VNW and VPW port currents at the three points, and a sweep of VPW over the range
-       of doc/bias.rst; it writes ``doc/bias.rst`` and the plot ``build/bias/sweep.png``,
-       which is not committed, and needs matplotlib (``make install-study``)
+       the VDD, VNW and VPW port currents and the high inputs' gate power at the three points,
+       and a sweep of VPW over the range of doc/bias.rst, from which it finds each cell's bias
+       of least leakage and the guidance for each corner; it writes ``doc/bias.rst`` and the
+       plot ``build/bias/sweep.png``, which is not committed, and needs matplotlib (``make
+       install-study``). It refuses to run on a tree with changes to ``ombra/``, ``cells/`` or
+       ``signoff/``, since the page names the commit that it ran on
 
 ``python3 -m ombra.char.wiring``
 --------------------------------

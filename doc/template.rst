@@ -206,7 +206,10 @@ net by the labels on its metal's drawing, pin and text layers, and joins no nets
 fails unless every listed tie is found with its Activ in its implant and well and with all
 its contacts and cuts on its own net, and that net holds the Metal3 pin shape of its own bar,
 named by the bar's text, and carries no other name; a text on a lower metal never stands in
-for a cut. It also fails on Activ that the source does not draw, on a rail that lacks its
+for a cut. Every P+ tie must also lie over nBuLay that reaches 1.24 um beyond its Activ
+(nmosi.b) and in a p-well band that runs across the tap at the height of the rows' NMOS, so
+that it ties the isolated p-well and not the substrate. It also fails on Activ that the source
+does not draw, on a rail that lacks its
 label or reaches a tie, on any text on a well, and on any layer, shape or label that it
 cannot place. ``make signoff`` and CI run it, because signoff does not judge a tap's ties in
 its own cell.

@@ -27,9 +27,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, KLayo
 | `make proof`, `make fixture` | compares the placer with the committed reference enumeration, and writes that enumeration again |
 | `ombra place` | orders the transistors of a gate and prints the placement |
 | `ombra measure` | measures the row dimensions on generated devices for the placer |
-| `ombra ties BIASTAP` | checks every tie of the built tap against its source |
+| `ombra ties BIASTAP` | checks every tie of the built tap against its source, and that its P+ ties stand in the isolated p-well |
 | `make sweep` | study: routes both blocks at rising utilisation until one fails |
-| `make bias-study` | study: every logic cell at the bias points and over a VPW sweep, into `doc/bias.rst` |
+| `make bias-study` | study: every logic cell at the bias points and over a VPW sweep, with the bias of least leakage and the bias generator's load at each corner, into `doc/bias.rst` |
 | `python3 -m ombra.char.wiring` | study: each logic cell's energy, input capacitance and delay beside the kit's cell |
 | `python3 -m ombra.char.step --study` | study: the characterisation tables against finer steps |
 | `python3 -m ombra.char.datasheet` | writes `doc/datasheet.rst` |
