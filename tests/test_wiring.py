@@ -5,12 +5,13 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, project_copy
 from ombra.cell import source
 from ombra.char import characteriser as char
-from ombra.char import wiring
-from ombra.char.grid import LOADS, SLEWS, TYPICAL, corners
+from ombra.char import liberty, wiring
+from ombra.char.grid import TYPICAL, corners
 from ombra.char.kit_schematic import KitSchematicError
+from ombra.char.liberty import parse_liberty
 
 CASES = ROOT / "tests" / "cases"
 ENERGY_POINT, FAST_POINT = wiring.ENERGY_POINTS
@@ -34,8 +35,12 @@ def _found(cell, runs):
     return found
 
 
+def _arcs(inputs):
+    return {pin: char.Arc(pin, "negative_unate", ()) for pin in inputs}
+
+
 def _cell(arrangement="split", kit="kit_x1", inputs=("A", "B")):
-    return wiring.Cell("TEST_X1", list(inputs), {}, arrangement, None, None, kit)
+    return wiring.Cell("TEST_X1", list(inputs), _arcs(inputs), arrangement, None, None, kit)
 
 
 @pytest.mark.parametrize("arrangement, limit", [("compact", 1.15), ("split", 1.30),
@@ -83,8 +88,39 @@ def test_largest_picks_in_either_order(order):
     assert (slowest["pin"], slowest["state"], slowest["delay"]) == ("B", "A=0", 0.30)
 
 
+@pytest.mark.parametrize("slower", wiring.EDGES)
+def test_edges_kept_apart_in_either_order(slower):
+    # one output edge slower than the other and its input edge of the larger capacitance, the
+    # rising edge and the falling one by turns
+    other = next(edge for edge in wiring.EDGES if edge != slower)
+    ours = {slower: {"energy": 2.0, "delay": 0.2, "transition": 0.09, "capacitance": 4.4},
+            other: {"energy": 1.0, "delay": 0.1, "transition": 0.04, "capacitance": 4.0}}
+    kit = {edge: {**figures, "capacitance": 4.0} for edge, figures in ours.items()}
+    cell = _cell(inputs=("A",))
+    data = wiring.summary(cell, _found(cell, {("A", ()): (ours, kit)}))
+
+    larger_input = "fall" if slower == "rise" else "rise"
+    row = data["capacitance"]["pins"]["A"]
+    assert row["input_edges"]["ours"] == {larger_input: 4.4, slower: 4.0}
+    assert (row["ours"], row["kit"], data["capacitance"]["ratio"]) == (4.4, 4.0, 4.4 / 4.0)
+    for point in wiring.TIMING_POINTS:
+        timing = data["timing"][wiring.label(point)]
+        for edge in wiring.EDGES:
+            assert (timing[edge]["delay"], timing[edge]["transition"]) == (
+                ours[edge]["delay"], ours[edge]["transition"])
+
+    lines = wiring.table([{**data, "output_ground_ff": 1.0, "output_coupling_ff": {"A": 0.3}}])
+    for point in wiring.TIMING_POINTS:
+        for edge in wiring.EDGES:
+            start = f"  {wiring.label(point):<21}  {edge:<4} A  "
+            printed = [line for line in lines.splitlines() if line.startswith(start)]
+            assert len(printed) == 1 and printed[0].split()[-2:] == [
+                f"{ours[edge]['delay']:.4f}", f"{ours[edge]['transition']:.4f}"], printed
+
+
 def test_cell_without_a_kit_cell_has_no_ratio():
-    cell = wiring.Cell("TEST_X1", ["A"], {}, "split", None, None, "", "the kit has no TEST")
+    cell = wiring.Cell("TEST_X1", ["A"], _arcs(["A"]), "split", None, None, "",
+                       "the kit has no TEST")
     data = wiring.summary(cell, _found(cell, {("A", ()): (_edges(5.0), None)}))
     entry = data["energy"][wiring.label(ENERGY_POINT)]
     assert entry["verdict"] is None and "ratio" not in entry and "kit" not in entry
@@ -93,14 +129,26 @@ def test_cell_without_a_kit_cell_has_no_ratio():
 
 
 def test_figures_by_hand():
-    # the wiring bench books energy less the settled currents before and after the input's
-    # crossing, over its whole fixed window
-    row = [0.5e-9, 0.6e-9, 0.55e-9, 0.65e-9, -35e-15, -1e-15, -5e-15, -1e-6, -0.5e-6,
-           -2e-6, -0.4e-6, 0.03, 1.17, 3e-9]
-    leaked = (1.5e-6 * 0.5e-9 + 2.4e-6 * 2.5e-9) * 1e15
-    for edge, charged in (("rise", 23.4 * 1.14), ("fall", 0.0)):
-        ours = wiring.figures(row, edge, ENERGY_POINT[1], 1.2, "test")
-        assert ours["energy"] == pytest.approx(1.2 * (36.0 - leaked - charged), rel=1e-12)
+    # the bench books energy as ombra char does, from the ramp's start to the booked end, less
+    # the DC supply current of the input state before the input's crossing and of the one
+    # after it; A falls for the rising output and rises for the falling one
+    cell = _cell(inputs=("A",))
+    bench = wiring.Bench(cell.name, "A", (), *ENERGY_POINT, False)
+    job = wiring.copy_job(cell, TYPICAL_CORNER, bench, {(0,): 2e-6, (1,): 0.5e-6})
+    crossing, booked = 0.5e-9, 1.5e-9
+    levels = {"rise": (0.03, 1.17), "fall": (1.17, 0.03)}
+    rows = [[crossing, 0.6e-9, 0.55e-9, 0.65e-9, -35e-15, -1e-15, -5e-15, *levels[edge],
+             booked, wiring.STEP, 3e-9] for edge in wiring.EDGES]
+    found = wiring.figures(job, rows)
+
+    lead = 0.45e-9
+    leaked = {"rise": (0.5e-6 * lead + 2e-6 * 1.0e-9) * 1e15,
+              "fall": (2e-6 * lead + 0.5e-6 * 1.0e-9) * 1e15}
+    charged = {"rise": 23.4 * 1.14, "fall": 0.0}
+    for edge in wiring.EDGES:
+        ours = found[edge]
+        assert ours["energy"] == pytest.approx(1.2 * (36.0 - leaked[edge] - charged[edge]),
+                                               rel=1e-12)
         assert ours["capacitance"] == pytest.approx(5.0 / 1.2, rel=1e-12)
         assert ours["delay"] == pytest.approx(0.1, rel=1e-12)
         assert ours["transition"] == pytest.approx(0.1, rel=1e-12)
@@ -108,7 +156,7 @@ def test_figures_by_hand():
 
 # missing and garbled inputs
 
-LINE = " ".join(["1e-10"] * 13)
+LINE = " ".join(["1e-10"] * 11)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -121,7 +169,7 @@ LINE = " ".join(["1e-10"] * 13)
 def test_missing_or_garbled_ngspice_line_fails(text, words):
     bench = wiring.Bench("INV_X1", "A", (), *ENERGY_POINT, False)
     with pytest.raises(wiring.WiringError, match=words):
-        wiring.read(text, bench, 1.2, "ngspice.log")
+        wiring.read(text, bench, {"ours": None}, 3e-9, "ngspice.log")
 
 
 def test_missing_ngspice_fails(tmp_path):
@@ -255,3 +303,78 @@ def test_output_capacitance_against_the_hand_calculation(inverter, tmp_path):
     assert abs(full - bare - expected) <= tolerance, (
         f"removing Y's capacitors took {full - bare:.4f} fJ a cycle; the hand calculation gives "
         f"{expected:.4f} +- {tolerance:.4f} fJ")
+
+
+def test_window_that_never_reaches_the_booked_end_fails(inverter, tmp_path, monkeypatch):
+    # 55 ps ends in the ramp and 220 ps before the output's crossing, about 0.25 ns, so that
+    # judge() stretches each four times; 880 ps still ends before the booked end, about 1.1 ns
+    root, _ = inverter
+    netlist = root / "build" / "wiring" / "extracted" / "INV_X1.spice"
+    arcs = {arc.pin: arc for arc in char.load_cells(root, ["INV_X1"], area=False)[0].arcs}
+    cell = wiring.Cell("INV_X1", ["A"], arcs, "compact", netlist,
+                       char._netlist_ports(netlist, "INV_X1"))
+    corner = next(corner for corner in corners(root) if corner.name == TYPICAL)
+    bench = wiring.Bench("INV_X1", "A", (), *ENERGY_POINT, False)
+    monkeypatch.setattr(wiring, "first_window", lambda corner, bench: 55e-12)
+    with pytest.raises(wiring.WiringError, match="still ends before the booked end"):
+        wiring.measure([cell], corner, tmp_path / "runs", [bench])
+    assert len(list((tmp_path / "runs").glob("0000?"))) == char.RUNS
+
+
+# one bench of the extracted NAND2_X1 against the typical Liberty
+
+LIBERTY = sorted((ROOT / "lib").glob("*typ*.lib"))
+
+# both benches run the same extracted netlist on the same models at the same grid point and
+# book over the same interval, so that only their time steps part them, by far less than this
+EDGE_TOLERANCE = 0.005
+
+
+@pytest.fixture(scope="module")
+def nand(central, tmp_path_factory):
+    built, _ = central
+    root = project_copy(tmp_path_factory.mktemp("nand"), ["NAND2_X1"])
+    shutil.copytree(ROOT / "signoff", root / "signoff")
+    (root / "lef").mkdir()
+    (root / "build" / "gds").mkdir(parents=True)
+    shutil.copy(built / "build" / "gds" / "NAND2_X1.gds", root / "build" / "gds")
+    shutil.copy(built / "build" / "cdl" / "NAND2_X1.cdl", root / "cells")
+    shutil.copy(built / "build" / "lef" / "NAND2_X1.lef", root / "lef")
+    cell = wiring.prepare(root, ["NAND2_X1"], root / "build" / "wiring")[0]
+    corner = next(corner for corner in corners(root) if corner.name == TYPICAL)
+    bench = wiring.Bench(cell.name, "B", cell.arcs["B"].states[0], *wiring.CAPACITANCE_POINT,
+                         False)
+    found = wiring.measure([cell], corner, root / "build" / "wiring" / "runs", [bench])
+    return cell, {(bench.pin, bench.state): found[bench]}
+
+
+def _library_figures(point):
+    if len(LIBERTY) != 1:
+        pytest.fail(f"expected one typical Liberty in lib/, found {LIBERTY}")
+    library = parse_liberty(LIBERTY[0].read_text())
+    cell = library.get_groups("cell", "NAND2_X1")[0]
+    pin = cell.get_groups("pin", "B")[0]
+    return {"delay": {edge: liberty.lookup(LIBERTY[0], "NAND2_X1", "B", edge, *point)
+                      for edge in wiring.EDGES},
+            "capacitance": {edge: float(pin[f"{edge}_capacitance"]) * 1e3
+                            for edge in wiring.EDGES}}
+
+
+def test_nand_edges_against_the_typical_liberty(nand):
+    cell, runs = nand
+    point = wiring.CAPACITANCE_POINT
+    assert point in wiring.TIMING_POINTS and wiring.grid_point(
+        wiring.Bench(cell.name, "B", (), *point, False)) is not None
+    expected = _library_figures(point)
+    found = {"delay": {edge: row["delay"] for edge, row in wiring.slowest_arcs(runs).items()},
+             "capacitance": wiring.pin_capacitance(cell, "B", runs)["ours"]}
+    print(f"\nNAND2_X1 B at {wiring.label(point)}: bench {found}, Liberty {expected}")
+
+    # a swap of the edges shows only where the Liberty's two edges stand well apart
+    for kind, by_edge in expected.items():
+        assert abs(by_edge["rise"] - by_edge["fall"]) > 2 * EDGE_TOLERANCE * max(
+            by_edge.values()), f"{kind}: the Liberty's edges lie too close to tell a swap"
+        for edge in wiring.EDGES:
+            assert found[kind][edge] == pytest.approx(by_edge[edge], rel=EDGE_TOLERANCE), (
+                f"{kind} on the {edge} edge: bench {found[kind][edge]:.6g}, "
+                f"Liberty {by_edge[edge]:.6g}")

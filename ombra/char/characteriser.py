@@ -128,6 +128,15 @@ class Setting:
     stop: float
 
 
+@dataclass(frozen=True)
+class Nodes:
+    input: str
+    input_source: str
+    output: str
+    vdd: str
+    vnw: str
+
+
 @dataclass
 class Job:
     cell: str
@@ -315,30 +324,37 @@ def transient_lines(job, index, point):
         lines.append(f"alterparam {pin.lower()}_1={after * vdd:g}")
     before, after = _levels(job, point)[point.pin]
     sense_in = "rise" if after > before else "fall"
-    edge = point.edge
     name = point.pin.lower()
+    nodes = Nodes(name, f"v{name}", "y", "vvdd", "vvnw")
+    lines += ["reset", f"tran {setting.step:.3e} {setting.stop:.6e} 0 {setting.step:.3e}"]
+    return lines + booking_lines(index, vdd, sense_in, point.edge, ramp, setting, nodes)
+
+
+def booking_lines(index, vdd, sense_in, edge, ramp, setting, nodes):
+    """The measurements of one output edge after its transient: the crossings, the booked end,
+    and the charges from the ramp's start to the booked end, echoed as one row of
+    MEASUREMENTS values."""
     low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
     ramp_end = LEAD + ramp
+    output = nodes.output
 
     # a crossing that the window misses reads 0, which the step rule takes as a short window
-    lines += ["reset", f"tran {setting.step:.3e} {setting.stop:.6e} 0 {setting.step:.3e}",
-              "let tin = 0", "let tout = 0", "let tfirst = 0", "let tlast = 0",
-              f"meas tran tin when v({name})={vdd / 2:g} {sense_in}=1",
-              f"meas tran tout when v(y)={vdd / 2:g} {edge}=1",
-              f"meas tran tfirst when v(y)={low * vdd:g} {edge}=1",
-              f"meas tran tlast when v(y)={high * vdd:g} {edge}=1",
-              f"let tbook = tout + {EDGES_AFTER} * abs(tlast - tfirst) / 0.6",
-              f"if tbook < {ramp_end:.6e}", f"let tbook = {ramp_end:.6e}", "end",
-              f"if tbook > {setting.stop * 0.9999:.6e}", f"let tbook = {setting.stop * 0.9999:.6e}",
-              "end",
-              f"meas tran qdd integ i(vvdd) from={LEAD:g} to=$&tbook",
-              f"meas tran qnw integ i(vvnw) from={LEAD:g} to=$&tbook",
-              f"meas tran qin integ i(v{name}) from={LEAD:g} to=$&tbook",
-              f"meas tran ystart find v(y) at={LEAD:g}",
-              "meas tran yend find v(y) at=$&tbook",
-              f"echo \"ombra {index} $&tin $&tout $&tfirst $&tlast $&qdd $&qnw $&qin "
-              f"$&ystart $&yend $&tbook {setting.step:.6e} {setting.stop:.6e}\""]
-    return lines
+    return ["let tin = 0", "let tout = 0", "let tfirst = 0", "let tlast = 0",
+            f"meas tran tin when v({nodes.input})={vdd / 2:g} {sense_in}=1",
+            f"meas tran tout when v({output})={vdd / 2:g} {edge}=1",
+            f"meas tran tfirst when v({output})={low * vdd:g} {edge}=1",
+            f"meas tran tlast when v({output})={high * vdd:g} {edge}=1",
+            f"let tbook = tout + {EDGES_AFTER} * abs(tlast - tfirst) / 0.6",
+            f"if tbook < {ramp_end:.6e}", f"let tbook = {ramp_end:.6e}", "end",
+            f"if tbook > {setting.stop * 0.9999:.6e}", f"let tbook = {setting.stop * 0.9999:.6e}",
+            "end",
+            f"meas tran qdd integ i({nodes.vdd}) from={LEAD:g} to=$&tbook",
+            f"meas tran qnw integ i({nodes.vnw}) from={LEAD:g} to=$&tbook",
+            f"meas tran qin integ i({nodes.input_source}) from={LEAD:g} to=$&tbook",
+            f"meas tran ystart find v({output}) at={LEAD:g}",
+            f"meas tran yend find v({output}) at=$&tbook",
+            f"echo \"ombra {index} $&tin $&tout $&tfirst $&tlast $&qdd $&qnw $&qin "
+            f"$&ystart $&yend $&tbook {setting.step:.6e} {setting.stop:.6e}\""]
 
 
 def leakage_lines(job):

@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import re
 import shutil
 import subprocess
@@ -30,7 +29,6 @@ KIT_VIEWS = ("schematic", "layout")
 CAPACITANCE_LIMIT = 1.05
 EDGES = ("rise", "fall")
 DUTS = ("ours", "kit")
-MEASUREMENTS = 14
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -213,8 +211,8 @@ def output_capacitance(path, cell, inputs, output="Y"):
 
 # the deck
 
-def _dut_lines(dut, cell, bench, ports, pins, subckt):
-    """One copy of a cell with its own supply, input ammeter and load."""
+def _dut_lines(dut, bench, ports, pins, subckt):
+    """One copy of a cell with its own supplies, input ammeter and load."""
     state = dict(bench.state)
     nodes = {"Y": f"{dut}_y", "VDD": f"{dut}_vdd", "VSS": "0", "VNW": f"{dut}_vnw", "VPW": "0",
              pins[bench.pin]: f"{dut}_in"}
@@ -222,69 +220,42 @@ def _dut_lines(dut, cell, bench, ports, pins, subckt):
     missing = [port for port in ports if port not in nodes]
     if missing:
         raise WiringError(f"{subckt}: no node for port {', '.join(missing)}")
-    lines = [f"v{dut}_in {dut}_in in 0",
-             f"x{dut} {' '.join(nodes[port] for port in ports)} {subckt}",
-             f"v{dut}_vdd {dut}_vdd 0 {{vdd}}",
-             f"c{dut}_load {dut}_y 0 {{cload}}"]
-    if "VNW" in ports:
-        lines.insert(3, f"v{dut}_vnw {dut}_vnw 0 {{vdd}}")
-    return lines
+
+    # the kit's cell takes its body from VDD; its VNW source drives a node that nothing else
+    # touches and reads zero, so that one booking serves both copies
+    return [f"v{dut}_in {dut}_in in 0",
+            f"x{dut} {' '.join(nodes[port] for port in ports)} {subckt}",
+            f"v{dut}_vdd {dut}_vdd 0 {{vdd}}",
+            f"v{dut}_vnw {dut}_vnw 0 {{vdd}}",
+            f"c{dut}_load {dut}_y 0 {{cload}}"]
 
 
-def _measure_lines(dut, index, edge, vdd, start, settled, stop, well):
-    low, high = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
-    lines = [f"meas tran {dut}_tout when v({dut}_y)={vdd / 2:g} {edge}=1",
-             f"meas tran {dut}_tfirst when v({dut}_y)={low * vdd:g} {edge}=1",
-             f"meas tran {dut}_tlast when v({dut}_y)={high * vdd:g} {edge}=1",
-             f"meas tran {dut}_qdd integ i(v{dut}_vdd) from=0 to={stop:.6e}",
-             f"meas tran {dut}_qin integ i(v{dut}_in) from=0 to={stop:.6e}",
-             f"meas tran {dut}_ddbefore avg i(v{dut}_vdd) from=0 to={start * 0.9:.6e}",
-             f"meas tran {dut}_ddafter avg i(v{dut}_vdd) from={settled:.6e} to={stop:.6e}",
-             f"meas tran {dut}_ystart avg v({dut}_y) from=0 to={start * 0.9:.6e}",
-             f"meas tran {dut}_yend avg v({dut}_y) from={settled:.6e} to={stop:.6e}"]
-    if well:
-        lines += [f"meas tran {dut}_qnw integ i(v{dut}_vnw) from=0 to={stop:.6e}",
-                  f"meas tran {dut}_nwbefore avg i(v{dut}_vnw) from=0 to={start * 0.9:.6e}",
-                  f"meas tran {dut}_nwafter avg i(v{dut}_vnw) from={settled:.6e} to={stop:.6e}"]
-        qnw, nwbefore, nwafter = f"$&{dut}_qnw", f"$&{dut}_nwbefore", f"$&{dut}_nwafter"
-    else:
-        # the kit's cell has no well port; its body current is in its VDD source already
-        qnw = nwbefore = nwafter = "0"
-    values = (f"$&tin $&{dut}_tout $&{dut}_tfirst $&{dut}_tlast $&{dut}_qdd {qnw} $&{dut}_qin "
-              f"$&{dut}_ddbefore {nwbefore} $&{dut}_ddafter {nwafter} $&{dut}_ystart "
-              f"$&{dut}_yend {stop:.6e}")
-    return lines + [f"echo \"ombra {index} {values}\""]
+def first_window(corner, bench):
+    """The stop time in s of a bench's first run: the characteriser's probe window, long
+    enough for the slowest output edge of an X1 cell."""
+    return char.probe(char.ramp_time(bench.slew), bench.load, corner.vdd).stop
 
 
-def window(corner, slew, load):
-    """Edge start and stop time in s, with room for the slowest output edge of an X1 cell."""
-    ramp = slew / 0.6 * 1e-9
-    start = 0.05e-9
-    stop = start + ramp + (1.5 + 60 * load * 1.2 / corner.vdd) * 1e-9
-    return ramp, start, stop
-
-
-def deck(cell, corner, bench):
-    """Our extracted cell and the kit's schematic on one input source, each with its own
-    supply and load, for both output edges."""
+def deck(cell, corner, bench, stop):
+    """Our extracted cell and the kit's cell on one input source, each with its own supplies
+    and load, for both output edges, at STEP up to stop in s; each copy's charges are booked
+    as ombra char books them."""
     models = char.kit_models() / "models"
-    ramp, start, stop = window(corner, bench.slew, bench.load)
-    settled = stop * 0.95
+    ramp = char.ramp_time(bench.slew)
+    setting = char.Setting(STEP, stop)
     lines = [f"* ombra.char.wiring {cell.name} {bench.pin}, side state {state_text(bench.state)}, "
              f"at {label((bench.slew, bench.load))}"]
     lines += [f".lib {models / name} {section}" for name, section in char.model_libraries(corner)]
     lines += [f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g} ramp={ramp:.6e} tedge={start:.6e} "
-              f"tsettled={settled:.6e} cload={bench.load * 1e-12:.6e} in_0=0 in_1=0",
+              f".param vdd={corner.vdd:g} ramp={ramp:.6e} tedge={char.LEAD:g} "
+              f"cload={bench.load * 1e-12:.6e} in_0=0 in_1=0",
               f".include \"{cell.netlist}\""]
     if bench.kit:
         lines.append(f".include \"{cell.kit_netlist}\"")
-    lines += ["vin in 0 pwl(0 {in_0} {tedge} {in_0} {tedge+ramp} {in_1})",
-              "vhigh high 0 {vdd}", "vsettled settled 0 pwl(0 0 {tsettled} 0)"]
-    lines += _dut_lines("ours", cell, bench, cell.ports, {pin: pin for pin in cell.inputs},
-                        cell.name)
+    lines += ["vin in 0 pwl(0 {in_0} {tedge} {in_0} {tedge+ramp} {in_1})", "vhigh high 0 {vdd}"]
+    lines += _dut_lines("ours", bench, cell.ports, {pin: pin for pin in cell.inputs}, cell.name)
     if bench.kit:
-        lines += _dut_lines("kit", cell, bench, cell.kit_ports, cell.kit_pins, cell.kit)
+        lines += _dut_lines("kit", bench, cell.kit_ports, cell.kit_pins, cell.kit)
     lines += [".option method=trap reltol=1e-4 abstol=1e-13", ".control"]
 
     duts = DUTS if bench.kit else DUTS[:1]
@@ -293,11 +264,11 @@ def deck(cell, corner, bench):
         sense = "rise" if after > before else "fall"
         lines += [f"alterparam in_0={before * corner.vdd:g}",
                   f"alterparam in_1={after * corner.vdd:g}", "reset",
-                  f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                  f"meas tran tin when v(in)={corner.vdd / 2:g} {sense}=1"]
+                  f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
         for number, dut in enumerate(duts):
-            lines += _measure_lines(dut, number * len(EDGES) + run, edge, corner.vdd, start,
-                                    settled, stop, dut == "ours")
+            nodes = char.Nodes("in", f"v{dut}_in", f"{dut}_y", f"v{dut}_vdd", f"v{dut}_vnw")
+            lines += char.booking_lines(number * len(EDGES) + run, corner.vdd, sense, edge, ramp,
+                                        setting, nodes)
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -312,57 +283,143 @@ def simulate(text, folder, ngspice="ngspice"):
 
 # the figures
 
-def figures(row, edge, load, vdd, where):
-    """Delay, transition (ns), internal energy (fJ) and input capacitance (fF) of one run, by
-    the characteriser's conventions; load in pF."""
-    if len(row) != MEASUREMENTS or not all(math.isfinite(value) for value in row):
-        raise WiringError(f"{where}: a measurement is missing or not finite in {row}")
-    (t_in, t_out, first, last, q_dd, q_nw, q_in, dd_before, nw_before, dd_after, nw_after,
-     y_start, y_end, stop) = row
-    if not (0 < t_in < stop and 0 < t_out <= stop and 0 < first <= last <= stop):
-        raise WiringError(f"{where}: a crossing lies outside the window of {stop * 1e9:.2f} ns")
-    delivered = -(q_dd + q_nw)
-    leaked = -((dd_before + nw_before) * t_in + (dd_after + nw_after) * (stop - t_in))
-    charged = load * 1e-12 * (y_end - y_start) if edge == "rise" else 0.0
-    return {"delay": (t_out - t_in) * 1e9, "transition": (last - first) * 1e9,
-            "energy": vdd * (delivered - leaked - charged) * 1e15,
-            "capacitance": abs(q_in) / vdd * 1e15}
+def grid_point(bench):
+    """(slew, load) indices of a bench's point on the characteriser's grid, or None."""
+    if bench.slew in SLEWS and bench.load in LOADS:
+        return SLEWS.index(bench.slew), LOADS.index(bench.load)
+    return None
 
 
-def read(text, bench, vdd, where):
-    """{dut: {edge: figures}} from one deck's output."""
-    duts = DUTS if bench.kit else DUTS[:1]
-    try:
-        rows = char.parse(text, len(duts) * len(EDGES), MEASUREMENTS, where)
-    except CharError as error:
-        raise WiringError(str(error)) from None
+def copy_job(cell, corner, bench, supply):
+    """One copy's runs of a bench as a characteriser job, for its measured(); the kit's copy
+    goes by our pin names, which its DC supply currents follow in order."""
+    slew, load = grid_point(bench)
+    points = [char.Point(bench.pin, edge, bench.state, slew, load) for edge in EDGES]
+    return char.Job(cell.name, corner, cell.netlist, cell.ports, cell.inputs, cell.arcs, points,
+                    supply=supply)
+
+
+def figures(job, rows):
+    """{edge: figures} of one copy from its rows: delay and transition in ns, and where the
+    point is on the characteriser's grid, the internal energy in fJ and the input capacitance
+    in fF as its measured() books them, from the ramp's start to the booked end less the DC
+    supply current of each input state."""
+    if job is not None:
+        found = {}
+        for edge, values in zip(EDGES, char.measured(job, rows)):
+            if values["complete"]:
+                values = {**values, "energy": values["energy"] * 1e3,
+                          "capacitance": values["capacitance"] * 1e3}
+            found[edge] = values
+        return found
+
+    # off the grid, the light load's delay and transition alone
     found = {}
-    for number, dut in enumerate(duts):
-        for run, edge in enumerate(EDGES):
-            found.setdefault(dut, {})[edge] = figures(
-                rows[number * len(EDGES) + run], edge, bench.load, vdd,
-                f"{where}: {dut} {bench.cell} {bench.pin} {edge}")
+    for edge, row in zip(EDGES, rows):
+        t_in, t_out, first, last, *_, stop = row
+        complete = 0 < t_in < stop and 0 < t_out <= stop and 0 < first <= last <= stop
+        found[edge] = {"complete": complete, "delay": (t_out - t_in) * 1e9,
+                       "transition": (last - first) * 1e9, "crossing": t_out,
+                       "energy": None, "capacitance": None}
     return found
 
 
+def read(text, bench, jobs, stop, where):
+    """{dut: {edge: figures}} from one deck's output, and the stop time to run it again with
+    where a copy's booked end lies past the window or a crossing outside it, else None; jobs
+    gives each copy's characteriser job, or None off the grid."""
+    duts = DUTS if bench.kit else DUTS[:1]
+    try:
+        rows = char.parse(text, len(duts) * len(EDGES), char.MEASUREMENTS, where)
+    except CharError as error:
+        raise WiringError(str(error)) from None
+    setting = char.Setting(STEP, stop)
+    ramp = char.ramp_time(bench.slew)
+    found, again = {}, None
+    for number, dut in enumerate(duts):
+        mine = rows[number * len(EDGES):(number + 1) * len(EDGES)]
+        try:
+            found[dut] = figures(jobs[dut], mine)
+        except CharError as error:
+            raise WiringError(f"{where}: {dut} {bench.cell} {bench.pin}: {error}") from None
+        for values in found[dut].values():
+            better = char.judge(setting, ramp, values, fixed=True)
+            if better is not None:
+                again = max(again or 0.0, better.stop)
+    return found, again
+
+
+def supplies(cells, corner, wanted, folder, jobs=1, ngspice="ngspice"):
+    """Each copy's DC supply current in every input state, from the characteriser's leakage
+    runs: {(cell, dut): {state: A}}, the states in the order of our inputs."""
+    by_name = {cell.name: cell for cell in cells}
+    holders = {}
+    for bench in wanted:
+        cell = by_name[bench.cell]
+        holders.setdefault((cell.name, "ours"), char.Job(
+            cell.name, corner, cell.netlist, cell.ports, cell.inputs, cell.arcs))
+        if bench.kit:
+            holders.setdefault((cell.name, "kit"), char.Job(
+                cell.kit, corner, cell.kit_netlist, cell.kit_ports,
+                [cell.kit_pins[pin] for pin in cell.inputs], {}))
+
+    def launch(given):
+        with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
+            return list(pool.map(lambda pair: char.run(pair[1], folder / f"{pair[0]:02d}",
+                                                       ngspice)[0], enumerate(given)))
+
+    try:
+        char.supplies(list(holders.values()), launch)
+    except CharError as error:
+        raise WiringError(str(error)) from None
+    return {key: job.supply for key, job in holders.items()}
+
+
 def measure(cells, corner, folder, wanted=None, jobs=1, ngspice="ngspice"):
-    """{bench: {dut: {edge: figures}}}, one ngspice process a deck, jobs at a time."""
+    """{bench: {dut: {edge: figures}}}, one ngspice process a deck, jobs at a time; a deck whose
+    booked end falls past its window runs again with the window that the characteriser's
+    judge() gives, at most its RUNS times."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     by_name = {cell.name: cell for cell in cells}
     wanted = list(wanted if wanted is not None else benches(cells))
-    found = {}
-    with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
-        futures = {}
-        for number, bench in enumerate(wanted, 1):
-            run_folder = folder / f"{number:05d}"
-            text = deck(by_name[bench.cell], corner, bench)
-            futures[pool.submit(simulate, text, run_folder, ngspice)] = (bench, run_folder)
-        for future in concurrent.futures.as_completed(futures):
-            bench, run_folder = futures[future]
-            found[bench] = read(future.result(), bench, corner.vdd,
-                                str(run_folder / "ngspice.log"))
+    currents = supplies(cells, corner, wanted, folder / "leakage", jobs, ngspice)
+
+    # one characteriser job a copy, for the booking at grid points
+    copies = {}
+    for bench in wanted:
+        cell = by_name[bench.cell]
+        on_grid = grid_point(bench) is not None
+        copies[bench] = {dut: copy_job(cell, corner, bench, currents[cell.name, dut])
+                         if on_grid else None for dut in (DUTS if bench.kit else DUTS[:1])}
+
+    stops = {bench: first_window(corner, bench) for bench in wanted}
+    found, pending, count = {}, wanted, 0
+    for _ in range(char.RUNS):
+        again = []
+        with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
+            futures = {}
+            for bench in pending:
+                count += 1
+                run_folder = folder / f"{count:05d}"
+                text = deck(by_name[bench.cell], corner, bench, stops[bench])
+                futures[pool.submit(simulate, text, run_folder, ngspice)] = (bench, run_folder)
+            for future in concurrent.futures.as_completed(futures):
+                bench, run_folder = futures[future]
+                found[bench], stop = read(future.result(), bench, copies[bench], stops[bench],
+                                          str(run_folder / "ngspice.log"))
+                if stop is not None:
+                    stops[bench] = stop
+                    again.append(bench)
+        pending = again
+        if not pending:
+            break
+    if pending:
+        bench = pending[0]
+        raise WiringError(f"{bench.cell} {bench.pin} {state_text(bench.state)} at "
+                          f"{label((bench.slew, bench.load))}: the window still ends before the "
+                          f"booked end or a crossing after {char.RUNS} runs")
     return found
 
 
@@ -391,20 +448,57 @@ def state_text(state):
     return " ".join(f"{pin}={value}" for pin, value in state) or "-"
 
 
+def pin_capacitance(cell, pin, runs):
+    """{dut: {input edge: fF}} of one input, each the largest over its side states as ombra char
+    takes it, from {(pin, state): {dut: {output edge: figures}}} at the capacitance point."""
+    found = {}
+    for (owner, state), result in runs.items():
+        if owner != pin:
+            continue
+        for dut, by_edge in result.items():
+            if by_edge is None:
+                continue
+            for edge, values in by_edge.items():
+                input_edge = "rise" if char.input_edge(cell.arcs[pin], edge)[1] else "fall"
+                found.setdefault(dut, {}).setdefault(input_edge, {})[state] = values["capacitance"]
+    if not found:
+        raise WiringError(f"{cell.name}: no run of {pin} at {label(CAPACITANCE_POINT)}")
+    return {dut: {edge: char.largest_capacitance(by_state[edge]) for edge in EDGES}
+            for dut, by_state in found.items()}
+
+
+def slowest_arcs(runs):
+    """{output edge: pin, side state, delay and transition} of the slowest arc of our cell on
+    each edge, from {(pin, state): {dut: {output edge: figures}}} at one point."""
+    if not runs:
+        raise WiringError("no run to take the slowest arc from")
+    found = {}
+    for edge in EDGES:
+        delays = {key: result["ours"][edge] for key, result in runs.items()}
+        key = largest({key: values["delay"] for key, values in delays.items()})
+        found[edge] = {"pin": key[0], "state": state_text(key[1]), "delay": delays[key]["delay"],
+                       "transition": delays[key]["transition"]}
+    return found
+
+
 def summary(cell, found):
     """The study's figures of one cell from its benches' results."""
     mine = {bench: result for bench, result in found.items() if bench.cell == cell.name}
     data = {"cell": cell.name, "arrangement": cell.arrangement, "kit": cell.kit or None,
             "kit_note": cell.kit_note}
 
-    # energy a cycle
-    limit = energy_limit(cell.arrangement)
-    data["energy"] = {}
-    for point in ENERGY_POINTS:
+    def runs_at(point):
         runs = {(bench.pin, bench.state): result for bench, result in mine.items()
                 if (bench.slew, bench.load) == point}
         if not runs:
             raise WiringError(f"{cell.name}: no run at {label(point)}")
+        return runs
+
+    # energy a cycle
+    limit = energy_limit(cell.arrangement)
+    data["energy"] = {}
+    for point in ENERGY_POINTS:
+        runs = runs_at(point)
         ours = {key: cycle(result["ours"]) for key, result in runs.items()}
         entry = {"pins": {}}
         if cell.kit:
@@ -433,19 +527,14 @@ def summary(cell, found):
                           "limit": limit, "verdict": None})
         data["energy"][label(point)] = entry
 
-    # input capacitance, the larger input edge and the largest side state
-    runs = {(bench.pin, bench.state): result for bench, result in mine.items()
-            if (bench.slew, bench.load) == CAPACITANCE_POINT}
+    # input capacitance, the larger input edge
+    runs = runs_at(CAPACITANCE_POINT)
     data["capacitance"] = {"pins": {}}
     worst = {}
     for pin in cell.inputs:
-        pin_runs = {key: result for key, result in runs.items() if key[0] == pin}
-        if not pin_runs:
-            raise WiringError(f"{cell.name}: no run of {pin} at {label(CAPACITANCE_POINT)}")
-        row = {}
-        for dut in DUTS if cell.kit else DUTS[:1]:
-            row[dut] = max(result[dut][edge]["capacitance"] for result in pin_runs.values()
-                           for edge in EDGES)
+        by_edge = pin_capacitance(cell, pin, runs)
+        row = {dut: max(values.values()) for dut, values in by_edge.items()}
+        row["input_edges"] = by_edge
         if cell.kit:
             row["ratio"] = row["ours"] / row["kit"]
             row["verdict"] = verdict(row["ratio"], CAPACITANCE_LIMIT)
@@ -457,18 +546,7 @@ def summary(cell, found):
                                     "verdict": verdict(worst[pin], CAPACITANCE_LIMIT)})
 
     # the slowest arc
-    data["timing"] = {}
-    for point in TIMING_POINTS:
-        entry = {}
-        for edge in EDGES:
-            delays = {(bench.pin, bench.state): result["ours"][edge]
-                      for bench, result in mine.items() if (bench.slew, bench.load) == point}
-            if not delays:
-                raise WiringError(f"{cell.name}: no run at {label(point)}")
-            key = largest({k: v["delay"] for k, v in delays.items()})
-            entry[edge] = {"pin": key[0], "state": state_text(key[1]),
-                           "delay": delays[key]["delay"], "transition": delays[key]["transition"]}
-        data["timing"][label(point)] = entry
+    data["timing"] = {label(point): slowest_arcs(runs_at(point)) for point in TIMING_POINTS}
     return data
 
 
