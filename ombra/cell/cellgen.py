@@ -36,13 +36,14 @@ class Plan:
         return self.sites * nm(t.SITE_WIDTH)
 
 
-def _grid(j):
-    return nm(t.pin_x(j))
+def _grid(column):
+    return nm(t.pin_x(column))
 
 
 def _jog_cost(fixed, channel, poly_gap):
     """Jog length of one poly level, or None where adjacent jogs come closer than poly_gap."""
-    spans = [(min(a, b), max(a, b)) for a, b in zip(fixed, channel)]
+    spans = [(min(row_x, channel_x), max(row_x, channel_x))
+             for row_x, channel_x in zip(fixed, channel)]
     for (_, high), (low, _) in zip(spans, spans[1:]):
         if low - high < poly_gap:
             return None
@@ -55,7 +56,7 @@ class Channel:
     half: int
     pad: int
     pad_half: int
-    n_bottom: int
+    poly_bottom: int
     top: int
     levels: dict
 
@@ -66,19 +67,19 @@ class Channel:
         pad = nm(t.track_y(t.CONTACT_TRACK))
         pitch = gate_length + nm(t.POLY_SPACE)
         space = nm(t.POLY_SPACE)
-        n_first = nm(t.NMOS_BOTTOM + widths["n"] + t.POLY_ENDCAP) + half
-        p_first = nm(t.PMOS_TOP - widths["p"] - t.POLY_ENDCAP) - half
+        nmos_level = nm(t.NMOS_BOTTOM + widths["n"] + t.POLY_ENDCAP) + half
+        pmos_level = nm(t.PMOS_TOP - widths["p"] - t.POLY_ENDCAP) - half
 
         # a jog nearer its own pad than Gat.b would leave a notch, so it runs through the pad
-        if n_first + half + space > pad - pad_half:
-            n_first = pad
-        if p_first - half - space < pad + pad_half:
-            p_first = pad
-        levels = {"n": [n_first], "p": [p_first]}
-        if n_first + pitch + half + space <= pad - pad_half:
-            levels["n"].append(n_first + pitch)
-        if p_first - pitch - half - space >= pad + pad_half:
-            levels["p"].append(p_first - pitch)
+        if nmos_level + half + space > pad - pad_half:
+            nmos_level = pad
+        if pmos_level - half - space < pad + pad_half:
+            pmos_level = pad
+        levels = {"n": [nmos_level], "p": [pmos_level]}
+        if nmos_level + pitch + half + space <= pad - pad_half:
+            levels["n"].append(nmos_level + pitch)
+        if pmos_level - pitch - half - space >= pad + pad_half:
+            levels["p"].append(pmos_level - pitch)
         return cls(half, pad, pad_half, nm(t.NMOS_BOTTOM - t.POLY_ENDCAP), nm(top), levels)
 
     def clear(self, kind):
@@ -95,25 +96,25 @@ class Channel:
         return self.pad_half if y == self.pad else self.half
 
     def rects(self, kind, fixed, channel, level):
-        h = self.half
+        half = self.half
         y = self.levels[kind][level]
         pad = (channel - self.pad_half, self.pad - self.pad_half,
                channel + self.pad_half, self.pad + self.pad_half)
-        jog = (min(fixed, channel) - h, y - self.jog_half(y), max(fixed, channel) + h,
+        jog = (min(fixed, channel) - half, y - self.jog_half(y), max(fixed, channel) + half,
                y + self.jog_half(y))
         if kind == "n":
-            return [(fixed - h, self.n_bottom, fixed + h, y + h), jog,
-                    (channel - h, y - h, channel + h, self.pad), pad]
-        return [(channel - h, self.pad, channel + h, y + h), jog,
-                (fixed - h, y - h, fixed + h, self.top), pad]
+            return [(fixed - half, self.poly_bottom, fixed + half, y + half), jog,
+                    (channel - half, y - half, channel + half, self.pad), pad]
+        return [(channel - half, self.pad, channel + half, y + half), jog,
+                (fixed - half, y - half, fixed + half, self.top), pad]
 
 
 def _apart(first, second, space):
-    for a in first:
-        for b in second:
-            dx = max(0, b[0] - a[2], a[0] - b[2])
-            dy = max(0, b[1] - a[3], a[1] - b[3])
-            if dx * dx + dy * dy < space * space:
+    for one in first:
+        for other in second:
+            gap_x = max(0, other[0] - one[2], one[0] - other[2])
+            gap_y = max(0, other[1] - one[3], one[1] - other[3])
+            if gap_x * gap_x + gap_y * gap_y < space * space:
                 return False
     return True
 
@@ -128,8 +129,9 @@ def _levels(kind, fixed, channel, geometry):
             return True
         for level in range(len(geometry.levels[kind])):
             mine = geometry.rects(kind, fixed[index], channel[index], level)
-            if all(_apart(mine, geometry.rects(kind, fixed[k], channel[k], chosen[k]), space)
-                   for k in range(index)):
+            if all(_apart(mine, geometry.rects(kind, fixed[earlier], channel[earlier],
+                                               chosen[earlier]), space)
+                   for earlier in range(index)):
                 chosen.append(level)
                 if place(index + 1):
                     return True
@@ -145,7 +147,8 @@ def _best_shift(kind, relative, lowest, highest, channel, geometry):
     candidates = []
     for shift in range(lowest, highest + 1, 5):
         fixed = [x + shift for x in relative]
-        candidates.append((sum(abs(a - b) for a, b in zip(fixed, channel)), shift, fixed))
+        length = sum(abs(row_x - channel_x) for row_x, channel_x in zip(fixed, channel))
+        candidates.append((length, shift, fixed))
     for cost, shift, fixed in sorted(candidates):
         if geometry.clear(kind) and _jog_cost(fixed, channel, poly_gap) is not None:
             return cost, shift, [0] * len(fixed)
@@ -160,7 +163,7 @@ def _single_row_nets(row, skip):
     for node in row.nodes:
         if node.contacted and node.net not in skip:
             nets.setdefault(node.net, []).append(node.x)
-    return {net: xs for net, xs in nets.items() if len(xs) > 1}
+    return {net: positions for net, positions in nets.items() if len(positions) > 1}
 
 
 def _assign_tracks(nets, tracks, half_width, name, side):
@@ -173,11 +176,11 @@ def _assign_tracks(nets, tracks, half_width, name, side):
     space = nm(t.METAL1_SPACE)
     for order in itertools.permutations(items):
         good = True
-        for near, (_, near_xs) in enumerate(order):
-            low, high = min(near_xs) - half_width, max(near_xs) + half_width
-            for _, far_xs in order[near + 1:]:
+        for near, (_, near_positions) in enumerate(order):
+            low, high = min(near_positions) - half_width, max(near_positions) + half_width
+            for _, far_positions in order[near + 1:]:
                 if any(x + half_width + space > low and x - half_width - space < high
-                       for x in far_xs):
+                       for x in far_positions):
                     good = False
         if good:
             return {net: track for (net, _), track in zip(order, tracks)}
@@ -197,13 +200,13 @@ def contact_rows(source, placement):
     """Gate contact rows of a compact cell: one where each input's pad can stand over its NMOS
     or its PMOS gate, as placed with both rows from x = 0, a pad pitch from the pad before."""
     sizes = placement.sizes
-    dims = Dimensions(sizes.lt1 // 2, (sizes.lds - nm(t.ACTIV_SPACE)) // 2,
+    dimensions = Dimensions(sizes.lt1 // 2, (sizes.lds - nm(t.ACTIV_SPACE)) // 2,
                       sizes.lt2 - sizes.lt1 - nm(t.POLY_SPACE))
     net = source.net
     gates = {}
-    for kind, devs in (("n", net.nmos), ("p", net.pmos)):
-        contacted = contacted_nets(devs, {net.output}, net.output)
-        row = lay(kind, _oriented(placement, kind, net.output), contacted, dims)
+    for kind, transistors in (("n", net.nmos), ("p", net.pmos)):
+        contacted = contacted_nets(transistors, {net.output}, net.output)
+        row = lay(kind, _oriented(placement, kind, net.output), contacted, dimensions)
         gates[kind] = dict(row.gates)
     pitch = nm(t.CONT_SIZE + 2 * t.CONT_POLY_ENCLOSURE + t.POLY_SPACE)
     reachable = {None}
@@ -230,7 +233,7 @@ def check_compact(source, placement):
             f"{source.name}: not compact: m = {fit['m']} and {fit['contact rows']} gate contact "
             f"row{'s' if fit['contact rows'] > 1 else ''} need {fit['needed']} channel tracks, "
             f"and a compact cell has {fit['tracks']} (k = "
-            f"{' and '.join(str(k) for k in t.COMPACT_TRACKS)})")
+            f"{' and '.join(str(track) for track in t.COMPACT_TRACKS)})")
     return fit
 
 
@@ -238,7 +241,7 @@ def _stripe_columns(free, chosen, arrangement):
     """Columns for the stripes of both-row nets; a short cell keeps the inputs off their sides."""
     if arrangement != "short":
         return list(free)
-    return [j for j in free if j - 1 not in chosen and j + 1 not in chosen]
+    return [column for column in free if column - 1 not in chosen and column + 1 not in chosen]
 
 
 def plan(source, devices, placement):
@@ -252,18 +255,21 @@ def plan(source, devices, placement):
     widths = source.widths
     nmos = devices[("lv_nmos", widths["n"])]
     pmos = devices[("lv_pmos", widths["p"])]
-    dims = {"n": Dimensions.of(nmos), "p": Dimensions.of(pmos)}
+    dimensions = {"n": Dimensions.of(nmos), "p": Dimensions.of(pmos)}
     order = [gate.upper() for gate in placement.gate_order("p")]
-    if order != [gate.upper() for gate in placement.gate_order("n")] or len(set(order)) != len(order):
+    nmos_order = [gate.upper() for gate in placement.gate_order("n")]
+    if order != nmos_order or len(set(order)) != len(order):
         raise ChannelError(f"{source.name}: the generator draws each input once, in one gate "
                            "order for both rows")
     if any(unit.fingers > 1 for row in placement.rows.values() for unit, _ in row):
         raise ChannelError(f"{source.name}: the generator does not draw fingers yet")
+
+    # rows in the placer's orders
     both = {net.output}
     rows = {}
-    for kind, devs in (("n", net.nmos), ("p", net.pmos)):
-        contacted = contacted_nets(devs, both, net.output)
-        rows[kind] = lay(kind, _oriented(placement, kind, net.output), contacted, dims[kind])
+    for kind, transistors in (("n", net.nmos), ("p", net.pmos)):
+        contacted = contacted_nets(transistors, both, net.output)
+        rows[kind] = lay(kind, _oriented(placement, kind, net.output), contacted, dimensions[kind])
 
     # a row keeps its inner spacing when shifted, so its tracks are known before the columns
     skip = {"VDD", "VSS"} | both
@@ -276,24 +282,25 @@ def plan(source, devices, placement):
     tracks.update(_assign_tracks(_single_row_nets(rows["p"], skip), pmos_tracks,
                                  half_width, source.name, "PMOS-side"))
 
+    # columns of least jog length
     top = t.PMOS_TOP + t.POLY_ENDCAP if compact else t.HALF
-    geometry = Channel.of(widths, dims["n"].gate_length, top)
+    geometry = Channel.of(widths, dimensions["n"].gate_length, top)
     margin = nm(t.ACTIV_MARGIN)
-    span = max(r.right - r.left for r in rows.values())
+    span = max(row.right - row.left for row in rows.values())
     least = max(math.ceil((span + 2 * margin) / nm(t.SITE_WIDTH)), len(order) + len(both))
     for sites in range(least, least + 3):
         width = sites * nm(t.SITE_WIDTH)
         best = None
         for chosen in itertools.combinations(range(sites), len(order)):
-            free = [j for j in range(sites) if j not in chosen]
+            free = [column for column in range(sites) if column not in chosen]
             columns = _stripe_columns(free, chosen, arrangement)
             if len(columns) < len(both):
                 continue
-            channel = [_grid(j) for j in chosen]
+            channel = [_grid(column) for column in chosen]
             shifts, levels = {}, {}
             cost = 0
             for kind, row in rows.items():
-                relative = [row.gate_x(g) for g in order]
+                relative = [row.gate_x(gate) for gate in order]
                 found = _best_shift(kind, relative, margin - row.left,
                                     width - margin - row.right, channel, geometry)
                 if found is None:
@@ -308,20 +315,22 @@ def plan(source, devices, placement):
     else:
         raise ChannelError(f"{source.name}: no column assignment keeps the poly jogs apart")
 
+    # shifted rows and stripes
     _, chosen, shifts, levels, free = best
     free = list(free)
     placed = {kind: rows[kind].shifted(shifts[kind]) for kind in rows}
-    columns = {g: _grid(j) for g, j in zip(order, chosen)}
+    columns = {gate: _grid(column) for gate, column in zip(order, chosen)}
     stripes = {}
     for name in sorted(both):
-        xs = [n.x for r in placed.values() for n in r.nodes if n.net == name]
-        centre = sum(xs) / len(xs)
-        j = min(free, key=lambda j: (abs(_grid(j) - centre), j))
-        free.remove(j)
-        stripes[name] = _grid(j)
+        positions = [node.x for row in placed.values() for node in row.nodes if node.net == name]
+        centre = sum(positions) / len(positions)
+        column = min(free, key=lambda column: (abs(_grid(column) - centre), column))
+        free.remove(column)
+        stripes[name] = _grid(column)
 
-    jogs = {g: (geometry.levels["n"][levels["n"][i]], geometry.levels["p"][levels["p"][i]])
-            for i, g in enumerate(order)}
+    jogs = {gate: (geometry.levels["n"][levels["n"][index]],
+                   geometry.levels["p"][levels["p"][index]])
+            for index, gate in enumerate(order)}
     return Plan(source.name, sites, placed, columns, stripes, tracks, widths,
                 {"n": nmos, "p": pmos}, list(order), net.output, jogs, arrangement, geometry)
 
@@ -346,8 +355,8 @@ class Shapes:
     def mirrored(self):
         other = Shapes()
         for layer, boxes in self.boxes.items():
-            for b in boxes:
-                other.box(layer, b.left, t.mirror_y(b.bottom), b.right, t.mirror_y(b.top))
+            for box in boxes:
+                other.box(layer, box.left, t.mirror_y(box.bottom), box.right, t.mirror_y(box.top))
         return other
 
     def add(self, other):
@@ -358,11 +367,11 @@ class Shapes:
     def write(self, layout, cell):
         for layer, boxes in sorted(self.boxes.items()):
             index = layout.layer(*layer)
-            unique = {b.to_itype(layout.dbu) for b in boxes}
+            unique = {box.to_itype(layout.dbu) for box in boxes}
             region = db.Region()
-            for b in sorted(unique, key=lambda b: (b.left, b.bottom, b.right, b.top)):
-                region.insert(b)
-            # cuts stay single squares; everything else is merged
+            for box in sorted(unique, key=lambda box: (box.left, box.bottom, box.right, box.top)):
+                region.insert(box)
+            # cuts single, the rest merged
             if layer in (t.CONT, t.VIA1, t.VIA2):
                 cell.shapes(index).insert(region)
             else:
@@ -388,28 +397,28 @@ def _device_shapes(shapes, device, row, widths):
     activ = device.activ
     for left, right in row.segments:
         shapes.box(t.ACTIV, um(left), y + activ.bottom, um(right), y + activ.top)
-    for _, gx in row.gates:
-        x = um(gx)
-        p = device.poly
-        shapes.box(t.GATPOLY, x + p.left, y + p.bottom, x + p.right, y + p.top)
-        left = max((n for n in row.nodes if n.x < gx), key=lambda n: n.x)
-        right = min((n for n in row.nodes if n.x > gx), key=lambda n: n.x)
+    for _, gate_x in row.gates:
+        x = um(gate_x)
+        poly = device.poly
+        shapes.box(t.GATPOLY, x + poly.left, y + poly.bottom, x + poly.right, y + poly.top)
+        left = max((node for node in row.nodes if node.x < gate_x), key=lambda node: node.x)
+        right = min((node for node in row.nodes if node.x > gate_x), key=lambda node: node.x)
         for side, node in ((0, left), (1, right)):
             if not node.contacted:
                 continue
-            for b in device.contacts[side]:
-                shapes.box(t.CONT, x + b.left, y + b.bottom, x + b.right, y + b.top)
-            for b in device.metal1[side]:
-                shapes.box(t.METAL1, x + b.left, y + b.bottom, x + b.right, y + b.top)
+            for box in device.contacts[side]:
+                shapes.box(t.CONT, x + box.left, y + box.bottom, x + box.right, y + box.top)
+            for box in device.metal1[side]:
+                shapes.box(t.METAL1, x + box.left, y + box.bottom, x + box.right, y + box.top)
 
 
 def _strip(device, y):
     """Contact Metal1 of one node, relative to the node centre."""
     boxes = device.metal1[0]
-    cx = device.contacts[0][0].center().x
-    left = min(b.left for b in boxes) - cx
-    right = max(b.right for b in boxes) - cx
-    return left, y + min(b.bottom for b in boxes), right, y + max(b.top for b in boxes)
+    contact_x = device.contacts[0][0].center().x
+    left = min(box.left for box in boxes) - contact_x
+    right = max(box.right for box in boxes) - contact_x
+    return left, y + min(box.bottom for box in boxes), right, y + max(box.top for box in boxes)
 
 
 def draw_half(plan):
@@ -421,23 +430,23 @@ def draw_half(plan):
 
     # poly columns
     half = plan.devices["n"].length / 2
-    n_bottom = t.NMOS_BOTTOM - t.POLY_ENDCAP
+    poly_bottom = t.NMOS_BOTTOM - t.POLY_ENDCAP
     top = t.PMOS_TOP + t.POLY_ENDCAP if plan.arrangement == "compact" else t.HALF
     for gate in plan.inputs:
-        n_jog, p_jog = (um(y) for y in plan.jogs[gate])
-        n_half, p_half = (um(plan.geometry.jog_half(y)) for y in plan.jogs[gate])
-        xn = um(plan.rows["n"].gate_x(gate))
-        xp = um(plan.rows["p"].gate_x(gate))
-        xc = um(plan.columns[gate])
-        shapes.box(t.GATPOLY, xn - half, n_bottom, xn + half, n_jog + half)
-        shapes.box(t.GATPOLY, min(xn, xc) - half, n_jog - n_half, max(xn, xc) + half,
-                   n_jog + n_half)
-        shapes.box(t.GATPOLY, xc - half, n_jog - half, xc + half, p_jog + half)
-        shapes.box(t.GATPOLY, min(xc, xp) - half, p_jog - p_half, max(xc, xp) + half,
-                   p_jog + p_half)
-        shapes.box(t.GATPOLY, xp - half, p_jog - half, xp + half, top)
+        nmos_jog, pmos_jog = (um(y) for y in plan.jogs[gate])
+        nmos_half, pmos_half = (um(plan.geometry.jog_half(y)) for y in plan.jogs[gate])
+        nmos_x = um(plan.rows["n"].gate_x(gate))
+        pmos_x = um(plan.rows["p"].gate_x(gate))
+        column_x = um(plan.columns[gate])
+        shapes.box(t.GATPOLY, nmos_x - half, poly_bottom, nmos_x + half, nmos_jog + half)
+        shapes.box(t.GATPOLY, min(nmos_x, column_x) - half, nmos_jog - nmos_half,
+                   max(nmos_x, column_x) + half, nmos_jog + nmos_half)
+        shapes.box(t.GATPOLY, column_x - half, nmos_jog - half, column_x + half, pmos_jog + half)
+        shapes.box(t.GATPOLY, min(column_x, pmos_x) - half, pmos_jog - pmos_half,
+                   max(column_x, pmos_x) + half, pmos_jog + pmos_half)
+        shapes.box(t.GATPOLY, pmos_x - half, pmos_jog - half, pmos_x + half, top)
 
-    # supplies, vias of both-row nets, channel stubs
+    # supplies, vias and channel stubs
     for kind, supply in (("n", "VSS"), ("p", "VDD")):
         device = plan.devices[kind]
         y = _row_centre(kind, widths)
@@ -467,23 +476,24 @@ def draw_half(plan):
         for node in plan.rows[kind].nodes:
             if node.contacted and node.net in plan.tracks:
                 nets.setdefault(node.net, []).append(um(node.x))
-        for name, xs in nets.items():
+        for name, positions in nets.items():
             y = t.track_y(plan.tracks[name])
-            shapes.box(t.METAL1, min(xs) + left, y - t.METAL1_WIDTH / 2,
-                       max(xs) + right, y + t.METAL1_WIDTH / 2)
+            shapes.box(t.METAL1, min(positions) + left, y - t.METAL1_WIDTH / 2,
+                       max(positions) + right, y + t.METAL1_WIDTH / 2)
 
-    # Metal2 bars of both-row nets in each diffusion row
+    # row bars of both-row nets
     for name, stripe in plan.stripes.items():
         for kind in ("n", "p"):
-            xs = [um(n.x) for n in plan.rows[kind].nodes if n.net == name and n.contacted]
-            if not xs:
+            positions = [um(node.x) for node in plan.rows[kind].nodes
+                         if node.net == name and node.contacted]
+            if not positions:
                 continue
             y = _row_centre(kind, widths)
             reach = t.VIA_SIZE / 2 + t.METAL2_ENDCAP
-            ends = [(x - reach, x + reach) for x in xs]
+            ends = [(x - reach, x + reach) for x in positions]
             ends.append((um(stripe) - t.METAL2_WIDTH / 2, um(stripe) + t.METAL2_WIDTH / 2))
-            shapes.box(t.METAL2, min(a for a, _ in ends), y - t.METAL2_WIDTH / 2,
-                       max(b for _, b in ends), y + t.METAL2_WIDTH / 2)
+            shapes.box(t.METAL2, min(low for low, _ in ends), y - t.METAL2_WIDTH / 2,
+                       max(high for _, high in ends), y + t.METAL2_WIDTH / 2)
     return shapes
 
 
