@@ -90,8 +90,6 @@ def test_largest_picks_in_either_order(order):
 
 @pytest.mark.parametrize("slower", wiring.EDGES)
 def test_edges_kept_apart_in_either_order(slower):
-    # one output edge slower than the other and its input edge of the larger capacitance, the
-    # rising edge and the falling one by turns
     other = next(edge for edge in wiring.EDGES if edge != slower)
     ours = {slower: {"energy": 2.0, "delay": 0.2, "transition": 0.09, "capacitance": 4.4},
             other: {"energy": 1.0, "delay": 0.1, "transition": 0.04, "capacitance": 4.0}}
@@ -99,6 +97,7 @@ def test_edges_kept_apart_in_either_order(slower):
     cell = _cell(inputs=("A",))
     data = wiring.summary(cell, _found(cell, {("A", ()): (ours, kit)}))
 
+    # summary
     larger_input = "fall" if slower == "rise" else "rise"
     row = data["capacitance"]["pins"]["A"]
     assert row["input_edges"]["ours"] == {larger_input: 4.4, slower: 4.0}
@@ -109,6 +108,7 @@ def test_edges_kept_apart_in_either_order(slower):
             assert (timing[edge]["delay"], timing[edge]["transition"]) == (
                 ours[edge]["delay"], ours[edge]["transition"])
 
+    # table
     lines = wiring.table([{**data, "output_ground_ff": 1.0, "output_coupling_ff": {"A": 0.3}}])
     for point in wiring.TIMING_POINTS:
         for edge in wiring.EDGES:
@@ -141,6 +141,7 @@ def test_figures_by_hand():
              booked, wiring.STEP, 3e-9] for edge in wiring.EDGES]
     found = wiring.figures(job, rows)
 
+    # hand figures
     lead = 0.45e-9
     leaked = {"rise": (0.5e-6 * lead + 2e-6 * 1.0e-9) * 1e15,
               "fall": (2e-6 * lead + 0.5e-6 * 1.0e-9) * 1e15}
@@ -272,6 +273,8 @@ def test_output_capacitance_against_the_hand_calculation(inverter, tmp_path):
             if "Y" in {first, second}]
     grounded = sum(value for _, ends, value in on_y if "A" not in ends)
     coupled = sum(value for _, ends, value in on_y if "A" in ends)
+
+    # netlist without Y's capacitors
     removed = {name for name, _, _ in on_y}
     copy = tmp_path / "INV_X1.spice"
     copy.write_text("".join(line for line in netlist.read_text().splitlines(keepends=True)
@@ -321,17 +324,18 @@ def test_window_that_never_reaches_the_booked_end_fails(inverter, tmp_path, monk
     assert len(list((tmp_path / "runs").glob("0000?"))) == char.RUNS
 
 
-# one bench of the extracted NAND2_X1 against the typical Liberty
+# NAND2_X1 against the typical Liberty
 
 LIBERTY = sorted((ROOT / "lib").glob("*typ*.lib"))
 
-# both benches run the same extracted netlist on the same models at the same grid point and
-# book over the same interval, so that only their time steps part them, by far less than this
+# the bench and ombra char run the same extracted netlist on the same models at the same grid
+# point and book over the same interval, so only their time steps part them, by far less than this
 EDGE_TOLERANCE = 0.005
 
 
 @pytest.fixture(scope="module")
 def nand(central, tmp_path_factory):
+    # built NAND2_X1, own copy
     built, _ = central
     root = project_copy(tmp_path_factory.mktemp("nand"), ["NAND2_X1"])
     shutil.copytree(ROOT / "signoff", root / "signoff")
@@ -340,6 +344,8 @@ def nand(central, tmp_path_factory):
     shutil.copy(built / "build" / "gds" / "NAND2_X1.gds", root / "build" / "gds")
     shutil.copy(built / "build" / "cdl" / "NAND2_X1.cdl", root / "cells")
     shutil.copy(built / "build" / "lef" / "NAND2_X1.lef", root / "lef")
+
+    # pin B, our copy only
     cell = wiring.prepare(root, ["NAND2_X1"], root / "build" / "wiring")[0]
     corner = next(corner for corner in corners(root) if corner.name == TYPICAL)
     bench = wiring.Bench(cell.name, "B", cell.arcs["B"].states[0], *wiring.CAPACITANCE_POINT,
@@ -370,10 +376,13 @@ def test_nand_edges_against_the_typical_liberty(nand):
              "capacitance": wiring.pin_capacitance(cell, "B", runs)["ours"]}
     print(f"\nNAND2_X1 B at {wiring.label(point)}: bench {found}, Liberty {expected}")
 
-    # a swap of the edges shows only where the Liberty's two edges stand well apart
+    # Liberty's edges well apart
     for kind, by_edge in expected.items():
         assert abs(by_edge["rise"] - by_edge["fall"]) > 2 * EDGE_TOLERANCE * max(
             by_edge.values()), f"{kind}: the Liberty's edges lie too close to tell a swap"
+
+    # each edge against its own
+    for kind, by_edge in expected.items():
         for edge in wiring.EDGES:
             assert found[kind][edge] == pytest.approx(by_edge[edge], rel=EDGE_TOLERANCE), (
                 f"{kind} on the {edge} edge: bench {found[kind][edge]:.6g}, "

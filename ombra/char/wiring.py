@@ -28,7 +28,7 @@ ENERGY_LIMITS = {"compact": 1.15, "split": 1.30, "short": 1.30}
 KIT_VIEWS = ("schematic", "layout")
 CAPACITANCE_LIMIT = 1.05
 EDGES = ("rise", "fall")
-DUTS = ("ours", "kit")
+COPIES = ("ours", "kit")
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -63,6 +63,11 @@ class Bench:
     kit: bool
 
 
+def copies_of(bench):
+    """Our copy, and the kit's where the bench runs it."""
+    return COPIES if bench.kit else COPIES[:1]
+
+
 def label(point):
     slew, load = point
     return f"{slew:g} ns, {load * 1e3:g} fF"
@@ -72,8 +77,8 @@ def label(point):
 
 def source_keys(root, name):
     """arrangement, kit and kit_note of a cell source."""
-    src = source.load(name, root)
-    return src.arrangement, src.kit_cell, src.kit_note
+    cell_source = source.load(name, root)
+    return cell_source.arrangement, cell_source.kit_cell, cell_source.kit_note
 
 
 def kit_layouts(root, kits, folder, config="signoff/ombra.toml"):
@@ -211,23 +216,23 @@ def output_capacitance(path, cell, inputs, output="Y"):
 
 # the deck
 
-def _dut_lines(dut, bench, ports, pins, subckt):
+def _copy_lines(copy, bench, ports, pins, name):
     """One copy of a cell with its own supplies, input ammeter and load."""
     state = dict(bench.state)
-    nodes = {"Y": f"{dut}_y", "VDD": f"{dut}_vdd", "VSS": "0", "VNW": f"{dut}_vnw", "VPW": "0",
-             pins[bench.pin]: f"{dut}_in"}
+    nodes = {"Y": f"{copy}_y", "VDD": f"{copy}_vdd", "VSS": "0", "VNW": f"{copy}_vnw", "VPW": "0",
+             pins[bench.pin]: f"{copy}_in"}
     nodes.update({pins[pin]: "high" if value else "0" for pin, value in state.items()})
     missing = [port for port in ports if port not in nodes]
     if missing:
-        raise WiringError(f"{subckt}: no node for port {', '.join(missing)}")
+        raise WiringError(f"{name}: no node for port {', '.join(missing)}")
 
     # the kit's cell takes its body from VDD; its VNW source drives a node that nothing else
     # touches and reads zero, so that one booking serves both copies
-    return [f"v{dut}_in {dut}_in in 0",
-            f"x{dut} {' '.join(nodes[port] for port in ports)} {subckt}",
-            f"v{dut}_vdd {dut}_vdd 0 {{vdd}}",
-            f"v{dut}_vnw {dut}_vnw 0 {{vdd}}",
-            f"c{dut}_load {dut}_y 0 {{cload}}"]
+    return [f"v{copy}_in {copy}_in in 0",
+            f"x{copy} {' '.join(nodes[port] for port in ports)} {name}",
+            f"v{copy}_vdd {copy}_vdd 0 {{vdd}}",
+            f"v{copy}_vnw {copy}_vnw 0 {{vdd}}",
+            f"c{copy}_load {copy}_y 0 {{cload}}"]
 
 
 def first_window(corner, bench):
@@ -253,20 +258,19 @@ def deck(cell, corner, bench, stop):
     if bench.kit:
         lines.append(f".include \"{cell.kit_netlist}\"")
     lines += ["vin in 0 pwl(0 {in_0} {tedge} {in_0} {tedge+ramp} {in_1})", "vhigh high 0 {vdd}"]
-    lines += _dut_lines("ours", bench, cell.ports, {pin: pin for pin in cell.inputs}, cell.name)
+    lines += _copy_lines("ours", bench, cell.ports, {pin: pin for pin in cell.inputs}, cell.name)
     if bench.kit:
-        lines += _dut_lines("kit", bench, cell.kit_ports, cell.kit_pins, cell.kit)
+        lines += _copy_lines("kit", bench, cell.kit_ports, cell.kit_pins, cell.kit)
     lines += [".option method=trap reltol=1e-4 abstol=1e-13", ".control"]
 
-    duts = DUTS if bench.kit else DUTS[:1]
     for run, edge in enumerate(EDGES):
         before, after = char.input_edge(cell.arcs[bench.pin], edge)
         sense = "rise" if after > before else "fall"
         lines += [f"alterparam in_0={before * corner.vdd:g}",
                   f"alterparam in_1={after * corner.vdd:g}", "reset",
                   f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
-        for number, dut in enumerate(duts):
-            nodes = char.Nodes("in", f"v{dut}_in", f"{dut}_y", f"v{dut}_vdd", f"v{dut}_vnw")
+        for number, copy in enumerate(copies_of(bench)):
+            nodes = char.Nodes("in", f"v{copy}_in", f"{copy}_y", f"v{copy}_vdd", f"v{copy}_vnw")
             lines += char.booking_lines(number * len(EDGES) + run, corner.vdd, sense, edge, ramp,
                                         setting, nodes)
     return "\n".join(lines + [".endc", ".end", ""])
@@ -313,7 +317,7 @@ def figures(job, rows):
             found[edge] = values
         return found
 
-    # off the grid, the light load's delay and transition alone
+    # light load, timing alone
     found = {}
     for edge, row in zip(EDGES, rows):
         t_in, t_out, first, last, *_, stop = row
@@ -325,24 +329,24 @@ def figures(job, rows):
 
 
 def read(text, bench, jobs, stop, where):
-    """{dut: {edge: figures}} from one deck's output, and the stop time to run it again with
+    """{copy: {edge: figures}} from one deck's output, and the stop time to run it again with
     where a copy's booked end lies past the window or a crossing outside it, else None; jobs
     gives each copy's characteriser job, or None off the grid."""
-    duts = DUTS if bench.kit else DUTS[:1]
+    present = copies_of(bench)
     try:
-        rows = char.parse(text, len(duts) * len(EDGES), char.MEASUREMENTS, where)
+        rows = char.parse(text, len(present) * len(EDGES), char.MEASUREMENTS, where)
     except CharError as error:
         raise WiringError(str(error)) from None
     setting = char.Setting(STEP, stop)
     ramp = char.ramp_time(bench.slew)
     found, again = {}, None
-    for number, dut in enumerate(duts):
+    for number, copy in enumerate(present):
         mine = rows[number * len(EDGES):(number + 1) * len(EDGES)]
         try:
-            found[dut] = figures(jobs[dut], mine)
+            found[copy] = figures(jobs[copy], mine)
         except CharError as error:
-            raise WiringError(f"{where}: {dut} {bench.cell} {bench.pin}: {error}") from None
-        for values in found[dut].values():
+            raise WiringError(f"{where}: {copy} {bench.cell} {bench.pin}: {error}") from None
+        for values in found[copy].values():
             better = char.judge(setting, ramp, values, fixed=True)
             if better is not None:
                 again = max(again or 0.0, better.stop)
@@ -351,7 +355,7 @@ def read(text, bench, jobs, stop, where):
 
 def supplies(cells, corner, wanted, folder, jobs=1, ngspice="ngspice"):
     """Each copy's DC supply current in every input state, from the characteriser's leakage
-    runs: {(cell, dut): {state: A}}, the states in the order of our inputs."""
+    runs: {(cell, copy): {state: A}}, the states in the order of our inputs."""
     by_name = {cell.name: cell for cell in cells}
     holders = {}
     for bench in wanted:
@@ -376,7 +380,7 @@ def supplies(cells, corner, wanted, folder, jobs=1, ngspice="ngspice"):
 
 
 def measure(cells, corner, folder, wanted=None, jobs=1, ngspice="ngspice"):
-    """{bench: {dut: {edge: figures}}}, one ngspice process a deck, jobs at a time; a deck whose
+    """{bench: {copy: {edge: figures}}}, one ngspice process a deck, jobs at a time; a deck whose
     booked end falls past its window runs again with the window that the characteriser's
     judge() gives, at most its RUNS times."""
     folder = Path(folder)
@@ -386,13 +390,13 @@ def measure(cells, corner, folder, wanted=None, jobs=1, ngspice="ngspice"):
     wanted = list(wanted if wanted is not None else benches(cells))
     currents = supplies(cells, corner, wanted, folder / "leakage", jobs, ngspice)
 
-    # one characteriser job a copy, for the booking at grid points
-    copies = {}
+    # booking jobs at grid points
+    booking = {}
     for bench in wanted:
         cell = by_name[bench.cell]
         on_grid = grid_point(bench) is not None
-        copies[bench] = {dut: copy_job(cell, corner, bench, currents[cell.name, dut])
-                         if on_grid else None for dut in (DUTS if bench.kit else DUTS[:1])}
+        booking[bench] = {copy: copy_job(cell, corner, bench, currents[cell.name, copy])
+                         if on_grid else None for copy in copies_of(bench)}
 
     stops = {bench: first_window(corner, bench) for bench in wanted}
     found, pending, count = {}, wanted, 0
@@ -407,7 +411,7 @@ def measure(cells, corner, folder, wanted=None, jobs=1, ngspice="ngspice"):
                 futures[pool.submit(simulate, text, run_folder, ngspice)] = (bench, run_folder)
             for future in concurrent.futures.as_completed(futures):
                 bench, run_folder = futures[future]
-                found[bench], stop = read(future.result(), bench, copies[bench], stops[bench],
+                found[bench], stop = read(future.result(), bench, booking[bench], stops[bench],
                                           str(run_folder / "ngspice.log"))
                 if stop is not None:
                     stops[bench] = stop
@@ -449,27 +453,27 @@ def state_text(state):
 
 
 def pin_capacitance(cell, pin, runs):
-    """{dut: {input edge: fF}} of one input, each the largest over its side states as ombra char
-    takes it, from {(pin, state): {dut: {output edge: figures}}} at the capacitance point."""
+    """{copy: {input edge: fF}} of one input, each the largest over its side states as ombra char
+    takes it, from {(pin, state): {copy: {output edge: figures}}} at the capacitance point."""
     found = {}
     for (owner, state), result in runs.items():
         if owner != pin:
             continue
-        for dut, by_edge in result.items():
+        for copy, by_edge in result.items():
             if by_edge is None:
                 continue
             for edge, values in by_edge.items():
                 input_edge = "rise" if char.input_edge(cell.arcs[pin], edge)[1] else "fall"
-                found.setdefault(dut, {}).setdefault(input_edge, {})[state] = values["capacitance"]
+                found.setdefault(copy, {}).setdefault(input_edge, {})[state] = values["capacitance"]
     if not found:
         raise WiringError(f"{cell.name}: no run of {pin} at {label(CAPACITANCE_POINT)}")
-    return {dut: {edge: char.largest_capacitance(by_state[edge]) for edge in EDGES}
-            for dut, by_state in found.items()}
+    return {copy: {edge: char.largest_capacitance(by_state[edge]) for edge in EDGES}
+            for copy, by_state in found.items()}
 
 
 def slowest_arcs(runs):
     """{output edge: pin, side state, delay and transition} of the slowest arc of our cell on
-    each edge, from {(pin, state): {dut: {output edge: figures}}} at one point."""
+    each edge, from {(pin, state): {copy: {output edge: figures}}} at one point."""
     if not runs:
         raise WiringError("no run to take the slowest arc from")
     found = {}
@@ -510,7 +514,7 @@ def summary(cell, found):
                                   f"energy a cycle {kit[bad[0]]:.4g} fJ gives no ratio")
             ratios = {key: ours[key] / kit[key] for key in runs}
             for pin in cell.inputs:
-                key = largest({k: v for k, v in ratios.items() if k[0] == pin})
+                key = largest({key: value for key, value in ratios.items() if key[0] == pin})
                 entry["pins"][pin] = {"state": state_text(key[1]), "ours": ours[key],
                                       "kit": kit[key], "ratio": ratios[key]}
             key = largest(ratios)
@@ -520,20 +524,20 @@ def summary(cell, found):
                           "verdict": verdict(ratio, limit)})
         else:
             for pin in cell.inputs:
-                key = largest({k: v for k, v in ours.items() if k[0] == pin})
+                key = largest({key: value for key, value in ours.items() if key[0] == pin})
                 entry["pins"][pin] = {"state": state_text(key[1]), "ours": ours[key]}
             key = largest(ours)
             entry.update({"pin": key[0], "state": state_text(key[1]), "ours": ours[key],
                           "limit": limit, "verdict": None})
         data["energy"][label(point)] = entry
 
-    # input capacitance, the larger input edge
+    # input capacitance, larger input edge
     runs = runs_at(CAPACITANCE_POINT)
     data["capacitance"] = {"pins": {}}
     worst = {}
     for pin in cell.inputs:
         by_edge = pin_capacitance(cell, pin, runs)
-        row = {dut: max(values.values()) for dut, values in by_edge.items()}
+        row = {copy: max(values.values()) for copy, values in by_edge.items()}
         row["input_edges"] = by_edge
         if cell.kit:
             row["ratio"] = row["ours"] / row["kit"]
@@ -618,15 +622,16 @@ def main(argv=None):
     parser.add_argument("--json", type=Path)
     parser.add_argument("--kit-view", choices=KIT_VIEWS, default="schematic",
                         help="the kit's schematic netlist, or its layout as signoff extracts it")
-    args = parser.parse_args(argv)
+    arguments = parser.parse_args(argv)
     try:
-        results = study(args.root, args.cells, args.jobs, kit_view=args.kit_view)
+        results = study(arguments.root, arguments.cells, arguments.jobs,
+                        kit_view=arguments.kit_view)
     except (WiringError, CharError, KitSchematicError, source.SourceError) as error:
         print(f"ombra.char.wiring: {error}", file=sys.stderr)
         return 1
     print(table(results), end="")
-    if args.json:
-        args.json.write_text(json.dumps(results, indent=1) + "\n")
+    if arguments.json:
+        arguments.json.write_text(json.dumps(results, indent=1) + "\n")
     return 0
 
 
