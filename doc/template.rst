@@ -274,12 +274,13 @@ Output wiring study
 -------------------
 
 Each first-release cell was drawn in every arrangement that fits, from the code of commit
-344d5ce with the arrangement set in a copy of the cell sources, and measured with
-``python3 -m ombra.char.wiring`` (commit 568bb0d, at typ_1p20V_25C). The bench puts the
+a3d7cc7 with the arrangement set in a copy of the cell sources, and measured with
+``python3 -m ombra.char.wiring`` (commit a3d7cc7, at typ_1p20V_25C). The bench puts the
 extracted cell and the kit's schematic of the same function in one ngspice deck on one input
 source, each with its own supplies and load, at a fixed 0.25 ps step, and books energy as
 ``ombra char`` does: E_rise = VDD·(Q_VDD − C_L·ΔV_out) and E_fall = VDD·Q_VDD, Q_VDD the
-charge from VDD and VNW less leakage. It runs every input pin in every sensitising side
+charge from VDD and VNW from the ramp's start to the booked end, less the DC supply current
+of each input state. It runs every input pin in every sensitising side
 state; a cell's energy figure is the largest ratio of ours to the kit's over them, with the
 pin that gives it, and its capacitance figure the largest ratio over its pins. The targets
 are an energy a cycle within 1.15 times the kit schematic's for a compact cell and 1.30 times
@@ -314,7 +315,7 @@ OAI211 cell, so OAI211_X1 has no ratio; its largest energy a cycle is given in f
      - compact
      - 3
      - 1.184 (4.136 / 3.494 fJ), miss
-     - 1.259, miss
+     - 1.258, miss
      - 0.901
      - 0.611; A 0.193
    * - NAND2_X1
@@ -341,29 +342,29 @@ OAI211 cell, so OAI211_X1 has no ratio; its largest energy a cycle is given in f
    * - AOI21_X1
      - split
      - 5
-     - 2.307 at B, miss
-     - 2.529 at B, miss
+     - 2.305 at B, miss
+     - 2.516 at B, miss
      - 1.298 at A1, miss
      - 1.743; A1 0.446, A2 0.062, B 0.059
    * - AOI21_X1
      - short
      - 6
-     - 2.256 at B, miss
-     - 2.471 at B, miss
-     - 1.136 at A2, miss
+     - 2.254 at B, miss
+     - 2.458 at B, miss
+     - 1.138 at A2, miss
      - 1.894; A1 0.054, A2 0.053, B 0.116
    * - OAI211_X1
      - split
      - 5
-     - 13.079 fJ at C
-     - 13.063 fJ at C
+     - 13.092 fJ at C
+     - 12.959 fJ at C
      - 4.768 fF at A2
      - 1.624; A1 0.087, A2 0.432, B 0.394, C 0.013
    * - OAI211_X1
      - short
      - 7
-     - 12.823 fJ at C
-     - 12.813 fJ at C
+     - 12.834 fJ at C
+     - 12.704 fJ at C
      - 4.041 fF at A2
      - 2.037; A1 0.045, A2 0.051, B 0.055, C 0.118
 
@@ -481,7 +482,7 @@ four blocks: 88 of INV_X1, 261 of NAND2_X1, 56 of AOI21_X1 and 10 of OAI211_X1.
 INV_X1 and NAND2_X1 are compact: against split they take 20% and 18% less energy a cycle at
 23.4 fF, 22% and 19% less at 1 fF, 18% and 21% less input capacitance at their largest pin,
 and are faster on every edge, with the same free tracks and pin access. AOI21_X1 and
-OAI211_X1 stay split. Short joins took 1.9% to 2.3% less energy and 15% less input
+OAI211_X1 stay split. Short joins took 2.0% to 2.3% less energy and 15% less input
 capacitance at the largest pin and were up to 4% faster, with the same free tracks and pin
 access, but the rule that no input stands beside the output's stripe widens AOI21_X1 from
 five sites to six and OAI211_X1 from five to seven. That area was judged too dear for the
@@ -496,7 +497,7 @@ output still joins the rows on Metal2 through two Via1 stacks and two row bars, 
 coupling, so compact cells take the nearest column. In a split cell the output runs from the
 NMOS row to the PMOS row in both halves as well as across the rail, 6.83 um of Metal2 in all,
 so short joins cannot bring it near the 2 um that design review V-4 supposed; split INV_X1
-stays at 1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.53 times, is a matter of stack
+stays at 1.45 times or more. AOI21_X1's B arc, at 2.31 and 2.52 times, is a matter of stack
 order rather than wiring: its B PMOS sits at VDD below the A1 and A2 pair, so with A1 = A2 = 0
 the node between them swings with Y every cycle, where the kit's a21oi puts B1 next to Y.
 That order is chosen by the second wave's stack-order study.
@@ -505,8 +506,7 @@ The kit's schematic is not a layout without wiring. Its devices leave the models
 ``pre_layout`` switch at 1, which adds an estimate of the layout's overlap and fringe
 charge, where an extracted device carries ``pre_layout=0`` and the drawn wiring instead.
 ``python3 -m ombra.char.wiring --kit-view layout`` runs the same benches against the kit's own
-layouts as ``signoff extract`` extracts them; on the chosen set (commit c47b490, the bench as
-in the commit that carries this page) it gave:
+layouts as ``signoff extract`` extracts them; on the chosen set (commit a3d7cc7) it gave:
 
 .. list-table:: Against the kit's extracted layout
    :header-rows: 1
@@ -528,8 +528,8 @@ in the commit that carries this page) it gave:
      - 1.098 at A
    * - AOI21_X1, split
      - 4.502 and 4.184 fJ at B, 0.97 and 0.99 times
-     - 2.370 at B
-     - 2.552 at B
+     - 2.368 at B
+     - 2.539 at B
      - 1.509 at A1
 
 The kit's layouts thus cost within 6% of their schematics in energy and have 12% to 17% less
@@ -545,6 +545,6 @@ INV_X1 as built: removing Y's capacitors from a copy of its netlist lowers the e
 at 23.4 fF by VDD²·C_Y for the capacitors to fixed nodes and by one to two times C_AY·VDD² for
 the A–Y coupling, as the input is slower or faster than the output. For compact INV_X1 the
 run of that test at the commit that carries this page read C_Y = 0.6107 fF and C_AY =
-0.1931 fF, 4.1357 fJ full and 2.8087 fJ without Y's capacitors, a difference of 1.3270 fJ
+0.1931 fF, 4.1357 fJ full and 2.8088 fJ without Y's capacitors, a difference of 1.3269 fJ
 against the hand figure VDD²·(C_Y + 1.5·C_AY) = 1.2966 ± 0.1390 fJ. On split INV_X1 the same
-test had read 2.3299 fJ against 2.2702 ± 0.2458 fJ (commit 568bb0d).
+test read 2.3301 fJ against 2.2702 ± 0.2458 fJ (commit a3d7cc7, in a copy set to split).
