@@ -200,11 +200,13 @@ core-seconds and 122.4 s, beside the two-core CI run above, in the working copy 
 Wiring study
 ------------
 
-``python3 -m ombra.char.wiring --jobs 6``, outside CI, ran 48 decks at a 0.25 ps step, the
-four logic cells beside the kit's schematics, in 61.8 s of wall time and 322 s of user time
-on cores 2 to 7 in the working copy of 3812ed3; ``--kit-view layout`` adds one ``signoff
-extract`` of the three kit cells. Its tests, tests/test_wiring.py, run INV_X1 through the
-bench and the hand calculation; its 27 tests took 15.4 s on their own.
+``python3 -m ombra.char.wiring --jobs 2``, outside CI, runs the four logic cells beside the
+kit's schematics at a 0.25 ps step, with the leakage runs that its energy booking needs. At
+a3d7cc7, on cores 2 and 3, it took 2 min 54 s of wall time and 328 s of user time;
+``--kit-view layout`` on INV_X1, NAND2_X1 and AOI21_X1 took 1 min 19 s and 144 s, with one
+``signoff extract`` of the three kit cells. Its tests, tests/test_wiring.py, run INV_X1 and
+NAND2_X1 through the bench and the hand calculation; at 1d2e848 its 31 tests took 21.7 s on
+one core pair (``taskset -c 0,1``).
 
 Placer proof
 ------------
