@@ -770,3 +770,136 @@ cells of 3019e61. Each case is a test.
      - tests/test_booking.py::test_stacked_energy_against_a_long_run; the long comparison
        of ``python3 -m ombra.char.step --study`` (doc/characterisation.rst).
 
+Review of the landings up to 3019e61
+------------------------------------
+
+R-17 to R-24 come from small changes made alone to the project's own checks at 3019e61, from
+faults drawn into the tap's GDS, and from separate decks of the bias study. The bias study's
+figures, the compact cells' light-load transitions and energies, and ``ombra ties`` on the five
+earlier false passes and 22 new kinds of GDS fault held; the rows below are what did not. Each case that code can show was written
+as a test and run on the unmended code or under the change that it names, where it failed; the
+fix followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R-17
+     - Each change alone left its tests passing: ``worst_delay`` in ombra/char/bias.py
+       taking the least delay, the pick of the least leakage over the sweep taking the
+       greatest, the VPW term of the static power multiplied by 0, the wiring bench's fall
+       columns taking the rise results and its input capacitance taken from the rising
+       input alone, and the branch of ``ombra ties`` that reports a tie which does not
+       reach its own bar, disabled.
+     - wrong result
+     - Each pick is tested with unequal values in both orders. The least leakage of a sweep
+       is ``least_bias``, which also says whether it lies inside the sweep or at an end.
+       The static power of INV_X1 at slow_1p08V_125C is compared with a hand sum of V·I
+       over VDD, VNW, VPW and the input from a second deck, at forward bias with the input
+       high and at reverse bias with it low, within 1e-4; there the VPW term is 4.2% and
+       0.31% of the sum. At typ_1p20V_25C it is 4.5e-5 of the sum, below the figures that
+       the deck prints, so the case stands at the slow corner. The wiring bench keeps its input capacitance by input edge, and NAND2_X1's B arc at (0.0966 ns, 23.4 fF) agrees with the typical Liberty within 0.006% in delay and 0.03% in capacitance on each edge, where the Liberty's edges lie 27% and 1.9% apart; the test fails if they come within twice its 0.5% bound. The bench also books energy as ``ombra char`` does. Under each change,
+       on a copy, the named test failed.
+     - tests/test_bias.py::test_worst_delay_takes_the_slowest_arc_and_state,
+       ::test_least_bias_is_found_and_placed; tests/test_bias_study.py::
+       test_static_figures_match_a_hand_sum_from_a_second_deck; tests/test_wiring.py::test_nand_edges_against_the_typical_liberty,
+       ::test_edges_kept_apart_in_either_order;
+       tests/test_tap.py::test_tie_on_a_bar_short_of_the_tap_fails.
+   * - R-18
+     - tests/test_tap_bench.py defined and tested its own deck runner and figure reader,
+       so its failure cases held test code alone; the tap deck and its runs set no thread
+       count. ``test_saturation_range_tells_a_factor_of_two`` held a constant of the test,
+       and ``test_poly_keeps_gat_b`` repeated signoff's drc.
+     - check cannot fail
+     - ombra/cell/tap_bench.py writes the deck as signoff feeds it and runs it through
+       ``ombra.char.bias.run_deck``, in its own folder with one thread, and reads each
+       figure once and finite. benches/tap.sp and benches/bias.sp set one thread in their
+       control blocks, and signoff/ombra.toml sets it for every simulation that signoff
+       runs (``[spice] init``). The lone devices' zero-bias currents are held to the
+       Process Specification's range at the typical corner by ``bias.device_check``, which
+       the study runs. ``test_poly_keeps_gat_b`` is removed.
+     - tests/test_tap_bench.py (missing figure, figure printed twice, garbled and missing
+       netlist, missing deck, missing ngspice, one thread in every run, and the listed
+       miss); tests/test_bias_study.py::test_lone_device_off_by_a_factor_of_two_fails,
+       ::test_lone_device_missing_fails.
+   * - R-19
+     - BIASTAP without nBuLay, or with nBuLay only above y = 1.0 um, passed ``ombra ties``,
+       the tap bench and signoff's drc and lvs in its own cell; its P+ ties then tie VPW to
+       the substrate wherever no neighbour's nBuLay covers the tap. A bar without its Metal3
+       pin shape was reported as named by text on lower metal.
+     - blocks release
+     - ``ombra ties`` fails a P+ tie that does not lie over nBuLay reaching 1.24 um beyond
+       its Activ (nmosi.b), or that lies outside the p-well bands which run across the tap
+       at the height of the rows' NMOS. A tie whose net reaches the bar's Metal3 without its
+       pin shape is reported as a missing pin shape.
+     - tests/test_tap.py::test_tap_without_nbulay_fails,
+       ::test_nbulay_only_above_the_lower_band_fails, ::test_nbulay_reach_at_the_rule (one
+       grid step short on each side fails, the rule's reach passes),
+       ::test_p_tie_in_a_pocket_apart_from_the_nmos_band_fails,
+       ::test_bar_without_its_pin_shape_fails; [[fault]] tap_without_nbulay.
+   * - R-20
+     - At slow_1p08V_125C reverse bias raised the cells' leakage past a shallow least, and
+       at forward bias the VDD current rose far more than the net power, while the pages
+       gave reverse bias down to 1.65 V − VDD as a plain gain and the end of the sweep at
+       typ_1p20V_25C as the least.
+     - misleads the user
+     - The study gives, at each corner, the VDD, VNW and VPW currents and the high inputs'
+       gate power beside the net power, each cell's least leakage over the sweep with
+       whether it is a minimum or the sweep's end, the share of the least that is gate
+       power, the VNW and VPW currents of every input state at forward and reverse bias and
+       at the deepest point, and a paragraph of guidance written from those figures. It
+       states that the NWell-to-substrate and p-well-to-nBuLay junctions are not in the
+       extracted netlists. The datasheet's bias section follows it. In the study at
+       685c21d the least lies inside the sweep at slow_1p08V_125C, from −0.10 V (AOI21_X1)
+       to −0.30 V (INV_X1), and at the deepest point, −0.45 V, at typ_1p20V_25C. The
+       separate decks that split each device's currents into junction, tunnelling and GIDL
+       parts were not rerun; the study gives port currents.
+     - tests/test_bias.py::test_least_bias_is_found_and_placed (a minimum inside, at
+       either end, a tie, each in both orders), ::test_least_bias_of_a_short_sweep_fails,
+       ::test_guidance_tells_a_minimum_from_the_sweep_end,
+       ::test_guidance_without_a_cell_at_the_corner_fails, ::test_mean_static_*,
+       ::test_picoamps_keep_small_currents_apart_from_zero; the hand sum of R-17;
+       doc/bias.rst and doc/datasheet.rst.
+   * - R-21
+     - doc/template.rst, doc/design_review.rst and doc/budget.rst gave figures that no
+       committed command prints, or with no run named, an arithmetic slip, and sentences
+       that give a choice to a person.
+     - wrong record
+     - Each figure now names its run or is dropped: the variant energy and the kit's output
+       capacitance are gone (no committed code draws the one, and the kit's Liberty gives
+       no output capacitance); the 6.83 um stripe is measured on ``ombra cell INV_X1
+       --arrangement split`` at 14d3419 (Metal2 from y = 0.365 to 7.195 um); the input
+       capacitance saving is the table's 12.5% for AOI21_X1 and 15.2% for OAI211_X1; the
+       abutment and LayoutDiff runs are named in V-3 and R-16; the budget's point count is
+       derived cell by cell. Sentences state the design and the run.
+     - the pages as they stand.
+   * - R-22
+     - Seven modules and a test fell back to one machine's kit folder when PDK_ROOT was
+       unset.
+     - wrong result
+     - ``ombra.kit.kit_folder`` alone reads PDK_ROOT. An unset or empty PDK_ROOT, or one
+       that holds no ihp-sg13g2, is an error that names the variable and the path; every
+       command reports it and exits 1. The Makefile no longer builds a kit path of its own.
+     - tests/test_kit.py (unset, empty, a root without the kit and the kit name nokit
+       through every reader; the right root; the command line).
+   * - R-23
+     - README.md held the manual in fifteen dense paragraphs.
+     - hard to use
+     - README.md keeps the design, the tools with signoff's verdict rule, the two set-up
+       commands, a table of the commands, the cells and the repository. Each command's
+       options and outputs are in doc/commands.rst, the block flow and the well check in
+       doc/block.rst, and the tie check and the tap bench in doc/template.rst.
+     - the pages as they stand.
+   * - R-24
+     - Lines of 150 characters in ombra/char/step.py, comments strung with colons in
+       ombra/cell/template.py, short names in ombra/char/wiring.py and
+       ombra/cell/cellgen.py.
+     - style
+     - Lines wrapped to the package's 100 columns, comments as labels, names as whole
+       words. After the renames, ``make cells`` gave GDS identical under KLayout's LayoutDiff and ``strmcmp`` to a build of 14d3419, and the wiring bench's decks were byte-identical.
+     - the files as they stand.
