@@ -731,32 +731,28 @@ def guidance(corner, swept, points, found):
     """What the runs at one corner say about choosing a bias, as sentences for the pages."""
     zero_point = next(point for point in points if point.vpw == 0)
     deepest = points[0]
-    inside, at_end = [], []
+    grouped = {}
     for measured in swept:
         vpw, _, place, _ = least_of_sweep(measured, points)
         ratio = (mean_leakage(measured.leakage[deepest.name])
                  / mean_leakage(measured.leakage[zero_point.name]))
-        (inside if place == "inside" else at_end).append((measured.cell, vpw, place, ratio))
+        grouped.setdefault(place, []).append((measured.cell, vpw, ratio))
     sentences = []
-    if inside:
-        volts = [vpw for _, vpw, _, _ in inside]
-        ratios = [ratio for _, _, _, ratio in inside]
-        sentences.append(
-            f"At {corner.name} the mean leakage of {_listed([cell for cell, *_ in inside])} is "
-            f"least inside the sweep, at VPW {_between(volts, '{:+.2f}')} V, and rises at deeper "
-            f"reverse bias, to {_between(ratios, '{:.2f}')} times zero bias at "
-            f"{deepest.vpw:+.2f} V.")
-    for place in ("deepest end", "forward end"):
-        ended = [item for item in at_end if item[2] == place]
-        if not ended:
+    for place in ("inside", "deepest end", "forward end"):
+        if place not in grouped:
             continue
-        volts = [vpw for _, vpw, _, _ in ended]
-        ratios = [ratio for _, _, _, ratio in ended]
-        sentences.append(
-            f"At {corner.name} the mean leakage of {_listed([cell for cell, *_ in ended])} is "
-            f"least at the sweep's {place}, {_between(volts, '{:+.2f}')} V, "
-            f"{_between(ratios, '{:.2f}')} times zero bias; that is the end of the range run and "
-            "not a minimum.")
+        cells, volts, ratios = zip(*grouped[place])
+        start = f"At {corner.name} the mean leakage of {_listed(list(cells))} is least "
+        if place == "inside":
+            sentences.append(
+                f"{start}inside the sweep, at VPW {_between(volts, '{:+.2f}')} V, and rises at "
+                f"deeper reverse bias, to {_between(ratios, '{:.2f}')} times zero bias at "
+                f"{deepest.vpw:+.2f} V.")
+        else:
+            sentences.append(
+                f"{start}at the sweep's {place}, {_between(volts, '{:+.2f}')} V, "
+                f"{_between(ratios, '{:.2f}')} times zero bias; that is the end of the range run "
+                "and not a minimum.")
     here = [measured for measured in found if measured.corner == corner.name]
     if not here:
         raise BiasError(f"no cell was measured at {corner.name}")
