@@ -21,6 +21,9 @@ from .liberty import LibertyError
 from .liberty import lookup as liberty_lookup
 
 SHIFT = 0.3
+RAMP_LIMIT = ("The limit holds at every moment, supply ramps included: VNW rises with VDD or "
+              f"before it and never falls more than {SHIFT:g} V below it, and VPW never rises "
+              f"more than {SHIFT:g} V above VSS.")
 GATE_LIMIT = 1.65
 BENCH_CELLS = ("INV_X1", "NAND2_X1", "AOI21_X1", "OAI211_X1")
 DECK = Path("benches") / "bias.sp"
@@ -779,11 +782,9 @@ def study_text(corner_list, gates, found, device_currents, sweeps, usage):
              "bias, at which the Liberty files are characterised, puts VNW at VDD and VPW at 0.", "",
              "Bias points", "-----------", ""]
     lines += _table("The library's bias points", ["point", "VPW", "VNW"], point_rows())
-    lines += [f"Forward bias stops at {SHIFT:g} V. The limit holds at every moment, supply ramps "
-              "included: VNW rises with VDD or before it and never falls more than "
-              f"{SHIFT:g} V below it, and VPW never rises more than {SHIFT:g} V above VSS. The "
-              "extracted netlists hold no element between VPW and VNW: the kit's isolated NMOS "
-              "is the plain sg13_lv_nmos with its body on "
+    lines += [f"Forward bias stops at {SHIFT:g} V. {RAMP_LIMIT} The extracted netlists hold no "
+              "element between VPW and VNW: the kit's isolated NMOS is the plain sg13_lv_nmos "
+              "with its body on "
               "VPW, so only the N+ to p-well junctions inside the transistor model are simulated. "
               "The p-well to nBuLay junction is absent; the kit's isolbox model of it is made for "
               "reverse bias and leaves out the bipolar effect. Past about 0.5 V forward the vertical "

@@ -386,10 +386,8 @@ def _introduction(fanouts, delay, leakage):
               "its mean leakage at the three points below as well, and doc/bias.rst holds the "
               "whole study.", ""]
     lines += _table_lines("Bias points", ["point", "VPW", "VNW"], bias.point_rows())
-    lines += [f"The largest forward bias is {bias.SHIFT:g} V. The limit holds at every moment, "
-              "supply ramps included: VNW rises with VDD or before it and never falls more than "
-              f"{bias.SHIFT:g} V below it, and VPW never rises more than {bias.SHIFT:g} V above "
-              "VSS. Beyond about 0.5 V the vertical NPN "
+    lines += [f"The largest forward bias is {bias.SHIFT:g} V. {bias.RAMP_LIMIT} Beyond about "
+              "0.5 V the vertical NPN "
               "formed by an N+ source, the p-well and nBuLay conducts, and the kit has no model "
               "for its collector current: its isolbox model of the p-well to nBuLay junction is "
               "made for reverse bias, and the extracted netlists hold no element between VPW and "
